@@ -1,0 +1,1 @@
+"""AlacrityRail design scripts: device tables, loop model and measurements."""

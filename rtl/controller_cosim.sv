@@ -1,0 +1,31 @@
+// AlacrityRail controller for d_cosim
+`timescale 1ps/1ps
+
+module controller_cosim (
+  input  logic [35:0] in_bits,
+  output logic [59:0] out_bits
+);
+
+  // Input vector, highest bit first as in the A-element node list
+  logic       pd, aclk, fclk, alert_dn_out, alert_up_out, fine_out;
+  logic [7:1] step_out, step_done;
+  logic       test_en;
+  logic [3:0] test_coarse;
+  logic [5:0] test_fine;
+  logic [4:0] test_select;
+  assign {pd, aclk, fclk, alert_dn_out, alert_up_out, fine_out, step_out, step_done,
+          test_en, test_coarse, test_fine, test_select} = in_bits;
+
+  logic [8:1]  coarse_on;
+  logic [35:0] fine_on;
+  logic        ladder_en, dir, emg_up, emg_dn, alert_dn_en, alert_up_en, fine_en;
+  logic [7:1]  step_strobe;
+  logic        frozen, test_decision;
+
+  alacrityrail_controller controller (.*);
+
+  // Output vector, highest bit first
+  assign out_bits = {coarse_on, fine_on, ladder_en, dir, emg_up, emg_dn, alert_dn_en,
+                     alert_up_en, fine_en, step_strobe, frozen, test_decision};
+
+endmodule
