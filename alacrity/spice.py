@@ -67,6 +67,7 @@ def run(deck, folder, corner_name="typical", includes=(), timeout=900):
     for path in includes:
         text += f".include {pathlib.Path(path).resolve()}\n"
     text += deck
+    text = text.replace("$ROOT", str(ROOT))
     if not text.rstrip().endswith(".end"):
         text += "\n.end\n"
     (folder / "run.sp").write_text(text)

@@ -1,10 +1,18 @@
 // AlacrityRail controller for d_cosim
 `timescale 1ps/1ps
 
+// ngspice's Verilator shim shifts an int, so no vector may be wider than 32 bits.
 module controller_cosim (
-  input  logic [35:0] in_bits,
-  output logic [59:0] out_bits
+  input  logic [3:0]  in_high,
+  input  logic [31:0] in_low,
+  output logic [27:0] out_high,
+  output logic [31:0] out_low
 );
+
+  logic [35:0] in_bits;
+  logic [59:0] out_bits;
+  assign in_bits = {in_high, in_low};
+  assign {out_high, out_low} = out_bits;
 
   // Input vector, highest bit first as in the A-element node list
   logic       pd, aclk, fclk, alert_dn_out, alert_up_out, fine_out;

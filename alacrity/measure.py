@@ -1,0 +1,192 @@
+"""Waveform measurements of the regulator benches."""
+
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the time axis and a dict of the named columns.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no samples")
+    header = [name.lower() for name in lines[0].split()]
+    try:
+        rows = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from error
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = rows[:, header.index(name.lower())]
+    return rows[:, 0], columns
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("time and value must be equal, non-trivial arrays")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) >= 0):
+        raise MeasureError("waveform has non-finite values or time runs backwards")
+    return time, value
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value over [start, stop]."""
+    time, value = _check(time, value)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the waveform")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def undershoot(time, vout, step_start, before=100e-9):
+    """Mean VOUT over the 100 ns before the step minus the minimum after it (V)."""
+    time, vout = _check(time, vout)
+    baseline = window_mean(time, vout, step_start - before, step_start)
+    after = vout[time >= step_start]
+    if after.size == 0:
+        raise MeasureError("no samples after the step")
+    return baseline - float(np.min(after))
+
+
+def settled_value(time, vout, last=200e-9):
+    """Mean VOUT over the last 200 ns of the run (V)."""
+    time, vout = _check(time, vout)
+    return window_mean(time, vout, time[-1] - last, time[-1])
+
+
+def last_excursion(time, value, target, band, start):
+    """Last instant after start at which |value - target| exceeds band, less start (s).
+
+    Zero when the value never leaves the band after start.
+    """
+    time, value = _check(time, value)
+    after = time >= start
+    outside = np.abs(value - target) > band
+    hits = np.nonzero(after & outside)[0]
+    if hits.size == 0:
+        return 0.0
+    index = hits[-1]
+    if index + 1 < time.size:
+        # interpolate the crossing back into the band
+        edge = target + math.copysign(band, value[index] - target)
+        span = value[index + 1] - value[index]
+        fraction = (edge - value[index]) / span if span != 0 else 0.0
+        crossing = time[index] + min(max(fraction, 0.0), 1.0) * (time[index + 1] - time[index])
+    else:
+        crossing = time[index]
+    return crossing - start
+
+
+def recovery(time, vout, step_start, band=15e-3, last=200e-9):
+    """Time from the step to the last instant VOUT is over 15 mV from its settled value (s)."""
+    settled = settled_value(time, vout, last)
+    return last_excursion(time, vout, settled, band, step_start)
+
+
+def settled_error(time, vout, vref, last=200e-9):
+    """|settled VOUT - vref| (V)."""
+    return abs(settled_value(time, vout, last) - vref)
+
+
+def wake_settle(time, vout, vref, pd_fall, band=35e-3):
+    """Time from PD falling to the last instant VOUT is over 35 mV from vref (s)."""
+    time, vout = _check(time, vout)
+    if np.abs(vout[-1] - vref) > band:
+        raise MeasureError("VOUT is still outside the band at the end of the run")
+    return last_excursion(time, vout, vref, band, pd_fall)
+
+
+def static_error(time, vout, vref, windows):
+    """Largest |VOUT - vref| over a list of (start, stop) windows (V)."""
+    time, vout = _check(time, vout)
+    if not windows:
+        raise MeasureError("no windows given")
+    worst = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside) or start < time[0] or stop > time[-1]:
+            raise MeasureError(f"window {start:g} to {stop:g} has no samples")
+        worst = max(worst, float(np.max(np.abs(vout[inside] - vref))))
+    return worst
+
+
+def mean_current(time, current, start, stop):
+    """Mean of a current over [start, stop] (A)."""
+    return window_mean(time, current, start, stop)
+
+
+def unit_steps(levels):
+    """Increments between adjacent code levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise MeasureError("need at least two finite code levels")
+    return np.diff(levels)
+
+
+def coarse_spread(levels):
+    """Largest |unit - mean unit| / mean unit of the coarse steps, in %."""
+    units = unit_steps(levels)
+    mean = float(np.mean(units))
+    if mean <= 0:
+        raise MeasureError("mean coarse unit is not positive")
+    return 100.0 * float(np.max(np.abs(units - mean))) / mean
+
+
+def fine_ratio(coarse_levels, fine_levels):
+    """All fine units together, in mean coarse units."""
+    coarse = unit_steps(coarse_levels)
+    fine = unit_steps(fine_levels)
+    mean = float(np.mean(coarse))
+    if mean <= 0:
+        raise MeasureError("mean coarse unit is not positive")
+    return float(np.sum(fine)) / mean
+
+
+def code_count(bits, vdd):
+    """Thermometer count from logic waveforms of the code bits (one array a bit)."""
+    bits = [np.asarray(bit, dtype=float) for bit in bits]
+    if not bits:
+        raise MeasureError("no code bits")
+    return np.sum([bit > vdd / 2 for bit in bits], axis=0)
+
+
+def coarse_moves(time, count, start, gap=5e-9):
+    """Coarse moves after the first burst that follows start.
+
+    A move is a change of the coarse count; changes closer than gap belong to one burst.
+    Returns the number of bursts after the first.
+    """
+    time, count = _check(time, np.asarray(count, dtype=float))
+    changes = [time[i] for i in range(1, time.size) if time[i] >= start and count[i] != count[i - 1]]
+    if not changes:
+        return 0
+    bursts = 1
+    for earlier, later in zip(changes, changes[1:]):
+        if later - earlier > gap:
+            bursts += 1
+    return bursts - 1
+
+
+def level_at(time, value, at):
+    """Value at one instant, interpolated."""
+    time, value = _check(time, value)
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"instant {at:g} lies outside the waveform")
+    return float(np.interp(at, time, value))

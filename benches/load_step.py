@@ -1,0 +1,47 @@
+"""Figures of the load step bench."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from alacrity import measure  # noqa: E402
+
+STEP_START = 400e-9
+COARSE = [f"v(xdut.coarse_on{k})" for k in range(1, 9)]
+
+
+def figures(path, vdd, vref):
+    """Figures from the bench's waveform file."""
+    time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)"] + COARSE)
+    vout = columns["v(vout)"]
+    if measure.level_at(time, columns["v(frozen)"], STEP_START - 1e-9) < vdd / 2:
+        raise measure.MeasureError("the loop was not frozen before the step")
+    count = measure.code_count([columns[name] for name in COARSE], vdd)
+    return {
+        "undershoot_mv": 1e3 * measure.undershoot(time, vout, STEP_START),
+        "recovery_ns": 1e9 * measure.recovery(time, vout, STEP_START),
+        "settled_error_mv": 1e3 * measure.settled_error(time, vout, vref),
+        "coarse_moves": measure.coarse_moves(time, count, STEP_START),
+        "coarse_code_after": int(count[-1]),
+    }
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.8"))
+    print(f"reading {folder / 'load_step.dat'}")
+    try:
+        values = figures(folder / "load_step.dat", vdd, vref)
+    except measure.MeasureError as error:
+        print(f"load_step: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

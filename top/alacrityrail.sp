@@ -1,0 +1,94 @@
+* AlacrityRail regulator
+.subckt alacrityrail VIN VSS VOUT VREF CLK_ALERT CLK_FINE PD TEST_EN
++ TEST_COARSE3 TEST_COARSE2 TEST_COARSE1 TEST_COARSE0 TEST_FINE5 TEST_FINE4 TEST_FINE3 TEST_FINE2 TEST_FINE1 TEST_FINE0
++ TEST_SELECT4 TEST_SELECT3 TEST_SELECT2 TEST_SELECT1 TEST_SELECT0 TEST_DECISION FROZEN
+
+* clocks, gated by PD at the first stage
+xclock VIN VSS PD CLK_ALERT CLK_FINE ACLK FCLK clock_input
+
+* ladder, alert and step taps, bleeder
+xladder VIN VSS VREF VOUT LADDER_EN DIR EMG_UP EMG_DN V_UP V_DN
++ STEP_REF1 STEP_REF2 STEP_REF3 STEP_REF4 STEP_REF5 STEP_REF6 STEP_REF7 ladder
+
+* dead-zone alert
+xalert_dn VIN VSS V_DN VOUT ACLK DN_EN DN_OUT DN_DONE comparator
+xalert_up VIN VSS VOUT V_UP ACLK UP_EN UP_OUT UP_DONE comparator
+
+* step comparators, strobed by their control units
+xstep1 VIN VSS STEP_REF1 VOUT STROBE1 LADDER_EN STEP_OUT1 STEP_DONE1 comparator
+xstep2 VIN VSS STEP_REF2 VOUT STROBE2 LADDER_EN STEP_OUT2 STEP_DONE2 comparator
+xstep3 VIN VSS STEP_REF3 VOUT STROBE3 LADDER_EN STEP_OUT3 STEP_DONE3 comparator
+xstep4 VIN VSS STEP_REF4 VOUT STROBE4 LADDER_EN STEP_OUT4 STEP_DONE4 comparator
+xstep5 VIN VSS STEP_REF5 VOUT STROBE5 LADDER_EN STEP_OUT5 STEP_DONE5 comparator
+xstep6 VIN VSS STEP_REF6 VOUT STROBE6 LADDER_EN STEP_OUT6 STEP_DONE6 comparator
+xstep7 VIN VSS STEP_REF7 VOUT STROBE7 LADDER_EN STEP_OUT7 STEP_DONE7 comparator
+
+* fine comparator at the reference
+xfine VIN VSS VREF VOUT FCLK FINE_EN FINE_OUT FINE_DONE comparator_fine
+
+* switch array and output capacitor
+xarray VIN VSS VOUT COARSE_ON1 COARSE_ON2 COARSE_ON3 COARSE_ON4 COARSE_ON5 COARSE_ON6 COARSE_ON7 COARSE_ON8
++ FINE_ON0 FINE_ON1 FINE_ON2 FINE_ON3 FINE_ON4 FINE_ON5 FINE_ON6 FINE_ON7 FINE_ON8 FINE_ON9 FINE_ON10 FINE_ON11
++ FINE_ON12 FINE_ON13 FINE_ON14 FINE_ON15 FINE_ON16 FINE_ON17 FINE_ON18 FINE_ON19 FINE_ON20 FINE_ON21 FINE_ON22 FINE_ON23
++ FINE_ON24 FINE_ON25 FINE_ON26 FINE_ON27 FINE_ON28 FINE_ON29 FINE_ON30 FINE_ON31 FINE_ON32 FINE_ON33 FINE_ON34 FINE_ON35
++ power_stage
+xcap VOUT VSS output_cap
+
+* estimated wire loads
+cwire_vout VOUT VSS 100f  $ wire estimate, VOUT from array to comparators
+cwire_strobe1 STROBE1 VSS 5f  $ wire estimate
+cwire_strobe2 STROBE2 VSS 5f  $ wire estimate
+cwire_strobe3 STROBE3 VSS 5f  $ wire estimate
+cwire_strobe4 STROBE4 VSS 5f  $ wire estimate
+cwire_strobe5 STROBE5 VSS 5f  $ wire estimate
+cwire_strobe6 STROBE6 VSS 5f  $ wire estimate
+cwire_strobe7 STROBE7 VSS 5f  $ wire estimate
+
+* controller: bridges and the cosimulated logic, highest bit first
+ato_logic [
++ PD ACLK FCLK DN_OUT UP_OUT FINE_OUT STEP_OUT7 STEP_OUT6 STEP_OUT5 STEP_OUT4
++ STEP_OUT3 STEP_OUT2 STEP_OUT1 STEP_DONE7 STEP_DONE6 STEP_DONE5 STEP_DONE4 STEP_DONE3 STEP_DONE2 STEP_DONE1
++ TEST_EN TEST_COARSE3 TEST_COARSE2 TEST_COARSE1 TEST_COARSE0 TEST_FINE5 TEST_FINE4 TEST_FINE3 TEST_FINE2 TEST_FINE1
++ TEST_FINE0 TEST_SELECT4 TEST_SELECT3 TEST_SELECT2 TEST_SELECT1 TEST_SELECT0
++ ] [
++ d_PD d_ACLK d_FCLK d_DN_OUT d_UP_OUT d_FINE_OUT d_STEP_OUT7 d_STEP_OUT6 d_STEP_OUT5 d_STEP_OUT4
++ d_STEP_OUT3 d_STEP_OUT2 d_STEP_OUT1 d_STEP_DONE7 d_STEP_DONE6 d_STEP_DONE5 d_STEP_DONE4 d_STEP_DONE3 d_STEP_DONE2 d_STEP_DONE1
++ d_TEST_EN d_TEST_COARSE3 d_TEST_COARSE2 d_TEST_COARSE1 d_TEST_COARSE0 d_TEST_FINE5 d_TEST_FINE4 d_TEST_FINE3 d_TEST_FINE2 d_TEST_FINE1
++ d_TEST_FINE0 d_TEST_SELECT4 d_TEST_SELECT3 d_TEST_SELECT2 d_TEST_SELECT1 d_TEST_SELECT0
++ ] alacrityrail_adc
+actrl [
++ d_PD d_ACLK d_FCLK d_DN_OUT d_UP_OUT d_FINE_OUT d_STEP_OUT7 d_STEP_OUT6 d_STEP_OUT5 d_STEP_OUT4
++ d_STEP_OUT3 d_STEP_OUT2 d_STEP_OUT1 d_STEP_DONE7 d_STEP_DONE6 d_STEP_DONE5 d_STEP_DONE4 d_STEP_DONE3 d_STEP_DONE2 d_STEP_DONE1
++ d_TEST_EN d_TEST_COARSE3 d_TEST_COARSE2 d_TEST_COARSE1 d_TEST_COARSE0 d_TEST_FINE5 d_TEST_FINE4 d_TEST_FINE3 d_TEST_FINE2 d_TEST_FINE1
++ d_TEST_FINE0 d_TEST_SELECT4 d_TEST_SELECT3 d_TEST_SELECT2 d_TEST_SELECT1 d_TEST_SELECT0
++ ] [
++ d_COARSE_ON8 d_COARSE_ON7 d_COARSE_ON6 d_COARSE_ON5 d_COARSE_ON4 d_COARSE_ON3 d_COARSE_ON2 d_COARSE_ON1 d_FINE_ON35 d_FINE_ON34
++ d_FINE_ON33 d_FINE_ON32 d_FINE_ON31 d_FINE_ON30 d_FINE_ON29 d_FINE_ON28 d_FINE_ON27 d_FINE_ON26 d_FINE_ON25 d_FINE_ON24
++ d_FINE_ON23 d_FINE_ON22 d_FINE_ON21 d_FINE_ON20 d_FINE_ON19 d_FINE_ON18 d_FINE_ON17 d_FINE_ON16 d_FINE_ON15 d_FINE_ON14
++ d_FINE_ON13 d_FINE_ON12 d_FINE_ON11 d_FINE_ON10 d_FINE_ON9 d_FINE_ON8 d_FINE_ON7 d_FINE_ON6 d_FINE_ON5 d_FINE_ON4
++ d_FINE_ON3 d_FINE_ON2 d_FINE_ON1 d_FINE_ON0 d_LADDER_EN d_DIR d_EMG_UP d_EMG_DN d_DN_EN d_UP_EN
++ d_FINE_EN d_STROBE7 d_STROBE6 d_STROBE5 d_STROBE4 d_STROBE3 d_STROBE2 d_STROBE1 d_FROZEN d_TEST_DECISION
++ ] alacrityrail_controller
+afrom_logic [
++ d_COARSE_ON8 d_COARSE_ON7 d_COARSE_ON6 d_COARSE_ON5 d_COARSE_ON4 d_COARSE_ON3 d_COARSE_ON2 d_COARSE_ON1 d_FINE_ON35 d_FINE_ON34
++ d_FINE_ON33 d_FINE_ON32 d_FINE_ON31 d_FINE_ON30 d_FINE_ON29 d_FINE_ON28 d_FINE_ON27 d_FINE_ON26 d_FINE_ON25 d_FINE_ON24
++ d_FINE_ON23 d_FINE_ON22 d_FINE_ON21 d_FINE_ON20 d_FINE_ON19 d_FINE_ON18 d_FINE_ON17 d_FINE_ON16 d_FINE_ON15 d_FINE_ON14
++ d_FINE_ON13 d_FINE_ON12 d_FINE_ON11 d_FINE_ON10 d_FINE_ON9 d_FINE_ON8 d_FINE_ON7 d_FINE_ON6 d_FINE_ON5 d_FINE_ON4
++ d_FINE_ON3 d_FINE_ON2 d_FINE_ON1 d_FINE_ON0 d_LADDER_EN d_DIR d_EMG_UP d_EMG_DN d_DN_EN d_UP_EN
++ d_FINE_EN d_STROBE7 d_STROBE6 d_STROBE5 d_STROBE4 d_STROBE3 d_STROBE2 d_STROBE1 d_FROZEN d_TEST_DECISION
++ ] [
++ COARSE_ON8 COARSE_ON7 COARSE_ON6 COARSE_ON5 COARSE_ON4 COARSE_ON3 COARSE_ON2 COARSE_ON1 FINE_ON35 FINE_ON34
++ FINE_ON33 FINE_ON32 FINE_ON31 FINE_ON30 FINE_ON29 FINE_ON28 FINE_ON27 FINE_ON26 FINE_ON25 FINE_ON24
++ FINE_ON23 FINE_ON22 FINE_ON21 FINE_ON20 FINE_ON19 FINE_ON18 FINE_ON17 FINE_ON16 FINE_ON15 FINE_ON14
++ FINE_ON13 FINE_ON12 FINE_ON11 FINE_ON10 FINE_ON9 FINE_ON8 FINE_ON7 FINE_ON6 FINE_ON5 FINE_ON4
++ FINE_ON3 FINE_ON2 FINE_ON1 FINE_ON0 LADDER_EN DIR EMG_UP EMG_DN DN_EN UP_EN
++ FINE_EN STROBE7 STROBE6 STROBE5 STROBE4 STROBE3 STROBE2 STROBE1 FROZEN TEST_DECISION
++ ] alacrityrail_dac
+
+* input threshold at mid-supply; 10 ps bridges stand for the input buffers
+.model alacrityrail_adc adc_bridge in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=10p fall_delay=10p
+* output edges of an sg13g2 buffer into a gate line
+.model alacrityrail_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p input_load=1f
+* the logic's own delays are written in the controller; 10 ps stands for its output buffer
+.model alacrityrail_controller d_cosim simulation="$ROOT/build/cosim/controller.so" delay=10p
+.ends alacrityrail
