@@ -250,8 +250,8 @@ module alacrityrail_controller (
     end else begin
       // one decision a cycle
       if (acquiring) begin
-        if (fine_out) fine <= (fine + step_size > 6'd36) ? 6'd36 : fine + step_size;
-        else fine <= (fine < step_size) ? 6'd0 : fine - step_size;
+        if (fine_out) fine <= (fine + 6'(step_size) > 6'd36) ? 6'd36 : fine + 6'(step_size);
+        else fine <= (fine < 6'(step_size)) ? 6'd0 : fine - 6'(step_size);
         if (step_size == 4'd1) acquiring <= 1'b0;
         step_size <= step_size >> 1;
       end else if (fine_out) begin
@@ -291,10 +291,12 @@ module alacrityrail_controller (
   assign emg_up = acquiring && last_move_right && !test_en;
   assign emg_dn = acquiring && !last_move_right && !test_en;
 
-  // Outputs to the switch array
+  // Outputs to the switch array, all off in power-down
   always_comb begin
-    for (int i = 1; i <= 8; i++) coarse_on[i] = test_en ? (forced_coarse >= i) : code_bits[i];
-    for (int j = 0; j < 36; j++) fine_on[j] = test_en ? (forced_fine > j) : (fine > j);
+    for (int i = 1; i <= 8; i++)
+      coarse_on[i] = !pd && (test_en ? (forced_coarse >= 4'(i)) : code_bits[i]);
+    for (int j = 0; j < 36; j++)
+      fine_on[j] = !pd && (test_en ? (forced_fine > 6'(j)) : (fine > 6'(j)));
   end
 
   // Comparator enables; in test mode only the selected one is clocked

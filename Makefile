@@ -1,0 +1,41 @@
+# AlacrityRail build
+
+PYTHON ?= python3
+CORNER ?= typical
+COSIM := build/cosim/controller.so
+RTL := rtl/alacrityrail_controller.sv rtl/controller_cosim.sv
+VERILATOR_FLAGS := --timing -Wno-fatal -Wno-MULTIDRIVEN -Wno-UNOPTFLAT -Wno-WIDTHEXPAND --top-module controller_cosim
+
+.PHONY: all tables cosim test load-step blocks signoff clean
+
+all: cosim
+
+# device tables from ngspice sweeps at the three corners
+tables:
+	$(PYTHON) -m alacrity.tables
+
+# controller for d_cosim, built by ngspice's Verilator script (no -march=native)
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- $(VERILATOR_FLAGS) $(addprefix ../../,$(RTL)) > build.log 2>&1
+	# vlnggen names its library after a .v file; the sources are .sv
+	test -f build/cosim/.so && mv build/cosim/.so $@
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# the main job: load step at one corner
+load-step: cosim
+	signoff sim signoff/alacrityrail.toml load_step --corner $(CORNER)
+
+# block benches at one corner
+blocks:
+	for deck in benches/blocks/*_bench.sp; do $(PYTHON) -m alacrity.spice $$deck --corner $(CORNER) || exit 1; done
+
+signoff: cosim
+	signoff run signoff/alacrityrail.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, and a second set of cases was found later by reading the plan and the specification. This table keeps each failing case, its severity, the fix, and the test or run that covers it with its result so far. "Open" means the covering run does not exist yet; each open item is listed in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1: coarse bursts over-correct and ring when every step tap sits at the window edge
+     - serious
+     - step taps graded outward by unit, Delay2 of 500 ps in the controller
+     - load_step prints coarse_moves; loop model case (a) open
+   * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
+     - serious
+     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts during acquisition wait for the emergency tap, which the ladder selects for the alert comparator
+     - loop model case (b) and static bench open
+   * - R3: at light load fine dither starts the coarse loop
+     - serious
+     - unit 1 guarded by taps at -60/+60 mV, unit 8 moved on the alert alone at the top of the array
+     - loop model case (c), quiescent and wake benches open
+   * - R4: the freeze rule rarely fires
+     - serious
+     - freeze when the last eight fine codes span at most two units, at the middle code; pinned at 0 with VOUT high for eight cycles
+     - load_step checks FROZEN before the step; logic bench open
+   * - R5: the undershoot budget did not close with a registered alert
+     - serious
+     - alert latch arms the burst without a register; window at +-20 mV
+     - load_step at typical; corners open
+   * - R6: power-down current with the bench clocks running
+     - serious
+     - clock input gated by PD at its first stage; array outputs gated by PD
+     - powerdown at typical, clocks running: 0.024 uA (signoff sim, schematic); planted fault ungated_alert_clock
+   * - R7: CI's CPU budget
+     - serious
+     - preload through test mode, short faults, simulated-time budgets
+     - bench CPU times below; the load step at typical takes about 20 CPU-minutes, over the 10-minute budget for one run (open)
+   * - R8: VIN droop tilts the matching figures
+     - minor
+     - matching bench forces VIN at the pin
+     - matching bench open
+   * - R9: the ladder current budget broke at fast_hot
+     - minor
+     - string of 870 ohm segments, 11.4 uA typical
+     - ladder block bench: 11.44 / 8.98 / 14.35 uA and net VREF current 0.04 / 1.56 / -1.75 uA at typical / slow_cold / fast_hot
+   * - R10: alert energy and current disagreed
+     - minor
+     - budget of 60 fJ and 25 uA each
+     - comparator block bench energy at every corner open
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 1: a frozen output can rest more than 35 mV off without an alert
+     - serious
+     - window narrowed to +-20 mV in the ladder (upper tap 17.0 to 22.8 mV over the corners, ladder block bench)
+     - static bench with load drift open
+   * - 2: no comparator watches the emergency tap, so a release during acquisition is ignored
+     - serious
+     - while a direction is blocked the ladder switches that alert comparator to the +-80 mV tap (EMG_UP, EMG_DN), and its decision launches the burst
+     - ladder block bench shows both taps; release bench open
+   * - 3: undershoot is simulated with assumed logic delays
+     - serious
+     - none yet: the cosim delays are typical estimates
+     - flow report of routed delays open
+   * - 4: a clocked borrow can collide with an asynchronous burst
+     - serious
+     - the shift register alone writes the coarse code; a carry or borrow is a one-unit request granted only when no alert arms a burst, and void once the code has moved
+     - logic bench sweep of the overlap open
+
+CPU time of the benches
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - CPU at typical
+     - Budget
+   * - load_step
+     - 1.5 us
+     - see README (about 87 s a 100 ns in the first run)
+     - 10 CPU-minutes
+   * - powerdown
+     - 0.2 us
+     - under 20 s
+     - 10 CPU-minutes

@@ -1,0 +1,162 @@
+"""Measurement code against waveforms with known answers."""
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from alacrity import measure  # noqa: E402
+import load_step  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def ramp_settle(time, start, depth, final, tau):
+    """0.8 V, linear dip of depth over 30 ns from start, exponential return to final."""
+    vout = np.full_like(time, 0.8)
+    falling = (time >= start) & (time < start + 30e-9)
+    vout[falling] = 0.8 - depth * (time[falling] - start) / 30e-9
+    rising = time >= start + 30e-9
+    bottom = 0.8 - depth
+    vout[rising] = final + (bottom - final) * np.exp(-(time[rising] - start - 30e-9) / tau)
+    return vout
+
+
+def test_undershoot_known_depth():
+    print("undershoot of a 90 mV dip")
+    time = np.linspace(0, 1.5e-6, 15001)
+    vout = ramp_settle(time, 400e-9, 0.09, 0.79, 100e-9)
+    assert measure.undershoot(time, vout, 400e-9) == pytest.approx(0.09, abs=1e-4)
+    assert measure.undershoot(time, ramp_settle(time, 400e-9, 0.045, 0.79, 100e-9), 400e-9) == pytest.approx(0.045, abs=1e-4)
+
+
+def test_undershoot_counts_the_dip_not_the_overshoot():
+    print("undershoot after an overshoot, in both orders")
+    time = np.linspace(0, 1e-6, 1001)
+    vout = np.where(time > 500e-9, 0.85, 0.8)
+    vout[time > 700e-9] = 0.77
+    assert measure.undershoot(time, vout, 500e-9) == pytest.approx(0.03, abs=1e-6)
+    swapped = np.where(time > 500e-9, 0.77, 0.8)
+    swapped[time > 700e-9] = 0.85
+    assert measure.undershoot(time, swapped, 500e-9) == pytest.approx(0.03, abs=1e-6)
+
+
+def test_recovery_known_time():
+    print("recovery of an exponential with 100 ns time constant")
+    time = np.linspace(0, 3e-6, 30001)
+    vout = ramp_settle(time, 400e-9, 0.09, 0.79, 100e-9)
+    # from 80 mV below 0.79 V to 15 mV: tau * ln(80/15) after the 30 ns dip
+    expected = 30e-9 + 100e-9 * np.log(0.08 / 0.015)
+    assert measure.recovery(time, vout, 400e-9) == pytest.approx(expected, rel=2e-3)
+    slower = ramp_settle(time, 400e-9, 0.09, 0.79, 200e-9)
+    assert measure.recovery(time, slower, 400e-9) == pytest.approx(30e-9 + 200e-9 * np.log(0.08 / 0.015), rel=2e-3)
+
+
+def test_settled_error_sign_free():
+    print("settled error above and below the reference")
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.settled_error(time, np.full_like(time, 0.81), 0.8) == pytest.approx(0.01)
+    assert measure.settled_error(time, np.full_like(time, 0.78), 0.8) == pytest.approx(0.02)
+
+
+def test_wake_settle_known_time():
+    print("wake from zero with 150 ns time constant")
+    time = np.linspace(0, 1.2e-6, 12001)
+    vout = np.where(time < 100e-9, 0.0, 0.8 * (1 - np.exp(-(time - 100e-9) / 150e-9)))
+    expected = 150e-9 * np.log(0.8 / 0.035)
+    assert measure.wake_settle(time, vout, 0.8, 100e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_wake_settle_never_settling_fails():
+    print("a wake that never reaches the band fails")
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_settle(time, np.full_like(time, 0.5), 0.8, 0.0)
+
+
+def test_static_error_picks_worst_either_order():
+    print("static error picks the worst window in both orders")
+    time = np.linspace(0, 1e-6, 1001)
+    vout = np.where(time < 500e-9, 0.81, 0.77)
+    windows = [(100e-9, 300e-9), (600e-9, 900e-9)]
+    assert measure.static_error(time, vout, 0.8, windows) == pytest.approx(0.03)
+    assert measure.static_error(time, vout, 0.8, windows[::-1]) == pytest.approx(0.03)
+    swapped = np.where(time < 500e-9, 0.77, 0.81)
+    assert measure.static_error(time, swapped, 0.8, windows) == pytest.approx(0.03)
+
+
+def test_mean_current_known():
+    print("mean of a square current")
+    time = np.linspace(0, 100e-9, 10001)
+    current = np.where((time % 20e-9) < 10e-9, 2e-6, 0.0)
+    assert measure.mean_current(time, current, 0, 100e-9) == pytest.approx(1e-6, rel=1e-2)
+
+
+def test_coarse_spread_both_orders():
+    print("coarse spread with one large unit, first or last")
+    levels = np.cumsum([0, 2.0, 2.0, 2.0, 2.4])
+    assert measure.coarse_spread(levels) == pytest.approx(100 * 0.3 / 2.1)
+    reversed_units = np.cumsum([0, 2.4, 2.0, 2.0, 2.0])
+    assert measure.coarse_spread(reversed_units) == pytest.approx(100 * 0.3 / 2.1)
+
+
+def test_fine_ratio_known():
+    print("fine ratio of 36 units of 1/32")
+    coarse = np.arange(9) * 2.0
+    fine = np.arange(37) * 2.0 / 32
+    assert measure.fine_ratio(coarse, fine) == pytest.approx(36 / 32)
+    assert measure.fine_ratio(coarse, fine * 2) == pytest.approx(72 / 32)
+
+
+def test_coarse_moves_counts_bursts():
+    print("coarse moves after the first burst")
+    time = np.arange(0, 200) * 1e-9
+    count = np.zeros(200)
+    count[50:] = 3
+    count[52:] = 5
+    assert measure.coarse_moves(time, count, 40e-9) == 0
+    count[120:] = 4
+    count[160:] = 5
+    assert measure.coarse_moves(time, count, 40e-9) == 2
+
+
+def test_load_step_file_known_answer():
+    print("load step figures from a known waveform file")
+    values = load_step.figures(CASES / "load_step_known.dat", 1.2, 0.8)
+    assert values["undershoot_mv"] == pytest.approx(90.0, abs=0.5)
+    assert values["settled_error_mv"] == pytest.approx(10.0, abs=0.1)
+    assert values["recovery_ns"] == pytest.approx(30 + 100 * np.log(80 / 15), abs=2.5)
+    assert values["coarse_moves"] == 1
+    assert values["coarse_code_after"] == 4
+
+
+def test_load_step_not_frozen_fails():
+    print("a run that never froze gives no figure")
+    with pytest.raises(measure.MeasureError):
+        load_step.figures(CASES / "load_step_not_frozen.dat", 1.2, 0.8)
+
+
+def test_garbled_and_missing_inputs_fail():
+    print("garbled and missing waveform files fail")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "load_step_garbled.dat", ["v(vout)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "no_such_file.dat", ["v(vout)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "load_step_known.dat", ["v(missing)"])
+
+
+def test_post_script_exits_nonzero_on_missing_file(tmp_path):
+    print("the post script fails where the deck wrote nothing")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "load_step.py")],
+        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
