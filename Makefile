@@ -6,7 +6,7 @@ COSIM := build/cosim/controller.so
 RTL := rtl/alacrityrail_controller.sv rtl/controller_cosim.sv
 VERILATOR_FLAGS := --timing -Wno-fatal -Wno-MULTIDRIVEN -Wno-UNOPTFLAT -Wno-WIDTHEXPAND --top-module controller_cosim
 
-.PHONY: all tables cosim test load-step blocks signoff clean
+.PHONY: all tables cosim test loop-model load-step blocks signoff clean
 
 all: cosim
 
@@ -22,6 +22,10 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- $(VERILATOR_FLAGS) $(addprefix ../../,$(RTL)) > build.log 2>&1
 	# vlnggen names its library after a .v file; the sources are .sv
 	test -f build/cosim/.so && mv build/cosim/.so $@
+
+# loop model cases (a) to (d) at the three corners
+loop-model:
+	$(PYTHON) -m alacrity.loop_model
 
 test:
 	$(PYTHON) -m pytest -v tests
