@@ -1,5 +1,8 @@
 * StrongARM comparator
-.subckt comparator VIN VSS INP INN CLK EN OUT DONE
+.subckt comparator VIN VSS INP INN CLK EN OUT DONE win=8u lin=0.5u ngin=4
+* input pair: alert default 4 um2 by Pelgrom (3.9 mV um), 2.8 mV pair sigma against the 3 mV offset budget;
+* the step comparators take 2u/0.26u (7.6 mV sigma, 30 mV tap margin) so that their 0.3 pF selector node
+* is kicked by about 5 mV
 * clock gate: clki = CLK and EN; EN low holds reset with no toggling
 XMgn1 clkb CLK gn VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  $ series pair 1.5x of inverter nmos for equal fall
 XMgn2 gn EN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1   $ as XMgn1
@@ -10,8 +13,8 @@ XMcp clki clkb VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1  $ clki rise 50 ps into ta
 Cclki clki VSS 2f  $ wire estimate
 * StrongARM core
 XMtail tail clki VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ tail current for X-node discharge in about 100 ps at slow_cold
-XMin1 xm INP tail VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ 4 um2 by Pelgrom (3.9 mV um): 2.8 mV pair sigma, offset budget 3 mV
-XMin2 xp INN tail VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ matched to XMin1
+XMin1 xm INP tail VSS sg13_lv_nmos w={win} l={lin} ng={ngin}
+XMin2 xp INN tail VSS sg13_lv_nmos w={win} l={lin} ng={ngin}  $ matched to XMin1
 XMln1 om op xm VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ latch nmos, gm for regeneration, offset divided by input-pair gain
 XMln2 op om xp VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ matched to XMln1
 XMlp1 om op VIN VIN sg13_lv_pmos w=1.5u l=0.13u ng=1  $ latch pmos, restores the losing output to VIN

@@ -20,14 +20,29 @@ xn y a VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends ladder_inv
 
 * 2:1 transmission-gate selector, y = a1 when s = 1
-* 1 um each: settles 30 fF of comparator and wire in well under 1 ns (taps 0.7 to 0.9 V, PMOS carries it)
+* 4 um each: about 1 kohm at 0.8 V (PMOS carries it)
 .subckt ladder_mux2 VIN VSS s a0 a1 y
 xi VIN VSS s sb ladder_inv
-xn0 a0 sb y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xp0 a0 s y VIN sg13_lv_pmos w=1u l=0.13u ng=1
-xn1 a1 s y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xp1 a1 sb y VIN sg13_lv_pmos w=1u l=0.13u ng=1
+xn0 a0 sb y VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xp0 a0 s y VIN sg13_lv_pmos w=4u l=0.13u ng=2
+xn1 a1 s y VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xp1 a1 sb y VIN sg13_lv_pmos w=4u l=0.13u ng=2
 .ends ladder_mux2
+
+* alert tap selector with its own decoupler
+* 300 um2 = 2 pF on the comparator side: the alert input pair (40 fF) kicked 15 fF by 0.3 V in the
+* first top-level run; 2 pF holds the kick near 5 mV and refills from the string in about 16 ns
+.subckt ladder_alert_mux VIN VSS s a0 a1 y
+xm VIN VSS s a0 a1 y ladder_mux2
+xcy VSS y VSS VSS sg13_lv_pmos w=30u l=10u ng=3
+.ends ladder_alert_mux
+
+* step tap selector: 45 um2 = 0.3 pF holds the small step pair's kick near 5 mV,
+* and shares only 2 % of a tap change with the 13 pF tap decouplers when DIR flips
+.subckt ladder_step_mux VIN VSS s a0 a1 y
+xm VIN VSS s a0 a1 y ladder_mux2
+xcy VSS y VSS VSS sg13_lv_pmos w=9u l=5u ng=1
+.ends ladder_step_mux
 
 * tap decoupling: lv PMOS in accumulation (well and diffusions at VSS), 6.5 to 8.7 fF/um2 at 0.7 to 0.9 V,
 * 0.06 pA/um2 gate leakage (lv NMOS in inversion leaks 24 pA/um2, 170 pA/um2 hot: too much for the string);
@@ -97,35 +112,38 @@ xbot15 d14 d15 VSS ladder_seg4
 xbot16 d15 d16 VSS ladder_seg4
 xbot17 d16 bot VSS ladder_seg4
 
-* alert taps: +-20 mV, +-80 mV in emergency
-xselup VIN VSS EMG_UP tp20 tp80 V_UP ladder_mux2
-xseldn VIN VSS EMG_DN tn20 tn80 V_DN ladder_mux2
-xdcp20 tp20 VSS ladder_decap
-xdcp80 tp80 VSS ladder_decap
-xdcn20 tn20 VSS ladder_decap
-xdcn80 tn80 VSS ladder_decap
+* alert taps: +-20 mV, +-100 mV in emergency
+* decoupled after the selector, so these taps start up with the string alone
+xselup VIN VSS EMG_UP tp20 tp100 V_UP ladder_alert_mux
+xseldn VIN VSS EMG_DN tn20 tn100 V_DN ladder_alert_mux
 * wire estimate: 100 um of M2 to each alert comparator
 cwup V_UP VSS 15f
 cwdn V_DN VSS 15f
 
-* ---- step taps, provisional (edit after the loop-model run) ----
+* ---- step taps, from the loop model (lower -50 mV and upper +60 mV for unit 1, 10 mV further out each unit) ----
 * xstepK: DIR = 1 selects the lower tap (a0 = upper, a1 = lower)
-xstep1 VIN VSS DIR tp60 tn60 STEP_REF1 ladder_mux2
-xstep2 VIN VSS DIR tp30 tn30 STEP_REF2 ladder_mux2
-xstep3 VIN VSS DIR tp40 tn40 STEP_REF3 ladder_mux2
-xstep4 VIN VSS DIR tp40 tn40 STEP_REF4 ladder_mux2
-xstep5 VIN VSS DIR tp50 tn50 STEP_REF5 ladder_mux2
-xstep6 VIN VSS DIR tp50 tn50 STEP_REF6 ladder_mux2
-xstep7 VIN VSS DIR tp60 tn60 STEP_REF7 ladder_mux2
-* one decoupler on every tap used above
-xdcp30 tp30 VSS ladder_decap
-xdcn30 tn30 VSS ladder_decap
-xdcp40 tp40 VSS ladder_decap
-xdcn40 tn40 VSS ladder_decap
-xdcp50 tp50 VSS ladder_decap
-xdcn50 tn50 VSS ladder_decap
+xstep1 VIN VSS DIR tp60 tn50 STEP_REF1 ladder_step_mux
+xstep2 VIN VSS DIR tp70 tn60 STEP_REF2 ladder_step_mux
+xstep3 VIN VSS DIR tp80 tn70 STEP_REF3 ladder_step_mux
+xstep4 VIN VSS DIR tp90 tn80 STEP_REF4 ladder_step_mux
+xstep5 VIN VSS DIR tp100 tn90 STEP_REF5 ladder_step_mux
+xstep6 VIN VSS DIR tp110 tn100 STEP_REF6 ladder_step_mux
+xstep7 VIN VSS DIR tp120 tn110 STEP_REF7 ladder_step_mux
+* one decoupler on every step tap, so a DIR change shares 2 % of the tap step
 xdcp60 tp60 VSS ladder_decap
+xdcp70 tp70 VSS ladder_decap
+xdcp80 tp80 VSS ladder_decap
+xdcp90 tp90 VSS ladder_decap
+xdcp100 tp100 VSS ladder_decap
+xdcp110 tp110 VSS ladder_decap
+xdcp120 tp120 VSS ladder_decap
+xdcn50 tn50 VSS ladder_decap
 xdcn60 tn60 VSS ladder_decap
+xdcn70 tn70 VSS ladder_decap
+xdcn80 tn80 VSS ladder_decap
+xdcn90 tn90 VSS ladder_decap
+xdcn100 tn100 VSS ladder_decap
+xdcn110 tn110 VSS ladder_decap
 * ---- end of step taps ----
 
 * wire estimate: 100 um of M2 to each step comparator

@@ -177,7 +177,7 @@ module alacrityrail_controller (
   // Fine loop: mid-scale restart, acquisition, tracking, carry, borrow, freeze
   logic [5:0] fine, fine_history [8];
   logic [3:0] history_fill, step_size, seen_count, pinned;
-  logic       acquiring, last_move_right, fine_frozen;
+  logic       acquiring, last_move_right, fine_frozen, settling;
   logic       alert_seen, alert_sync, fine_started;
   logic [5:0] history_min, history_max;
 
@@ -208,6 +208,7 @@ module alacrityrail_controller (
       acquiring <= 1'b0;
       last_move_right <= 1'b1;
       fine_frozen <= 1'b0;
+      settling <= 1'b0;
       history_fill <= 4'd0;
       seen_count <= 4'd0;
       pinned <= 4'd0;
@@ -222,6 +223,7 @@ module alacrityrail_controller (
       step_size <= 4'd1;
       acquiring <= 1'b0;
       fine_frozen <= 1'b0;
+      settling <= 1'b0;
       history_fill <= 4'd0;
       seen_count <= forced_coarse;
       pinned <= 4'd0;
@@ -237,6 +239,7 @@ module alacrityrail_controller (
       fine <= 6'd18;
       step_size <= 4'd8;
       acquiring <= 1'b1;
+      settling <= 1'b1;
       fine_frozen <= 1'b0;
       history_fill <= 4'd0;
       pinned <= 4'd0;
@@ -280,16 +283,23 @@ module alacrityrail_controller (
       if (history_fill != 4'd8) history_fill <= history_fill + 4'd1;
       if (!acquiring && history_fill == 4'd8 && history_max - history_min <= 6'd2) begin
         fine_frozen <= 1'b1;
+        settling <= 1'b0;
         fine <= (history_max + history_min) >> 1;
       end else if (pinned == 4'd7 && fine == 6'd0 && !fine_out) begin
         fine_frozen <= 1'b1;
+        settling <= 1'b0;
       end
     end
   end
 
-  // Reverse bursts during acquisition wait for the emergency tap
-  assign emg_up = acquiring && last_move_right && !test_en;
-  assign emg_dn = acquiring && !last_move_right && !test_en;
+  // Reverse bursts wait for the emergency tap from a coarse move until the fine loop freezes.
+  // The block starts at the move itself, not at the next fine clock, because VOUT crosses
+  // the window within a few ns of a move while the fine loop restarts up to 40 ns later.
+  logic moved, moved_right;
+  assign moved = wake_count[4] && (count != seen_count);
+  assign moved_right = count > seen_count;
+  assign emg_up = !test_en && (moved ? moved_right : (settling && last_move_right));
+  assign emg_dn = !test_en && (moved ? !moved_right : (settling && !last_move_right));
 
   // Outputs to the switch array, all off in power-down
   always_comb begin

@@ -15,13 +15,13 @@ xalert_dn VIN VSS V_DN VOUT ACLK DN_EN DN_OUT DN_DONE comparator
 xalert_up VIN VSS VOUT V_UP ACLK UP_EN UP_OUT UP_DONE comparator
 
 * step comparators, strobed by their control units
-xstep1 VIN VSS STEP_REF1 VOUT STROBE1 LADDER_EN STEP_OUT1 STEP_DONE1 comparator
-xstep2 VIN VSS STEP_REF2 VOUT STROBE2 LADDER_EN STEP_OUT2 STEP_DONE2 comparator
-xstep3 VIN VSS STEP_REF3 VOUT STROBE3 LADDER_EN STEP_OUT3 STEP_DONE3 comparator
-xstep4 VIN VSS STEP_REF4 VOUT STROBE4 LADDER_EN STEP_OUT4 STEP_DONE4 comparator
-xstep5 VIN VSS STEP_REF5 VOUT STROBE5 LADDER_EN STEP_OUT5 STEP_DONE5 comparator
-xstep6 VIN VSS STEP_REF6 VOUT STROBE6 LADDER_EN STEP_OUT6 STEP_DONE6 comparator
-xstep7 VIN VSS STEP_REF7 VOUT STROBE7 LADDER_EN STEP_OUT7 STEP_DONE7 comparator
+xstep1 VIN VSS STEP_REF1 VOUT STROBE1 LADDER_EN STEP_OUT1 STEP_DONE1 comparator win=2u lin=0.26u ngin=1
+xstep2 VIN VSS STEP_REF2 VOUT STROBE2 LADDER_EN STEP_OUT2 STEP_DONE2 comparator win=2u lin=0.26u ngin=1
+xstep3 VIN VSS STEP_REF3 VOUT STROBE3 LADDER_EN STEP_OUT3 STEP_DONE3 comparator win=2u lin=0.26u ngin=1
+xstep4 VIN VSS STEP_REF4 VOUT STROBE4 LADDER_EN STEP_OUT4 STEP_DONE4 comparator win=2u lin=0.26u ngin=1
+xstep5 VIN VSS STEP_REF5 VOUT STROBE5 LADDER_EN STEP_OUT5 STEP_DONE5 comparator win=2u lin=0.26u ngin=1
+xstep6 VIN VSS STEP_REF6 VOUT STROBE6 LADDER_EN STEP_OUT6 STEP_DONE6 comparator win=2u lin=0.26u ngin=1
+xstep7 VIN VSS STEP_REF7 VOUT STROBE7 LADDER_EN STEP_OUT7 STEP_DONE7 comparator win=2u lin=0.26u ngin=1
 
 * fine comparator at the reference
 xfine VIN VSS VREF VOUT FCLK FINE_EN FINE_OUT FINE_DONE comparator_fine
@@ -43,6 +43,13 @@ cwire_strobe4 STROBE4 VSS 5f  $ wire estimate
 cwire_strobe5 STROBE5 VSS 5f  $ wire estimate
 cwire_strobe6 STROBE6 VSS 5f  $ wire estimate
 cwire_strobe7 STROBE7 VSS 5f  $ wire estimate
+
+* ladder and step-comparator enable straight from PD, so that the string is biased at the
+* operating point and starts at once when PD falls; the controller's own copy stays unused
+xpdinvp LADDER_EN PD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
+xpdinvn LADDER_EN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+cwire_ladder_en LADDER_EN VSS 20f  $ wire estimate
+cladder_en_logic LADDER_EN_LOGIC VSS 1f
 
 * controller: bridges and the cosimulated logic, highest bit first
 ato_logic [
@@ -81,7 +88,7 @@ afrom_logic [
 + FINE_ON33 FINE_ON32 FINE_ON31 FINE_ON30 FINE_ON29 FINE_ON28 FINE_ON27 FINE_ON26 FINE_ON25 FINE_ON24
 + FINE_ON23 FINE_ON22 FINE_ON21 FINE_ON20 FINE_ON19 FINE_ON18 FINE_ON17 FINE_ON16 FINE_ON15 FINE_ON14
 + FINE_ON13 FINE_ON12 FINE_ON11 FINE_ON10 FINE_ON9 FINE_ON8 FINE_ON7 FINE_ON6 FINE_ON5 FINE_ON4
-+ FINE_ON3 FINE_ON2 FINE_ON1 FINE_ON0 LADDER_EN DIR EMG_UP EMG_DN DN_EN UP_EN
++ FINE_ON3 FINE_ON2 FINE_ON1 FINE_ON0 LADDER_EN_LOGIC DIR EMG_UP EMG_DN DN_EN UP_EN
 + FINE_EN STROBE7 STROBE6 STROBE5 STROBE4 STROBE3 STROBE2 STROBE1 FROZEN TEST_DECISION
 + ] alacrityrail_dac
 
