@@ -112,6 +112,11 @@ xbot15 d14 d15 VSS ladder_seg4
 xbot16 d15 d16 VSS ladder_seg4
 xbot17 d16 bot VSS ladder_seg4
 
+* VREF decoupling: the fine comparator's low-offset pair kicked VREF by 200 mV with the string alone;
+* 26 pF holds it near 2 mV and settles through the 1 kohm reference source in 26 ns, inside the 40 ns fine period
+xdcref1 VREF VSS ladder_decap
+xdcref2 VREF VSS ladder_decap
+
 * alert taps: +-20 mV, +-100 mV in emergency
 * decoupled after the selector, so these taps start up with the string alone
 xselup VIN VSS EMG_UP tp20 tp100 V_UP ladder_alert_mux

@@ -15,16 +15,16 @@ First review
      - Test or run, result
    * - R1: coarse bursts over-correct and ring when every step tap sits at the window edge
      - serious
-     - step taps graded outward by unit, Delay2 of 500 ps in the controller
-     - load_step prints coarse_moves; loop model case (a) open
+     - step taps graded outward from unit 1 (lower -50 to -110 mV, upper +60 to +120 mV), Delay2 of 500 ps, reverse bursts held from the coarse move itself
+     - loop model case (a) passes at every corner: 66 / 90 / 43 mV undershoot, at most two moves after the first burst (``make loop-model``); load_step prints coarse_moves, result in the README
    * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
      - serious
-     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts during acquisition wait for the emergency tap, which the ladder selects for the alert comparator
-     - loop model case (b) and static bench open
+     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency tap (+-100 mV), which the ladder selects for the alert comparator, from the coarse move until the fine loop freezes
+     - loop model case (b) misses at every corner after three laws (doc/failures.rst, "Control law in the loop model"); static bench open
    * - R3: at light load fine dither starts the coarse loop
      - serious
-     - unit 1 guarded by taps at -60/+60 mV, unit 8 moved on the alert alone at the top of the array
-     - loop model case (c), quiescent and wake benches open
+     - unit 1 guarded by taps at -50/+60 mV, unit 8 moved on the alert alone at the top of the array
+     - loop model case (c) misses at every corner (1 mA limit-cycles at typical and fast_hot, no load never freezes); quiescent and wake benches open
    * - R4: the freeze rule rarely fires
      - serious
      - freeze when the last eight fine codes span at most two units, at the middle code; pinned at 0 with VOUT high for eight cycles
@@ -40,11 +40,11 @@ First review
    * - R7: CI's CPU budget
      - serious
      - preload through test mode, short faults, simulated-time budgets
-     - bench CPU times below; the load step at typical takes about 20 CPU-minutes, over the 10-minute budget for one run (open)
+     - bench CPU times below; the load step at typical is over the 10-minute budget for one run (open)
    * - R8: VIN droop tilts the matching figures
      - minor
      - matching bench forces VIN at the pin
-     - matching bench open
+     - matching, 8 mismatch samples a corner (``signoff sim``, schematic): worst coarse spread 4.1 / 3.9 / 7.1 % and fine total 1.11 to 1.14 units at typical / slow_cold / fast_hot, all met
    * - R9: the ladder current budget broke at fast_hot
      - minor
      - string of 870 ohm segments, 11.4 uA typical
@@ -70,7 +70,7 @@ Second review
      - static bench with load drift open
    * - 2: no comparator watches the emergency tap, so a release during acquisition is ignored
      - serious
-     - while a direction is blocked the ladder switches that alert comparator to the +-80 mV tap (EMG_UP, EMG_DN), and its decision launches the burst
+     - while a direction is blocked the ladder switches that alert comparator to the +-100 mV tap (EMG_UP, EMG_DN), and its decision launches the burst
      - ladder block bench shows both taps; release bench open
    * - 3: undershoot is simulated with assumed logic delays
      - serious

@@ -20,3 +20,21 @@ Clock output stage
 
 Bench measure levels
   ``{0.1*vdd}`` in a ``meas`` level inside ``.control`` failed, because vdd is a netlist parameter and not a vector there. The level is now taken from ``v(vin)`` with ``meas ... find``.
+
+Kickback on the tap selectors
+  In the first closed-loop run at typical, V_DN and V_UP swung between 0.60 and 0.97 V at every alert clock, and the first alert came only when VOUT was 200 mV low. The 4 um² input pair of the alert comparator kicked a node that had only 15 fF of wire behind a 1 um transmission gate, because the tap decouplers sat on the string side of the selector. The selectors now have 4 um gates, the alert selectors carry 2 pF on the comparator side, and the step comparators use a 2u/0.26u pair behind 0.3 pF, whose kick is near 5 mV.
+
+Ladder off at the operating point
+  With the decouplers on the comparator side the taps still read 0.800 V for the first 40 ns. The controller's outputs are 0 at the operating point, so the ladder and its 13 pF step-tap decouplers started from VREF at the first time step and settled over hundreds of ns. The ladder and the step comparators are now enabled from PD by an inverter in the top level, so the string is biased at the operating point and starts as soon as PD falls.
+
+Loose charge tolerance
+  ``chgtol=1e-12`` halved the run time of the load step, but with it the alert comparator behind the ladder made wrong decisions with 24 mV of margin. A run of that pair alone over a slow VOUT ramp gave 0 wrong decisions of 74 at the default tolerance and 6 of 74 at ``chgtol=1e-13``: the tolerance is larger than the charge on the comparator's internal nodes, so it stops limiting their time steps. The default is back, and the load step costs about 105 CPU-seconds a 100 ns.
+
+Control law in the loop model
+  Three laws were run through the loop model's cases (``make loop-model``, static loads in 0.1 mA steps).
+
+  1. The planned taps (unit 1 at -60/+60 mV, units 2 to 7 at 30 to 60 mV) with reverse bursts blocked during acquisition only. At typical the step rang: 140 mV undershoot and 40 coarse moves after the first burst. Unit 1's tap was the deepest, so once VOUT reached it units 2 and 3 followed at once, and the block started only at the next fine clock, up to 40 ns after the move.
+  2. Step taps graded outward from unit 1 (lower -50 to -110 mV, upper +60 to +120 mV in 10 mV steps), Delay2 500 ps, and the reverse block starting at the coarse move itself. The step case passes at every corner (undershoot 66 / 90 / 43 mV at typical / slow_cold / fast_hot, at most two moves after the first burst). Static loads still toggle at every corner.
+  3. The reverse block held until the fine loop freezes, with emergency taps of 80 to 120 mV, Delay2 from 0.5 to 5 ns, and, separately, every burst blocked during acquisition. None brings case (b) through; blocking every burst during acquisition breaks the step case as well (165 mV at typical).
+
+  The cause is the ratio of the loop's speeds. One coarse unit (2.0 mA at slow_cold, 2.8 mA at typical, 4.1 mA at fast_hot, from the matching bench) moves VOUT by its current over the array conductance, 180 mV at 10 mA and over 1 V at 1 mA, with a time constant C/g of 14 to 140 ns. The fine loop corrects at most 15 units in its four acquisition cycles (160 ns), and half its range is only 0.56 of a coarse unit. After any coarse move the residual drives VOUT past the emergency tap well before acquisition ends, and the emergency burst overshoots in the other direction. The controller keeps the taps of law 2 with the block of law 3 and emergency taps at +-100 mV, which passes the step case at every corner in the model (same figures as law 2). Case (b), case (c), and case (d) at typical and fast_hot stay listed misses in signoff/pending.
