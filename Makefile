@@ -30,9 +30,13 @@ loop-model:
 test:
 	$(PYTHON) -m pytest -v tests
 
-# the main job: load step at one corner
+# the main job: load step at one corner, then its plot (doc/load_step_$(CORNER).png is generated, committed for the datasheet)
+LOAD_STEP_DATA := build/signoff/alacrityrail.sim.load_step/spec/load_step/$(CORNER)/load_step.dat
+
 load-step: cosim
 	signoff sim signoff/alacrityrail.toml load_step --corner $(CORNER)
+	$(PYTHON) benches/load_step_plot.py $(LOAD_STEP_DATA) doc/load_step_$(CORNER).png \
+	  --title "Load step 1 to 10 mA in 50 ns, $(CORNER), schematic (make load-step)"
 
 # block benches at one corner
 blocks:

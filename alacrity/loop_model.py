@@ -39,7 +39,7 @@ class LawParameters:
     fine_period: float = 40e-9
     c_out: float = 200e-12
     i_bleed: float = 10e-6
-    freeze_span: int = 2
+    freeze_span: int = 3
     freeze_depth: int = 8
 
 

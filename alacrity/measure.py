@@ -190,3 +190,12 @@ def level_at(time, value, at):
     if at < time[0] or at > time[-1]:
         raise MeasureError(f"instant {at:g} lies outside the waveform")
     return float(np.interp(at, time, value))
+
+
+def first_rise(time, value, level, start, stop):
+    """First instant in [start, stop) at which value is above level."""
+    time, value = _check(time, value)
+    inside = np.nonzero((time >= start) & (time < stop) & (value > level))[0]
+    if inside.size == 0:
+        raise MeasureError(f"never above {level:g} between {start:g} and {stop:g}")
+    return float(time[inside[0]])

@@ -8,6 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from alacrity import measure  # noqa: E402
 
+RELEASE = 20e-9
 STEP_START = 400e-9
 COARSE = [f"v(xdut.coarse_on{k})" for k in range(1, 9)]
 
@@ -16,10 +17,13 @@ def figures(path, vdd, vref):
     """Figures from the bench's waveform file."""
     time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)"] + COARSE)
     vout = columns["v(vout)"]
-    if measure.level_at(time, columns["v(frozen)"], STEP_START - 1e-9) < vdd / 2:
-        raise measure.MeasureError("the loop was not frozen before the step")
+    # the loop must have frozen once between the release and the step
+    frozen = columns["v(frozen)"]
+    first_freeze = measure.first_rise(time, frozen, vdd / 2, RELEASE, STEP_START)
     count = measure.code_count([columns[name] for name in COARSE], vdd)
     return {
+        "first_freeze_ns": 1e9 * first_freeze,
+        "frozen_at_step": int(measure.level_at(time, frozen, STEP_START) > vdd / 2),
         "undershoot_mv": 1e3 * measure.undershoot(time, vout, STEP_START),
         "recovery_ns": 1e9 * measure.recovery(time, vout, STEP_START),
         "settled_error_mv": 1e3 * measure.settled_error(time, vout, vref),

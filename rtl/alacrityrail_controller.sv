@@ -34,6 +34,10 @@ module alacrityrail_controller (
   localparam int StrobeDelay = 60;   // and2 plus buf to the step comparator's clock
   localparam int ReflectDelay = 500; // unit 8 has no comparator: same wait as Delay2
 
+  // Freeze when the last eight fine codes span at most three units. The loop model chose three:
+  // at light load the fine loop cycles over four codes because VOUT lags it by more than a period.
+  localparam logic [5:0] FreezeSpan = 6'd3;
+
   // Test-mode codes, clamped
   logic [3:0] forced_coarse;
   logic [5:0] forced_fine;
@@ -281,7 +285,7 @@ module alacrityrail_controller (
       for (int i = 7; i > 0; i--) fine_history[i] <= fine_history[i-1];
       fine_history[0] <= fine;
       if (history_fill != 4'd8) history_fill <= history_fill + 4'd1;
-      if (!acquiring && history_fill == 4'd8 && history_max - history_min <= 6'd2) begin
+      if (!acquiring && history_fill == 4'd8 && history_max - history_min <= FreezeSpan) begin
         fine_frozen <= 1'b1;
         settling <= 1'b0;
         fine <= (history_max + history_min) >> 1;

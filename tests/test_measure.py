@@ -134,6 +134,9 @@ def test_load_step_file_known_answer():
     assert values["recovery_ns"] == pytest.approx(30 + 100 * np.log(80 / 15), abs=2.5)
     assert values["coarse_moves"] == 1
     assert values["coarse_code_after"] == 4
+    # FROZEN is high from the start to 399 ns in this file, so the first freeze counted is the release
+    assert values["first_freeze_ns"] == pytest.approx(20.0, abs=1.0)
+    assert values["frozen_at_step"] == 0
 
 
 def test_load_step_not_frozen_fails():
@@ -160,3 +163,20 @@ def test_post_script_exits_nonzero_on_missing_file(tmp_path):
         capture_output=True, text=True,
     )
     assert result.returncode != 0
+
+
+def test_first_rise_known_instant():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time >= 37e-9, 1.2, 0.0)
+    assert measure.first_rise(time, value, 0.6, 0, 100e-9) == pytest.approx(37e-9, abs=0.2e-9)
+    # a rise before the window is not counted, a later one is
+    value = np.where((time < 5e-9) | (time >= 60e-9), 1.2, 0.0)
+    assert measure.first_rise(time, value, 0.6, 10e-9, 100e-9) == pytest.approx(60e-9, abs=0.2e-9)
+
+
+def test_first_rise_never_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, np.zeros_like(time), 0.6, 0, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, np.full(50, 1.2), 0.6, 0, 100e-9)
