@@ -89,7 +89,7 @@ class Regulator:
 
     def settling(self):
         """From a coarse move until the fine loop freezes, and the direction of that move."""
-        if self.coarse != self.seen_coarse:
+        if self.coarse != self.seen_coarse and not (self.carry or self.borrow):
             return True, self.coarse > self.seen_coarse
         return self.moved_since_freeze and not self.frozen, self.last_move_right
 
@@ -139,10 +139,20 @@ class Regulator:
         if self.coarse != before:
             self.coarse_trace.append((self.time, self.coarse))
 
+    def restart_with_request(self, expected):
+        """A carry or borrow restarts the fine code at once; its unit lands a decision later."""
+        self.last_move_right = expected > self.coarse
+        self.seen_coarse = expected
+        self.moved_since_freeze = True
+        self.fine, self.step_size, self.acquiring = 18, 8, True
+        self.history = []
+
     def fine_clock(self):
         law = self.law
         below = self.vout < VREF
-        if self.coarse != self.seen_coarse:
+        if (self.carry or self.borrow) and self.coarse == self.seen_coarse:
+            self.carry = self.borrow = False
+        if self.coarse != self.seen_coarse and not (self.carry or self.borrow):
             self.last_move_right = self.coarse > self.seen_coarse
             self.seen_coarse = self.coarse
             self.moved_since_freeze = True
@@ -158,11 +168,14 @@ class Regulator:
             self.fine = min(36, self.fine + self.step_size) if below else max(0, self.fine - self.step_size)
             self.acquiring = self.step_size > 1
             self.step_size //= 2
+        elif self.carry or self.borrow:
+            pass
         elif below:
             if self.fine < 36:
                 self.fine += 1
             elif self.coarse < 8:
                 self.carry = True
+                self.restart_with_request(self.coarse + 1)
             self.pinned = 0
         elif self.fine > 0:
             self.fine -= 1
@@ -170,6 +183,7 @@ class Regulator:
         else:
             if self.coarse > 0:
                 self.borrow = True
+                self.restart_with_request(self.coarse - 1)
             self.pinned = min(self.pinned + 1, 8)
         self.history = (self.history + [self.fine])[-law.freeze_depth:]
         settled = len(self.history) == law.freeze_depth and max(self.history) - min(self.history) <= law.freeze_span

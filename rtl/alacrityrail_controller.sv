@@ -255,17 +255,34 @@ module alacrityrail_controller (
         history_fill <= 4'd0;
       end
     end else begin
+      // the granted carry or borrow has landed
+      if ((carry_request || borrow_request) && count == seen_count) begin
+        carry_request <= 1'b0;
+        borrow_request <= 1'b0;
+      end
+
       // one decision a cycle
       if (acquiring) begin
         if (fine_out) fine <= (fine + 6'(step_size) > 6'd36) ? 6'd36 : fine + 6'(step_size);
         else fine <= (fine < 6'(step_size)) ? 6'd0 : fine - 6'(step_size);
         if (step_size == 4'd1) acquiring <= 1'b0;
         step_size <= step_size >> 1;
+      end else if (carry_request || borrow_request) begin
+        // wait for the granted unit; the fine code restarted with the request
       end else if (fine_out) begin
         if (fine < 6'd36) fine <= fine + 6'd1;
         else if (count < 4'd8) begin
+          // Restart the fine code in the same cycle as the carry request, so that the unit
+          // lands about 1 ns after it and VOUT never sees the 18-unit gap for a fine period.
           carry_request <= 1'b1;
           carry_unit <= count + 4'd1;
+          seen_count <= count + 4'd1;
+          last_move_right <= 1'b1;
+          fine <= 6'd18;
+          step_size <= 4'd8;
+          acquiring <= 1'b1;
+          settling <= 1'b1;
+          history_fill <= 4'd0;
         end
         pinned <= 4'd0;
       end else begin
@@ -274,8 +291,16 @@ module alacrityrail_controller (
           pinned <= 4'd0;
         end else begin
           if (count > 4'd0) begin
+            // as the carry: restart with the request
             borrow_request <= 1'b1;
             borrow_unit <= count;
+            seen_count <= count - 4'd1;
+            last_move_right <= 1'b0;
+            fine <= 6'd18;
+            step_size <= 4'd8;
+            acquiring <= 1'b1;
+            settling <= 1'b1;
+            history_fill <= 4'd0;
           end
           if (pinned != 4'd8) pinned <= pinned + 4'd1;
         end
@@ -300,7 +325,7 @@ module alacrityrail_controller (
   // The block starts at the move itself, not at the next fine clock, because VOUT crosses
   // the window within a few ns of a move while the fine loop restarts up to 40 ns later.
   logic moved, moved_right;
-  assign moved = wake_count[4] && (count != seen_count);
+  assign moved = wake_count[4] && (count != seen_count) && !carry_request && !borrow_request;
   assign moved_right = count > seen_count;
   assign emg_up = !test_en && (moved ? moved_right : (settling && last_move_right));
   assign emg_dn = !test_en && (moved ? !moved_right : (settling && !last_move_right));

@@ -1,0 +1,38 @@
+* AlacrityRail wake-up from power-down
+.include $ROOT/top/alacrityrail.sp
+.include $ROOT/benches/common.sp
+
+* power-down falls at 20 ns, through 1 kohm with a 100 ps edge
+vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rpd pd_src pd 1k
+vtest_en test_en 0 0
+vtc3 tc3 0 0
+vtc2 tc2 0 0
+vtc1 tc1 0 0
+vtc0 tc0 0 0
+vtf5 tf5 0 0
+vtf4 tf4 0 0
+vtf3 tf3 0 0
+vtf2 tf2 0 0
+vtf1 tf1 0 0
+vtf0 tf0 0 0
+vts4 ts4 0 0
+vts3 ts3 0 0
+vts2 ts2 0 0
+vts1 ts1 0 0
+vts0 ts0 0 0
+
+* output discharged, 1 mA load from the start
+iload vout 0 1m
+.ic v(vout)=0
+.option method=gear reltol=1e-3
+.save v(vout) v(frozen)
+.tran 0.1n 1.2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.dat v(vout) v(frozen)
+.endc
+.end
