@@ -1,12 +1,11 @@
 """Figures of the load step bench."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from alacrity import measure  # noqa: E402
+from alacrity import measure, post  # noqa: E402
 
 RELEASE = 20e-9
 STEP_START = 400e-9
@@ -33,18 +32,7 @@ def figures(path, vdd, vref):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.8"))
-    print(f"reading {folder / 'load_step.dat'}")
-    try:
-        values = figures(folder / "load_step.dat", vdd, vref)
-    except measure.MeasureError as error:
-        print(f"load_step: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.run("load_step", "load_step.dat", lambda path, vdd, vref: figures(path, vdd, vref))
 
 
 if __name__ == "__main__":

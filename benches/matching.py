@@ -3,13 +3,12 @@
 `python3 benches/matching.py --write-sources` writes benches/matching_codes.sp.
 """
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from alacrity import measure  # noqa: E402
+from alacrity import measure, post  # noqa: E402
 
 SLOT = 10e-9
 COARSE_CODES = list(range(9))
@@ -65,16 +64,7 @@ def main():
     if "--write-sources" in sys.argv:
         write_sources()
         return 0
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'matching.dat'}")
-    try:
-        values = figures(folder / "matching.dat")
-    except measure.MeasureError as error:
-        print(f"matching: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.run("matching", "matching.dat", lambda path, vdd, vref: figures(path))
 
 
 if __name__ == "__main__":

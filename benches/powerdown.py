@@ -1,12 +1,11 @@
 """Figure of the power-down bench."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from alacrity import measure  # noqa: E402
+from alacrity import measure, post  # noqa: E402
 
 WINDOW = (100e-9, 200e-9)
 
@@ -20,16 +19,7 @@ def figures(path):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'powerdown.dat'}")
-    try:
-        values = figures(folder / "powerdown.dat")
-    except measure.MeasureError as error:
-        print(f"powerdown: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.run("powerdown", "powerdown.dat", lambda path, vdd, vref: figures(path))
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 """Figure of the quiescent bench."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from alacrity import measure  # noqa: E402
+from alacrity import measure, post  # noqa: E402
 
-WINDOW = (600e-9, 700e-9)
+WINDOW = (500e-9, 700e-9)
 
 
 def figures(path, vdd):
@@ -24,17 +23,7 @@ def figures(path, vdd):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    print(f"reading {folder / 'quiescent.dat'}")
-    try:
-        values = figures(folder / "quiescent.dat", vdd)
-    except measure.MeasureError as error:
-        print(f"quiescent: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.run("quiescent", "quiescent.dat", lambda path, vdd, vref: figures(path, vdd))
 
 
 if __name__ == "__main__":

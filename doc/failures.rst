@@ -38,3 +38,12 @@ Control law in the loop model
   3. The reverse block held until the fine loop freezes, with emergency taps of 80 to 120 mV, Delay2 from 0.5 to 5 ns, and, separately, every burst blocked during acquisition. None brings case (b) through; blocking every burst during acquisition breaks the step case as well (165 mV at typical).
 
   The cause is the ratio of the loop's speeds. One coarse unit (2.0 mA at slow_cold, 2.8 mA at typical, 4.1 mA at fast_hot, from the matching bench) moves VOUT by its current over the array conductance, 180 mV at 10 mA and over 1 V at 1 mA, with a time constant C/g of 14 to 140 ns. The fine loop corrects at most 15 units in its four acquisition cycles (160 ns), and half its range is only 0.56 of a coarse unit. After any coarse move the residual drives VOUT past the emergency tap well before acquisition ends, and the emergency burst overshoots in the other direction. The controller keeps the taps of law 2 with the block of law 3 and emergency taps at +-100 mV, which passes the step case at every corner in the model (same figures as law 2). Case (b), case (c), and case (d) at typical and fast_hot stay listed misses in signoff/pending.
+
+Fine comparator kicked VREF
+  After the alert taps were fixed, the fine code still walked the wrong way: the fine comparator gave 0 with VOUT 50 mV below VREF. Its low-offset input pair kicked VREF, which only the string and the bench's 1 kohm held, between 0.60 and 0.86 V. A run of the comparator behind the ladder with VOUT forced gave no correct decision below VREF. Two 13 pF decouplers on VREF hold the kick to about 3 mV and the same run then decides correctly at +-5 mV.
+
+Fine loop cycling at 1 mA
+  With the comparators fixed, the 1 mA preload of the load step cycled over four fine codes (11 to 14) with VOUT between 0.77 and 0.85 V and never froze. At 1 mA the array conductance is about 1.5 mS, so VOUT lags the fine code by 140 ns against a 40 ns fine period. The freeze span is now three codes, which the loop model also chose because it brings case (c) at no load through at every corner; at 1 mA a frozen code can still sit up to 27 mV from VREF, outside the +-20 mV window, so freeze and alert alternate there.
+
+Carry and borrow gap
+  In a load step run at typical the loop had settled at 10 mA with coarse 4 when a borrow removed unit 4. The fine code restarted at 18 only at the next fine clock, so for up to 40 ns the array was 18 fine units short, VOUT fell 80 mV, and the alert added two units back. The fine code now restarts in the same fine cycle that raises the carry or borrow request, and the unit lands about 1 ns later.
