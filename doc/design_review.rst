@@ -84,6 +84,8 @@ Second review
 CPU time of the benches
 -----------------------
 
+CPU time of one ngspice run at typical, from the ``time`` of ``signoff sim`` on this machine (8 cores, one thread a run), beside the budget of 10 CPU-minutes a run.
+
 .. list-table::
    :header-rows: 1
 
@@ -93,9 +95,23 @@ CPU time of the benches
      - Budget
    * - load_step
      - 1.5 us
-     - see README (about 87 s a 100 ns in the first run)
-     - 10 CPU-minutes
+     - LOAD_STEP_CPU
+     - 10 CPU-minutes, missed
+   * - wake
+     - 1.2 us
+     - 30.0 CPU-minutes
+     - 10 CPU-minutes, missed
+   * - quiescent
+     - 0.7 us
+     - 19.3 CPU-minutes
+     - 10 CPU-minutes, missed
    * - powerdown
      - 0.2 us
-     - under 20 s
+     - 49 s
      - 10 CPU-minutes
+   * - matching
+     - 0.5 us a sample, 8 samples
+     - 6.4 CPU-minutes for the 8 samples, about 48 s each
+     - 10 CPU-minutes a run
+
+The regulator benches cost 1.5 to 2.5 CPU-minutes a simulated 100 ns: about 400 PSP devices, the 500 MHz alert clock with 50 ps edges, and time steps that the controller's events cut. A looser charge tolerance halved the cost but broke the comparators' decisions (doc/failures.rst, "Loose charge tolerance"), so the budget stays missed and is listed in signoff/pending.
