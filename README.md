@@ -19,11 +19,25 @@ Two loops drive one array of sg13_lv PMOS switches. An asynchronous-flash coarse
 
 Each figure says where it comes from (schematic: transistors with estimated wire loads and the controller in d_cosim; model: the loop model) and names the run that made it. `signoff sim` runs are of signoff/alacrityrail.toml.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Source, run |
+|---|---|---|---|
+| Output error after the 1 to 10 mA step, typical | no figure: the 1 mA preload never froze before the step; VOUT over the last 200 ns averaged 11.1 mV above vref | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
+| Lowest VOUT after that step, typical | 125.8 mV below vref (164 mV below the 100 ns before the step) | 130 mV undershoot, on the extracted array | schematic, same run |
+| Wake-up into 1 mA, typical | 1157 ns | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
+| Quiescent current in freeze, typical | no figure: FROZEN never held for 200 ns; 212 to 223 uA unfrozen | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
+| Power-down current, clocks running, typical | 0.024 uA | 2 uA | schematic, `signoff sim ... powerdown --corner typical` |
+| Worst coarse unit against the mean, 8 mismatch samples | 4.1 / 3.9 / 7.1 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching` at each corner |
+| Fine units together | 1.11 to 1.14 coarse units over the three corners | 1.0 to 1.25 | schematic, same runs |
+| Coarse unit at VOUT = 0.7 V | 2.0 / 2.8 / 4.1 mA at slow_cold / typical / fast_hot | about 2 mA at slow_cold | schematic, same runs |
+| Undershoot of the 1 to 10 mA step, loop model | 66 / 90 / 43 mV at typical / slow_cold / fast_hot | 90 mV budget | model, `make loop-model` |
+
+The loop model's static cases, and its light-load and wake cases at typical and fast_hot, miss: after any coarse move the residual drives VOUT past the emergency tap before the 25 MHz fine loop can absorb it. The three laws tried, and the other design failures met so far, are in doc/failures.rst.
 
 Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
-LOAD_STEP_PLOT
+![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
+
+The plot is drawn by benches/load_step_plot.py from the run above (`make load-step` redraws it).
 
 ## Running it
 
