@@ -27,16 +27,16 @@ First review
      - loop model case (c) misses at every corner (1 mA limit-cycles at typical and fast_hot, no load never freezes); quiescent and wake benches open
    * - R4: the freeze rule rarely fires
      - serious
-     - freeze when the last eight fine codes span at most two units, at the middle code; pinned at 0 with VOUT high for eight cycles
-     - load_step checks FROZEN before the step; logic bench open
+     - freeze when the last eight fine codes span at most three units (the loop model's choice; two never froze at 1 mA on transistors), at the middle code; pinned at 0 with VOUT high for eight cycles
+     - load_step requires a freeze between the release and the step: at typical the 1 mA preload cycled over four codes and never froze, so the run gave no figure (listed); quiescent bench froze for about 40 ns only; logic bench open
    * - R5: the undershoot budget did not close with a registered alert
      - serious
      - alert latch arms the burst without a register; window at +-20 mV
-     - load_step at typical; corners open
+     - load_step at typical: first burst about 15 ns after the ramp starts, lowest VOUT 125.8 mV below vref, but no figure because the loop never froze before the step (listed); corners open
    * - R6: power-down current with the bench clocks running
      - serious
      - clock input gated by PD at its first stage; array outputs gated by PD
-     - powerdown at typical, clocks running: 0.024 uA (signoff sim, schematic); planted fault ungated_alert_clock
+     - powerdown at typical, clocks running: 0.024 uA (signoff sim, schematic); planted fault ungated_alert_clock, which the faults check catches
    * - R7: CI's CPU budget
      - serious
      - preload through test mode, short faults, simulated-time budgets
@@ -95,7 +95,7 @@ CPU time of one ngspice run at typical, from the ``time`` of ``signoff sim`` on 
      - Budget
    * - load_step
      - 1.5 us
-     - LOAD_STEP_CPU
+     - 44.1 CPU-minutes
      - 10 CPU-minutes, missed
    * - wake
      - 1.2 us
