@@ -47,3 +47,6 @@ Fine loop cycling at 1 mA
 
 Carry and borrow gap
   In a load step run at typical the loop had settled at 10 mA with coarse 4 when a borrow removed unit 4. The fine code restarted at 18 only at the next fine clock, so for up to 40 ns the array was 18 fine units short, VOUT fell 80 mV, and the alert added two units back. The fine code now restarts in the same fine cycle that raises the carry or borrow request, and the unit lands about 1 ns later.
+
+Freeze at 10 mA threw VOUT out of the window
+  In the same load step run the loop froze at 1.32 us with VOUT within 8 mV of VREF, and VOUT then fell 36 mV within 25 ns, the alert added unit 4, and the loop rang to the end of the run. Setting the fine code to the middle of the last codes at freeze can move it by one or two units, which is 6 to 12 mV at 10 mA, so that alone does not explain the 36 mV; the cause is not isolated yet. The row stays listed, and the next step is a run that saves the fine code and FROZEN around the freeze.
