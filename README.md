@@ -23,7 +23,7 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 |---|---|---|---|
 | Output error after the 1 to 10 mA step, typical | no figure: the 1 mA preload never froze before the step; VOUT over the last 200 ns averaged 11.1 mV above vref | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
 | Lowest VOUT after that step, typical | 125.8 mV below vref (164 mV below the 100 ns before the step) | 130 mV undershoot, on the extracted array | schematic, same run |
-| Wake-up into 1 mA, typical | 1157 ns | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
+| Wake-up into 1 mA, typical | 1157 ns; no figure at slow_cold and fast_hot, still outside 35 mV at 1.2 us | 1000 ns | schematic, `signoff sim ... wake --corner typical` and `.ci/run` |
 | Quiescent current in freeze, typical | no figure: FROZEN never held for 200 ns; 212 to 223 uA unfrozen | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
 | Power-down current, clocks running, typical | 0.024 uA | 2 uA | schematic, `signoff sim ... powerdown --corner typical` |
 | Worst coarse unit against the mean, 8 mismatch samples | 4.1 / 3.9 / 7.1 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching` at each corner |
@@ -51,7 +51,7 @@ The tests of the measurement code:
 
     make test
 
-`make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does.
+`make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does. The whole run took 47 minutes and 245 CPU-minutes on 8 cores, and one load step takes about 44 CPU-minutes.
 
 ## Layout of the repository
 
