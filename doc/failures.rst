@@ -28,7 +28,7 @@ Ladder off at the operating point
   With the decouplers on the comparator side the taps still read 0.800 V for the first 40 ns. The controller's outputs are 0 at the operating point, so the ladder and its 13 pF step-tap decouplers started from VREF at the first time step and settled over hundreds of ns. The ladder and the step comparators are now enabled from PD by an inverter in the top level, so the string is biased at the operating point and starts as soon as PD falls.
 
 Loose charge tolerance
-  ``chgtol=1e-12`` halved the run time of the load step, but with it the alert comparator behind the ladder made wrong decisions with 24 mV of margin. A run of that pair alone over a slow VOUT ramp gave 0 wrong decisions of 74 at the default tolerance and 6 of 74 at ``chgtol=1e-13``: the tolerance is larger than the charge on the comparator's internal nodes, so it stops limiting their time steps. The default is back, and the load step costs about 105 CPU-seconds a 100 ns.
+  ``chgtol=1e-12`` halved the run time of the load step, but with it the alert comparator behind the ladder made wrong decisions with 24 mV of margin. A run of that pair alone over a slow VOUT ramp gave 0 wrong decisions of 74 at the default tolerance and 6 of 74 at ``chgtol=1e-13``: the tolerance is larger than the charge on the comparator's internal nodes, so it stops limiting their time steps. The default is back. A 250 ns run then cost about 105 CPU-seconds a 100 ns, and the whole 1.5 us load step took 44 CPU-minutes, because the loop's activity after the step cuts the time steps further.
 
 Control law in the loop model
   Three laws were run through the loop model's cases (``make loop-model``, static loads in 0.1 mA steps).
