@@ -24,7 +24,7 @@ First review
    * - R3: at light load fine dither starts the coarse loop
      - serious
      - unit 1 guarded by taps at -50/+60 mV, unit 8 moved on the alert alone at the top of the array
-     - loop model case (c) misses at every corner (1 mA limit-cycles at typical and fast_hot, no load never freezes); quiescent and wake benches open
+     - loop model case (c) misses at every corner at 1 mA, while no load freezes since the freeze span became three (``python3 -m alacrity.loop_model --quick``); quiescent bench at typical froze for about 40 ns only, wake bench 1157 ns at typical (both listed)
    * - R4: the freeze rule rarely fires
      - serious
      - freeze when the last eight fine codes span at most three units (the loop model's choice; two never froze at 1 mA on transistors), at the middle code; pinned at 0 with VOUT high for eight cycles
