@@ -101,8 +101,12 @@ def recovery(time, vout, step_start, band=15e-3, last=200e-9):
 
 
 def settled_error(time, vout, vref, last=200e-9):
-    """|settled VOUT - vref| (V)."""
-    return abs(settled_value(time, vout, last) - vref)
+    """Largest |VOUT - vref| over the last 200 ns of the run (V), so that ringing can't hide in a mean."""
+    time, vout = _check(time, vout)
+    if time[-1] - time[0] < last:
+        raise MeasureError(f"the run is shorter than the last {last:g} s")
+    inside = time >= time[-1] - last
+    return float(np.max(np.abs(vout[inside] - vref)))
 
 
 def wake_settle(time, vout, vref, pd_fall, band=35e-3):
@@ -130,6 +134,33 @@ def static_error(time, vout, vref, windows):
 def mean_current(time, current, start, stop):
     """Mean of a current over [start, stop] (A)."""
     return window_mean(time, current, start, stop)
+
+
+def quiescent_current(time, current, vout, c_out, start, stop, max_drift=5e-3, edge=20e-9):
+    """Mean supply current over [start, stop] less the charge put into the output capacitor (A).
+
+    VOUT is taken as its mean over the first and last 20 ns of the window, so that the freeze's
+    dither ripple does not enter. A window over which VOUT moves by more than max_drift is not a
+    rest state: the code is charging or discharging the capacitor, and no figure is given.
+    """
+    first = window_mean(time, vout, start, start + edge)
+    last = window_mean(time, vout, stop - edge, stop)
+    drift = last - first
+    if abs(drift) > max_drift:
+        raise MeasureError(f"VOUT moved {1e3 * drift:.1f} mV over the quiescent window")
+    charge_current = c_out * drift / (stop - start - edge)
+    return mean_current(time, current, start, stop) - charge_current
+
+
+def require_high(time, value, level, start, stop, what):
+    """Fail unless value stays above level over the whole of [start, stop]."""
+    time, value = _check(time, value)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{what}: window {start:g} to {stop:g} lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    edges = np.interp([start, stop], time, value)
+    if not np.any(inside) or np.min(value[inside]) <= level or np.min(edges) <= level:
+        raise MeasureError(f"{what}: not high over {start:g} to {stop:g}")
 
 
 def unit_steps(levels):

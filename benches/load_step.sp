@@ -33,14 +33,14 @@ rts1 ts1_src ts1 1k
 vts0 ts0_src 0 {vdd}
 rts0 ts0_src ts0 1k
 
-* load: 1 mA, then 1 to 10 mA in 50 ns at 400 ns
-iload vout 0 pwl(0 1m 400n 1m 450n 10m)
+* load: 1 mA, then 1 to 10 mA in 50 ns at 350 ns
+iload vout 0 pwl(0 1m 350n 1m 400n 10m)
 
 .ic v(vout)=0.8
 .option method=gear reltol=1e-3
 .save v(vout) v(frozen) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
 + v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
-.tran 0.1n 1.5u
+.tran 0.1n 1.2u
 
 .control
 set wr_singlescale

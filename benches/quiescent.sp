@@ -34,13 +34,13 @@ rts0 ts0_src ts0 1k
 
 .ic v(vout)=0.8
 .option method=gear reltol=1e-3
-.save i(vsupply) v(frozen)
+.save i(vsupply) v(frozen) v(vout)
 .tran 0.1n 700n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata quiescent.dat i(vsupply) v(frozen)
+wrdata quiescent.dat i(vsupply) v(frozen) v(vout)
 .endc
 .end

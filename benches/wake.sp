@@ -22,8 +22,9 @@ vts2 ts2 0 0
 vts1 ts1 0 0
 vts0 ts0 0 0
 
-* output discharged, 1 mA load from the start
-iload vout 0 1m
+* output discharged, 1 mA load from the start; the sink collapses below about 100 mV, as a
+* real load does, instead of driving VOUT negative while PD is high
+bload vout 0 i=1m*tanh(max(v(vout),0)/50m)
 .ic v(vout)=0
 .option method=gear reltol=1e-3
 .save v(vout) v(frozen)

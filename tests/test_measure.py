@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from alacrity import measure  # noqa: E402
 import load_step  # noqa: E402
+import quiescent  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -63,6 +64,22 @@ def test_settled_error_sign_free():
     time = np.linspace(0, 1e-6, 1001)
     assert measure.settled_error(time, np.full_like(time, 0.81), 0.8) == pytest.approx(0.01)
     assert measure.settled_error(time, np.full_like(time, 0.78), 0.8) == pytest.approx(0.02)
+
+
+def test_settled_error_is_the_largest_deviation():
+    print("settled error of a ring around the reference, and of a late spike either way")
+    time = np.linspace(0, 1e-6, 10001)
+    ring = 0.8 + 0.02 * np.sin(2 * np.pi * 10e6 * time)
+    assert measure.settled_error(time, ring, 0.8) == pytest.approx(0.02, rel=1e-3)
+    spike = np.full_like(time, 0.805)
+    spike[9000] = 0.77
+    assert measure.settled_error(time, spike, 0.8) == pytest.approx(0.03)
+    spike[9000] = 0.84
+    assert measure.settled_error(time, spike, 0.8) == pytest.approx(0.04)
+    # a spike before the last 200 ns does not count
+    early = np.full_like(time, 0.805)
+    early[7000] = 0.7
+    assert measure.settled_error(time, early, 0.8) == pytest.approx(0.005)
 
 
 def test_wake_settle_known_time():
@@ -130,13 +147,62 @@ def test_load_step_file_known_answer():
     print("load step figures from a known waveform file")
     values = load_step.figures(CASES / "load_step_known.dat", 1.2, 0.8)
     assert values["undershoot_mv"] == pytest.approx(90.0, abs=0.5)
-    assert values["settled_error_mv"] == pytest.approx(10.0, abs=0.1)
+    # 0.79 V settled, plus the exponential's tail at the start of the last 200 ns (1.0 us)
+    assert values["settled_error_mv"] == pytest.approx(10.0 + 80.0 * np.exp(-620 / 100), abs=0.01)
     assert values["recovery_ns"] == pytest.approx(30 + 100 * np.log(80 / 15), abs=2.5)
     assert values["coarse_moves"] == 1
     assert values["coarse_code_after"] == 4
-    # FROZEN is high from the start to 399 ns in this file, so the first freeze counted is the release
-    assert values["first_freeze_ns"] == pytest.approx(20.0, abs=1.0)
-    assert values["frozen_at_step"] == 0
+    assert values["first_freeze_ns"] == pytest.approx(150.0, abs=1.0)
+
+
+def test_load_step_ringing_counts_its_peak():
+    print("a load step that rings 20 mV around 0.79 V settles 30 mV off, not 10")
+    values = load_step.figures(CASES / "load_step_ringing.dat", 1.2, 0.8)
+    assert values["settled_error_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_load_step_froze_once_fails():
+    print("a run that froze once and unfroze before the step gives no figure")
+    with pytest.raises(measure.MeasureError):
+        load_step.figures(CASES / "load_step_froze_once.dat", 1.2, 0.8)
+
+
+def test_load_step_not_frozen_at_end_fails():
+    print("a run that did not freeze again after the step gives no figure")
+    with pytest.raises(measure.MeasureError):
+        load_step.figures(CASES / "load_step_not_frozen_at_end.dat", 1.2, 0.8)
+
+
+def test_quiescent_known_answer():
+    print("quiescent current of a frozen window at rest, and with VOUT drifting 3 mV down")
+    values = quiescent.figures(CASES / "quiescent_rest.dat", 1.2, 0.8)
+    assert values["iq_ua"] == pytest.approx(150.0, abs=0.5)
+    # 200 pF losing 3 mV in 200 ns is 3 uA that the bleeder took from the capacitor
+    values = quiescent.figures(CASES / "quiescent_drifting.dat", 1.2, 0.8)
+    assert values["iq_ua"] == pytest.approx(153.0, abs=0.2)
+
+
+def test_quiescent_charging_window_fails():
+    print("a window in which VOUT charges 20 mV is no quiescent state")
+    with pytest.raises(measure.MeasureError):
+        quiescent.figures(CASES / "quiescent_charging.dat", 1.2, 0.8)
+
+
+def test_quiescent_unfrozen_inside_window_fails():
+    print("a window that FROZEN does not cover gives no figure")
+    with pytest.raises(measure.MeasureError):
+        quiescent.figures(CASES / "quiescent_unfrozen.dat", 1.2, 0.8)
+
+
+def test_quiescent_charge_accounting_both_signs():
+    print("charge accounting subtracts charging and adds discharging")
+    time = np.linspace(0, 200e-9, 2001)
+    current = np.full_like(time, 100e-6)
+    up = 0.8 + 20e3 * time
+    down = 0.8 - 20e3 * time
+    # 4 mV over 200 ns into 200 pF is 4 uA
+    assert measure.quiescent_current(time, current, up, 200e-12, 0, 200e-9) == pytest.approx(96e-6, rel=1e-3)
+    assert measure.quiescent_current(time, current, down, 200e-12, 0, 200e-9) == pytest.approx(104e-6, rel=1e-3)
 
 
 def test_load_step_not_frozen_fails():

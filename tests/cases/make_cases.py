@@ -20,20 +20,53 @@ def write(name, columns):
 
 
 def load_step():
-    """0.80 V, dip of 90 mV at 430 ns, back to 0.79 V with a 100 ns time constant."""
-    time = np.linspace(0, 1.5e-6, 751)
+    """0.80 V, dip of 90 mV at 380 ns, back to 0.79 V with a 100 ns time constant.
+
+    FROZEN is high from 150 ns until just after the step and again from 900 ns to the end.
+    """
+    time = np.linspace(0, 1.2e-6, 1201)
     vout = np.full_like(time, 0.80)
-    after = time >= 400e-9
-    dip = np.where(time < 430e-9, -0.09 * (time - 400e-9) / 30e-9, -0.09)
-    settle = -0.01 + (-0.08) * np.exp(-(time - 430e-9) / 100e-9)
-    vout[after] = 0.80 + np.where(time[after] < 430e-9, dip[after], settle[after])
-    frozen = np.where(time < 399e-9, 1.2, 0.0)
-    count = np.where(time < 420e-9, 0, np.where(time < 423e-9, 3, np.where(time < 600e-9, 5, 4)))
+    after = time >= 350e-9
+    dip = np.where(time < 380e-9, -0.09 * (time - 350e-9) / 30e-9, -0.09)
+    settle = -0.01 + (-0.08) * np.exp(-(time - 380e-9) / 100e-9)
+    vout[after] = 0.80 + np.where(time[after] < 380e-9, dip[after], settle[after])
+    frozen = np.where(((time >= 150e-9) & (time < 352e-9)) | (time >= 900e-9), 1.2, 0.0)
+    count = np.where(time < 370e-9, 0, np.where(time < 373e-9, 3, np.where(time < 550e-9, 5, 4)))
     columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen}
     for k in range(1, 9):
         columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
     write("load_step_known.dat", columns)
     write("load_step_not_frozen.dat", {**columns, "v(frozen)": np.zeros_like(time)})
+    # froze once after the release, unfroze 50 ns before the step and stayed so
+    once = np.where((time >= 100e-9) & (time < 300e-9), 1.2, 0.0)
+    write("load_step_froze_once.dat", {**columns, "v(frozen)": once})
+    # frozen before the step, never again after it
+    write("load_step_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < 352e-9, 1.2, 0.0)})
+    # settled but ringing: 20 mV of 10 MHz around 0.79 V over the whole run after 600 ns
+    ringing = vout.copy()
+    late = time >= 600e-9
+    ringing[late] = 0.79 + 0.02 * np.sin(2 * np.pi * 10e6 * (time[late] - 600e-9))
+    write("load_step_ringing.dat", {**columns, "v(vout)": ringing})
+
+
+def quiescent():
+    """A frozen no-load window at 150 uA, once at rest and once with VOUT charging 20 mV over it."""
+    time = np.linspace(0, 700e-9, 1401)
+    frozen = np.where(time >= 300e-9, 1.2, 0.0)
+    current = np.full_like(time, -150e-6)
+    # at rest, with 4 ns of 2 mV dither ripple
+    rest = 0.8 + 0.002 * ((time % 8e-9) < 4e-9)
+    write("quiescent_rest.dat", {"time": time, "i(vsupply)": current, "v(frozen)": frozen, "v(vout)": rest})
+    # VOUT charging at 100 mV/us: 200 pF takes 20 uA more from VIN
+    charging = 0.78 + 0.1e6 * np.clip(time - 500e-9, 0, None)
+    write("quiescent_charging.dat", {"time": time, "i(vsupply)": current - 20e-6, "v(frozen)": frozen,
+                                     "v(vout)": charging})
+    # VOUT drifting 3 mV down over the window: the bleeder drew 3 uA from the capacitor, not from VIN
+    drifting = 0.8 - 15e3 * np.clip(time - 500e-9, 0, None)
+    write("quiescent_drifting.dat", {"time": time, "i(vsupply)": current, "v(frozen)": frozen, "v(vout)": drifting})
+    # unfrozen for 10 ns inside the window
+    blip = np.where((time >= 600e-9) & (time < 610e-9), 0.0, frozen)
+    write("quiescent_unfrozen.dat", {"time": time, "i(vsupply)": current, "v(frozen)": blip, "v(vout)": rest})
 
 
 def garbled():
@@ -44,4 +77,5 @@ def garbled():
 
 if __name__ == "__main__":
     load_step()
+    quiescent()
     garbled()
