@@ -2,15 +2,16 @@
 
 * coarse slice: three tapered stages and a 32-finger switch
 .subckt power_coarse_slice VIN VSS VOUT ON
-* stage 1, minimum input load for the controller's bridge
+* stages skewed for the turn-on edge (ON rising, gate falling), which the step timing depends on
+* stage 1, small input load for the controller's bridge; NMOS 2x the table base for the falling n1
 xp1 n1 ON VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ inverter_delay table base size
-xn1 n1 ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* stage 2, taper 4 (fan-out 4 from inverter_delay table)
-xp2 n2 n1 VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2
-xn2 n2 n1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* stage 3, taper 4 again, drives about 35 fF of switch gate plus wire
-xp3 gate n2 VIN VIN sg13_lv_pmos w=16u l=0.13u ng=8
-xn3 gate n2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+xn1 n1 ON VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ skewed: n1 falls on turn-on
+* stage 2, PMOS taper 6 for the rising n2, NMOS minimum for the slower turn-off
+xp2 n2 n1 VIN VIN sg13_lv_pmos w=6u l=0.13u ng=3  $ skewed: n2 rises on turn-on
+xn2 n2 n1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ turn-off only
+* stage 3, NMOS 16 um pulls about 50 fF of switch gate and wire low; PMOS sized for turn-off
+xn3 gate n2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ skewed: gate falls on turn-on
+xp3 gate n2 VIN VIN sg13_lv_pmos w=8u l=0.13u ng=4  $ turn-off within about 150 ps
 * 32 fingers of 0.55 um: 2.04 mA at 0.7 V, slow_cold (pmos_switch table, 63.7 uA a finger)
 xsw VOUT gate VIN VIN sg13_lv_pmos w=17.6u l=0.13u ng=32
 cgate gate VSS 20f  $ wire estimate
