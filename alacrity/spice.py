@@ -54,16 +54,19 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, corner_name="typical", includes=(), timeout=900):
+def run(deck, folder, corner_name="typical", includes=(), timeout=900, seed=None):
     """Run one deck in its own folder at one corner; return the log text.
 
     The deck is the body only: title, corner header and includes are added here.
+    With a seed the corner's mismatch models are used, with that seed.
     Raises RuntimeError when ngspice fails or reports an error.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    text = f"* {folder.name} at {corner_name}\n" + header(corner_name)
+    text = f"* {folder.name} at {corner_name}\n" + header(corner_name, mismatch=seed is not None)
+    if seed is not None:
+        text += f".option seed={seed}\n"
     for path in includes:
         text += f".include {pathlib.Path(path).resolve()}\n"
     text += deck
@@ -105,14 +108,19 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder")
+    parser.add_argument("--cells", help="comma-separated cell files to include (default: every cell)")
+    parser.add_argument("--seed", type=int, help="mismatch models with this seed")
     args = parser.parse_args()
     deck = pathlib.Path(args.deck)
     folder = args.folder or ROOT / "build" / "blocks" / f"{deck.stem}.{args.corner}"
     body = deck.read_text()
     body = body.split("\n", 1)[1] if body.startswith("*") else body
-    cells = sorted((ROOT / "cells").glob("*.sp"))
+    if args.cells:
+        cells = [ROOT / "cells" / f"{name}.sp" for name in args.cells.split(",")]
+    else:
+        cells = sorted((ROOT / "cells").glob("*.sp"))
     print(f"running {deck} at {args.corner} in {folder}")
-    log = run(body, folder, args.corner, includes=cells)
+    log = run(body, folder, args.corner, includes=cells, seed=args.seed)
     for name, value in figures(log).items():
         print(f"{name} = {value:g}")
 
