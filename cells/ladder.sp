@@ -1,166 +1,167 @@
 * reference ladder of AlacrityRail
 
-* one 10 mV segment: 869 ohm at 11.5 uA, rppd 260 ohm/sq (kit res_typ), w 1 um for matching
-.subckt ladder_seg a b bn
-xr a b bn rppd w=1u l=3.11u
-.ends ladder_seg
-
-* four segments in series, same unit so top and bottom track the taps
-.subckt ladder_seg4 a b bn
-x1 a n1 bn ladder_seg
-x2 n1 n2 bn ladder_seg
-x3 n2 n3 bn ladder_seg
-x4 n3 b bn ladder_seg
-.ends ladder_seg4
-
-* static inverter for select complements; minimum size, it only drives two gates
-.subckt ladder_inv VIN VSS a y
-xp y a VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
-xn y a VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends ladder_inv
-
-* 2:1 transmission-gate selector, y = a1 when s = 1
-* 4 um each: about 1 kohm at 0.8 V (PMOS carries it)
-.subckt ladder_mux2 VIN VSS s a0 a1 y
-xi VIN VSS s sb ladder_inv
-xn0 a0 sb y VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xp0 a0 s y VIN sg13_lv_pmos w=4u l=0.13u ng=2
-xn1 a1 s y VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xp1 a1 sb y VIN sg13_lv_pmos w=4u l=0.13u ng=2
-.ends ladder_mux2
-
-* alert tap selector with its own decoupler
-* 300 um2 = 2 pF on the comparator side: the alert input pair (40 fF) kicked 15 fF by 0.3 V in the
-* first top-level run; 2 pF holds the kick near 5 mV and refills from the string in about 16 ns
-.subckt ladder_alert_mux VIN VSS s a0 a1 y
-xm VIN VSS s a0 a1 y ladder_mux2
-xcy VSS y VSS VSS sg13_lv_pmos w=30u l=10u ng=3
-.ends ladder_alert_mux
-
-* step tap selector: 45 um2 = 0.3 pF holds the small step pair's kick near 5 mV,
-* and shares only 2 % of a tap change with the 13 pF tap decouplers when DIR flips
-.subckt ladder_step_mux VIN VSS s a0 a1 y
-xm VIN VSS s a0 a1 y ladder_mux2
-xcy VSS y VSS VSS sg13_lv_pmos w=9u l=5u ng=1
-.ends ladder_step_mux
-
-* tap decoupling: lv PMOS in accumulation (well and diffusions at VSS), 6.5 to 8.7 fF/um2 at 0.7 to 0.9 V,
-* 0.06 pA/um2 gate leakage (lv NMOS in inversion leaks 24 pA/um2, 170 pA/um2 hot: too much for the string);
-* 2000 um2 = 13 pF: a 10 fF comparator input kicked by the full VIN swing moves the tap by 0.9 mV
-.subckt ladder_decap t VSS
-xc VSS t VSS VSS sg13_lv_pmos w=200u l=10u ng=20
-.ends ladder_decap
-
-.subckt ladder VIN VSS VREF VOUT EN DIR EMG_UP EMG_DN V_UP V_DN STEP_REF1 STEP_REF2 STEP_REF3 STEP_REF4 STEP_REF5 STEP_REF6 STEP_REF7
+.subckt ladder VIN VSS VREF VOUT EN V_UP V_DN EMG_UP EMG_DN FINE_UP FINE_DN STEP_LO1 STEP_LO2 STEP_LO3
++ STEP_LO4 STEP_LO5 STEP_LO6 STEP_LO7 STEP_HI1 STEP_HI2 STEP_HI3 STEP_HI4 STEP_HI5 STEP_HI6 STEP_HI7
 
 * enable
-xien VIN VSS EN enb ladder_inv
-* 10 um: 185 ohm on (tables/pmos_switch_typical.csv, 0.55 um gives 3.4 kohm), 0.5 % of the upper half
-xpen VIN enb top VIN sg13_lv_pmos w=10u l=0.13u ng=2
-* 4 um: about 100 ohm on, 0.15 % of the lower half
+* minimum inverter: drives one 4 um gate
+xpi enb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
+xni enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* 4 um: about 450 ohm, 6.0 mV of the upper half; lifts the top end and its caps in about 1 ns
+xpen top enb VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1
+* 4 um: about 120 ohm, 1.6 mV of the lower half; pulls the bottom end down in under 1 ns
 xnen bot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* upper half: 40 segments, 0.4 V at 11.5 uA typical; taps scale with VIN - VREF
-xtop1 top u1 VSS ladder_seg4
-xtop2 u1 u2 VSS ladder_seg4
-xtop3 u2 u3 VSS ladder_seg4
-xtop4 u3 u4 VSS ladder_seg4
-xtop5 u4 u5 VSS ladder_seg4
-xtop6 u5 u6 VSS ladder_seg4
-xtop7 u6 tp120 VSS ladder_seg4
-xsp12 tp120 tp110 VSS ladder_seg
-xsp11 tp110 tp100 VSS ladder_seg
-xsp10 tp100 tp90 VSS ladder_seg
-xsp9 tp90 tp80 VSS ladder_seg
-xsp8 tp80 tp70 VSS ladder_seg
-xsp7 tp70 tp60 VSS ladder_seg
-xsp6 tp60 tp50 VSS ladder_seg
-xsp5 tp50 tp40 VSS ladder_seg
-xsp4 tp40 tp30 VSS ladder_seg
-xsp3 tp30 tp20 VSS ladder_seg
-xsp2 tp20 tp10 VSS ladder_seg
-xsp1 tp10 VREF VSS ladder_seg
+* upper string
+* 13.33 uA at typical, 1.3 % under the lower string, so VREF's net current is about 1.9 uA at either VIN end;
+* the taps scale with VIN - VREF (+-15 % over 1.14 to 1.26 V); rppd w = 1 um throughout for matching
+* (0.01 um width sigma is 1 %); l from 70 ohm of ends + 257 ohm/um
+* 12 mV, 900 ohm
+xru1 FINE_UP VREF VSS rppd w=1u l=3.23u
+* 6 mV, 450 ohm
+xru2 V_UP FINE_UP VSS rppd w=1u l=1.48u
+* 42 mV, 3150 ohm
+xru3 STEP_HI1 V_UP VSS rppd w=1u l=11.99u
+* 10 mV, 751 ohm
+xru4 STEP_HI2 STEP_HI1 VSS rppd w=1u l=2.65u
+* 10 mV, 751 ohm
+xru5 STEP_HI3 STEP_HI2 VSS rppd w=1u l=2.65u
+* 10 mV, 751 ohm
+xru6 STEP_HI4 STEP_HI3 VSS rppd w=1u l=2.65u
+* 10 mV, 751 ohm
+xru7 STEP_HI5 STEP_HI4 VSS rppd w=1u l=2.65u
+* 10 mV, 751 ohm
+xru8 STEP_HI6 STEP_HI5 VSS rppd w=1u l=2.65u
+* 10 mV, 751 ohm
+xru9 STEP_HI7 STEP_HI6 VSS rppd w=1u l=2.65u
+* 80 mV, 6001 ohm
+xru10 EMG_UP STEP_HI7 VSS rppd w=1u l=23.09u
+* 194 mV to the enable, sets the upper current, 14553 ohm
+xru11 top EMG_UP VSS rppd w=1u l=56.39u
 
-* lower half: 80 segments, 0.8 V at 11.5 uA typical, balances the upper half at typical
-xsn1 VREF tn10 VSS ladder_seg
-xsn2 tn10 tn20 VSS ladder_seg
-xsn3 tn20 tn30 VSS ladder_seg
-xsn4 tn30 tn40 VSS ladder_seg
-xsn5 tn40 tn50 VSS ladder_seg
-xsn6 tn50 tn60 VSS ladder_seg
-xsn7 tn60 tn70 VSS ladder_seg
-xsn8 tn70 tn80 VSS ladder_seg
-xsn9 tn80 tn90 VSS ladder_seg
-xsn10 tn90 tn100 VSS ladder_seg
-xsn11 tn100 tn110 VSS ladder_seg
-xsn12 tn110 tn120 VSS ladder_seg
-xbot1 tn120 d1 VSS ladder_seg4
-xbot2 d1 d2 VSS ladder_seg4
-xbot3 d2 d3 VSS ladder_seg4
-xbot4 d3 d4 VSS ladder_seg4
-xbot5 d4 d5 VSS ladder_seg4
-xbot6 d5 d6 VSS ladder_seg4
-xbot7 d6 d7 VSS ladder_seg4
-xbot8 d7 d8 VSS ladder_seg4
-xbot9 d8 d9 VSS ladder_seg4
-xbot10 d9 d10 VSS ladder_seg4
-xbot11 d10 d11 VSS ladder_seg4
-xbot12 d11 d12 VSS ladder_seg4
-xbot13 d12 d13 VSS ladder_seg4
-xbot14 d13 d14 VSS ladder_seg4
-xbot15 d14 d15 VSS ladder_seg4
-xbot16 d15 d16 VSS ladder_seg4
-xbot17 d16 bot VSS ladder_seg4
+* lower string
+* 13.50 uA at typical: taps are ratios of VREF; EMG_DN's Thevenin resistance (0.15 V / I) wants more
+* current, VREF's net current at the VIN ends (0.15 x I) less
+* 12 mV, 890 ohm
+xrd1 VREF FINE_DN VSS rppd w=1u l=3.19u
+* 6 mV, 445 ohm
+xrd2 FINE_DN V_DN VSS rppd w=1u l=1.46u
+* 32 mV, 2371 ohm
+xrd3 V_DN STEP_LO1 VSS rppd w=1u l=8.96u
+* 10 mV, 741 ohm
+xrd4 STEP_LO1 STEP_LO2 VSS rppd w=1u l=2.61u
+* 10 mV, 741 ohm
+xrd5 STEP_LO2 STEP_LO3 VSS rppd w=1u l=2.61u
+* 10 mV, 741 ohm
+xrd6 STEP_LO3 STEP_LO4 VSS rppd w=1u l=2.61u
+* 10 mV, 741 ohm
+xrd7 STEP_LO4 STEP_LO5 VSS rppd w=1u l=2.61u
+* 10 mV, 741 ohm
+xrd8 STEP_LO5 STEP_LO6 VSS rppd w=1u l=2.61u
+* 10 mV, 741 ohm
+xrd9 STEP_LO6 STEP_LO7 VSS rppd w=1u l=2.61u
+* 90 mV, 6666 ohm
+xrd10 STEP_LO7 EMG_DN VSS rppd w=1u l=25.68u
+* 598 mV to the enable, sets the lower current, 44325 ohm
+xrd11 EMG_DN bot VSS rppd w=1u l=172.31u
 
-* VREF decoupling: the fine comparator's low-offset pair kicked VREF by 200 mV with the string alone;
-* 26 pF holds it near 2 mV and settles through the 1 kohm reference source in 26 ns, inside the 40 ns fine period
-xdcref1 VREF VSS ladder_decap
-xdcref2 VREF VSS ladder_decap
+* VREF decoupling
+* 20 pF in three tiles under the 75 um limit: holds the fine comparator's kick
+xcr1 VREF VSS cap_cmim w=66.6u l=66.6u
+xcr2 VREF VSS cap_cmim w=66.6u l=66.6u
+xcr3 VREF VSS cap_cmim w=66.6u l=66.6u
 
-* alert taps: +-20 mV, +-100 mV in emergency
-* decoupled after the selector, so these taps start up with the string alone
-xselup VIN VSS EMG_UP tp20 tp100 V_UP ladder_alert_mux
-xseldn VIN VSS EMG_DN tn20 tn100 V_DN ladder_alert_mux
-* wire estimate: 100 um of M2 to each alert comparator
-cwup V_UP VSS 15f
-cwdn V_DN VSS 15f
+* tap decoupling, compensated divider
+* each tap's cap splits between VSS and its half's switched end (top or bot) in the ratio of its resistors,
+* so the taps jump to their values when the ends switch (a plain 1 pF to VSS took about 200 ns to settle);
+* at least 1 pF of cap_cmim a tap, more where the end-side tile would fall under the 7 um minimum;
+* the comparator input (10 fF) and the wire (10 fF) are counted on the VSS side
+* FINE_UP: +12 mV, 2.50 pF with its loads, 3.0 % on the top end
+xct_fine_up FINE_UP top cap_cmim w=7.07u l=7.07u
+xcs_fine_up FINE_UP VSS cap_cmim w=39.98u l=39.98u
+* V_UP: +18 mV, 1.70 pF with its loads, 4.6 % on the top end
+xct_v_up V_UP top cap_cmim w=7.14u l=7.14u
+xcs_v_up V_UP VSS cap_cmim w=32.63u l=32.63u
+* STEP_HI1: +60 mV, 1.03 pF with its loads, 15.2 % on the top end
+xct_step_hi1 STEP_HI1 top cap_cmim w=10.17u l=10.17u
+xcs_step_hi1 STEP_HI1 VSS cap_cmim w=23.8u l=23.8u
+* STEP_HI2: +70 mV, 1.03 pF with its loads, 17.8 % on the top end
+xct_step_hi2 STEP_HI2 top cap_cmim w=10.99u l=10.99u
+xcs_step_hi2 STEP_HI2 VSS cap_cmim w=23.43u l=23.43u
+* STEP_HI3: +80 mV, 1.03 pF with its loads, 20.3 % on the top end
+xct_step_hi3 STEP_HI3 top cap_cmim w=11.75u l=11.75u
+xcs_step_hi3 STEP_HI3 VSS cap_cmim w=23.05u l=23.05u
+* STEP_HI4: +90 mV, 1.03 pF with its loads, 22.8 % on the top end
+xct_step_hi4 STEP_HI4 top cap_cmim w=12.47u l=12.47u
+xcs_step_hi4 STEP_HI4 VSS cap_cmim w=22.67u l=22.67u
+* STEP_HI5: +100 mV, 1.03 pF with its loads, 25.4 % on the top end
+xct_step_hi5 STEP_HI5 top cap_cmim w=13.15u l=13.15u
+xcs_step_hi5 STEP_HI5 VSS cap_cmim w=22.29u l=22.29u
+* STEP_HI6: +110 mV, 1.03 pF with its loads, 27.9 % on the top end
+xct_step_hi6 STEP_HI6 top cap_cmim w=13.79u l=13.79u
+xcs_step_hi6 STEP_HI6 VSS cap_cmim w=21.89u l=21.89u
+* STEP_HI7: +120 mV, 1.03 pF with its loads, 30.5 % on the top end
+xct_step_hi7 STEP_HI7 top cap_cmim w=14.41u l=14.41u
+xcs_step_hi7 STEP_HI7 VSS cap_cmim w=21.49u l=21.49u
+* EMG_UP: +200 mV, 1.03 pF with its loads, 50.8 % on the top end
+xct_emg_up EMG_UP top cap_cmim w=18.62u l=18.62u
+xcs_emg_up EMG_UP VSS cap_cmim w=17.97u l=17.97u
+* FINE_DN: -12 mV, 5.00 pF with its loads, 1.5 % on the bottom end
+xcb_fine_dn FINE_DN bot cap_cmim w=7.03u l=7.03u
+xcs_fine_dn FINE_DN VSS cap_cmim w=57.13u l=57.13u
+* V_DN: -18 mV, 3.35 pF with its loads, 2.3 % on the bottom end
+xcb_v_dn V_DN bot cap_cmim w=7.05u l=7.05u
+xcs_v_dn V_DN VSS cap_cmim w=46.53u l=46.53u
+* STEP_LO1: -50 mV, 1.20 pF with its loads, 6.3 % on the bottom end
+xcb_step_lo1 STEP_LO1 bot cap_cmim w=7.03u l=7.03u
+xcs_step_lo1 STEP_LO1 VSS cap_cmim w=27.09u l=27.09u
+* STEP_LO2: -60 mV, 1.03 pF with its loads, 7.5 % on the bottom end
+xcb_step_lo2 STEP_LO2 bot cap_cmim w=7.13u l=7.13u
+xcs_step_lo2 STEP_LO2 VSS cap_cmim w=24.88u l=24.88u
+* STEP_LO3: -70 mV, 1.03 pF with its loads, 8.8 % on the bottom end
+xcb_step_lo3 STEP_LO3 bot cap_cmim w=7.71u l=7.71u
+xcs_step_lo3 STEP_LO3 VSS cap_cmim w=24.71u l=24.71u
+* STEP_LO4: -80 mV, 1.03 pF with its loads, 10.0 % on the bottom end
+xcb_step_lo4 STEP_LO4 bot cap_cmim w=8.24u l=8.24u
+xcs_step_lo4 STEP_LO4 VSS cap_cmim w=24.53u l=24.53u
+* STEP_LO5: -90 mV, 1.03 pF with its loads, 11.3 % on the bottom end
+xcb_step_lo5 STEP_LO5 bot cap_cmim w=8.75u l=8.75u
+xcs_step_lo5 STEP_LO5 VSS cap_cmim w=24.36u l=24.36u
+* STEP_LO6: -100 mV, 1.03 pF with its loads, 12.5 % on the bottom end
+xcb_step_lo6 STEP_LO6 bot cap_cmim w=9.22u l=9.22u
+xcs_step_lo6 STEP_LO6 VSS cap_cmim w=24.18u l=24.18u
+* STEP_LO7: -110 mV, 1.03 pF with its loads, 13.8 % on the bottom end
+xcb_step_lo7 STEP_LO7 bot cap_cmim w=9.67u l=9.67u
+xcs_step_lo7 STEP_LO7 VSS cap_cmim w=24.0u l=24.0u
+* EMG_DN: -200 mV, 1.20 pF with its loads, 25.1 % on the bottom end
+* (1.2 pF against 11.6 kohm: a kick decays to 72 % of Q / 1 pF in 2 ns, at the 10 kohm, 1 pF design point to 82 %)
+xcb_emg_dn EMG_DN bot cap_cmim w=14.1u l=14.1u
+xcs_emg_dn EMG_DN VSS cap_cmim w=24.16u l=24.16u
 
-* ---- step taps, from the loop model (lower -50 mV and upper +60 mV for unit 1, 10 mV further out each unit) ----
-* xstepK: DIR = 1 selects the lower tap (a0 = upper, a1 = lower)
-xstep1 VIN VSS DIR tp60 tn50 STEP_REF1 ladder_step_mux
-xstep2 VIN VSS DIR tp70 tn60 STEP_REF2 ladder_step_mux
-xstep3 VIN VSS DIR tp80 tn70 STEP_REF3 ladder_step_mux
-xstep4 VIN VSS DIR tp90 tn80 STEP_REF4 ladder_step_mux
-xstep5 VIN VSS DIR tp100 tn90 STEP_REF5 ladder_step_mux
-xstep6 VIN VSS DIR tp110 tn100 STEP_REF6 ladder_step_mux
-xstep7 VIN VSS DIR tp120 tn110 STEP_REF7 ladder_step_mux
-* one decoupler on every step tap, so a DIR change shares 2 % of the tap step
-xdcp60 tp60 VSS ladder_decap
-xdcp70 tp70 VSS ladder_decap
-xdcp80 tp80 VSS ladder_decap
-xdcp90 tp90 VSS ladder_decap
-xdcp100 tp100 VSS ladder_decap
-xdcp110 tp110 VSS ladder_decap
-xdcp120 tp120 VSS ladder_decap
-xdcn50 tn50 VSS ladder_decap
-xdcn60 tn60 VSS ladder_decap
-xdcn70 tn70 VSS ladder_decap
-xdcn80 tn80 VSS ladder_decap
-xdcn90 tn90 VSS ladder_decap
-xdcn100 tn100 VSS ladder_decap
-xdcn110 tn110 VSS ladder_decap
-* ---- end of step taps ----
+* wire estimate: 100 um of M2 to each comparator input
+cw_fine_up FINE_UP VSS 10f
+cw_v_up V_UP VSS 10f
+cw_step_hi1 STEP_HI1 VSS 10f
+cw_step_hi2 STEP_HI2 VSS 10f
+cw_step_hi3 STEP_HI3 VSS 10f
+cw_step_hi4 STEP_HI4 VSS 10f
+cw_step_hi5 STEP_HI5 VSS 10f
+cw_step_hi6 STEP_HI6 VSS 10f
+cw_step_hi7 STEP_HI7 VSS 10f
+cw_emg_up EMG_UP VSS 10f
+cw_fine_dn FINE_DN VSS 10f
+cw_v_dn V_DN VSS 10f
+cw_step_lo1 STEP_LO1 VSS 10f
+cw_step_lo2 STEP_LO2 VSS 10f
+cw_step_lo3 STEP_LO3 VSS 10f
+cw_step_lo4 STEP_LO4 VSS 10f
+cw_step_lo5 STEP_LO5 VSS 10f
+cw_step_lo6 STEP_LO6 VSS 10f
+cw_step_lo7 STEP_LO7 VSS 10f
+cw_emg_dn EMG_DN VSS 10f
 
-* wire estimate: 100 um of M2 to each step comparator
-cws1 STEP_REF1 VSS 15f
-cws2 STEP_REF2 VSS 15f
-cws3 STEP_REF3 VSS 15f
-cws4 STEP_REF4 VSS 15f
-cws5 STEP_REF5 VSS 15f
-cws6 STEP_REF6 VSS 15f
-cws7 STEP_REF7 VSS 15f
-
-* bleeder: 80 kohm, 10 uA at VOUT = 0.8 V, above the PMOS array's off-leakage hot
+* bleeder
+* 80 kohm: 10 uA at VOUT = 0.8 V, above the PMOS array's off-leakage hot
 xrbl VOUT bl VSS rppd w=0.5u l=157u
 * 1 um: about 400 ohm on, 0.5 % of the bleeder
 xnbl bl EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
