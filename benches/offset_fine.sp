@@ -27,8 +27,9 @@ Rs1 ns1 sel1 1k
 Vs2 ns2 0 PWL(0 0 120.5n 0 120.6n {vdd})
 Rs2 ns2 sel2 1k
 * one search node per pair: each decision after the fourth moves it by
-* +-d0/2^i in the low phase (up when OUT = 1, INN below the trip level)
-Vwin nwin 0 PULSE(0 1 4.2n 10p 10p 0.98n 4n)
+* +-d0/2^i 1.2 ns after its edge (up when OUT = 1, INN below the trip
+* level), leaving the preamp 2.8 ns to settle before the next edge
+Vwin nwin 0 PULSE(0 1 3.2n 10p 10p 0.98n 4n)
 .param d0=8m d12=16m
 .func sgn() {(v(out) > 0.5*v(vin)) ? 1 : -1}
 .func step(n0, d) {((time > (2n + 4n*(n0+4))) && (time < (2n + 4n*(n0+15)))) ? d/pow(2, floor((time - 2n)/4n) - (n0+4)) : 0}
