@@ -41,8 +41,8 @@ XRlb VIN op VSS rppd w=0.5u l=36u  $ matched
 XMlt ft ck VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ tail, regeneration well within 1 ns
 XMla xa op ft VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 2 um2, 3.9 mV pair, divided by the preamp gain
 XMlb xb on ft VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ matched
-XMna ya yb xa VSS sg13_lv_nmos w=2u l=0.4u ng=1  $ cross-coupled, 0.8 um2: its offset reaches the input
-XMnb yb ya xb VSS sg13_lv_nmos w=2u l=0.4u ng=1  $ matched
+XMna ya yb xa VSS sg13_lv_nmos w=4u l=0.4u ng=2  $ cross-coupled, 1.6 um2: its offset reaches the input
+XMnb yb ya xb VSS sg13_lv_nmos w=4u l=0.4u ng=2  $ matched
 XMpa ya yb VIN VIN sg13_lv_pmos w=2u l=0.4u ng=1  $ cross-coupled, 0.8 um2
 XMpb yb ya VIN VIN sg13_lv_pmos w=2u l=0.4u ng=1  $ matched
 XMra ya ck VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1  $ precharge in 2 ns
