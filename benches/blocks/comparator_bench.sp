@@ -20,8 +20,35 @@ Vckdn nckdn 0 PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
 Rckdn nckdn ckdn 50
 Vckup nckup 0 PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
 Rckup nckup ckup 50
-Vckst nckst 0 PULSE(0 {vdd} 1n 50p 50p 0.55n 2n)
-Rckst nckst ckst 50
+* step strobe, high until DONE as the controller's; none from 14.3 to 24.3 ns for the static current
+Vgo ngo 0 PULSE(0 {vdd} 1n 30p 30p 100p 2n)
+Bgo ngog 0 V = v(ngo)*(1 - u(v(nen) - 0.5*{vdd})*u(24.3n - time)*u(time - 14.3n))
+Rgo ngog go 50
+Vto nton 0 PULSE(0 {vdd} 1.6n 30p 30p 100p 2n)
+Bto nto 0 V = v(nton)*u(0.5*{vdd} - v(nen))
+Rto nto tod 50
+* DONE delay, four inverters
+XMb1 db1 donest vsup vsup sg13_lv_pmos w=0.3u l=0.13u ng=1  $ minimum, DONE to strobe fall about 150 ps
+XMb2 db1 donest 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, the controller's gate load on DONE
+XMb3 db2 db1 vsup vsup sg13_lv_pmos w=0.3u l=0.13u ng=1  $ as XMb1, XMb2
+XMb4 db2 db1 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as XMb1, XMb2
+XMb5 db3 db2 vsup vsup sg13_lv_pmos w=0.3u l=0.13u ng=1  $ as XMb1, XMb2
+XMb6 db3 db2 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as XMb1, XMb2
+XMb7 db4 db3 vsup vsup sg13_lv_pmos w=0.3u l=0.13u ng=1  $ as XMb1, XMb2
+XMb8 db4 db3 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as XMb1, XMb2
+* strobe latch, cleared by DONE late or by the EN-low timeout
+XMs1 stb db4 sm1 vsup sg13_lv_pmos w=2u l=0.13u ng=1  $ series triple, strobe edge about 50 ps
+XMs2 sm1 tod sm2 vsup sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMs1
+XMs3 sm2 stbn vsup vsup sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMs1
+XMs4 stb db4 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMs1
+XMs5 stb tod 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMs1
+XMs6 stb stbn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMs1
+XMs7 stbn go sn1 vsup sg13_lv_pmos w=0.6u l=0.13u ng=1  $ small, drives one gate pair
+XMs8 sn1 stb vsup vsup sg13_lv_pmos w=0.6u l=0.13u ng=1  $ as XMs7
+XMs9 stbn go 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as XMs7
+XMs10 stbn stb 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as XMs7
+Rckst stb ckst 50
+.ic v(stb)=0
 * enable and pair select
 Ven nen 0 PWL(0 0 8.3n 0 8.4n {vdd} 62.3n {vdd} 62.4n 0)
 Ren nen en 1k
@@ -66,10 +93,10 @@ Cldn outdn 0 5f
 Clup outup 0 5f
 Clst outst 0 5f
 Cldone donest 0 5f
-.save v(vsup) v(ckdn) v(ckup) v(ckst) v(outdn) v(outup) v(outst) v(donest)
+.save v(vsup) v(ckdn) v(ckup) v(ckst) v(outdn) v(outup) v(outst) v(donest) v(nen)
 .save v(tdn) v(tedn) v(tup) v(teup) v(tlo) v(thi) i(vamdn) i(vamup) i(vamst) i(vckdn)
 .control
-tran 2p 80n
+tran 5p 80n
 let vv = v(vsup)[0]
 let half = 0.5*vv
 let lo10 = 0.1*vv
@@ -199,9 +226,10 @@ meas tran k_thi2 find v(thi) at=47.025n
 meas tran idn avg i(vamdn) from=25n to=45n
 meas tran iup avg i(vamup) from=25n to=45n
 meas tran ist avg i(vamst) from=25n to=45n
-meas tran odn avg i(vamdn) from=3.5n to=7.5n
-meas tran oup avg i(vamup) from=3.5n to=7.5n
-meas tran ost avg i(vamst) from=3.5n to=7.5n
+meas tran ists avg i(vamst) from=18n to=24n
+meas tran odn avg i(vamdn) from=3.8n to=7.8n
+meas tran oup avg i(vamup) from=3.8n to=7.8n
+meas tran ost avg i(vamst) from=3.8n to=7.8n
 meas tran qck integ i(vckdn) from=44.5n to=45.5n
 let alert_dn_decision_ps = max(max(d_dn_a1, d_dn_a2), max(d_dn_b1, d_dn_b2))*1e12
 let alert_up_decision_ps = max(max(d_up_a1, d_up_a2), max(d_up_b1, d_up_b2))*1e12
@@ -216,7 +244,8 @@ let ok_off = (ooff lt lo10)*(doff lt lo10)*(odnoff lt lo10)
 let decisions_ok = ok_dn*ok_up*ok_st*ok_off
 let energy_fj = idn*vv*2e-9*1e15
 let energy_up_fj = iup*vv*2e-9*1e15
-let energy_step_fj = ist*vv*2e-9*1e15
+let energy_step_fj = (ist - ists)*vv*2e-9*1e15
+let static_ua = ists*1e6
 let off_na = max(max(abs(odn), abs(oup)), abs(ost))*1e9
 let clk_load_ff = -qck/vv*1e15
 let kick_dn_mv = max(abs(k_tdn1 - r_tdn), abs(k_tdn2 - r_tdn))*1e3
@@ -276,6 +305,7 @@ echo "done_margin_ps = $&done_margin_ps"
 echo "energy_fj = $&energy_fj"
 echo "energy_up_fj = $&energy_up_fj"
 echo "energy_step_fj = $&energy_step_fj"
+echo "static_ua = $&static_ua"
 echo "kick_dn_mv = $&kick_dn_mv"
 echo "kick_dn_idle_mv = $&kick_dn_idle_mv"
 echo "kick_up_mv = $&kick_up_mv"
