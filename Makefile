@@ -38,9 +38,13 @@ load-step: cosim
 	$(PYTHON) benches/load_step_plot.py $(LOAD_STEP_DATA) doc/load_step_$(CORNER).png \
 	  --title "Load step 1 to 10 mA in 50 ns, $(CORNER), schematic (make load-step)"
 
-# block benches at one corner
+# block benches at the three corners, through the sign-off configuration
+BLOCKS := power_stage ladder clock_input comparator comparator_fine
+CORNERS := typical slow_cold fast_hot
+
 blocks:
-	for deck in benches/blocks/*_bench.sp; do $(PYTHON) -m alacrity.spice $$deck --corner $(CORNER) || exit 1; done
+	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	  signoff sim signoff/alacrityrail.toml $$bench --corner $$corner || exit 1; done; done
 
 signoff: cosim
 	signoff run signoff/alacrityrail.toml

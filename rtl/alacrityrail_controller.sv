@@ -17,9 +17,12 @@ module alacrityrail_controller (
   output logic [8:1] coarse_on,
   output logic [35:0] fine_on,
   output logic       ladder_en,
-  output logic       dir,
-  output logic       emg_up,
-  output logic       emg_dn,
+  output logic       step_en,
+  output logic       step_upper,
+  output logic       sel_emg_up,
+  output logic       sel_emg_dn,
+  output logic       fine_sel_low,
+  output logic       fine_sel_high,
   output logic       alert_dn_en,
   output logic       alert_up_en,
   output logic       fine_en,
@@ -64,6 +67,9 @@ module alacrityrail_controller (
   logic arm_right, arm_left;
   assign #LaunchDelay arm_right = alert_running && alert_dn_out;
   assign #LaunchDelay arm_left = alert_running && alert_up_out;
+
+  // Burst direction and the emergency thresholds of the alert
+  logic dir, emg_up, emg_dn;
 
   // Coarse code, held by the shift register alone
   logic [8:0] code;   // code[0] is the constant left end
@@ -170,6 +176,15 @@ module alacrityrail_controller (
     else if (borrow_now) dir = 1'b0;
     else dir = dir_held;
   end
+
+  // Pair selects of the comparators: the step pair on the upper tap reads removals
+  assign step_upper = !dir;
+  assign sel_emg_up = emg_up;
+  assign sel_emg_dn = emg_dn;
+
+  // The fine comparator reads VREF; its pinned thresholds wait for the carry and borrow law
+  assign fine_sel_low = 1'b0;
+  assign fine_sel_high = 1'b0;
 
   // Coarse count for the fine loop
   logic [3:0] count;
@@ -347,6 +362,16 @@ module alacrityrail_controller (
     end
   end
   assign ladder_en = !pd;
+
+  // The step comparators' preamplifiers are off while frozen (the quiescent budget); an armed
+  // burst turns them on at once, ahead of its first strobe
+  always_comb begin
+    step_en = 1'b0;
+    if (!pd) begin
+      if (test_en) step_en = test_select >= 5'd3 && test_select <= 5'd16;
+      else step_en = !fine_frozen || arm_right || arm_left;
+    end
+  end
   assign alert_dn_en = !pd && (test_en ? test_select == 5'd0 : wake_count[4]);
   assign alert_up_en = !pd && (test_en ? test_select == 5'd1 : wake_count[4]);
   assign fine_en = !pd && (test_en ? test_select == 5'd2 : (wake_count[4] && !fine_frozen));
