@@ -50,3 +50,27 @@ Carry and borrow gap
 
 Freeze at 10 mA threw VOUT out of the window
   In the same load step run the loop froze at 1.32 us with VOUT within 8 mV of VREF, and VOUT then fell 36 mV within 25 ns, the alert added unit 4, and the loop rang to the end of the run. Setting the fine code to the middle of the last codes at freeze can move it by one or two units, which is 6 to 12 mV at 10 mA, so that alone does not explain the 36 mV; the cause is not isolated yet. The row stays listed, and the next step is a run that saves the fine code and FROZEN around the freeze.
+
+Coarse buffer too slow for the step timing
+  The first power stage block bench gave 231 ps from the code edge to 90 % of the coarse unit's current at slow_cold, against 200 ps. The three stages were balanced inverters tapered by four, so the turn-on edge took three FO4 delays (62 ps each at slow_cold) before the switch gate even started to fall. The stages are now skewed for the turn-on edge (stage 1 NMOS 1 um, stage 2 PMOS 6 um, stage 3 NMOS 16 um), which gives 139 / 105 / 85 ps at slow_cold / typical / fast_hot; the turn-off edge, which only the removal gap waits for, is slower.
+
+Ladder taps slow to open
+  The first ladder took about a microsecond to open its taps after power-down (design review, L4). With one tap a threshold and 1 pF of cap_cmim on each tap to VSS, an RC model of the plain string still gave 160 to 250 ns for the slowest tap, because the seven step taps act as one 7 pF node behind 5 to 7 kohm. Each tap's decoupling is now split between VSS and the switched end of its half of the string, in the ratio of the tap's resistors, so that the taps jump to their values when the enables switch. The slowest tap is within 1 mV after 10 / 68 / 48 ns at typical / slow_cold / fast_hot, and at slow_cold and fast_hot that time is set by VREF moving 1.9 mV through its 1 kohm source.
+
+Emergency tap resistance against the reference current
+  The comparators' kick budget was designed against taps of at most 10 kohm and 1 pF. EMG_DN is 11.6 kohm at typical and 12.6 kohm at slow_cold. Three attempts were made in an RC and DC model of the string. (1) The plain string at 13.5 uA, the design kept, gives 11.6 kohm; EMG_DN got 1.2 pF to make up for it. (2) 15 to 16.3 uA brings EMG_DN to 10 kohm, but the net current into VREF becomes 2.2 to 2.4 uA at the ends of the VIN range, over its 2 uA budget. (3) A bridge resistor from EMG_UP to EMG_DN meets all three budgets only at their limits (20.0 uA, 10.0 kohm, 1.96 uA) and makes the lower taps depend on VIN by 4 to 9 mV. The cause is that the upper string's current moves by 15 % with VIN, which caps the string near 13.5 uA for the VREF budget, and EMG_DN's resistance is 0.15 V over that current. The kick on the real taps is judged by the comparator benches on the ladder's own figures.
+
+Upper taps scale with VIN
+  The upper half of the ladder hangs from VIN, so its taps move by about 15 % over the input range: V_UP is +15.3 / +18.0 / +20.6 mV and EMG_UP +170 / +200 / +229 mV at slow_cold / typical / fast_hot, while the lower taps stay within 0.5 mV of their values. No passive network referenced the upper taps to VREF within the string's current and VREF budgets, and an amplifier was not added. The error is printed at each corner for the loop model and is budgeted in the static error.
+
+Clock input over its current budget
+  The first clock input drew 72 uA at typical with both clocks running and gave 75 ps edges at slow_cold, from a four-stage chain sized for a 45 fF guess. Its real load is about 18 fF (two alert comparator clock pins, the controller's input and 10 fF of wire). A two-stage chain drew 19.1 uA before it was sized for the edges, so each clock now has one NOR, driven from the pin, with PD on a wide PMOS at the VIN end whose gate never switches: 17.2 uA at typical and 44 ps edges at slow_cold. Its outputs are the complements of the pins, which only shifts the internal clocks by half a period.
+
+Dynamic comparator with two selected pairs
+  The first cut of the alert and step comparator was a StrongARM with two cascoded NMOS input pairs on one latch, each pair's tail clocked by its select, with clocked dummies on every gate. On taps of 10 kohm and 1 pF at typical it decided in 0.70 to 0.87 ns (1.0 to 1.6 ns at slow_cold, against 0.5 ns), took 249 fJ a decision (against 100 fJ), had an offset sigma of 4.5 to 10 mV at typical (against 3 mV) and got +-5 mV decisions wrong on the upper and emergency taps. Four ways of neutralising the kick were tried: none (13 to 14 mV left at the next edge, and a dip of 15 mV during the decision), one dummy a gate on the tail clock (0.3 to 0.45 mV left, but 20 mV during the decision, because the dummy lets go before the channel forms), a lowered cascode gate (still about 15 mV), and dummies split between two clock phases (0.4 to 0.7 mV left, decisions still wrong on some taps). The cause is the channel charge of the input pair, about 20 fC a device a decision, which lands on the 1 pF tap but not on VOUT's 200 pF, so it is a differential error; a dummy cancels it at one gate voltage and one timing only. The offset came from the 0.13 um cascodes and latch devices, which reach the input through a low dynamic gain. The second cut puts a static preamplifier in front of the latch, so the taps see only static drains.
+
+SR latch loading
+  A NAND SR latch straight on the comparator's latch outputs made one side win every +-5 mV decision once OUT had gone low. The NAND input whose series partner was on carried its channel, about 1.5 fF, on one side only. Equal minimum inverters ahead of a NOR SR latch load both sides alike.
+
+Double-tail fine comparator
+  The first cut of the fine comparator with three selected pairs was tried in three forms. A clocked cascode over an always-on 8u/3u pair gave 0.03 mV of VREF kick and 100 fJ, but no gain: with no drain voltage the 24 um2 pair sits in triode and its drain holds about 120 fF, into which the precharged node dumps its charge. A StrongARM with a 12u/2u pair and an opposite-phase dummy pulled VREF 6 mV with its channel charge (about 120 fC) and decided 5 mV only in 1.0 to 1.4 ns. The double tail that was kept decided 1 mV in 0.88 ns at slow_cold and kicked VREF 0.3 mV, but its offset sigma was 3.8 mV for the VREF pair (against 1.5 mV), because the second stage's mismatch is divided only by the low gain of a strong, fast first stage; it also took 512 fJ, kicked the pinned taps 2.4 to 5.5 mV and got 1 mV decisions wrong at fast_hot. The second cut puts a static preamplifier in front of the latch.
