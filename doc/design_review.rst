@@ -19,7 +19,7 @@ First review
      - loop model case (a) passes at every corner: 66 / 90 / 43 mV undershoot, at most two moves after the first burst (``make loop-model``); load_step prints coarse_moves, result in the README
    * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
      - serious
-     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency tap (+-100 mV), which the ladder selects for the alert comparator, from the coarse move until the fine loop freezes
+     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency threshold from the coarse move until the fine loop freezes; the alert comparator now reads it on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
      - loop model case (b) misses at every corner after three laws (doc/failures.rst, "Control law in the loop model"); static bench open
    * - R3: at light load fine dither starts the coarse loop
      - serious
@@ -47,12 +47,12 @@ First review
      - matching, 8 mismatch samples a corner (``signoff sim``, schematic): worst coarse spread 4.1 / 3.9 / 7.1 % and fine total 1.11 to 1.14 units at typical / slow_cold / fast_hot, all met
    * - R9: the ladder current budget broke at fast_hot
      - minor
-     - string of 870 ohm segments, 11.4 uA typical
-     - ladder block bench: 11.44 / 8.98 / 14.35 uA and net VREF current 0.04 / 1.56 / -1.75 uA at typical / slow_cold / fast_hot
+     - one rppd per untapped stretch, 13.3 uA typical, upper string 1.3 % under the lower one
+     - ladder bench (``signoff sim ... ladder``): 13.3 / 10.4 / 16.7 uA and net VREF current 0.18 / 1.90 / -1.91 uA at typical / slow_cold / fast_hot, met (project rows ladder_current, ladder_vref_current)
    * - R10: alert energy and current disagreed
      - minor
-     - budget of 60 fJ and 25 uA each
-     - comparator block bench energy at every corner open
+     - budget of 60 fJ and 25 uA each, raised to 100 fJ and 42 uA by the review of the revised plan (P3)
+     - comparator bench (``signoff sim ... comparator``): 95 / 68 / 124 fJ at typical / slow_cold / fast_hot, met at typical (project row alert_energy)
 
 Second review
 -------------
@@ -70,8 +70,8 @@ Second review
      - static bench with load drift open
    * - 2: no comparator watches the emergency tap, so a release during acquisition is ignored
      - serious
-     - while a direction is blocked the ladder switches that alert comparator to the +-100 mV tap (EMG_UP, EMG_DN), and its decision launches the burst
-     - ladder block bench shows both taps; release bench open
+     - while a direction is blocked the controller clocks the alert comparator's emergency pair, which reads its own tap (EMG_UP, EMG_DN, about +-200 mV), and its decision launches the burst
+     - ladder bench prints both taps at every corner, comparator bench decides on both pairs; release bench open
    * - 3: undershoot is simulated with assumed logic delays
      - serious
      - none yet: the cosim delays are typical estimates
@@ -81,10 +81,88 @@ Second review
      - the shift register alone writes the coarse code; a carry or borrow is a one-unit request granted only when no alert arms a burst, and void once the code has moved
      - logic bench sweep of the overlap open
 
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - L1: at light load the output is an integrator, and a 25 MHz fine loop cannot absorb the mid-scale restart
+     - serious
+     - the revised control law (fast acquisition, freeze on two codes, carry and borrow from the pinned thresholds); the blocks now give it the pinned thresholds, the emergency pairs and the step enable
+     - open: the law is not in the loop model or the controller yet (listed as loop_model); the load step at typical still cycles at 1 mA and never freezes
+   * - L2: the alert comparators and the clock input alone break the quiescent row
+     - serious
+     - alert comparator with a static preamplifier and a small latch, no DONE logic on the alert instances; clock input of one PD-gated NOR a clock at its real load of about 18 fF; step comparators off in freeze
+     - comparator bench: 95 fJ a decision at typical; clock input bench: 17.2 uA at typical, 44 ps edges at slow_cold (project rows alert_energy, clock_current, clock_edge_*); quiescent bench: no figure, because the first landing's law overshoots at no load and never stays frozen for the window (listed); in a true freeze the blocks add up to about 120 uA (alerts 2 x 40, clock input 17, ladder 13, bleeder 10)
+   * - L3: the comparators miss their decision, kickback and offset budgets
+     - serious
+     - preamplified comparators (alert, step, fine), one input pair a threshold; offset benches with mismatch samples at every corner
+     - comparator bench, worst pair: alert 360 / 475 / 335 ps, step 405 / 525 / 350 ps at typical / slow_cold / fast_hot (step missed at slow_cold); kick 0.17 mV; offset sigma of 8 samples (``signoff sim ... offset --samples 8``): alert window 2.6 / 2.6 / 2.7 mV, emergency 2.9 / 2.9 / 3.0 mV, step lower 3.3 / 3.3 / 3.3 mV, step upper 3.2 / 3.2 / 3.5 mV against 3 mV; fine comparator 1 mV decision 713 / 845 / 719 ps, offset 1.56 / 1.53 / 1.61 mV against 1.5 mV; every miss listed
+   * - L4: the ladder's taps take about a microsecond to open after power-down
+     - serious
+     - tap decoupling split between VSS and the switched end of its half of the string, in the ratio of the tap's resistors
+     - ladder bench: slowest tap within 1 mV after 10 / 68 / 48 ns at typical / slow_cold / fast_hot (project row ladder_settle)
+   * - L5: the step tap is still moving when its comparator is strobed after a direction change
+     - serious
+     - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled
+     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle)
+   * - L6: latches without a reset state, OUT sampled on DONE two gates apart
+     - serious
+     - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch
+     - comparator bench: OUT and DONE low with EN low at every corner, DONE after OUT by 119 / 172 / 75 ps (project row step_done_after_out); the load step at typical under KLU and under the default solver gave the same coarse code sequence, VOUT within 0.03 mV (``python3 -m alacrity.compare``)
+   * - L7: simulation cost puts CI past its limit
+     - serious
+     - KLU, xtrtol=7, one rppd a stretch of string, no MOS decouplers, preamplified comparators of 32 to 45 transistors
+     - load step at typical, 1.2 us: 9.2 CPU-minutes under KLU, 6.0 with xtrtol=7 (5.0 CPU-minutes a simulated microsecond), same code sequence under both, VOUT within 0.52 mV; CPU times below; .ci/run prints its CPU-minutes
+   * - L8: benches report figures from states the specification does not ask for
+     - serious
+     - quiescent current with charge accounting and FROZEN throughout its window; load step frozen over its baseline and at its end, settled error the largest deviation over the last 200 ns
+     - pytest (``make test``): a load step that froze once and unfroze, one not frozen at its end, a ringing one, a charging quiescent window and an unfrozen one, each failing or giving its known answer
+   * - L9: taps scale with VIN; the wake sink drives VOUT negative; the bridge high level is vdd; the fine comparator's 1 mV decision was never measured; no power stage bench; eight matching samples
+     - minor
+     - taps printed at every corner; the wake load collapses below about 100 mV; the fine bench measures every 1 mV decision; power stage bench; the bridge's high level kept (each bridge drives a CMOS gate whose supply sits at most 14 mV, 1 ohm times 14 mA, below vdd)
+     - ladder bench: V_UP +15.3 / +18.0 / +20.6 mV at slow_cold / typical / fast_hot (listed as ladder_window); power stage bench: 139 / 105 / 85 ps to 90 % of the unit, 15.6 mA at slow_cold (project rows power_stage_edge, power_stage_capacity); eight matching samples still the locked count, not extended (open)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - P1: a single frozen code cannot hold both 35 mV rows at fast_hot
+     - serious
+     - freeze on two codes at a measured duty (the law); window about +-18 mV
+     - open for the law (loop model cases (c), (d), (e)); ladder window +-18 mV at typical, the upper side VIN-scaled
+   * - P2: the carry collides with the burst the same alert arms
+     - serious
+     - only the shift register moves the boundary; the pinned decision forces one step
+     - open: the controller does not have the law yet; the fine comparator's pinned-threshold pairs are built and decide 1 mV at every corner but fast_hot
+   * - P3: the tap network's budgets cannot close while decoupled nodes are switched
+     - serious
+     - one pair a threshold on its own decoupled tap, the pair chosen by its tail; alert 100 fJ; quiescent 150 uA; decision 500 ps at slow_cold
+     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.36 mV on the fine comparator's pinned tap, 0.27 mV on VREF, 1.39 mV after a select change, listed)
+   * - P4: the asynchronous delays exist only in simulation
+     - serious
+     - kit delay cells in the RTL and their transistor netlists in the top
+     - open (listed as controller_delays)
+   * - P5: the locked rows alone filled the CI budget
+     - serious
+     - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
+     - .ci/run prints its CPU-minutes: CI_RESULT
+
 CPU time of the benches
 -----------------------
 
-CPU time of one ngspice run at typical, from the ``time`` of ``signoff sim`` on this machine (8 cores, one thread a run), beside the budget of 10 CPU-minutes a run.
+CPU time of one run at typical under the sign-off settings (KLU, xtrtol=7), from ``/usr/bin/time`` around ``signoff sim`` on this machine (one thread a run), beside its line in the plan's CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -94,24 +172,36 @@ CPU time of one ngspice run at typical, from the ``time`` of ``signoff sim`` on 
      - CPU at typical
      - Budget
    * - load_step
-     - 1.5 us
-     - 44.1 CPU-minutes
-     - 10 CPU-minutes, missed
+     - 1.2 us
+     - 6.0 CPU-minutes
+     - 7.3 CPU-minutes (22 for three corners)
    * - wake
      - 1.2 us
-     - 30.0 CPU-minutes
-     - 10 CPU-minutes, missed
+     - 6.2 CPU-minutes
+     - 7.3 CPU-minutes (22 for three corners)
    * - quiescent
      - 0.7 us
-     - 19.3 CPU-minutes
-     - 10 CPU-minutes, missed
+     - 3.1 CPU-minutes
+     - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
-     - 49 s
-     - 10 CPU-minutes
+     - 51 s
+     - 1.2 CPU-minutes
    * - matching
-     - 0.5 us a sample, 8 samples
-     - 6.4 CPU-minutes for the 8 samples, about 48 s each
-     - 10 CPU-minutes a run
+     - 0.46 us a sample
+     - 47 s a sample, 6.2 CPU-minutes for 8
+     - with the block runs, 35 CPU-minutes for the whole sign-off
+   * - offset
+     - search of 12 steps a pair
+     - 15 to 17 s a sample
+     - as above
+   * - offset_fine
+     - search of 11 steps a pair
+     - 19 to 25 s a sample
+     - as above
+   * - comparator, comparator_fine, ladder, clock_input, power_stage
+     - 80 ns, 210 ns, a few hundred ns, 360 ns, 60 ns
+     - 29 s, 24 s, under 1 s, 20 s, 18 s
+     - as above
 
-The regulator benches cost 1.5 to 2.5 CPU-minutes a simulated 100 ns: about 400 PSP devices, the 500 MHz alert clock with 50 ps edges, and time steps that the controller's events cut. A looser charge tolerance halved the cost but broke the comparators' decisions (doc/failures.rst, "Loose charge tolerance"), so the budget stays missed and is listed in signoff/pending.
+The whole regulator runs at 5.0 CPU-minutes a simulated microsecond at typical (the load step), inside the plan's 6.

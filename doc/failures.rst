@@ -74,3 +74,18 @@ SR latch loading
 
 Double-tail fine comparator
   The first cut of the fine comparator with three selected pairs was tried in three forms. A clocked cascode over an always-on 8u/3u pair gave 0.03 mV of VREF kick and 100 fJ, but no gain: with no drain voltage the 24 um2 pair sits in triode and its drain holds about 120 fF, into which the precharged node dumps its charge. A StrongARM with a 12u/2u pair and an opposite-phase dummy pulled VREF 6 mV with its channel charge (about 120 fC) and decided 5 mV only in 1.0 to 1.4 ns. The double tail that was kept decided 1 mV in 0.88 ns at slow_cold and kicked VREF 0.3 mV, but its offset sigma was 3.8 mV for the VREF pair (against 1.5 mV), because the second stage's mismatch is divided only by the low gain of a strong, fast first stage; it also took 512 fJ, kicked the pinned taps 2.4 to 5.5 mV and got 1 mV decisions wrong at fast_hot. The second cut puts a static preamplifier in front of the latch.
+
+Step comparator preamplifier
+  The step comparator shares the alert comparator's core: a static preamplifier with two selected pairs on rppd loads in front of a StrongARM latch. Seven of them run whenever the loop is not frozen, so their static current was first budgeted at 4 uA each. Three currents were tried. At 4 uA (gain 1.5 to 3.5, pole 185 to 250 MHz) slow_cold decisions came out wrong or not at all, and the slow_cold current fell to 2.5 uA. At 7.3 uA slow_cold decisions took 600 to 625 ps and the offset sigma was 6.3 mV. At 18.6 uA, the alert's preamplifier, every decision is right, in 405 / 525 / 350 ps at typical / slow_cold / fast_hot, still 25 ps over the 500 ps budget at slow_cold. The cause is the preamplifier's gain-bandwidth, set by its current over its output capacitance, of which the rppd loads add 10 to 20 fF. The step comparators are therefore switched off in freeze by the controller (STEP_EN), which keeps the quiescent budget, and the slow_cold decision stays listed.
+
+Comparator offset
+  With the preamplifier the offset sigma of 8 samples is 2.6 to 2.7 mV for the window pair, 2.9 to 3.0 mV for the emergency pair and 3.2 to 3.5 mV for the step pairs, against 3 mV. The first cut without a preamplifier gave 4.5 to 14 mV, set by its 0.13 um cascodes. Raising the preamplifier's gain from 4.3 to 5.2 with larger latch devices (inputs 2/0.3 um, regenerative 1.2/0.2 um) brought the latch's share from 5.6 mV to the present figures. Widening the rppd loads to 1 um (against their 0.01 um width sigma) gave 2.4 / 3.0 / 3.4 / 3.1 mV, no better within the spread of eight samples, and slowed the slow_cold decision to 500 ps, so it was not kept. The alert and step pairs share one design, which was not split.
+
+Fine comparator offset
+  The fine comparator's static preamplifier (VREF pair 64/0.5 um, 19 kohm rppd loads, gain 6.5) gave an offset sigma of 1.42 mV over one set of eight seeds and 1.58 mV over the sign-off's eight, against 1.5 mV. Three changes were tried: the VREF pair at 96/0.5 um with larger latch inputs (1.78 mV), 2 um wide loads (1.61 mV), and 28 kohm loads with a larger latch (1.49 mV at typical, but at fast_hot the loads took 0.87 V and the preamplifier lost its gain: 7.2 mV). The kept cell has the first sizing with 4/0.4 um cross-coupled latch NMOS: 1.56 / 1.53 / 1.61 mV at typical / slow_cold / fast_hot. The sigma of eight samples moves by about a quarter between seed sets, so none of the changes was resolved from the others.
+
+Fine comparator select kick
+  When the fine comparator's selected pair changes, the released pair's source floats up about 0.4 V and its overlap and channel charge land on its 1 pF pinned tap. A 4 fF cap_cmim from the select line to the tap gave 1.53 mV at the next decision, 3.4 fF gave 0.96 mV at typical and 1.33 mV at slow_cold; with the larger latch NMOS the figure at typical is 1.39 mV. Releasing a pair is slower than selecting it, so one capacitor cannot cancel both edges. The remedy, pairs that stay on with their drains steered, costs about twelve transistors and was not taken. At fast_hot the first decision of the upper pinned pair after a select change, and the first of the VREF pair after EN rises (which kicks VREF about 1.1 mV), come out wrong at 1 mV.
+
+Preamplifier header and leakage
+  A PMOS header on the fine comparator's load resistors let the preamplifier float at 0 V with EN low, and EN rising then kicked the pinned tap 22 mV and VREF 5.5 mV. The loads now connect straight to VIN and only the bias is switched. The bias switch's off current, mirrored 44 times into the tail, gave 4.2 nA with EN low; an inverter now grounds the reference resistor and the tail's source sits on the inverted enable, which leaves 0.12 nA.

@@ -17,27 +17,46 @@ Two loops drive one array of sg13_lv PMOS switches. An asynchronous-flash coarse
 
 ## Results
 
-Each figure says where it comes from (schematic: transistors with estimated wire loads and the controller in d_cosim; model: the loop model) and names the run that made it. `signoff sim` runs are of signoff/alacrityrail.toml.
+Each figure says where it comes from (schematic: transistors with estimated wire loads and the controller in d_cosim; model: the loop model) and names the run that made it. `signoff sim` runs are of signoff/alacrityrail.toml; each row's figure is the one its own bench prints.
 
-| Figure | Value | Limit | Source, run |
+### Rows of the specification
+
+| Row | Figure | Limit | Source, run |
 |---|---|---|---|
-| Output error after the 1 to 10 mA step, typical | no figure: the 1 mA preload never froze before the step; VOUT over the last 200 ns averaged 11.1 mV above vref | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
-| Lowest VOUT after that step, typical | 125.8 mV below vref (164 mV below the 100 ns before the step) | 130 mV undershoot, on the extracted array | schematic, same run |
-| Wake-up into 1 mA, typical | 1157 ns; no figure at slow_cold and fast_hot, still outside 35 mV at 1.2 us | 1000 ns | schematic, `signoff sim ... wake --corner typical` and `.ci/run` |
-| Quiescent current in freeze, typical | no figure: FROZEN never held for 200 ns; 212 to 223 uA unfrozen | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
-| Power-down current, clocks running, typical | 0.024 uA | 2 uA | schematic, `signoff sim ... powerdown --corner typical` |
-| Worst coarse unit against the mean, 8 mismatch samples | 4.1 / 3.9 / 7.1 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching` at each corner |
-| Fine units together | 1.11 to 1.14 coarse units over the three corners | 1.0 to 1.25 | schematic, same runs |
-| Coarse unit at VOUT = 0.7 V | 2.0 / 2.8 / 4.1 mA at slow_cold / typical / fast_hot | about 2 mA at slow_cold | schematic, same runs |
-| Undershoot of the 1 to 10 mA step, loop model | 66 / 90 / 43 mV at typical / slow_cold / fast_hot | 90 mV budget | model, `make loop-model` |
+| function_typical (settled error after the load step, typical) | no figure: the 1 mA preload never freezes under the present law, so the bench gives none | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
+| wake_up, typical | no figure: every unit flashes in from 0 V and the code rings between the emergency thresholds to the end of the run | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
+| quiescent, typical | no figure: at no load FROZEN never covers the 200 ns window | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
+| power_down, typical | 0.041 uA | 2 uA | schematic, `signoff sim ... powerdown --corner typical` |
+| power_down_hot (stretch), fast_hot | 2.97 uA | 20 uA | schematic, `signoff sim ... powerdown --corner fast_hot` |
+| coarse_matching, 8 samples | 6.8 / 4.5 / 8.8 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching --samples 8` at each corner |
+| fine_range, 8 samples | 1.12 to 1.16 units over the three corners | 1.0 to 1.25 | schematic, same runs |
 
-The loop model's static cases, and its light-load and wake cases at typical and fast_hot, miss: after any coarse move the residual drives VOUT past the emergency tap before the 25 MHz fine loop can absorb it. The three laws tried, and the other design failures met so far, are in doc/failures.rst.
-
-Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
+The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: VOUT falls to 0.708 V, the coarse code lands at 3 and then 4 units, a borrow at 782 ns throws VOUT out again, and FROZEN never rises.
 
 ![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
 
-The plot is drawn by benches/load_step_plot.py from the run above (`make load-step` redraws it).
+The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrityrail.toml load_step --corner typical` (`make load-step` redraws it).
+
+### Blocks against the plan's budgets
+
+| Block figure | typical / slow_cold / fast_hot | Budget | Run |
+|---|---|---|---|
+| Alert decision, 5 mV, worst pair and direction | 360 / 475 / 335 ps | 500 ps at slow_cold | `signoff sim ... comparator` |
+| Step decision, 5 mV | 405 / 525 / 350 ps | 500 ps at slow_cold, missed | same |
+| Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | same |
+| Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | same |
+| Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | `signoff sim ... offset --samples 8` |
+| Fine decision, 1 mV at 250 MHz | 713 / 845 / 719 ps | 1 ns at slow_cold | `signoff sim ... comparator_fine` |
+| Fine offset sigma, VREF pair, 8 samples | 1.56 / 1.53 / 1.61 mV | 1.5 mV, missed | `signoff sim ... offset_fine --samples 8` |
+| Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | `signoff sim ... clock_input` |
+| Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | same |
+| Ladder current / net current into VREF | 13.3 / 10.4 / 16.7 uA, 0.18 / 1.90 / -1.91 uA | 20 uA typical, 26 uA; 2 uA | `signoff sim ... ladder` |
+| Slowest tap within 1 mV after enable | 10 / 68 / 48 ns | 100 ns | same |
+| Window tap V_UP / V_DN | +18.0 / +15.3 / +20.6 mV, -18.0 / -17.9 / -18.1 mV | about +-18 mV | same |
+| Code edge to 90 % of coarse unit current | 105 / 139 / 85 ps | 200 ps at slow_cold | `signoff sim ... power_stage` |
+| Array current, all units on, VOUT 0.8 V | 21.9 / 15.6 / 31.2 mA | 14 mA at slow_cold | same |
+
+Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints. The design failures met so far are in doc/failures.rst, and the review findings with their tests in doc/design_review.rst.
 
 ## Running it
 
@@ -51,13 +70,13 @@ The tests of the measurement code:
 
     make test
 
-`make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does. The whole run took 47 minutes and 245 CPU-minutes on 8 cores, and one load step takes about 44 CPU-minutes.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used. One load step takes 6.0 CPU-minutes at typical (5.0 CPU-minutes a simulated microsecond).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: power_stage, comparator, comparator_fine, ladder, clock_input, output_cap |
+| cells/ | one SPICE subcircuit a block: power_stage, comparator (alert, and comparator_step), comparator_fine, ladder, clock_input, output_cap |
 | top/ | the top subcircuit alacrityrail, with the controller in d_cosim |
 | rtl/ | the controller and its cosim wrapper |
 | benches/ | the regulator benches and their post scripts; benches/blocks/ holds block benches |
