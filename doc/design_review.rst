@@ -97,8 +97,8 @@ Review of the first landing
      - open: the law is not in the loop model or the controller yet (listed as loop_model); the load step at typical still cycles at 1 mA and never freezes
    * - L2: the alert comparators and the clock input alone break the quiescent row
      - serious
-     - alert comparator with a static preamplifier and a small latch, no DONE logic on the alert instances; clock input of one PD-gated NOR a clock at its real load of about 18 fF; step comparators off in freeze
-     - comparator bench: 95 fJ a decision at typical; clock input bench: 17.2 uA at typical, 44 ps edges at slow_cold (project rows alert_energy, clock_current, clock_edge_*); quiescent bench: no figure, because the first landing's law overshoots at no load and never stays frozen for the window (listed); in a true freeze the blocks add up to about 120 uA (alerts 2 x 40, clock input 17, ladder 13, bleeder 10)
+     - alert comparator with a static preamplifier and a small latch, no DONE logic on the alert instances; clock input of one PD-gated NOR a clock at its real load of about 18 fF; step comparators off in freeze, switched on by an armed burst or an unfreeze
+     - comparator bench: 95 fJ a decision at typical; clock input bench: 17.2 uA at typical, 44 ps edges at slow_cold (project rows alert_energy, clock_current, clock_edge_*); step comparator start-up bench: a 5 mV decision right from 0.4 ns after EN rises at every corner, wrong at 0.3 ns, against the controller's 0.5 ns from arm to first strobe (project row step_startup); quiescent bench: no figure, because the first landing's law overshoots at no load and never stays frozen for the window (listed); in a true freeze the blocks add up to about 120 uA (alerts 2 x 40, clock input 17, ladder 13, bleeder 10)
    * - L3: the comparators miss their decision, kickback and offset budgets
      - serious
      - preamplified comparators (alert, step, fine), one input pair a threshold; offset benches with mismatch samples at every corner

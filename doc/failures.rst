@@ -89,3 +89,6 @@ Fine comparator select kick
 
 Preamplifier header and leakage
   A PMOS header on the fine comparator's load resistors let the preamplifier float at 0 V with EN low, and EN rising then kicked the pinned tap 22 mV and VREF 5.5 mV. The loads now connect straight to VIN and only the bias is switched. The bias switch's off current, mirrored 44 times into the tail, gave 4.2 nA with EN low; an inverter now grounds the reference resistor and the tail's source sits on the inverted enable, which leaves 0.12 nA.
+
+Step comparators on in freeze
+  With the step comparators' preamplifiers always on, seven of them at 18.6 uA would have taken 130 uA of the 200 uA quiescent limit on their own. The controller now drives a step enable that is low in freeze and rises with an armed burst or an unfreeze. A start-up bench strobes the step comparator 0.3 to 2 ns after its enable rises: every 5 mV decision is right from 0.4 ns at every corner and wrong at 0.3 ns, while the first strobe of a burst follows the arm by Delay2, 0.5 ns, so the margin is about 0.1 ns.
