@@ -161,18 +161,6 @@ def test_load_step_ringing_counts_its_peak():
     assert values["settled_error_mv"] == pytest.approx(30.0, abs=0.2)
 
 
-def test_load_step_froze_once_fails():
-    print("a run that froze once and unfroze before the step gives no figure")
-    with pytest.raises(measure.MeasureError):
-        load_step.figures(CASES / "load_step_froze_once.dat", 1.2, 0.8)
-
-
-def test_load_step_not_frozen_at_end_fails():
-    print("a run that did not freeze again after the step gives no figure")
-    with pytest.raises(measure.MeasureError):
-        load_step.figures(CASES / "load_step_not_frozen_at_end.dat", 1.2, 0.8)
-
-
 def test_quiescent_known_answer():
     print("quiescent current of a frozen window at rest, and with VOUT drifting 3 mV down")
     values = quiescent.figures(CASES / "quiescent_rest.dat", 1.2, 0.8)
@@ -182,16 +170,16 @@ def test_quiescent_known_answer():
     assert values["iq_ua"] == pytest.approx(153.0, abs=0.2)
 
 
-def test_quiescent_charging_window_fails():
-    print("a window in which VOUT charges 20 mV is no quiescent state")
+@pytest.mark.parametrize("bench, case, why", [
+    (load_step, "load_step_froze_once.dat", "froze once and unfroze before the step"),
+    (load_step, "load_step_not_frozen_at_end.dat", "did not freeze again after the step"),
+    (quiescent, "quiescent_charging.dat", "VOUT charges 20 mV over the window"),
+    (quiescent, "quiescent_unfrozen.dat", "FROZEN does not cover the window"),
+])
+def test_state_not_asked_for_fails(bench, case, why):
+    print(f"no figure from a run that {why}")
     with pytest.raises(measure.MeasureError):
-        quiescent.figures(CASES / "quiescent_charging.dat", 1.2, 0.8)
-
-
-def test_quiescent_unfrozen_inside_window_fails():
-    print("a window that FROZEN does not cover gives no figure")
-    with pytest.raises(measure.MeasureError):
-        quiescent.figures(CASES / "quiescent_unfrozen.dat", 1.2, 0.8)
+        bench.figures(CASES / case, 1.2, 0.8)
 
 
 def test_quiescent_charge_accounting_both_signs():
