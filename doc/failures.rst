@@ -16,7 +16,7 @@ Ladder tap capacitors
   lv NMOS capacitors in inversion were sized first. Their gate leakage (24 pA/um², 170 pA/um² at 105 C) would have drawn about 2 uA from the taps when hot, breaking the 2 uA budget for current into VREF. The taps now use lv PMOS in accumulation, about 7 fF/um² with 0.06 pA/um².
 
 Clock output stage
-  A 4/2 um output inverter gave 124 ps edges into 45 fF at slow_cold; 10/5 um gives 75 ps, still over the 50 ps budget. Its current, 72 uA at typical with both clocks running, is over the 20 uA budget, which the load alone (45 fF at 1.2 V and 500 MHz, 27 uA) cannot meet. Open, listed in signoff/pending.
+  A 4/2 um output inverter gave 124 ps edges into 45 fF at slow_cold; 10/5 um gives 75 ps, still over the 50 ps budget. Its current, 72 uA at typical with both clocks running, is over the 20 uA budget, which the load alone (45 fF at 1.2 V and 500 MHz, 27 uA) cannot meet. The clock input was redesigned for its real load (see "Clock input over its current budget").
 
 Bench measure levels
   ``{0.1*vdd}`` in a ``meas`` level inside ``.control`` failed, because vdd is a netlist parameter and not a vector there. The level is now taken from ``v(vin)`` with ``meas ... find``.
