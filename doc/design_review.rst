@@ -149,7 +149,7 @@ Review of the revised plan
    * - P3: the tap network's budgets cannot close while decoupled nodes are switched
      - serious
      - one pair a threshold on its own decoupled tap, the pair chosen by its tail; alert 100 fJ; quiescent 150 uA; decision 500 ps at slow_cold
-     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.36 mV on the fine comparator's pinned tap, 0.27 mV on VREF, 1.39 mV after a select change, listed)
+     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.36 mV on the fine comparator's pinned tap, 0.19 mV on VREF, 0.95 mV on a pinned tap after a select change at typical (1.32 mV at slow_cold, where it is not budgeted))
    * - P4: the asynchronous delays exist only in simulation
      - serious
      - kit delay cells in the RTL and their transistor netlists in the top
