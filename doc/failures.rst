@@ -85,7 +85,7 @@ Fine comparator offset
   The fine comparator's static preamplifier (VREF pair 64/0.5 um, 19 kohm rppd loads, gain 6.5) gave an offset sigma of 1.42 mV over one set of eight seeds and 1.58 mV over the sign-off's eight, against 1.5 mV. Three changes were tried: the VREF pair at 96/0.5 um with larger latch inputs (1.78 mV), 2 um wide loads (1.61 mV), and 28 kohm loads with a larger latch (1.49 mV at typical, but at fast_hot the loads took 0.87 V and the preamplifier lost its gain: 7.2 mV). The kept cell has the first sizing with 4/0.4 um cross-coupled latch NMOS: 1.56 / 1.53 / 1.61 mV at typical / slow_cold / fast_hot. The sigma of eight samples moves by about a quarter between seed sets, so none of the changes was resolved from the others.
 
 Fine comparator select kick
-  When the fine comparator's selected pair changes, the released pair's source floats up about 0.4 V and its overlap and channel charge land on its 1 pF pinned tap. A 4 fF cap_cmim from the select line to the tap gave 1.53 mV at the next decision, 3.4 fF gave 0.96 mV at typical and 1.33 mV at slow_cold, where the budget does not apply; the kept cell gives 0.95 / 1.32 / 0.86 mV at typical / slow_cold / fast_hot (sign-off run). Releasing a pair is slower than selecting it, so one capacitor cannot cancel both edges. The remedy, pairs that stay on with their drains steered, costs about twelve transistors and was not taken. At fast_hot the first decision of the upper pinned pair after a select change, and the first of the VREF pair after EN rises (which kicks VREF about 1.1 mV), come out wrong at 1 mV.
+  When the fine comparator's selected pair changes, the released pair's source floats up about 0.4 V and its overlap and channel charge land on its 1 pF pinned tap. With the pinned pairs at 16/0.5 um on an 80 uA tail the kick was 4.1 mV, at 20/0.3 um 3.96 mV. A 4 fF cap_cmim from the select line to the tap then gave 1.53 mV at the next decision, 3.4 fF gave 0.96 mV at typical and 1.33 mV at slow_cold, where the budget does not apply; the kept cell gives 0.95 / 1.32 / 0.86 mV at typical / slow_cold / fast_hot (sign-off run). Releasing a pair is slower than selecting it, so one capacitor cannot cancel both edges. The remedy, pairs that stay on with their drains steered, costs about twelve transistors and was not taken. At fast_hot the first decision of the upper pinned pair after a select change, and the first of the VREF pair after EN rises (which kicks VREF about 1.1 mV), come out wrong at 1 mV.
 
 Preamplifier header and leakage
   A PMOS header on the fine comparator's load resistors let the preamplifier float at 0 V with EN low, and EN rising then kicked the pinned tap 22 mV and VREF 5.5 mV. The loads now connect straight to VIN and only the bias is switched. The bias switch's off current, mirrored 44 times into the tail, gave 4.2 nA with EN low; an inverter now grounds the reference resistor and the tail's source sits on the inverted enable, which leaves 0.12 nA.
