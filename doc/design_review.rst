@@ -114,7 +114,7 @@ Review of the first landing
    * - L6: latches without a reset state, OUT sampled on DONE two gates apart
      - serious
      - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch
-     - comparator bench: OUT and DONE low with EN low at every corner, DONE after OUT by 119 / 172 / 75 ps (project row step_done_after_out); the load step at typical under KLU and under the default solver gave the same coarse code sequence, VOUT within 0.03 mV (``python3 -m alacrity.compare``)
+     - comparator bench: OUT and DONE low with EN low at every corner, DONE after OUT by 119 / 172 / 75 ps (project row step_done_after_out); the load step at typical under KLU and under the default solver gave the same coarse code sequence, VOUT within 0.03 mV (``python3 -m alacrity.compare``); signoff notes that the comparator, start-up and matching benches reach their operating point only through ngspice's transient fallback, and each of them holds EN low first, so every latch starts from its reset state
    * - L7: simulation cost puts CI past its limit
      - serious
      - KLU, xtrtol=7, one rppd a stretch of string, no MOS decouplers, preamplified comparators of 32 to 45 transistors
@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run prints its CPU-minutes: CI_RESULT
+     - .ci/run on a fresh clone with an empty HOME printed 85.7 CPU-minutes in 11.8 minutes on 8 cores, inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------
