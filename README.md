@@ -5,15 +5,17 @@ AlacrityRail is a capless digital LDO hard macro for the CPU and always-on domai
 Two loops drive one array of sg13_lv PMOS switches. An asynchronous-flash coarse loop moves eight unary units of about 2 mA as soon as a clocked dead-zone alert sees VOUT leave its window: the alert latch launches a burst that ripples through a bidirectional shift register from the present boundary of the thermometer code, one step comparator deciding each step. A fine loop of thirty-six units of 1/32 of a coarse unit, clocked at 25 MHz, restores accuracy after each coarse move and then freezes, so that only the alert runs in steady state.
 
 ```
- VIN ─┬──────────────┬───────────────────────────────────────────────┐
-      │   ladder ─ V_UP, V_DN ─────► alert comparators (2) ─────────►│ controller (SystemVerilog, d_cosim)
- VREF ┼─► (rppd)  ─ STEP_REF[7:1] ─► step comparators (7) ─ OUT, DONE►│  alert launch, AF shift register
-      │          └─ VREF ──────────► fine comparator ─ OUT ─────────►│  fine loop, freeze, test mode
- CLK_ALERT, CLK_FINE ─► clock input (PD gated) ─► comparator clocks ─►│
+ VIN ─┬──────────────┬────────────────────────────────────────────────────┐
+      │   ladder ─ V_UP/V_DN, EMG_UP/EMG_DN ─► alert comparators (2) ───►│ controller (SystemVerilog, d_cosim)
+ VREF ┼─► (rppd)  ─ STEP_LO/HI[7:1] ─► step comparators (7) ─ OUT, DONE ►│  alert launch, AF shift register
+      │          └─ VREF, FINE_UP/FINE_DN ─► fine comparator ─ OUT ──────►│  fine loop, freeze, test mode
+ CLK_ALERT, CLK_FINE ─► clock input (PD gated) ─► comparator clocks ─────►│  pair selects, step enable
       └─► power stage: 44 gate buffers ─► 44 PMOS ◄── COARSE_ON[8:1], FINE_ON[35:0]
                                 │
                     VOUT ───────┴──── output cap (200 pF) ── load
 ```
+
+Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch, and the controller chooses the pair by the tail it switches on. The step comparators are off in freeze.
 
 ## Results
 
