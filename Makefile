@@ -39,7 +39,7 @@ load-step: cosim
 	  --title "Load step 1 to 10 mA in 50 ns, $(CORNER), schematic (make load-step)"
 
 # block benches at the three corners, through the sign-off configuration
-BLOCKS := power_stage ladder clock_input comparator comparator_startup comparator_fine
+BLOCKS := power_stage ladder clock_input comparator comparator_startup comparator_select comparator_fine
 CORNERS := typical slow_cold fast_hot
 
 blocks:

@@ -110,7 +110,7 @@ Review of the first landing
    * - L5: the step tap is still moving when its comparator is strobed after a direction change
      - serious
      - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled
-     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle)
+     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: after a select change the upper pair decides 5 mV right only from 5 ns on, at every corner, against the 0.5 ns between a burst's direction and its first strobe, so the case is not closed (project row step_select_settle, listed)
    * - L6: latches without a reset state, OUT sampled on DONE two gates apart
      - serious
      - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch

@@ -47,6 +47,7 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 | Step decision, 5 mV | 405 / 525 / 350 ps | 500 ps at slow_cold, missed | same |
 | Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | same |
 | Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | same |
+| Step comparator right after its pair select changes | from 5 ns at every corner, wrong at 0.5 to 4 ns | before the first strobe, 0.5 ns after the direction, missed | `signoff sim ... comparator_select` |
 | Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | `signoff sim ... comparator_startup` |
 | Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | `signoff sim ... offset --samples 8` |
 | Fine decision, 1 mV at 250 MHz | 713 / 845 / 719 ps | 1 ns at slow_cold | `signoff sim ... comparator_fine` |
