@@ -16,9 +16,8 @@ module alacrityrail_controller (
   input  logic [4:0] test_select,
   output logic [8:1] coarse_on,
   output logic [35:0] fine_on,
-  output logic       ladder_en,
   output logic       step_en,
-  output logic       step_upper,
+  output logic [7:1] step_upper,
   output logic       sel_emg_up,
   output logic       sel_emg_dn,
   output logic       fine_sel_low,
@@ -177,8 +176,13 @@ module alacrityrail_controller (
     else dir = dir_held;
   end
 
-  // Pair selects of the comparators: the step pair on the upper tap reads removals
-  assign step_upper = !dir;
+  // Pair selects of the comparators. A unit that is on can only be removed, which reads the upper
+  // tap, and one that is off only added, so each step comparator's pair follows its own unit's bit
+  // and changes only after that comparator's own decision, never just before a burst's first strobe.
+  always_comb begin
+    for (int i = 1; i <= 7; i++)
+      step_upper[i] = test_en ? (test_select == 5'(i + 9)) : code_bits[i];
+  end
   assign sel_emg_up = emg_up;
   assign sel_emg_dn = emg_dn;
 
@@ -361,7 +365,6 @@ module alacrityrail_controller (
         test_strobe[i] = aclk && (test_select == 5'(i + 2) || test_select == 5'(i + 9));
     end
   end
-  assign ladder_en = !pd;
 
   // The step comparators' preamplifiers are off while frozen (the quiescent budget); an armed
   // burst turns them on at once, ahead of its first strobe

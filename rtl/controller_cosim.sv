@@ -5,14 +5,15 @@
 module controller_cosim (
   input  logic [3:0]  in_high,
   input  logic [31:0] in_low,
-  output logic [30:0] out_high,
-  output logic [31:0] out_low
+  output logic [3:0]  out_a,
+  output logic [31:0] out_b,
+  output logic [31:0] out_c
 );
 
   logic [35:0] in_bits;
-  logic [62:0] out_bits;
+  logic [67:0] out_bits;
   assign in_bits = {in_high, in_low};
-  assign {out_high, out_low} = out_bits;
+  assign {out_a, out_b, out_c} = out_bits;
 
   // Input vector, highest bit first as in the A-element node list
   logic       pd, aclk, fclk, alert_dn_out, alert_up_out, fine_out;
@@ -26,7 +27,8 @@ module controller_cosim (
 
   logic [8:1]  coarse_on;
   logic [35:0] fine_on;
-  logic        ladder_en, step_en, step_upper, sel_emg_up, sel_emg_dn, fine_sel_low, fine_sel_high;
+  logic [7:1]  step_upper;
+  logic        step_en, sel_emg_up, sel_emg_dn, fine_sel_low, fine_sel_high;
   logic        alert_dn_en, alert_up_en, fine_en;
   logic [7:1]  step_strobe;
   logic        frozen, test_decision;
@@ -34,7 +36,7 @@ module controller_cosim (
   alacrityrail_controller controller (.*);
 
   // Output vector, highest bit first
-  assign out_bits = {coarse_on, fine_on, ladder_en, step_en, step_upper, sel_emg_up, sel_emg_dn, fine_sel_low,
+  assign out_bits = {coarse_on, fine_on, step_en, step_upper, sel_emg_up, sel_emg_dn, fine_sel_low,
                      fine_sel_high, alert_dn_en, alert_up_en, fine_en, step_strobe, frozen, test_decision};
 
 endmodule

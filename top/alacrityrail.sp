@@ -15,15 +15,15 @@ xladder VIN VSS VREF VOUT LADDER_EN V_UP V_DN EMG_UP EMG_DN FINE_UP FINE_DN
 xalert_dn VIN VSS V_DN VOUT EMG_DN VOUT ACLK SEL_EMG_DN DN_EN DN_OUT comparator
 xalert_up VIN VSS VOUT V_UP VOUT EMG_UP ACLK SEL_EMG_UP UP_EN UP_OUT comparator
 
-* step comparators, strobed by their control units; the upper-tap pair reads removals;
+* step comparators, strobed by their control units; each reads its upper tap while its unit is on;
 * enabled by the controller outside freeze
-xstep1 VIN VSS STEP_LO1 VOUT STEP_HI1 VOUT STROBE1 STEP_UPPER STEP_EN STEP_OUT1 STEP_DONE1 comparator_step
-xstep2 VIN VSS STEP_LO2 VOUT STEP_HI2 VOUT STROBE2 STEP_UPPER STEP_EN STEP_OUT2 STEP_DONE2 comparator_step
-xstep3 VIN VSS STEP_LO3 VOUT STEP_HI3 VOUT STROBE3 STEP_UPPER STEP_EN STEP_OUT3 STEP_DONE3 comparator_step
-xstep4 VIN VSS STEP_LO4 VOUT STEP_HI4 VOUT STROBE4 STEP_UPPER STEP_EN STEP_OUT4 STEP_DONE4 comparator_step
-xstep5 VIN VSS STEP_LO5 VOUT STEP_HI5 VOUT STROBE5 STEP_UPPER STEP_EN STEP_OUT5 STEP_DONE5 comparator_step
-xstep6 VIN VSS STEP_LO6 VOUT STEP_HI6 VOUT STROBE6 STEP_UPPER STEP_EN STEP_OUT6 STEP_DONE6 comparator_step
-xstep7 VIN VSS STEP_LO7 VOUT STEP_HI7 VOUT STROBE7 STEP_UPPER STEP_EN STEP_OUT7 STEP_DONE7 comparator_step
+xstep1 VIN VSS STEP_LO1 VOUT STEP_HI1 VOUT STROBE1 STEP_UPPER1 STEP_EN STEP_OUT1 STEP_DONE1 comparator_step
+xstep2 VIN VSS STEP_LO2 VOUT STEP_HI2 VOUT STROBE2 STEP_UPPER2 STEP_EN STEP_OUT2 STEP_DONE2 comparator_step
+xstep3 VIN VSS STEP_LO3 VOUT STEP_HI3 VOUT STROBE3 STEP_UPPER3 STEP_EN STEP_OUT3 STEP_DONE3 comparator_step
+xstep4 VIN VSS STEP_LO4 VOUT STEP_HI4 VOUT STROBE4 STEP_UPPER4 STEP_EN STEP_OUT4 STEP_DONE4 comparator_step
+xstep5 VIN VSS STEP_LO5 VOUT STEP_HI5 VOUT STROBE5 STEP_UPPER5 STEP_EN STEP_OUT5 STEP_DONE5 comparator_step
+xstep6 VIN VSS STEP_LO6 VOUT STEP_HI6 VOUT STROBE6 STEP_UPPER6 STEP_EN STEP_OUT6 STEP_DONE6 comparator_step
+xstep7 VIN VSS STEP_LO7 VOUT STEP_HI7 VOUT STROBE7 STEP_UPPER7 STEP_EN STEP_OUT7 STEP_DONE7 comparator_step
 
 * fine comparator: VREF pair, pinned-threshold pairs chosen by the controller
 xfine VIN VSS VOUT VREF FINE_DN FINE_UP FCLK FINE_SEL_LOW FINE_SEL_HIGH FINE_EN FINE_OUT comparator_fine
@@ -47,11 +47,10 @@ cwire_strobe6 STROBE6 VSS 5f  $ wire estimate
 cwire_strobe7 STROBE7 VSS 5f  $ wire estimate
 
 * ladder enable straight from PD, so that the string is biased at the
-* operating point and starts at once when PD falls; the controller's own copy stays unused
+* operating point and starts at once when PD falls
 xpdinvp LADDER_EN PD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 xpdinvn LADDER_EN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 cwire_ladder_en LADDER_EN VSS 20f  $ wire estimate
-cladder_en_logic LADDER_EN_LOGIC VSS 1f
 
 * controller: bridges and the cosimulated logic, highest bit first
 ato_logic [
@@ -75,7 +74,7 @@ actrl [
 + d_FINE_ON33 d_FINE_ON32 d_FINE_ON31 d_FINE_ON30 d_FINE_ON29 d_FINE_ON28 d_FINE_ON27 d_FINE_ON26 d_FINE_ON25 d_FINE_ON24
 + d_FINE_ON23 d_FINE_ON22 d_FINE_ON21 d_FINE_ON20 d_FINE_ON19 d_FINE_ON18 d_FINE_ON17 d_FINE_ON16 d_FINE_ON15 d_FINE_ON14
 + d_FINE_ON13 d_FINE_ON12 d_FINE_ON11 d_FINE_ON10 d_FINE_ON9 d_FINE_ON8 d_FINE_ON7 d_FINE_ON6 d_FINE_ON5 d_FINE_ON4
-+ d_FINE_ON3 d_FINE_ON2 d_FINE_ON1 d_FINE_ON0 d_LADDER_EN d_STEP_EN d_STEP_UPPER d_SEL_EMG_UP d_SEL_EMG_DN d_FINE_SEL_LOW d_FINE_SEL_HIGH d_DN_EN d_UP_EN
++ d_FINE_ON3 d_FINE_ON2 d_FINE_ON1 d_FINE_ON0 d_STEP_EN d_STEP_UPPER7 d_STEP_UPPER6 d_STEP_UPPER5 d_STEP_UPPER4 d_STEP_UPPER3 d_STEP_UPPER2 d_STEP_UPPER1 d_SEL_EMG_UP d_SEL_EMG_DN d_FINE_SEL_LOW d_FINE_SEL_HIGH d_DN_EN d_UP_EN
 + d_FINE_EN d_STROBE7 d_STROBE6 d_STROBE5 d_STROBE4 d_STROBE3 d_STROBE2 d_STROBE1 d_FROZEN d_TEST_DECISION
 + ] alacrityrail_controller
 afrom_logic [
@@ -83,14 +82,14 @@ afrom_logic [
 + d_FINE_ON33 d_FINE_ON32 d_FINE_ON31 d_FINE_ON30 d_FINE_ON29 d_FINE_ON28 d_FINE_ON27 d_FINE_ON26 d_FINE_ON25 d_FINE_ON24
 + d_FINE_ON23 d_FINE_ON22 d_FINE_ON21 d_FINE_ON20 d_FINE_ON19 d_FINE_ON18 d_FINE_ON17 d_FINE_ON16 d_FINE_ON15 d_FINE_ON14
 + d_FINE_ON13 d_FINE_ON12 d_FINE_ON11 d_FINE_ON10 d_FINE_ON9 d_FINE_ON8 d_FINE_ON7 d_FINE_ON6 d_FINE_ON5 d_FINE_ON4
-+ d_FINE_ON3 d_FINE_ON2 d_FINE_ON1 d_FINE_ON0 d_LADDER_EN d_STEP_EN d_STEP_UPPER d_SEL_EMG_UP d_SEL_EMG_DN d_FINE_SEL_LOW d_FINE_SEL_HIGH d_DN_EN d_UP_EN
++ d_FINE_ON3 d_FINE_ON2 d_FINE_ON1 d_FINE_ON0 d_STEP_EN d_STEP_UPPER7 d_STEP_UPPER6 d_STEP_UPPER5 d_STEP_UPPER4 d_STEP_UPPER3 d_STEP_UPPER2 d_STEP_UPPER1 d_SEL_EMG_UP d_SEL_EMG_DN d_FINE_SEL_LOW d_FINE_SEL_HIGH d_DN_EN d_UP_EN
 + d_FINE_EN d_STROBE7 d_STROBE6 d_STROBE5 d_STROBE4 d_STROBE3 d_STROBE2 d_STROBE1 d_FROZEN d_TEST_DECISION
 + ] [
 + COARSE_ON8 COARSE_ON7 COARSE_ON6 COARSE_ON5 COARSE_ON4 COARSE_ON3 COARSE_ON2 COARSE_ON1 FINE_ON35 FINE_ON34
 + FINE_ON33 FINE_ON32 FINE_ON31 FINE_ON30 FINE_ON29 FINE_ON28 FINE_ON27 FINE_ON26 FINE_ON25 FINE_ON24
 + FINE_ON23 FINE_ON22 FINE_ON21 FINE_ON20 FINE_ON19 FINE_ON18 FINE_ON17 FINE_ON16 FINE_ON15 FINE_ON14
 + FINE_ON13 FINE_ON12 FINE_ON11 FINE_ON10 FINE_ON9 FINE_ON8 FINE_ON7 FINE_ON6 FINE_ON5 FINE_ON4
-+ FINE_ON3 FINE_ON2 FINE_ON1 FINE_ON0 LADDER_EN_LOGIC STEP_EN STEP_UPPER SEL_EMG_UP SEL_EMG_DN FINE_SEL_LOW FINE_SEL_HIGH DN_EN UP_EN
++ FINE_ON3 FINE_ON2 FINE_ON1 FINE_ON0 STEP_EN STEP_UPPER7 STEP_UPPER6 STEP_UPPER5 STEP_UPPER4 STEP_UPPER3 STEP_UPPER2 STEP_UPPER1 SEL_EMG_UP SEL_EMG_DN FINE_SEL_LOW FINE_SEL_HIGH DN_EN UP_EN
 + FINE_EN STROBE7 STROBE6 STROBE5 STROBE4 STROBE3 STROBE2 STROBE1 FROZEN TEST_DECISION
 + ] alacrityrail_dac
 
