@@ -109,16 +109,16 @@ Review of the first landing
      - ladder bench: slowest tap within 1 mV after 10 / 68 / 48 ns at typical / slow_cold / fast_hot (project row ladder_settle)
    * - L5: the step tap is still moving when its comparator is strobed after a direction change
      - serious
-     - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled
-     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: after a select change the upper pair decides 5 mV right only from 5 ns on, at every corner, against the 0.5 ns between a burst's direction and its first strobe, so the case is not closed (project row step_select_settle, listed)
+     - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled, the pair chosen by its own unit's bit
+     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: after a select change the upper pair decides 5 mV right only from 5 ns on, at every corner; each step comparator's select now follows its own unit's bit, so it changes only after its own decision, but an opposite burst can strobe it 2 ns later, so the case is not closed (project row step_select_settle, listed)
    * - L6: latches without a reset state, OUT sampled on DONE two gates apart
      - serious
      - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch
-     - comparator bench: OUT and DONE low with EN low at every corner, DONE after OUT by 119 / 172 / 75 ps (project row step_done_after_out); the load step at typical under KLU and under the default solver gave the same coarse code sequence, VOUT within 0.03 mV (``python3 -m alacrity.compare``); signoff notes that the comparator, start-up and matching benches reach their operating point only through ngspice's transient fallback, and each of them holds EN low first, so every latch starts from its reset state
+     - comparator bench: OUT and DONE low with EN low at every corner, DONE after OUT by 119 / 172 / 75 ps (project row step_done_after_out); the load step at typical under KLU and under the default solver gave the same coarse code sequence, VOUT within 0.07 mV (``python3 -m alacrity.compare``); signoff notes that the comparator, start-up and matching benches reach their operating point only through ngspice's transient fallback, and each of them holds EN low first, so every latch starts from its reset state
    * - L7: simulation cost puts CI past its limit
      - serious
-     - KLU, xtrtol=7, one rppd a stretch of string, no MOS decouplers, preamplified comparators of 32 to 45 transistors
-     - load step at typical, 1.2 us: 9.2 CPU-minutes under KLU, 6.0 with xtrtol=7 (5.0 CPU-minutes a simulated microsecond), same code sequence under both, VOUT within 0.52 mV; CPU times below; .ci/run prints its CPU-minutes
+     - KLU, xtrtol=4, one rppd a stretch of string, no MOS decouplers, preamplified comparators of 32 to 45 transistors
+     - load step at typical, 1.2 us: 11.1 CPU-minutes under KLU (measured with CI running beside it), 8.1 with xtrtol=4, the same code sequence under both and VOUT within 0.55 mV; xtrtol=7 took 6.0 CPU-minutes on the design with a shared step select but stopped with a time step too small at 215 ns on the final one; 6.7 CPU-minutes a simulated microsecond, over the plan's 6 (listed as bench_cpu_time); CPU times below; .ci/run prints its CPU-minutes
    * - L8: benches report figures from states the specification does not ask for
      - serious
      - quiescent current with charge accounting and FROZEN throughout its window; load step frozen over its baseline and at its end, settled error the largest deviation over the last 200 ns
@@ -162,7 +162,7 @@ Review of the revised plan
 CPU time of the benches
 -----------------------
 
-CPU time of one run at typical under the sign-off settings (KLU, xtrtol=7), from ``/usr/bin/time`` around ``signoff sim`` on this machine (one thread a run), beside its line in the plan's CI budget.
+CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4; the wake and quiescent times were taken under xtrtol=7), from ``/usr/bin/time`` around ``signoff sim`` on this machine (one thread a run), beside its line in the plan's CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=7), from
      - Budget
    * - load_step
      - 1.2 us
-     - 6.0 CPU-minutes
+     - 8.1 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - wake
      - 1.2 us
@@ -204,4 +204,4 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=7), from
      - 29 s, 24 s, under 1 s, 20 s, 18 s
      - as above
 
-The whole regulator runs at 5.0 CPU-minutes a simulated microsecond at typical (the load step), inside the plan's 6.
+The whole regulator runs at 6.7 CPU-minutes a simulated microsecond at typical (the load step under xtrtol=4), over the plan's 6; the whole sign-off stays inside its 200 CPU-minutes.

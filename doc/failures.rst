@@ -94,4 +94,7 @@ Step comparators on in freeze
   With the step comparators' preamplifiers always on, seven of them at 18.6 uA would have taken 130 uA of the 200 uA quiescent limit on their own. The controller now drives a step enable that is low in freeze and rises with an armed burst or an unfreeze. A start-up bench strobes the step comparator 0.3 to 2 ns after its enable rises: every 5 mV decision is right from 0.4 ns at every corner and wrong at 0.3 ns, while the first strobe of a burst follows the arm by Delay2, 0.5 ns, so the margin is about 0.1 ns.
 
 Pair select settling
-  The preamplified comparator chooses its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, shows that the upper pair decides 5 mV right only from 5 ns after the select changes, at every corner, on taps of 10 kohm and 1 pF. Until then the comparator keeps giving the lower pair's answer. The newly selected pair's source jumps when its tail comes on, and its charge kicks its own tap, which recovers through the tap's 10 ns time constant. The controller changes the step select with the burst's direction, 0.5 ns before the first strobe, so the first steps of a burst that reverses can read the wrong pair; the alert's emergency select has the same cause. Two remedies are open for the controller's next revision: a select per step comparator that follows its own unit's bit (a unit that is on can only be removed, one that is off only added, so the select then changes only after that comparator's own decision), or both pairs kept biased with the choice made at the latch.
+  The preamplified comparator chooses its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, shows that the upper pair decides 5 mV right only from 5 ns after the select changes, at every corner, on taps of 10 kohm and 1 pF. Until then the comparator keeps giving the lower pair's answer. The newly selected pair's source jumps when its tail comes on, and its charge kicks its own tap, which recovers through the tap's 10 ns time constant. The controller changed the step select with the burst's direction, 0.5 ns before the first strobe, so the first steps of a burst that reversed could read the wrong pair. Each step comparator's select now follows its own unit's bit (a unit that is on can only be removed, which reads the upper tap, and one that is off only added), so the select changes only after that comparator's own decision. An opposite burst can still strobe the same comparator one alert period, 2 ns, after its unit moved, so the 5 ns stays a listed miss; the alert's emergency select has the same cause. Keeping both pairs biased, with the choice made at the latch, is the remedy not yet tried.
+
+Time step too small under xtrtol=7
+  With the bridges in the deck ngspice cuts the truncation tolerance to 1; ``xtrtol=7`` restores the default. On the design with one shared step select it gave the same code sequence as KLU's default, VOUT within 0.52 mV, in 6.0 instead of 9.2 CPU-minutes, and the whole sign-off ran with it. Once each step comparator's select followed its own unit, the load step at typical stopped at 215 ns with a time step too small, while KLU's default and the default solver both ran through with the same codes (VOUT within 0.07 mV of each other). ``xtrtol=4`` ran through with the same code sequence, VOUT within 0.55 mV, in 8.1 CPU-minutes, and is the sign-off setting.

@@ -33,7 +33,7 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | coarse_matching, 8 samples | 6.8 / 4.5 / 8.8 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching --samples 8` at each corner |
 | fine_range, 8 samples | 1.12 to 1.16 units over the three corners | 1.0 to 1.25 | schematic, same runs |
 
-The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: VOUT falls to 0.708 V, the coarse code lands at 3 and then 4 units, a borrow at 782 ns throws VOUT out again, and FROZEN never rises.
+The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: VOUT falls to about 0.715 V while the coarse code climbs to 4 units within 55 ns of the step, overshoots to 0.875 V, a borrow at 742 ns throws it down to 0.710 V, and FROZEN never rises.
 
 ![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
 
@@ -47,7 +47,7 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 | Step decision, 5 mV | 405 / 525 / 350 ps | 500 ps at slow_cold, missed | same |
 | Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | same |
 | Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | same |
-| Step comparator right after its pair select changes | from 5 ns at every corner, wrong at 0.5 to 4 ns | before the first strobe, 0.5 ns after the direction, missed | `signoff sim ... comparator_select` |
+| Step comparator right after its pair select changes | from 5 ns at every corner, wrong at 0.5 to 4 ns | 2 ns, one alert period after its unit moved, missed | `signoff sim ... comparator_select` |
 | Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | `signoff sim ... comparator_startup` |
 | Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | `signoff sim ... offset --samples 8` |
 | Fine decision, 1 mV at 250 MHz | 713 / 845 / 719 ps | 1 ns at slow_cold | `signoff sim ... comparator_fine` |
@@ -74,7 +74,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (85.7 CPU-minutes and 11.8 minutes on 8 cores, on a fresh clone). One load step takes 6.0 CPU-minutes at typical (5.0 CPU-minutes a simulated microsecond).
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (CI_README on a fresh clone). One load step takes 8.1 CPU-minutes at typical (6.7 CPU-minutes a simulated microsecond, over the plan's 6).
 
 ## Layout of the repository
 
