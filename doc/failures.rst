@@ -70,7 +70,7 @@ Dynamic comparator with two selected pairs
   The first cut of the alert and step comparator was a StrongARM with two cascoded NMOS input pairs on one latch, each pair's tail clocked by its select, with clocked dummies on every gate. On taps of 10 kohm and 1 pF at typical it decided in 0.70 to 0.87 ns (1.0 to 1.6 ns at slow_cold, against 0.5 ns), took 249 fJ a decision (against 100 fJ), had an offset sigma of 4.5 to 10 mV at typical (against 3 mV) and got +-5 mV decisions wrong on the upper and emergency taps. Four ways of neutralising the kick were tried: none (13 to 14 mV left at the next edge, and a dip of 15 mV during the decision), one dummy a gate on the tail clock (0.3 to 0.45 mV left, but 20 mV during the decision, because the dummy lets go before the channel forms), a lowered cascode gate (still about 15 mV), and dummies split between two clock phases (0.4 to 0.7 mV left, decisions still wrong on some taps). The cause is the channel charge of the input pair, about 20 fC a device a decision, which lands on the 1 pF tap but not on VOUT's 200 pF, so it is a differential error; a dummy cancels it at one gate voltage and one timing only. The offset came from the 0.13 um cascodes and latch devices, which reach the input through a low dynamic gain. The second cut puts a static preamplifier in front of the latch, so the taps see only static drains.
 
 SR latch loading
-  A NAND SR latch straight on the comparator's latch outputs made one side win every +-5 mV decision once OUT had gone low. The NAND input whose series partner was on carried its channel, about 1.5 fF, on one side only. Equal minimum inverters ahead of a NOR SR latch load both sides alike.
+  A NAND SR latch straight on the comparator's latch outputs made one side win every +-5 mV decision once OUT had gone low. The NAND input whose series partner was on carried its channel, about 1.5 fF, on one side only. Equal minimum inverters ahead of a NOR SR latch loaded both sides alike in that cut; the preamplified cells' NAND SR latches take oa and ob (or ya and yb) at the bottoms of their stacks, so both sides see the same load in either state.
 
 Double-tail fine comparator
   The first cut of the fine comparator with three selected pairs was tried in three forms. A clocked cascode over an always-on 8u/3u pair gave 0.03 mV of VREF kick and 100 fJ, but no gain: with no drain voltage the 24 um2 pair sits in triode and its drain holds about 120 fF, into which the precharged node dumps its charge. A StrongARM with a 12u/2u pair and an opposite-phase dummy pulled VREF 6 mV with its channel charge (about 120 fC) and decided 5 mV only in 1.0 to 1.4 ns. The double tail that was kept decided 1 mV in 0.88 ns at slow_cold and kicked VREF 0.3 mV, but its offset sigma was 3.8 mV for the VREF pair (against 1.5 mV), because the second stage's mismatch is divided only by the low gain of a strong, fast first stage; it also took 512 fJ, kicked the pinned taps 2.4 to 5.5 mV and got 1 mV decisions wrong at fast_hot. The second cut puts a static preamplifier in front of the latch.

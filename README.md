@@ -41,24 +41,24 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 
 ### Blocks against the plan's budgets
 
-| Block figure | typical / slow_cold / fast_hot | Budget | Run |
+| Block figure | typical / slow_cold / fast_hot | Budget | Source, run |
 |---|---|---|---|
-| Alert decision, 5 mV, worst pair and direction | 360 / 475 / 335 ps | 500 ps at slow_cold | `signoff sim ... comparator` |
-| Step decision, 5 mV | 405 / 525 / 350 ps | 500 ps at slow_cold, missed | same |
-| Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | same |
-| Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | same |
-| Step comparator right after its pair select changes | from 5 ns at every corner, wrong at 0.5 to 4 ns | 2 ns, one alert period after its unit moved, missed | `signoff sim ... comparator_select` |
-| Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | `signoff sim ... comparator_startup` |
-| Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | `signoff sim ... offset --samples 8` |
-| Fine decision, 1 mV at 250 MHz | 713 / 845 / 719 ps | 1 ns at slow_cold | `signoff sim ... comparator_fine` |
-| Fine offset sigma, VREF pair, 8 samples | 1.56 / 1.53 / 1.61 mV | 1.5 mV, missed | `signoff sim ... offset_fine --samples 8` |
-| Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | `signoff sim ... clock_input` |
-| Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | same |
-| Ladder current / net current into VREF | 13.3 / 10.4 / 16.7 uA, 0.18 / 1.90 / -1.91 uA | 20 uA typical, 26 uA; 2 uA | `signoff sim ... ladder` |
-| Slowest tap within 1 mV after enable | 10 / 68 / 48 ns | 100 ns | same |
-| Window tap V_UP / V_DN | +18.0 / +15.3 / +20.6 mV, -18.0 / -17.9 / -18.1 mV | about +-18 mV | same |
-| Code edge to 90 % of coarse unit current | 105 / 139 / 85 ps | 200 ps at slow_cold | `signoff sim ... power_stage` |
-| Array current, all units on, VOUT 0.8 V | 21.9 / 15.6 / 31.2 mA | 14 mA at slow_cold | same |
+| Alert decision, 5 mV, worst pair and direction | 360 / 475 / 335 ps | 500 ps at slow_cold | schematic, `signoff sim ... comparator` |
+| Step decision, 5 mV | 405 / 525 / 350 ps | 500 ps at slow_cold, missed | schematic, same |
+| Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | schematic, same |
+| Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | schematic, same |
+| Step comparator right after its pair select changes | from 5 ns at every corner, wrong at 0.5 to 4 ns | 2 ns, one alert period after its unit moved, missed | schematic, `signoff sim ... comparator_select` |
+| Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
+| Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | schematic, `signoff sim ... offset --samples 8` |
+| Fine decision, 1 mV at 250 MHz | 713 / 845 / 719 ps | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
+| Fine offset sigma, VREF pair, 8 samples | 1.56 / 1.53 / 1.61 mV | 1.5 mV, missed | schematic, `signoff sim ... offset_fine --samples 8` |
+| Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | schematic, `signoff sim ... clock_input` |
+| Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | schematic, same |
+| Ladder current / net current into VREF | 13.3 / 10.4 / 16.7 uA, 0.18 / 1.90 / -1.91 uA | 20 uA typical, 26 uA; 2 uA | schematic, `signoff sim ... ladder` |
+| Slowest tap within 1 mV after enable | 10 / 68 / 48 ns | 100 ns | schematic, same |
+| Window tap V_UP / V_DN | +18.0 / +15.3 / +20.6 mV, -18.0 / -17.9 / -18.1 mV | about +-18 mV | schematic, same |
+| Code edge to 90 % of coarse unit current | 105 / 139 / 85 ps | 200 ps at slow_cold | schematic, `signoff sim ... power_stage` |
+| Array current, all units on, VOUT 0.8 V | 21.9 / 15.6 / 31.2 mA | 14 mA at slow_cold | schematic, same |
 
 Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints. The design failures met so far are in doc/failures.rst, and the review findings with their tests in doc/design_review.rst.
 
