@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone with an empty HOME printed 97.7 CPU-minutes in 13.2 minutes on 8 cores, inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone with an empty HOME printed 102.1 CPU-minutes in 13.9 minutes on 8 cores, inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------

@@ -74,7 +74,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (97.7 CPU-minutes and 13.2 minutes on 8 cores, on a fresh clone). One load step takes 8.1 CPU-minutes at typical (6.7 CPU-minutes a simulated microsecond, over the plan's 6).
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (102.1 CPU-minutes and 13.9 minutes on 8 cores, on a fresh clone). One load step takes 8.1 CPU-minutes at typical (6.7 CPU-minutes a simulated microsecond, over the plan's 6).
 
 ## Layout of the repository
 
