@@ -37,7 +37,7 @@ rts0 ts0_src ts0 1k
 iload vout 0 pwl(0 1m 350n 1m 400n 10m)
 
 .ic v(vout)=0.8
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(vout) v(frozen) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
 + v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
 .tran 0.1n 1.2u

@@ -32,6 +32,7 @@ vts0 ts0 0 {vdd}
 vforce vout 0 0.7
 
 .save i(vforce)
+.option method=gear reltol=1e-3
 .tran 0.1n 460n
 
 .control

@@ -25,6 +25,7 @@ vts0 ts0 0 0
 * output discharged, no load
 .ic v(vout)=0
 .save i(vsupply)
+.option method=gear reltol=1e-3
 .tran 0.1n 200n
 
 .control

@@ -33,7 +33,7 @@ rts0 ts0_src ts0 1k
 * no load: the bleeder alone draws from VOUT
 
 .ic v(vout)=0.8
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save i(vsupply) v(frozen) v(vout)
 .tran 0.1n 700n
 

@@ -26,7 +26,7 @@ vts0 ts0 0 0
 * real load does, instead of driving VOUT negative while PD is high
 bload vout 0 i=1m*tanh(max(v(vout),0)/50m)
 .ic v(vout)=0
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(vout) v(frozen)
 .tran 0.1n 1.2u
 

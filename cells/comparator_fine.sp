@@ -1,12 +1,12 @@
-* Fine comparator, static preamp and latch
+* Fine comparator, steered preamp and latch
 .subckt comparator_fine VIN VSS INN INP0 INP1 INP2 CLK SEL1 SEL2 EN OUT
 * enable and select inverters
-XMen enb EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2  $ sinks the 40 uA tail at 8 mV
+XMen enb EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2  $ sinks three 40 uA tails at 15 mV; wider leaks more with EN low
 XMep enb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static, minimum
-XMa1n sel1b SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ static, minimum
-XMa1p sel1b SEL1 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static, minimum
-XMa2n sel2b SEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ static, minimum
-XMa2p sel2b SEL2 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static, minimum
+XMa1n sel1b SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum: leaks with EN low; its slow edge only delays a release
+XMa1p sel1b SEL1 VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1  $ four 16 um switch gates: dump on soon after SEL1 falls
+XMa2n sel2b SEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as XMa1n
+XMa2p sel2b SEL2 VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1  $ as XMa1p
 * clock gate: ck = CLK and EN
 XMg1n ckb CLK g1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ CLK pin load about 2 fF
 XMg2n g1 EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ series with XMg1n
@@ -18,25 +18,48 @@ XMcp ck ckb VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1  $ 2x nmos for equal edges
 XMh hb enb VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ switch, 0.3 kohm beside the 150 kohm Rb
 XMho hb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ grounds Rb with EN low: no mirrored leakage
 XRb hb vb VSS rppd w=0.5u l=150u  $ (VIN - vgs)/Rb, tracks the load resistors
-XMb vb vb VSS VSS sg13_lv_nmos w=4u l=1u ng=2  $ diode, long L for mirror accuracy
-XMt tl vb enb VSS sg13_lv_nmos w=16u l=1u ng=8  $ tail 4x the bias, 40 uA; source at VIN with EN low, no leakage
-* select tree: SEL1 pair 1, else SEL2 pair 2, else pair 0
-XMw1 s1 SEL1 tl VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ 10 mV at 40 uA
-XMwm m sel1b tl VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ 10 mV at 40 uA
-XMw2 s2 SEL2 m VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ 10 mV at 40 uA
-XMw0 s0 sel2b m VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ 10 mV at 40 uA
-* input pairs, drains on the shared loads
-XMi0a on INP0 s0 VSS sg13_lv_nmos w=64u l=0.5u ng=8  $ 32 um2 by Pelgrom, 1 mV pair sigma; W/L 128 for gm/ID
-XMi0b op INN s0 VSS sg13_lv_nmos w=64u l=0.5u ng=8  $ matched
-XMi1a on INP1 s1 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ 6 um2, 2.3 mV; short L, small tap charge
-XMi1b op INN s1 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ matched
-XMi2a on INP2 s2 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ as pair 1
-XMi2b op INN s2 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ matched
-* select-driven neutralisation of the tap pairs' source swing
-XCk1 SEL1 INP1 cap_cmim w=1.45u l=1.45u  $ 3.4 fF: balances select and release kick on the 1 pF tap
-XCk2 SEL2 INP2 cap_cmim w=1.45u l=1.45u  $ as XCk1
+XCsu hb vb cap_cmim w=7.3u l=7.3u  $ 80 fF across Rb: tails on within 3 ns of EN at slow_cold
+XMb vb vb VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ diode, a quarter of each tail
+* one tail a pair, all on while EN is high: no source moves at a select
+XMt0 t0 vb enb VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ 40 uA; source at VIN with EN low, no leakage
+XMt1 t1 vb enb VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ as XMt0: equal tails keep the loads and dmp level
+XMt2 t2 vb enb VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ as XMt1
+* input pairs
+XMi0a x0a INP0 t0 VSS sg13_lv_nmos w=64u l=0.5u ng=8  $ 32 um2 by Pelgrom, 1 mV pair sigma; W/L 128 for gm/ID
+XMi0b x0b INN t0 VSS sg13_lv_nmos w=64u l=0.5u ng=8  $ matched
+XMi1a x1a INP1 t1 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ 6 um2, 2.3 mV; short L, small tap charge
+XMi1b x1b INN t1 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ matched
+XMi2a x2a INP2 t2 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ as pair 1
+XMi2b x2b INN t2 VSS sg13_lv_nmos w=20u l=0.3u ng=2  $ matched
+* drain steering: SEL2 puts pair 2, else pair 0, onto u
+XMs2a ua SEL2 x2a VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ wide: 30 mV in triode, keeps pair 0 out of triode
+XMs2b ub SEL2 x2b VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMd2a w sel2b x2a VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ as XMs2a: same drop into w as into u
+XMd2b w sel2b x2b VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMs0a ua sel2b x0a VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ as XMs2a
+XMs0b ub sel2b x0b VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMd0a w SEL2 x0a VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ as XMd2a
+XMd0b w SEL2 x0b VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMw dmp VIN w VSS sg13_lv_nmos w=32u l=0.13u ng=16  $ always on, two XMsua: w at u's level
+* SEL1 puts pair 1, else u, onto the loads; the rest into dmp
+XMsua on sel1b ua VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ cascode at 20 uA, low vgs for the pairs' drain room
+XMsub op sel1b ub VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMdua dmp SEL1 ua VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ as XMsua
+XMdub dmp SEL1 ub VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMs1a on SEL1 x1a VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ as XMsua
+XMs1b op SEL1 x1b VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+XMd1a dmp sel1b x1a VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ as XMsua
+XMd1b dmp sel1b x1b VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ matched
+* loads
 XRla VIN on VSS rppd w=0.5u l=36u  $ 19 kohm, 0.38 V drop: gain 6.5, pole 190 MHz at typical
 XRlb VIN op VSS rppd w=0.5u l=36u  $ matched
+XCla on VSS cap_cmim w=3.65u l=3.65u  $ 20 fF: holds on against the latch kick, 50 ps faster
+XClb op VSS cap_cmim w=3.65u l=3.65u  $ matched
+XRd VIN dmp VSS rppd w=2u l=33.6u  $ a quarter of a load for two tails, trimmed for the ends: dmp at the loads' level
+* EN kick neutralisation on the inputs
+XCn0 hb INP0 cap_cmim w=4u l=4u  $ 25 fF, about pair 0's turn-on charge at typical
+XCn1 hb INP1 cap_cmim w=2.3u l=2.3u  $ 8 fF, about pair 1's turn-on charge at typical
+XCn2 hb INP2 cap_cmim w=2.3u l=2.3u  $ as XCn1
 * latch, StrongARM
 XMlt ft ck VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ tail, regeneration well within 1 ns
 XMla xa op ft VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 2 um2, 3.9 mV pair, divided by the preamp gain
@@ -64,4 +87,7 @@ Cwya ya VSS 0.5f  $ wire estimate
 Cwyb yb VSS 0.5f  $ wire estimate
 Cwon on VSS 2f  $ wire estimate
 Cwop op VSS 2f  $ wire estimate
+Cwua ua VSS 1f  $ wire estimate
+Cwub ub VSS 1f  $ wire estimate
+Cwdm dmp VSS 2f  $ wire estimate
 .ends comparator_fine

@@ -61,7 +61,7 @@ Emergency tap resistance against the reference current
   The comparators' kick budget was designed against taps of at most 10 kohm and 1 pF. EMG_DN is 11.6 kohm at typical and 12.6 kohm at slow_cold. Three attempts were made in an RC and DC model of the string. (1) The plain string at 13.5 uA, the design kept, gives 11.6 kohm; EMG_DN got 1.2 pF to make up for it. (2) 15 to 16.3 uA brings EMG_DN to 10 kohm, but the net current into VREF becomes 2.2 to 2.4 uA at the ends of the VIN range, over its 2 uA budget. (3) A bridge resistor from EMG_UP to EMG_DN meets all three budgets only at their limits (20.0 uA, 10.0 kohm, 1.96 uA) and makes the lower taps depend on VIN by 4 to 9 mV. The cause is that the upper string's current moves by 15 % with VIN, which caps the string near 13.5 uA for the VREF budget, and EMG_DN's resistance is 0.15 V over that current. The kick on the real taps is judged by the comparator benches on the ladder's own figures.
 
 Upper taps scale with VIN
-  The upper half of the ladder hangs from VIN, so its taps move by about 15 % over the input range: V_UP is +15.3 / +18.0 / +20.6 mV and EMG_UP +170 / +200 / +229 mV at slow_cold / typical / fast_hot, while the lower taps stay within 0.5 mV of their values. No passive network referenced the upper taps to VREF within the string's current and VREF budgets, and an amplifier was not added. The error is printed at each corner for the loop model and is budgeted in the static error.
+  The upper half of the ladder hangs from VIN, so its taps move by about 15 % over the input range: V_UP is +15.3 / +18.0 / +20.6 mV and EMG_UP +170 / +200 / +229 mV at slow_cold / typical / fast_hot, while the lower taps stay within 0.5 mV of their values. Three attempts were made to reference the upper taps to VREF. (1) No passive network did it within the string's current and VREF budgets, because the upper string's current is set by VIN - VREF. (2) An OTA forced EMG_DN across a 178 kohm rppd through an NMOS, and a PMOS diode mirrored that current four times into EMG_UP in place of the head resistor. EMG_UP came out at +191 / +181 / +197 mV and the taps took 237 / 254 / 208 ns to settle, because a current-fed top leaves the whole 14.8 kohm upper string as EMG_UP's source resistance (a 45 ns time constant), and the OTA's gain of 7 to 9 and the mirror's unequal drain voltages left about 3 % of error. (3) An OTA held a tap of a 400 kohm divider on EMG_UP at VREF and drove a PMOS from VIN into EMG_UP, with the upper decoupling split to EMG_UP and a 250 fF kick from the OTA's tail at enable. Nominally it met every budget at every corner (V_UP +17.94 / +18.02 / +18.09 mV, EMG_UP +199.4 / +200.1 / +200.7 mV, settled in 76 / 73 / 71 ns, 17.2 / 19.3 / 21.7 uA, net VREF current under 0.1 uA), but over eight mismatch samples at typical the OTA's offset, multiplied by 1.25 onto EMG_UP, moved the upper taps by 6 % sigma (V_UP 1.09 mV, STEP_HI7 7.3 mV, EMG_UP 12.1 mV), which at 3 sigma is more than VIN moved them, a 20 fC kick on EMG_UP rang with a damping ratio of about 0.5, and one sample drew 20.3 uA. More OTA area cut the spread to about 4 mV sigma on EMG_UP but slowed the start-up to 115 to 177 ns. The cause is that a one-stage OTA small enough to start within 100 ns has a gain of only about 9 and millivolts of offset. Attempt 3 was not kept (ladder bench and eight mismatch samples at the three corners, run outside the sign-off). The VIN-scaled taps stay, their error is printed at each corner for the loop model and is budgeted in the static error, and the row stays listed; a referenced upper half needs a higher-gain amplifier with a start-up path, or the trim that the specification leaves to later work.
 
 Clock input over its current budget
   The first clock input drew 72 uA at typical with both clocks running and gave 75 ps edges at slow_cold, from a four-stage chain sized for a 45 fF guess. Its real load is about 18 fF (two alert comparator clock pins, the controller's input and 10 fF of wire). A two-stage chain drew 19.1 uA before it was sized for the edges, so each clock now has one NOR, driven from the pin, with PD on a wide PMOS at the VIN end whose gate never switches: 17.2 uA at typical and 44 ps edges at slow_cold. Its outputs are the complements of the pins, which only shifts the internal clocks by half a period.
@@ -76,25 +76,34 @@ Double-tail fine comparator
   The first cut of the fine comparator with three selected pairs was tried in three forms. A clocked cascode over an always-on 8u/3u pair gave 0.03 mV of VREF kick and 100 fJ, but no gain: with no drain voltage the 24 um2 pair sits in triode and its drain holds about 120 fF, into which the precharged node dumps its charge. A StrongARM with a 12u/2u pair and an opposite-phase dummy pulled VREF 6 mV with its channel charge (about 120 fC) and decided 5 mV only in 1.0 to 1.4 ns. The double tail that was kept decided 1 mV in 0.88 ns at slow_cold and kicked VREF 0.3 mV, but its offset sigma was 3.8 mV for the VREF pair (against 1.5 mV), because the second stage's mismatch is divided only by the low gain of a strong, fast first stage; it also took 512 fJ, kicked the pinned taps 2.4 to 5.5 mV and got 1 mV decisions wrong at fast_hot. The second cut puts a static preamplifier in front of the latch.
 
 Step comparator preamplifier
-  The step comparator shares the alert comparator's core: a static preamplifier with two selected pairs on rppd loads in front of a StrongARM latch. Seven of them run whenever the loop is not frozen, so their static current was first budgeted at 4 uA each. Three currents were tried. At 4 uA (gain 1.5 to 3.5, pole 185 to 250 MHz) slow_cold decisions came out wrong or not at all, and the slow_cold current fell to 2.5 uA. At 7.3 uA slow_cold decisions took 600 to 625 ps and the offset sigma was 6.3 mV. At 18.6 uA, the alert's preamplifier, every decision is right, in 405 / 525 / 350 ps at typical / slow_cold / fast_hot, still 25 ps over the 500 ps budget at slow_cold. The cause is the preamplifier's gain-bandwidth, set by its current over its output capacitance, of which the rppd loads add 10 to 20 fF. The step comparators are therefore switched off in freeze by the controller (STEP_EN), which keeps the quiescent budget, and the slow_cold decision stays listed.
+  The step comparator shares the alert comparator's core: a static preamplifier with two selected pairs on rppd loads in front of a StrongARM latch. Seven of them run whenever the loop is not frozen, so their static current was first budgeted at 4 uA each. Three currents were tried. At 4 uA (gain 1.5 to 3.5, pole 185 to 250 MHz) slow_cold decisions came out wrong or not at all, and the slow_cold current fell to 2.5 uA. At 7.3 uA slow_cold decisions took 600 to 625 ps and the offset sigma was 6.3 mV. At 18.6 uA, the alert's preamplifier, every decision is right, in 405 / 525 / 350 ps at typical / slow_cold / fast_hot, still 25 ps over the 500 ps budget at slow_cold. The cause is the preamplifier's gain-bandwidth, set by its current over its output capacitance, of which the rppd loads add 10 to 20 fF. The step comparators are therefore switched off in freeze by the controller (STEP_EN), which keeps the quiescent budget, and the slow_cold decision stays listed. The step comparator's own core of "Pair select settling" decides in 385 / 490 / 325 ps, inside the budget at slow_cold, with its 1.6 um latch tail and its own loads for each pair.
 
 Comparator offset
   With the preamplifier the offset sigma of 8 samples is 2.6 to 2.7 mV for the window pair, 2.9 to 3.0 mV for the emergency pair and 3.2 to 3.5 mV for the step pairs, against 3 mV. The first cut without a preamplifier gave 4.5 to 14 mV, set by its 0.13 um cascodes. Raising the preamplifier's gain from 4.3 to 5.2 with larger latch devices (inputs 2/0.3 um, regenerative 1.2/0.2 um) brought the latch's share from 5.6 mV to the present figures. Widening the rppd loads to 1 um (against their 0.01 um width sigma) gave 2.4 / 3.0 / 3.4 / 3.1 mV, no better within the spread of eight samples, and slowed the slow_cold decision to 500 ps, so it was not kept. The alert and step pairs share one design, which was not split.
 
 Fine comparator offset
-  The fine comparator's static preamplifier (VREF pair 64/0.5 um, 19 kohm rppd loads, gain 6.5) gave an offset sigma of 1.42 mV over one set of eight seeds and 1.58 mV over the sign-off's eight, against 1.5 mV. Three changes were tried: the VREF pair at 96/0.5 um with larger latch inputs (1.78 mV), 2 um wide loads (1.61 mV), and 28 kohm loads with a larger latch (1.49 mV at typical, but at fast_hot the loads took 0.87 V and the preamplifier lost its gain: 7.2 mV). The kept cell has the first sizing with 4/0.4 um cross-coupled latch NMOS: 1.56 / 1.53 / 1.61 mV at typical / slow_cold / fast_hot. The sigma of eight samples moves by about a quarter between seed sets, so none of the changes was resolved from the others.
+  The fine comparator's static preamplifier (VREF pair 64/0.5 um, 19 kohm rppd loads, gain 6.5) gave an offset sigma of 1.42 mV over one set of eight seeds and 1.58 mV over the sign-off's eight, against 1.5 mV. Three changes were tried: the VREF pair at 96/0.5 um with larger latch inputs (1.78 mV), 2 um wide loads (1.61 mV), and 28 kohm loads with a larger latch (1.49 mV at typical, but at fast_hot the loads took 0.87 V and the preamplifier lost its gain: 7.2 mV). The kept cell has the first sizing with 4/0.4 um cross-coupled latch NMOS: 1.56 / 1.53 / 1.61 mV at typical / slow_cold / fast_hot. The sigma of eight samples moves by about a quarter between seed sets, so none of the changes was resolved from the others. With the steered cell of "Fine comparator select kick" the sign-off's eight samples give 0.88 / 0.89 / 0.93 mV, which meets the row; over sixteen seeds at typical the steered cell gave 1.00 mV and the previous one 0.92 mV, so the drop in the sign-off's draw is sampling spread rather than a gain (offset_fine deck, run outside the sign-off).
 
 Fine comparator select kick
-  When the fine comparator's selected pair changes, the released pair's source floats up about 0.4 V and its overlap and channel charge land on its 1 pF pinned tap. With the pinned pairs at 16/0.5 um on an 80 uA tail the kick was 4.1 mV, at 20/0.3 um 3.96 mV. A 4 fF cap_cmim from the select line to the tap then gave 1.53 mV at the next decision, 3.4 fF gave 0.96 mV at typical and 1.33 mV at slow_cold, where the budget does not apply; the kept cell gives 0.95 / 1.32 / 0.86 mV at typical / slow_cold / fast_hot (sign-off run). Releasing a pair is slower than selecting it, so one capacitor cannot cancel both edges. The remedy, pairs that stay on with their drains steered, costs about twelve transistors and was not taken. At fast_hot the first decision of the upper pinned pair after a select change, and the first of the VREF pair after EN rises (which kicks VREF about 1.1 mV), come out wrong at 1 mV.
+  When the fine comparator's selected pair changed, the released pair's source floated up about 0.4 V and its overlap and channel charge landed on its 1 pF pinned tap. With the pinned pairs at 16/0.5 um on an 80 uA tail the kick was 4.1 mV, at 20/0.3 um 3.96 mV. A 4 fF cap_cmim from the select line to the tap then gave 1.53 mV at the next decision and 3.4 fF gave 0.95 / 1.32 / 0.86 mV at typical / slow_cold / fast_hot. Releasing a pair is slower than selecting it, so one capacitor cannot cancel both edges, and at fast_hot the first decision of the upper pinned pair after a select change, and the first of the VREF pair after EN rises (which kicked VREF about 1.1 mV), came out wrong at 1 mV. The pairs now stay on, and the select steers their drains. This took three attempts, each run on the fine comparator bench at the three corners. (1) Each pair got its own tail, all on while EN is high, with the drains steered by a two-level NMOS cascode tree to the loads or to VIN and the select capacitors removed. The first decisions after a select change came out right, but the VREF pair's first decision after EN was wrong at typical and fast_hot: all three pairs now turn on at EN, which kicked the pinned taps 7.5 mV, and the bias took about 8 ns to turn the tails on; released drains at VIN also sat 40 to 80 mV above selected ones, which left a select kick of 0.53 / 0.90 mV. (2) The released drains went into a node held at the loads' level by an rppd, through an always-on device that copies the tree's middle node, with a 40 fF speed-up capacitor across the bias resistor, capacitors from the enable node to each input against the pairs' turn-on charge, and 20 fF on the loads against the latch's kick. Every decision was right at every corner (722 / 870 / 737 ps), but the VREF pair's offset sigma rose to 1.46 mV against 1.15 mV for the previous cell on the same seeds, because its drain sat only 70 mV above its source and the switches' mismatch reached the input. (3) 16 um switches give the pair 145 mV of drain room, with an 80 fF speed-up capacitor and re-centred enable capacitors. The kept cell decides every 1 mV decision right at every corner, including the first after each select change and after EN (right from 3 ns after EN, one 250 MHz period being 4 ns), in 716 / 862 / 743 ps, leaves 0.23 / 0.22 / 0.35 mV on a pinned tap after a select change and at most 0.21 mV on VREF and 0.74 mV on a tap after EN. It draws 117 / 85 / 157 uA with EN high (48 uA before), which the quiescent budget does not see, because the fine comparator is off in freeze.
+
+Latch kick on lighter loads
+  Moving the fine comparator's pairs behind cascodes took about 40 fF off each load node. The StrongARM latch then kicked the loads by 0.2 V at each clock edge, and the 1 mV decision slowed from 713 to 779 ps. 20 fF of cap_cmim on each load brought it back to 716 ps.
+
+Enable leakage of the steered fine comparator
+  Widening the fine comparator's enable NMOS to 16 um for three tails, and the select inverters' NMOS to 4 um, raised the current with EN low to 1.12 nA at typical. The enable device is back at 8 um (15 mV at 120 uA) and the inverters' NMOS at minimum width, which gives 0.46 nA. A longer enable device leaked more, not less.
 
 Preamplifier header and leakage
   A PMOS header on the fine comparator's load resistors let the preamplifier float at 0 V with EN low, and EN rising then kicked the pinned tap 22 mV and VREF 5.5 mV. The loads now connect straight to VIN and only the bias is switched. The bias switch's off current, mirrored 44 times into the tail, gave 4.2 nA with EN low; an inverter now grounds the reference resistor and the tail's source sits on the inverted enable, which leaves 0.12 nA.
 
 Step comparators on in freeze
-  With the step comparators' preamplifiers always on, seven of them at 18.6 uA would have taken 130 uA of the 200 uA quiescent limit on their own. The controller now drives a step enable that is low in freeze and rises with an armed burst or an unfreeze. A start-up bench strobes the step comparator 0.3 to 2 ns after its enable rises: every 5 mV decision is right from 0.4 ns at every corner and wrong at 0.3 ns, while the first strobe of a burst follows the arm by Delay2, 0.5 ns, so the margin is about 0.1 ns.
+  With the step comparators' preamplifiers always on, seven of them at 18.6 uA would have taken 130 uA of the 200 uA quiescent limit on their own. The controller now drives a step enable that is low in freeze and rises with an armed burst or an unfreeze. A start-up bench strobes the step comparator 0.3 to 2 ns after its enable rises: every 5 mV decision is right from 0.4 ns at every corner and wrong at 0.3 ns, while the first strobe of a burst follows the arm by Delay2, 0.5 ns, so the margin is about 0.1 ns. With both pairs biased, both taps are kicked when EN rises. In the start-up bench, which has two comparators on each tap, 3.0 / 5.4 mV is left on the lower / upper tap at the 0.5 ns strobe at typical (2.6 / 0.8 mV with the tail-switched cell); with one comparator on its own taps, as in the top, 1.6 / 2.7 mV, against the 1 mV kick budget. Every 5 mV decision is still right from 0.4 ns, for both pairs. The kick at enable is listed; no remedy has been tried.
 
 Pair select settling
-  The preamplified comparator chooses its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, shows that the upper pair decides 5 mV right only from 5 ns after the select changes, at every corner, on taps of 10 kohm and 1 pF. Until then the comparator keeps giving the lower pair's answer. The newly selected pair's source jumps when its tail comes on, and its charge kicks its own tap, which recovers through the tap's 10 ns time constant. The controller changed the step select with the burst's direction, 0.5 ns before the first strobe, so the first steps of a burst that reversed could read the wrong pair. Each step comparator's select now follows its own unit's bit (a unit that is on can only be removed, which reads the upper tap, and one that is off only added), so the select changes only after that comparator's own decision. An opposite burst can still strobe the same comparator one alert period, 2 ns, after its unit moved, so the 5 ns stays a listed miss; the alert's emergency select has the same cause. Keeping both pairs biased, with the choice made at the latch, is the remedy not yet tried.
+  The preamplified comparator chose its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, showed that the upper pair decided 5 mV right only from 5 ns after the select changed, at every corner, on taps of 10 kohm and 1 pF; until then the comparator kept giving the lower pair's answer. Three attempts were made, each on the select, start-up and comparator benches at the three corners. (1) Each step comparator's select follows its own unit's bit (a unit that is on can only be removed, which reads the upper tap, and one that is off only added), so the select changes only after that comparator's own decision; an opposite burst can still strobe it one alert period, 2 ns, later, so this alone did not close the case, and it is kept. (2) Both pairs biased while EN is high, each pair's drains steered by NMOS cascodes to the shared loads or to VIN: the taps moved less than 0.2 mV, but the upper pair was right only from 3 / 3 / 4 ns at typical / slow_cold / fast_hot. The tap kick had hidden two other causes. The shared loads hold the old pair's saturated difference (about 0.5 V) and recover in about 0.4 ns, and the StrongARM's internal nodes x1 and x2 keep the last decision through reset (the side that fell last stays about 0.1 V lower), which acts against an opposite decision like about 14 mV at the latch input. With an equaliser on x1 and x2 it was right from 2 ns but wrong at 1 ns, and the cascodes left the pair only 55 to 93 mV of drain voltage at the +120 mV tap, so it was not kept. (3) Each pair on its own rppd loads, both biased while EN is high, the selected loads fed to the one latch input pair through PMOS pass gates, and x1 and x2 equalised in reset. A first cut that chose between two latch input pairs by a switch in the latch tail was right from 1 ns but let DONE fall after the next strobe at slow_cold. The kept cell (``comparator_dual``, used by the step comparator only) is right from 1 ns after a select change at every corner, for both directions. The pass gates cost 15 to 35 ps of decision, which a 1.6 um latch tail (0.7 um before) more than recovers. The step comparator draws 36.2 / 22.5 / 45.1 uA with EN high at typical / slow_cold / fast_hot, twice as much as before, and it is off in freeze. The alert comparator keeps the tail-switched core, because the same remedy costs it 137 fJ a decision against 100 fJ, so its emergency select still has the first cause.
 
 Time step too small under xtrtol=7
   With the bridges in the deck ngspice cuts the truncation tolerance to 1; ``xtrtol=7`` restores the default. On the design with one shared step select it gave the same code sequence as KLU's default, VOUT within 0.52 mV, in 6.0 instead of 9.2 CPU-minutes, and the whole sign-off ran with it. Once each step comparator's select followed its own unit, the load step at typical stopped at 215 ns with a time step too small, while KLU's default and the default solver both ran through with the same codes (VOUT within 0.07 mV of each other). ``xtrtol=4`` ran through with the same code sequence, VOUT within 0.55 mV, in 8.1 CPU-minutes, and is the sign-off setting.
+
+Closed-loop run cost
+  Under gear integration, KLU and ``xtrtol=4`` the whole regulator ran at 6.7 CPU-minutes a simulated microsecond at typical (the load step in a sign-off run), over the plan's 6. Beyond KLU and the two ``xtrtol`` settings above, two more changes were tried, each as two load steps run side by side on the same machine. (1) A maximum time step of 1 ns on the ``.tran`` line (ngspice caps the step at the print step of 0.1 ns when none is given) cut the time points by 7.6 % and the CPU time by only 1 % (6.76 against 6.84 CPU-minutes), because the points are set by the 500 MHz alert clock's edges, not by the cap; it was not kept. (2) Trapezoidal integration took 5.03 against 6.84 CPU-minutes at typical, 5.02 against 6.08 at slow_cold and 6.86 against 8.19 at fast_hot. At typical it gave the same code sequence with VOUT within 0.94 mV, where the difference sits at the coarse edges only (0.04 mV elsewhere). At slow_cold it gave the same sequence of 66 moves, 2 ns later from the first burst on. At fast_hot, where the present law rings through the whole run, the two agree within 0.5 mV up to 387 ns and then part at one step that took 2.6 ns under gear, a decision at the edge of its threshold. The quiescent run (2.73 against 3.87 CPU-minutes) agreed within 0.003 mV and 0.2 % of supply current, and the wake run (5.37 against 6.77) within 1 mV up to 51 ns, ending within 0.1 mV. Trapezoidal integration is kept for the closed-loop benches (load step, wake, quiescent); the block, offset, matching and power-down benches stay on gear. The comparison has to be made again on a load step that settles, because the present law's runs turn on marginal decisions.

@@ -36,6 +36,13 @@ for i,(d,new,t) in enumerate(samples):
     name=f"select_ok_{'upper' if new else 'lower'}_{int(round(d*1000))}ps"
     cond = "gt" if new else "lt"
     lines+=[f"meas tran o{i} find v(out) at={t:.2f}n",f"let ok{i} = o{i} {cond} vh",f'echo "{name} = $&ok{i}"']
+# earliest delay from which every later strobe in that direction is right; 1e5 when none is
+for new,side in ((1,"upper"),(0,"lower")):
+    lines+=[f"let all_{side} = 1",f"let first_{side} = 1e5"]
+    for i,(d,n,t) in sorted(enumerate(samples), key=lambda s: -s[1][0]):
+        if n == new:
+            lines+=[f"let all_{side} = all_{side}*ok{i}",f"let first_{side} = all_{side}*{int(round(d*1000))} + (1 - all_{side})*first_{side}"]
+    lines+=[f'echo "select_first_{side}_ps = $&first_{side}"']
 lines+=[".endc",".end"]
 DECK = pathlib.Path(__file__).with_suffix(".sp")
 DECK.write_text("\n".join(lines) + "\n")

@@ -3,6 +3,7 @@ xcap out 0 output_cap
 iramp 0 out pwl(0 0 10p 1m 1n 1m)
 .ic v(out)=0
 .save v(out)
+.option method=gear reltol=1e-3
 .tran 1p 1n uic
 .control
 run

@@ -15,7 +15,7 @@ Two loops drive one array of sg13_lv PMOS switches. An asynchronous-flash coarse
                     VOUT ───────┴──── output cap (200 pF) ── load
 ```
 
-Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch, and the controller chooses the pair by the tail it switches on. The step comparators are off in freeze.
+Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch. The alert comparator's pair is chosen by the tail that the controller switches on. The step comparator keeps both pairs biased, each on its own loads, and passes the selected pair's output to the latch, and the fine comparator keeps all three pairs on and steers their drains, so that no tap is disturbed when the select changes. The step comparators are off in freeze, and the fine comparator is off in freeze too.
 
 ## Results
 
@@ -33,7 +33,7 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | coarse_matching, 8 samples | 6.8 / 4.5 / 8.8 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching --samples 8` at each corner |
 | fine_range, 8 samples | 1.12 to 1.16 units over the three corners | 1.0 to 1.25 | schematic, same runs |
 
-The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: VOUT falls to about 0.715 V while the coarse code climbs to 4 units within 55 ns of the step, overshoots to 0.875 V, a borrow at 742 ns throws it down to 0.710 V, and FROZEN never rises.
+The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: at the step VOUT falls to 0.724 V while the coarse code climbs to 3 units within 18 ns, overshoots to 0.905 V, falls to 0.708 V before a fourth unit comes in at 428 ns, overshoots again to 0.874 V, a borrow at 782 ns throws it down to 0.710 V, and FROZEN never rises.
 
 ![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
 
@@ -44,13 +44,14 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 | Block figure | typical / slow_cold / fast_hot | Budget | Source, run |
 |---|---|---|---|
 | Alert decision, 5 mV, worst pair and direction | 360 / 475 / 335 ps | 500 ps at slow_cold | schematic, `signoff sim ... comparator` |
-| Step decision, 5 mV | 405 / 525 / 350 ps | 500 ps at slow_cold, missed | schematic, same |
+| Step decision, 5 mV | 385 / 490 / 325 ps | 500 ps at slow_cold | schematic, same |
 | Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | schematic, same |
 | Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | schematic, same |
-| Step comparator right after its pair select changes | from 5 ns at every corner, wrong at 0.5 to 4 ns | 2 ns, one alert period after its unit moved, missed | schematic, `signoff sim ... comparator_select` |
+| Step comparator right after its pair select changes | from 1 ns (upper pair) and 0.5 ns (lower pair) at every corner | 2 ns, one alert period after its unit moved | schematic, `signoff sim ... comparator_select` |
 | Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
 | Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | schematic, `signoff sim ... offset --samples 8` |
-| Fine decision, 1 mV at 250 MHz | 713 / 845 / 719 ps | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
+| Fine decision, 1 mV at 250 MHz | 716 / 862 / 743 ps, every decision right, the first after a select change and after EN included | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
+| Fine comparator current, EN high | 117 / 85 / 157 uA | off in freeze | schematic, same |
 | Fine offset sigma, VREF pair, 8 samples | 1.56 / 1.53 / 1.61 mV | 1.5 mV, missed | schematic, `signoff sim ... offset_fine --samples 8` |
 | Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | schematic, `signoff sim ... clock_input` |
 | Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | schematic, same |
