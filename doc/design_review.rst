@@ -44,7 +44,7 @@ First review
    * - R8: VIN droop tilts the matching figures
      - minor
      - matching bench forces VIN at the pin
-     - matching, 8 mismatch samples a corner (``signoff sim``, schematic): worst coarse spread 4.1 / 3.9 / 7.1 % and fine total 1.11 to 1.14 units at typical / slow_cold / fast_hot, all met
+     - matching, 8 mismatch samples a corner (``signoff sim``, schematic): worst coarse spread 3.9 / 2.8 / 4.9 % and fine total 1.11 to 1.13 units at typical / slow_cold / fast_hot, all met (.ci/run); the previous netlist's draw gave 6.8 / 4.5 / 8.8 %
    * - R9: the ladder current budget broke at fast_hot
      - minor
      - one rppd per untapped stretch, 13.3 uA typical, upper string 1.3 % under the lower one
@@ -102,7 +102,7 @@ Review of the first landing
    * - L3: the comparators miss their decision, kickback and offset budgets
      - serious
      - preamplified comparators (alert, step, fine), one input pair a threshold; offset benches with mismatch samples at every corner
-     - comparator bench, worst pair: alert 360 / 475 / 335 ps, step 405 / 525 / 350 ps at typical / slow_cold / fast_hot (step missed at slow_cold); kick 0.17 mV; offset sigma of 8 samples (``signoff sim ... offset --samples 8``): alert window 2.6 / 2.6 / 2.7 mV, emergency 2.9 / 2.9 / 3.0 mV, step lower 3.3 / 3.3 / 3.3 mV, step upper 3.2 / 3.2 / 3.5 mV against 3 mV; fine comparator 1 mV decision 713 / 845 / 719 ps, offset 1.56 / 1.53 / 1.61 mV against 1.5 mV; every miss listed
+     - comparator bench, worst pair: alert 360 / 475 / 335 ps, step 385 / 490 / 325 ps at typical / slow_cold / fast_hot (``signoff sim``, schematic); kick 0.17 mV on the alert's tap, 0.15 mV on the step's; offset sigma of 8 samples: alert window 2.57 / 2.68 / 2.69 mV, emergency 2.93 / 2.82 / 2.89 mV, step lower 3.09 / 2.72 / 3.14 mV, step upper 3.11 / 2.84 / 3.60 mV against 3 mV (.ci/run); fine comparator 1 mV decision 716 / 862 / 743 ps with every decision right, offset 0.88 / 0.89 / 0.93 mV against 1.5 mV; every miss listed
    * - L4: the ladder's taps take about a microsecond to open after power-down
      - serious
      - tap decoupling split between VSS and the switched end of its half of the string, in the ratio of the tap's resistors
@@ -110,15 +110,15 @@ Review of the first landing
    * - L5: the step tap is still moving when its comparator is strobed after a direction change
      - serious
      - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled, the pair chosen by its own unit's bit
-     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: after a select change the upper pair decides 5 mV right only from 5 ns on, at every corner; each step comparator's select now follows its own unit's bit, so it changes only after its own decision, but an opposite burst can strobe it 2 ns later, so the case is not closed (project row step_select_settle, listed)
+     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: with both pairs biased on their own loads and the latch's internal nodes equalised in reset, the step comparator decides 5 mV right from 1 ns after a select change (upper pair) and 0.5 ns (lower pair) at every corner, against the 2 ns after which an opposite burst can strobe it (project row step_select_settle, met); the alert comparator keeps the tail-switched core, whose emergency select is not measured (listed as alert_select_settle)
    * - L6: latches without a reset state, OUT sampled on DONE two gates apart
      - serious
      - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch
      - comparator bench: OUT and DONE low with EN low at every corner, DONE after OUT by 119 / 172 / 75 ps (project row step_done_after_out); the load step at typical under KLU and under the default solver gave the same coarse code sequence, VOUT within 0.07 mV (``python3 -m alacrity.compare``); signoff notes that the comparator, start-up and matching benches reach their operating point only through ngspice's transient fallback, and each of them holds EN low first, so every latch starts from its reset state
    * - L7: simulation cost puts CI past its limit
      - serious
-     - KLU, xtrtol=4, one rppd a stretch of string, no MOS decouplers, preamplified comparators of 32 to 45 transistors
-     - load step at typical, 1.2 us: 11.1 CPU-minutes under KLU (measured with CI running beside it), 8.1 with xtrtol=4, the same code sequence under both and VOUT within 0.55 mV; xtrtol=7 took 6.0 CPU-minutes on the design with a shared step select but stopped with a time step too small at 215 ns on the final one; 6.7 CPU-minutes a simulated microsecond, over the plan's 6 (listed as bench_cpu_time); CPU times below; .ci/run prints its CPU-minutes
+     - KLU, xtrtol=4, trapezoidal integration for the closed-loop benches, one rppd a stretch of string, no MOS decouplers, preamplified comparators of 32 to 60 transistors
+     - load step at typical, 1.2 us: 11.1 CPU-minutes under KLU (measured with CI running beside it), 8.1 with xtrtol=4, the same code sequence under both and VOUT within 0.55 mV; xtrtol=7 took 6.0 CPU-minutes on the design with a shared step select but stopped with a time step too small at 215 ns on the final one; a maximum time step of 1 ns saved 1 %; trapezoidal integration took 5.03 against 6.84 CPU-minutes at typical with the same code sequence and VOUT within 0.94 mV, and 16 to 18 % less at slow_cold and fast_hot (Design failures, "Closed-loop run cost"); with the final cells the load step at typical takes 5.5 CPU-minutes, 4.6 CPU-minutes a simulated microsecond, against the plan's 6; CPU times below; .ci/run prints its CPU-minutes
    * - L8: benches report figures from states the specification does not ask for
      - serious
      - quiescent current with charge accounting and FROZEN throughout its window; load step frozen over its baseline and at its end, settled error the largest deviation over the last 200 ns
@@ -126,7 +126,7 @@ Review of the first landing
    * - L9: taps scale with VIN; the wake sink drives VOUT negative; the bridge high level is vdd; the fine comparator's 1 mV decision was never measured; no power stage bench; eight matching samples
      - minor
      - taps printed at every corner; the wake load collapses below about 100 mV; the fine bench measures every 1 mV decision; power stage bench; the bridge's high level kept (each bridge drives a CMOS gate whose supply sits at most 14 mV, 1 ohm times 14 mA, below vdd)
-     - ladder bench: V_UP +15.3 / +18.0 / +20.6 mV at slow_cold / typical / fast_hot (listed as ladder_window); power stage bench: 139 / 105 / 85 ps to 90 % of the unit, 15.6 mA at slow_cold (project rows power_stage_edge, power_stage_capacity); eight matching samples still the locked count, not extended (open)
+     - ladder bench: V_UP +15.3 / +18.0 / +20.6 mV at slow_cold / typical / fast_hot; a mirrored VREF-referenced current and an OTA-regulated top were tried, the latter met the nominal taps but moved them by 6 % sigma with its offset (listed as ladder_window, Design failures, "Upper taps scale with VIN"); power stage bench: 139 / 105 / 85 ps to 90 % of the unit, 15.6 mA at slow_cold (project rows power_stage_edge, power_stage_capacity); eight matching samples still the locked count, not extended (open)
 
 Review of the revised plan
 --------------------------
@@ -141,15 +141,15 @@ Review of the revised plan
    * - P1: a single frozen code cannot hold both 35 mV rows at fast_hot
      - serious
      - freeze on two codes at a measured duty (the law); window about +-18 mV
-     - open for the law (loop model cases (c), (d), (e)); ladder window +-18 mV at typical, the upper side VIN-scaled
+     - open for the law (loop model cases (c), (d), (e)); ladder window +-18 mV at typical, the upper side VIN-scaled after three attempts to reference it (listed as ladder_window)
    * - P2: the carry collides with the burst the same alert arms
      - serious
      - only the shift register moves the boundary; the pinned decision forces one step
-     - open: the controller does not have the law yet; the fine comparator's pinned-threshold pairs are built and decide 1 mV at every corner but fast_hot
+     - open: the controller does not have the law yet; the fine comparator's pinned-threshold pairs are built and decide 1 mV right at every corner, the first decision after a select change included (``signoff sim ... comparator_fine``, schematic)
    * - P3: the tap network's budgets cannot close while decoupled nodes are switched
      - serious
      - one pair a threshold on its own decoupled tap, the pair chosen by its tail; alert 100 fJ; quiescent 150 uA; decision 500 ps at slow_cold
-     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.36 mV on the fine comparator's pinned tap, 0.19 mV on VREF, 0.95 mV on a pinned tap after a select change at typical (1.32 mV at slow_cold, where it is not budgeted))
+     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.05 mV on the fine comparator's pinned tap, 0.02 mV on VREF, 0.23 mV on a pinned tap after a select change at typical); the step comparator's taps are 1.6 / 2.7 mV off at the first strobe after its enable rises (listed as step_startup_kick)
    * - P4: the asynchronous delays exist only in simulation
      - serious
      - kit delay cells in the RTL and their transistor netlists in the top
@@ -157,12 +157,12 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone with an empty HOME printed 102.1 CPU-minutes in 13.9 minutes on 8 cores, inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone with an empty HOME printed 86.4 CPU-minutes in 11.8 minutes on 8 cores, inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------
 
-CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4; the wake and quiescent times were taken under xtrtol=7), from ``/usr/bin/time`` around ``signoff sim`` on this machine (one thread a run), beside its line in the plan's CI budget.
+CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), from ``time`` around ``signoff sim`` on this machine (one thread a run), beside its line in the plan's CI budget. The load step, wake and quiescent times are of the final cells; the others were taken before the step and fine comparators were reworked, and the block benches' own times after it are 15 to 35 s.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +173,15 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4; the w
      - Budget
    * - load_step
      - 1.2 us
-     - 8.1 CPU-minutes
+     - 5.5 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - wake
      - 1.2 us
-     - 6.2 CPU-minutes
+     - 5.3 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - quiescent
      - 0.7 us
-     - 3.1 CPU-minutes
+     - 2.8 CPU-minutes
      - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
@@ -204,4 +204,4 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4; the w
      - 29 s, 24 s, under 1 s, 20 s, 18 s
      - as above
 
-The whole regulator runs at 6.7 CPU-minutes a simulated microsecond at typical (the load step under xtrtol=4), over the plan's 6; the whole sign-off stays inside its 200 CPU-minutes.
+The whole regulator runs at 4.6 CPU-minutes a simulated microsecond at typical (the load step under trapezoidal integration), inside the plan's 6, and the whole sign-off took 86.4 CPU-minutes of its 200 (.ci/run on a fresh clone).

@@ -79,7 +79,7 @@ Step comparator preamplifier
   The step comparator shares the alert comparator's core: a static preamplifier with two selected pairs on rppd loads in front of a StrongARM latch. Seven of them run whenever the loop is not frozen, so their static current was first budgeted at 4 uA each. Three currents were tried. At 4 uA (gain 1.5 to 3.5, pole 185 to 250 MHz) slow_cold decisions came out wrong or not at all, and the slow_cold current fell to 2.5 uA. At 7.3 uA slow_cold decisions took 600 to 625 ps and the offset sigma was 6.3 mV. At 18.6 uA, the alert's preamplifier, every decision is right, in 405 / 525 / 350 ps at typical / slow_cold / fast_hot, still 25 ps over the 500 ps budget at slow_cold. The cause is the preamplifier's gain-bandwidth, set by its current over its output capacitance, of which the rppd loads add 10 to 20 fF. The step comparators are therefore switched off in freeze by the controller (STEP_EN), which keeps the quiescent budget, and the slow_cold decision stays listed. The step comparator's own core of "Pair select settling" decides in 385 / 490 / 325 ps, inside the budget at slow_cold, with its 1.6 um latch tail and its own loads for each pair.
 
 Comparator offset
-  With the preamplifier the offset sigma of 8 samples is 2.6 to 2.7 mV for the window pair, 2.9 to 3.0 mV for the emergency pair and 3.2 to 3.5 mV for the step pairs, against 3 mV. The first cut without a preamplifier gave 4.5 to 14 mV, set by its 0.13 um cascodes. Raising the preamplifier's gain from 4.3 to 5.2 with larger latch devices (inputs 2/0.3 um, regenerative 1.2/0.2 um) brought the latch's share from 5.6 mV to the present figures. Widening the rppd loads to 1 um (against their 0.01 um width sigma) gave 2.4 / 3.0 / 3.4 / 3.1 mV, no better within the spread of eight samples, and slowed the slow_cold decision to 500 ps, so it was not kept. The alert and step pairs share one design, which was not split.
+  With the preamplifier the offset sigma of 8 samples is 2.6 to 2.7 mV for the window pair, 2.9 to 3.0 mV for the emergency pair and 3.2 to 3.5 mV for the step pairs, against 3 mV. The first cut without a preamplifier gave 4.5 to 14 mV, set by its 0.13 um cascodes. Raising the preamplifier's gain from 4.3 to 5.2 with larger latch devices (inputs 2/0.3 um, regenerative 1.2/0.2 um) brought the latch's share from 5.6 mV to the present figures. Widening the rppd loads to 1 um (against their 0.01 um width sigma) gave 2.4 / 3.0 / 3.4 / 3.1 mV, no better within the spread of eight samples, and slowed the slow_cold decision to 500 ps, so it was not kept. The alert and step pairs share one design, which was not split. With the step comparator's own core of "Pair select settling" the sign-off's eight samples give 3.09 / 2.72 / 3.14 mV for the lower pair and 3.11 / 2.84 / 3.60 mV for the upper pair at typical / slow_cold / fast_hot, and over 24 seeds at typical 3.00 / 2.66 mV against the tail-switched cell's 2.26 / 2.37 mV on the block runner, so the step pairs stay at the edge of 3 mV. In the same run the unchanged alert cell gave 2.93 / 2.82 / 2.89 mV on its emergency pair (3.02 mV at fast_hot before): the draws move when devices are added to the netlist, and that difference is the spread of eight samples (.ci/run).
 
 Fine comparator offset
   The fine comparator's static preamplifier (VREF pair 64/0.5 um, 19 kohm rppd loads, gain 6.5) gave an offset sigma of 1.42 mV over one set of eight seeds and 1.58 mV over the sign-off's eight, against 1.5 mV. Three changes were tried: the VREF pair at 96/0.5 um with larger latch inputs (1.78 mV), 2 um wide loads (1.61 mV), and 28 kohm loads with a larger latch (1.49 mV at typical, but at fast_hot the loads took 0.87 V and the preamplifier lost its gain: 7.2 mV). The kept cell has the first sizing with 4/0.4 um cross-coupled latch NMOS: 1.56 / 1.53 / 1.61 mV at typical / slow_cold / fast_hot. The sigma of eight samples moves by about a quarter between seed sets, so none of the changes was resolved from the others. With the steered cell of "Fine comparator select kick" the sign-off's eight samples give 0.88 / 0.89 / 0.93 mV, which meets the row; over sixteen seeds at typical the steered cell gave 1.00 mV and the previous one 0.92 mV, so the drop in the sign-off's draw is sampling spread rather than a gain (offset_fine deck, run outside the sign-off).
@@ -106,4 +106,4 @@ Time step too small under xtrtol=7
   With the bridges in the deck ngspice cuts the truncation tolerance to 1; ``xtrtol=7`` restores the default. On the design with one shared step select it gave the same code sequence as KLU's default, VOUT within 0.52 mV, in 6.0 instead of 9.2 CPU-minutes, and the whole sign-off ran with it. Once each step comparator's select followed its own unit, the load step at typical stopped at 215 ns with a time step too small, while KLU's default and the default solver both ran through with the same codes (VOUT within 0.07 mV of each other). ``xtrtol=4`` ran through with the same code sequence, VOUT within 0.55 mV, in 8.1 CPU-minutes, and is the sign-off setting.
 
 Closed-loop run cost
-  Under gear integration, KLU and ``xtrtol=4`` the whole regulator ran at 6.7 CPU-minutes a simulated microsecond at typical (the load step in a sign-off run), over the plan's 6. Beyond KLU and the two ``xtrtol`` settings above, two more changes were tried, each as two load steps run side by side on the same machine. (1) A maximum time step of 1 ns on the ``.tran`` line (ngspice caps the step at the print step of 0.1 ns when none is given) cut the time points by 7.6 % and the CPU time by only 1 % (6.76 against 6.84 CPU-minutes), because the points are set by the 500 MHz alert clock's edges, not by the cap; it was not kept. (2) Trapezoidal integration took 5.03 against 6.84 CPU-minutes at typical, 5.02 against 6.08 at slow_cold and 6.86 against 8.19 at fast_hot. At typical it gave the same code sequence with VOUT within 0.94 mV, where the difference sits at the coarse edges only (0.04 mV elsewhere). At slow_cold it gave the same sequence of 66 moves, 2 ns later from the first burst on. At fast_hot, where the present law rings through the whole run, the two agree within 0.5 mV up to 387 ns and then part at one step that took 2.6 ns under gear, a decision at the edge of its threshold. The quiescent run (2.73 against 3.87 CPU-minutes) agreed within 0.003 mV and 0.2 % of supply current, and the wake run (5.37 against 6.77) within 1 mV up to 51 ns, ending within 0.1 mV. Trapezoidal integration is kept for the closed-loop benches (load step, wake, quiescent); the block, offset, matching and power-down benches stay on gear. The comparison has to be made again on a load step that settles, because the present law's runs turn on marginal decisions.
+  Under gear integration, KLU and ``xtrtol=4`` the whole regulator ran at 6.7 CPU-minutes a simulated microsecond at typical (the load step in a sign-off run), over the plan's 6. Beyond KLU and the two ``xtrtol`` settings above, two more changes were tried, each as two load steps run side by side on the same machine. (1) A maximum time step of 1 ns on the ``.tran`` line (ngspice caps the step at the print step of 0.1 ns when none is given) cut the time points by 7.6 % and the CPU time by only 1 % (6.76 against 6.84 CPU-minutes), because the points are set by the 500 MHz alert clock's edges, not by the cap; it was not kept. (2) Trapezoidal integration took 5.03 against 6.84 CPU-minutes at typical, 5.02 against 6.08 at slow_cold and 6.86 against 8.19 at fast_hot. At typical it gave the same code sequence with VOUT within 0.94 mV, where the difference sits at the coarse edges only (0.04 mV elsewhere). At slow_cold it gave the same sequence of 66 moves, 2 ns later from the first burst on. At fast_hot, where the present law rings through the whole run, the two agree within 0.5 mV up to 387 ns and then part at one step that took 2.6 ns under gear, a decision at the edge of its threshold. The quiescent run (2.73 against 3.87 CPU-minutes) agreed within 0.003 mV and 0.2 % of supply current, and the wake run (5.37 against 6.77) within 1 mV up to 51 ns, ending within 0.1 mV. Trapezoidal integration is kept for the closed-loop benches (load step, wake, quiescent); the block, offset, matching and power-down benches stay on gear. The comparison has to be made again on a load step that settles, because the present law's runs turn on marginal decisions. With the final cells the load step at typical took 5.5 CPU-minutes on its own, 4.6 CPU-minutes a simulated microsecond, and the whole .ci/run 86.4 CPU-minutes. The controller's d_cosim reports 'XSPICE time is behind vtime' when the analog solver steps back after the controller has moved on; under trapezoidal integration this happened 6 / 37 / 300 times in the load steps at typical / slow_cold / fast_hot, against 13 times in the gear run at fast_hot, with the controller at most 56 to 78 ps ahead under either method.

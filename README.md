@@ -28,10 +28,10 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | function_typical (settled error after the load step, typical) | no figure: the 1 mA preload never freezes under the present law, so the bench gives none | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
 | wake_up, typical | no figure: every unit flashes in from 0 V and the code rings between the emergency thresholds to the end of the run | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
 | quiescent, typical | no figure: at no load FROZEN never covers the 200 ns window | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
-| power_down, typical | 0.041 uA | 2 uA | schematic, `signoff sim ... powerdown --corner typical` |
-| power_down_hot (stretch), fast_hot | 2.97 uA | 20 uA | schematic, `signoff sim ... powerdown --corner fast_hot` |
-| coarse_matching, 8 samples | 6.8 / 4.5 / 8.8 % at typical / slow_cold / fast_hot | 10 % | schematic, `signoff sim ... matching --samples 8` at each corner |
-| fine_range, 8 samples | 1.12 to 1.16 units over the three corners | 1.0 to 1.25 | schematic, same runs |
+| power_down, typical | 0.038 uA | 2 uA | schematic, .ci/run |
+| power_down_hot (stretch), fast_hot | 2.98 uA | 20 uA | schematic, .ci/run |
+| coarse_matching, 8 samples | 3.9 / 2.8 / 4.9 % at typical / slow_cold / fast_hot | 10 % | schematic, .ci/run |
+| fine_range, 8 samples | 1.11 to 1.13 units over the three corners | 1.0 to 1.25 | schematic, same run |
 
 The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: at the step VOUT falls to 0.724 V while the coarse code climbs to 3 units within 18 ns, overshoots to 0.905 V, falls to 0.708 V before a fourth unit comes in at 428 ns, overshoots again to 0.874 V, a borrow at 782 ns throws it down to 0.710 V, and FROZEN never rises.
 
@@ -49,10 +49,10 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 | Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | schematic, same |
 | Step comparator right after its pair select changes | from 1 ns (upper pair) and 0.5 ns (lower pair) at every corner | 2 ns, one alert period after its unit moved | schematic, `signoff sim ... comparator_select` |
 | Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
-| Alert and step offset sigma, 8 samples | 2.6 to 3.5 mV by pair and corner | 3 mV, step pairs and the fast_hot emergency pair missed | schematic, `signoff sim ... offset --samples 8` |
+| Alert and step offset sigma, 8 samples | alert 2.6 to 2.9 mV, step 2.7 to 3.6 mV by pair and corner | 3 mV, step pairs missed | schematic, .ci/run |
 | Fine decision, 1 mV at 250 MHz | 716 / 862 / 743 ps, every decision right, the first after a select change and after EN included | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
 | Fine comparator current, EN high | 117 / 85 / 157 uA | off in freeze | schematic, same |
-| Fine offset sigma, VREF pair, 8 samples | 1.56 / 1.53 / 1.61 mV | 1.5 mV, missed | schematic, `signoff sim ... offset_fine --samples 8` |
+| Fine offset sigma, VREF pair, 8 samples | 0.88 / 0.89 / 0.93 mV | 1.5 mV | schematic, .ci/run |
 | Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | schematic, `signoff sim ... clock_input` |
 | Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | schematic, same |
 | Ladder current / net current into VREF | 13.3 / 10.4 / 16.7 uA, 0.18 / 1.90 / -1.91 uA | 20 uA typical, 26 uA; 2 uA | schematic, `signoff sim ... ladder` |
@@ -75,7 +75,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (102.1 CPU-minutes and 13.9 minutes on 8 cores, on a fresh clone). One load step takes 8.1 CPU-minutes at typical (6.7 CPU-minutes a simulated microsecond, over the plan's 6).
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (86.4 CPU-minutes and 11.8 minutes on 8 cores, on a fresh clone). One load step takes 5.5 CPU-minutes at typical on its own (4.6 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
 
 ## Layout of the repository
 
