@@ -7,18 +7,25 @@ XMsp selbn SELB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ minimum, static sign
 XMref VIN EN vb VSS sg13_lv_nmos w=0.15u l={lref} ng=1  $ long, EN at its gate: about 2 uA at typical, none with EN low
 XMdio vb vb te VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ reference diode, mirrored into the tails
 XMtn te EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ shared foot, EN low cuts the tails' leakage; diode on it too
-* tails, chosen by SELB
+* tails, chosen by SELB: one on at a time keeps the energy
 XMma ta vb te VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail A, 8 times the reference: about 16 uA
 XMwa ca selbn ta VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ select switch A, small drop at the lowest tap
 XMmb tb vb te VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail B, as XMma
 XMwb cb SELB tb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ select switch B, as XMwa
-* input pairs on shared loads
-XMap yp INPA ca VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ 4.8 um2, 1.8 mV pair sigma by Pelgrom; wide for weak-inversion gm
-XMan yn INNA ca VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ matched to XMap
-XMbp yp INPB cb VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ as XMap
-XMbn yn INNB cb VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ matched to XMbp
-XRp VIN yp VSS rppd w=0.5u l={rl}  $ about 38 kohm: gain about 5, 0.3 V drop keeps the 1.0 V pair saturated
-XRn VIN yn VSS rppd w=0.5u l={rl}  $ matched to XRp
+* input pairs, each on its own loads
+XMap ypa INPA ca VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ 4.8 um2, 1.8 mV pair sigma by Pelgrom; wide for weak-inversion gm
+XMan yna INNA ca VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ matched to XMap
+XMbp ypb INPB cb VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ as XMap
+XMbn ynb INNB cb VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ matched to XMbp
+XRpa VIN ypa VSS rppd w=0.5u l={rl}  $ about 38 kohm: gain about 5, 0.3 V drop keeps the 1.0 V pair saturated
+XRna VIN yna VSS rppd w=0.5u l={rl}  $ matched to XRpa
+XRpb VIN ypb VSS rppd w=0.5u l={rl}  $ as XRpa; a released pair's loads rest at VIN, with no old decision on them
+XRnb VIN ynb VSS rppd w=0.5u l={rl}  $ matched to XRpb
+* latch inputs from the selected loads
+XMga yp SELB ypa VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ A's pass gate, 0.9 V of drive: a few kohm into the latch gate's few fF
+XMha yn SELB yna VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ matched to XMga
+XMgb yp selbn ypb VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ as XMga, for B
+XMhb yn selbn ynb VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ matched to XMgb
 * StrongARM latch
 XMl1 x1 yn s VSS sg13_lv_nmos w=2u l=0.3u ng=1  $ 0.6 um2: 5 mV, divided by the preamp gain
 XMl2 x2 yp s VSS sg13_lv_nmos w=2u l=0.3u ng=1  $ matched to XMl1
@@ -28,8 +35,9 @@ XMl5 oa ob VIN VIN sg13_lv_pmos w=1u l=0.2u ng=1  $ as XMl3, restores the losing
 XMl6 ob oa VIN VIN sg13_lv_pmos w=1u l=0.2u ng=1  $ matched to XMl5
 XMr1 oa CLK VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1  $ reset on the CLK pin: DONE falls in the reset phase at slow_cold
 XMr2 ob CLK VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1  $ matched to XMr1
+XMxe x1 CLK x2 VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ equalises x1 and x2 in reset: the last decision leaves no memory
 XMte s EN m VSS sg13_lv_nmos w=3u l=0.13u ng=1  $ EN low stops the latch, wide for a small series drop
-XMtc m CLK VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1  $ latch tail on the CLK pin, 3.0 fF with XMr1 and XMr2
+XMtc m CLK VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1  $ latch tail on the CLK pin, 3.5 fF with XMr1, XMr2 and XMxe
 * NAND SR latch, equal inputs on oa and ob
 XMq1 Q oa VIN VIN sg13_lv_pmos w=0.8u l=0.13u ng=1  $ sets Q when oa falls, drives 6 fF of OUT in one gate
 XMq2 Q QB VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1  $ hold
@@ -94,6 +102,10 @@ XMp2 QB Q VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ hold
 XMp3 QB Q p1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak so XMen wins
 XMp4 p1 ob VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ ob input, equal to XMq4
 XMen QB EN VIN VIN sg13_lv_pmos w=0.8u l=0.13u ng=1  $ EN low sets QB, clears Q
+* enable kick cancelling
+XRk EN enk VSS rppd w=0.5u l=100u  $ about 50 kohm: the caps' charge lags EN by about 0.5 ns, as the pairs' drains do
+XCka INPA enk cap_cmim w=1.14u l=1.14u  $ 2.1 fF, the minimum: about the lower tap's pair turning on near balance, 2.5 fC at typical
+XCkb INPB enk cap_cmim w=1.4u l=1.4u  $ 3.2 fF: with VOUT below the upper tap its device takes most of the tail, 3.8 fC
 .ends comparator_dual
 
 .subckt comparator_step VIN VSS INPA INNA INPB INNB CLK SELB EN OUT DONE

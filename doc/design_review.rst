@@ -32,7 +32,7 @@ First review
    * - R5: the undershoot budget did not close with a registered alert
      - serious
      - alert latch arms the burst without a register; window at +-20 mV
-     - load_step at typical: first burst about 15 ns after the ramp starts, lowest VOUT 125.8 mV below vref, but no figure because the loop never froze before the step (listed); corners open
+     - load_step at typical (``signoff sim``, schematic, trapezoidal integration): first burst 16 ns after the ramp starts, lowest VOUT 0.708 V, 92 mV below vref, before a fourth unit comes in 78 ns after the ramp, but no figure because the loop never froze before the step (listed); corners open
    * - R6: power-down current with the bench clocks running
      - serious
      - clock input gated by PD at its first stage; array outputs gated by PD
@@ -110,7 +110,7 @@ Review of the first landing
    * - L5: the step tap is still moving when its comparator is strobed after a direction change
      - serious
      - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled, the pair chosen by its own unit's bit
-     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: with both pairs biased on their own loads and the latch's internal nodes equalised in reset, the step comparator decides 5 mV right from 1 ns after a select change (upper pair) and 0.5 ns (lower pair) at every corner, against the 2 ns after which an opposite burst can strobe it (project row step_select_settle, met); the alert comparator keeps the tail-switched core, whose emergency select is not measured (listed as alert_select_settle)
+     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: with both pairs biased on their own loads and the latch's internal nodes equalised in reset, the step comparator decides 5 mV right from 1 ns after a select change (upper pair) and 0.5 ns (lower pair) at every corner, against the 2 ns after which an opposite burst can strobe it (project row step_select_settle, met); the alert comparator, each pair on its own loads with one tail on at a time, is right from 1.75 / 1.75 / 1.5 ns after its select changes at typical / slow_cold / fast_hot against 2 ns (project row alert_select_settle), but the pair turning on kicks its tap up to 6.0 mV at typical (listed as alert_select_kick)
    * - L6: latches without a reset state, OUT sampled on DONE two gates apart
      - serious
      - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch
@@ -149,7 +149,7 @@ Review of the revised plan
    * - P3: the tap network's budgets cannot close while decoupled nodes are switched
      - serious
      - one pair a threshold on its own decoupled tap, the pair chosen by its tail; alert 100 fJ; quiescent 150 uA; decision 500 ps at slow_cold
-     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.05 mV on the fine comparator's pinned tap, 0.02 mV on VREF, 0.23 mV on a pinned tap after a select change at typical); the step comparator's taps are 1.6 / 2.7 mV off at the first strobe after its enable rises (listed as step_startup_kick)
+     - ladder bench (no selector, 23 rppd, 43 cap_cmim); comparator benches (kick 0.17 mV on the clocked tap, 0.05 mV on the fine comparator's pinned tap, 0.02 mV on VREF, 0.23 mV on a pinned tap after a select change at typical); the step comparator's taps are 0.14 / 0.32 mV off at the first strobe after its enable rises at typical, with its enable kick cancelled by capacitors fed from EN through 50 kohm (start-up bench, project row step_startup_kick)
    * - P4: the asynchronous delays exist only in simulation
      - serious
      - kit delay cells in the RTL and their transistor netlists in the top

@@ -97,10 +97,16 @@ Preamplifier header and leakage
   A PMOS header on the fine comparator's load resistors let the preamplifier float at 0 V with EN low, and EN rising then kicked the pinned tap 22 mV and VREF 5.5 mV. The loads now connect straight to VIN and only the bias is switched. The bias switch's off current, mirrored 44 times into the tail, gave 4.2 nA with EN low; an inverter now grounds the reference resistor and the tail's source sits on the inverted enable, which leaves 0.12 nA.
 
 Step comparators on in freeze
-  With the step comparators' preamplifiers always on, seven of them at 18.6 uA would have taken 130 uA of the 200 uA quiescent limit on their own. The controller now drives a step enable that is low in freeze and rises with an armed burst or an unfreeze. A start-up bench strobes the step comparator 0.3 to 2 ns after its enable rises: every 5 mV decision is right from 0.4 ns at every corner and wrong at 0.3 ns, while the first strobe of a burst follows the arm by Delay2, 0.5 ns, so the margin is about 0.1 ns. With both pairs biased, both taps are kicked when EN rises. In the start-up bench, which has two comparators on each tap, 3.0 / 5.4 mV is left on the lower / upper tap at the 0.5 ns strobe at typical (2.6 / 0.8 mV with the tail-switched cell); with one comparator on its own taps, as in the top, 1.6 / 2.7 mV, against the 1 mV kick budget. Every 5 mV decision is still right from 0.4 ns, for both pairs. The kick at enable is listed; no remedy has been tried.
+  With the step comparators' preamplifiers always on, seven of them at 18.6 uA would have taken 130 uA of the 200 uA quiescent limit on their own. The controller now drives a step enable that is low in freeze and rises with an armed burst or an unfreeze. A start-up bench strobes the step comparator 0.3 to 2 ns after its enable rises: every 5 mV decision is right from 0.4 ns at every corner and wrong at 0.3 ns, while the first strobe of a burst follows the arm by Delay2, 0.5 ns, so the margin is about 0.1 ns. With both pairs biased, both taps are kicked when EN rises. In the start-up bench, which has two comparators on each tap, 3.0 / 5.4 mV is left on the lower / upper tap at the 0.5 ns strobe at typical (2.6 / 0.8 mV with the tail-switched cell); with one comparator on its own taps, as in the top, 1.6 / 2.7 mV, against the 1 mV kick budget. Every 5 mV decision is still right from 0.4 ns, for both pairs. The kick at enable is now cancelled ("Step comparator enable kick").
+
+Step comparator enable kick
+  With both pairs biased while EN is high, EN rising turns both pairs of a step comparator on. Each pair's source falls about 0.17 V within 0.2 ns and its drains fall 0.3 to 0.56 V with the loads' time constant of about 1 ns, and the tap device's gate charge pulls its tap down: with one comparator on each tap, as in the top, 1.56 / 2.75 mV at the 0.5 ns strobe at typical (lower / upper tap), growing to about 2.4 / 3.7 mV 2 ns after EN, against 1 mV. Two attempts were made on the start-up bench at the three corners. (1) cap_cmim from EN to each tap input, 2.1 fF (the smallest the kit draws) and 3.6 fF, gave +0.99 / +1.48 mV at the strobe at typical, because EN's 0.1 ns edge delivers the cancelling charge before the drains have fallen, and the sign reverses about 2 ns later. (2) The same capacitors driven from EN through a 50 kohm rppd, which delays their charge by about 0.5 ns as the drains fall (25, 50 and 100 kohm and upper capacitors of 2.5, 3.0 and 3.2 fF tried). The kept cell, 2.1 / 3.2 fF, leaves 0.14 / -0.32 mV at typical, 0.56 / 0.47 mV at slow_cold and -0.44 / -0.94 mV at fast_hot, and after an earlier enable stays within 0.6 mV from 0.5 to 5 ns after EN for EN-low times of 8 to 300 ns. With VOUT near the upper tap and the upper pair selected it leaves 0.78 / 0.83 mV at typical and 1.18 mV on the upper tap at slow_cold, because the kick depends on how far VOUT sits from each tap. Decision times, select settling and current are unchanged; over 24 seeds at typical the step offsets are 3.03 / 2.70 mV against 3.00 / 2.66 mV, within the seed-to-seed spread that any netlist change brings.
 
 Pair select settling
-  The preamplified comparator chose its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, showed that the upper pair decided 5 mV right only from 5 ns after the select changed, at every corner, on taps of 10 kohm and 1 pF; until then the comparator kept giving the lower pair's answer. Three attempts were made, each on the select, start-up and comparator benches at the three corners. (1) Each step comparator's select follows its own unit's bit (a unit that is on can only be removed, which reads the upper tap, and one that is off only added), so the select changes only after that comparator's own decision; an opposite burst can still strobe it one alert period, 2 ns, later, so this alone did not close the case, and it is kept. (2) Both pairs biased while EN is high, each pair's drains steered by NMOS cascodes to the shared loads or to VIN: the taps moved less than 0.2 mV, but the upper pair was right only from 3 / 3 / 4 ns at typical / slow_cold / fast_hot. The tap kick had hidden two other causes. The shared loads hold the old pair's saturated difference (about 0.5 V) and recover in about 0.4 ns, and the StrongARM's internal nodes x1 and x2 keep the last decision through reset (the side that fell last stays about 0.1 V lower), which acts against an opposite decision like about 14 mV at the latch input. With an equaliser on x1 and x2 it was right from 2 ns but wrong at 1 ns, and the cascodes left the pair only 55 to 93 mV of drain voltage at the +120 mV tap, so it was not kept. (3) Each pair on its own rppd loads, both biased while EN is high, the selected loads fed to the one latch input pair through PMOS pass gates, and x1 and x2 equalised in reset. A first cut that chose between two latch input pairs by a switch in the latch tail was right from 1 ns but let DONE fall after the next strobe at slow_cold. The kept cell (``comparator_dual``, used by the step comparator only) is right from 1 ns after a select change at every corner, for both directions. The pass gates cost 15 to 35 ps of decision, which a 1.6 um latch tail (0.7 um before) more than recovers. The step comparator draws 36.2 / 22.5 / 45.1 uA with EN high at typical / slow_cold / fast_hot, twice as much as before, and it is off in freeze. The alert comparator keeps the tail-switched core, because the same remedy costs it 137 fJ a decision against 100 fJ, so its emergency select still has the first cause.
+  The preamplified comparator chose its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, showed that the upper pair decided 5 mV right only from 5 ns after the select changed, at every corner, on taps of 10 kohm and 1 pF; until then the comparator kept giving the lower pair's answer. Three attempts were made, each on the select, start-up and comparator benches at the three corners. (1) Each step comparator's select follows its own unit's bit (a unit that is on can only be removed, which reads the upper tap, and one that is off only added), so the select changes only after that comparator's own decision; an opposite burst can still strobe it one alert period, 2 ns, later, so this alone did not close the case, and it is kept. (2) Both pairs biased while EN is high, each pair's drains steered by NMOS cascodes to the shared loads or to VIN: the taps moved less than 0.2 mV, but the upper pair was right only from 3 / 3 / 4 ns at typical / slow_cold / fast_hot. The tap kick had hidden two other causes. The shared loads hold the old pair's saturated difference (about 0.5 V) and recover in about 0.4 ns, and the StrongARM's internal nodes x1 and x2 keep the last decision through reset (the side that fell last stays about 0.1 V lower), which acts against an opposite decision like about 14 mV at the latch input. With an equaliser on x1 and x2 it was right from 2 ns but wrong at 1 ns, and the cascodes left the pair only 55 to 93 mV of drain voltage at the +120 mV tap, so it was not kept. (3) Each pair on its own rppd loads, both biased while EN is high, the selected loads fed to the one latch input pair through PMOS pass gates, and x1 and x2 equalised in reset. A first cut that chose between two latch input pairs by a switch in the latch tail was right from 1 ns but let DONE fall after the next strobe at slow_cold. The kept cell (``comparator_dual``, used by the step comparator only) is right from 1 ns after a select change at every corner, for both directions. The pass gates cost 15 to 35 ps of decision, which a 1.6 um latch tail (0.7 um before) more than recovers. The step comparator draws 36.2 / 22.5 / 45.1 uA with EN high at typical / slow_cold / fast_hot, twice as much as before, and it is off in freeze. The same remedy would cost the alert comparator 137 fJ a decision against 100 fJ; its own fix is in "Alert pair select settling".
+
+Alert pair select settling
+  A section of the select bench drives both alert comparators at 500 MHz on the top's tap impedances (window 2 kohm and 1.7 pF, emergency 12.7 kohm and 1.0 pF), changes the select at eight phases of the clock period each way, with VOUT 5 mV inside the new pair's threshold, and reads five edges after each change. The tail-switched cell was right only from 2500 ps after the change at typical and slow_cold, against 2 ns (at most one stale decision). The released pair's source charged up through its own falling current, so the old pair kept steering current of the old sign into the shared loads, and the loads held the old pair's saturated 0.6 V difference, recovering with a time constant of about 0.7 ns. The x1/x2 equaliser alone gave 2500 ps, and PMOS pull-ups on the released sources 2250 ps with up to 3.5 mV of kick on the emergency tap; neither was kept. The kept cell puts each pair on its own loads, still with one tail on at a time, so the energy stays where it was, passes the selected loads to the latch through PMOS pass gates and equalises x1 and x2 in reset, so a released pair's loads rest at VIN with no old decision on them. It is right from 1750 / 1750 / 1500 ps at typical / slow_cold / fast_hot, decides in 375 / 480 / 325 ps and takes 95.6 fJ a decision at typical. A keep-alive of about 1 uA in the released tail gave the same settling for 2 uA more and was not kept. The selected pair's turn-on still kicks its own tap: measured from just before the change to the decision 2 ns later, 2.6 / 6.0 mV on the dn / up emergency taps and 1.9 / 1.2 mV on the window taps at typical (up to 8.7 mV on EMG_UP at fast_hot), decaying with the emergency tap's 12.7 ns time constant; every 5 mV decision is still right. Nothing cancels it yet (listed as alert_select_kick).
 
 Time step too small under xtrtol=7
   With the bridges in the deck ngspice cuts the truncation tolerance to 1; ``xtrtol=7`` restores the default. On the design with one shared step select it gave the same code sequence as KLU's default, VOUT within 0.52 mV, in 6.0 instead of 9.2 CPU-minutes, and the whole sign-off ran with it. Once each step comparator's select followed its own unit, the load step at typical stopped at 215 ns with a time step too small, while KLU's default and the default solver both ran through with the same codes (VOUT within 0.07 mV of each other). ``xtrtol=4`` ran through with the same code sequence, VOUT within 0.55 mV, in 8.1 CPU-minutes, and is the sign-off setting.

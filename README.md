@@ -15,7 +15,7 @@ Two loops drive one array of sg13_lv PMOS switches. An asynchronous-flash coarse
                     VOUT ───────┴──── output cap (200 pF) ── load
 ```
 
-Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch. The alert comparator's pair is chosen by the tail that the controller switches on. The step comparator keeps both pairs biased, each on its own loads, and passes the selected pair's output to the latch, and the fine comparator keeps all three pairs on and steers their drains, so that no tap is disturbed when the select changes. The step comparators are off in freeze, and the fine comparator is off in freeze too.
+Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch. Each pair of the alert and step comparators has its own loads, and the selected pair's output is passed to the latch. The alert comparator switches on only the selected pair's tail, to keep its energy, so its select still kicks the newly selected tap (listed in signoff/pending). The step comparator keeps both pairs biased, and the fine comparator keeps all three pairs on and steers their drains, so that their taps are not disturbed when the select changes. The step and fine comparators are off in freeze.
 
 ## Results
 
@@ -43,12 +43,14 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 
 | Block figure | typical / slow_cold / fast_hot | Budget | Source, run |
 |---|---|---|---|
-| Alert decision, 5 mV, worst pair and direction | 360 / 475 / 335 ps | 500 ps at slow_cold | schematic, `signoff sim ... comparator` |
+| Alert decision, 5 mV, worst pair and direction | 375 / 480 / 325 ps | 500 ps at slow_cold | schematic, `signoff sim ... comparator` |
 | Step decision, 5 mV | 385 / 490 / 325 ps | 500 ps at slow_cold | schematic, same |
 | Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | schematic, same |
 | Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | schematic, same |
 | Step comparator right after its pair select changes | from 1 ns (upper pair) and 0.5 ns (lower pair) at every corner | 2 ns, one alert period after its unit moved | schematic, `signoff sim ... comparator_select` |
+| Alert comparator right after its pair select changes | from 1.75 / 1.75 / 1.5 ns, both alerts and directions, eight clock phases | 2 ns | schematic, `signoff sim ... comparator_select` |
 | Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
+| Kick left on a step tap at the first strobe after enable | 0.14 / 0.32 mV (lower / upper) at typical, at most 0.94 mV at the other corners | 1 mV at typical | schematic, same |
 | Alert and step offset sigma, 8 samples | alert 2.6 to 2.9 mV, step 2.7 to 3.6 mV by pair and corner | 3 mV, step pairs missed | schematic, .ci/run |
 | Fine decision, 1 mV at 250 MHz | 716 / 862 / 743 ps, every decision right, the first after a select change and after EN included | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
 | Fine comparator current, EN high | 117 / 85 / 157 uA | off in freeze | schematic, same |
