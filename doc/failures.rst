@@ -79,7 +79,7 @@ Step comparator preamplifier
   The step comparator shares the alert comparator's core: a static preamplifier with two selected pairs on rppd loads in front of a StrongARM latch. Seven of them run whenever the loop is not frozen, so their static current was first budgeted at 4 uA each. Three currents were tried. At 4 uA (gain 1.5 to 3.5, pole 185 to 250 MHz) slow_cold decisions came out wrong or not at all, and the slow_cold current fell to 2.5 uA. At 7.3 uA slow_cold decisions took 600 to 625 ps and the offset sigma was 6.3 mV. At 18.6 uA, the alert's preamplifier, every decision is right, in 405 / 525 / 350 ps at typical / slow_cold / fast_hot, still 25 ps over the 500 ps budget at slow_cold. The cause is the preamplifier's gain-bandwidth, set by its current over its output capacitance, of which the rppd loads add 10 to 20 fF. The step comparators are therefore switched off in freeze by the controller (STEP_EN), which keeps the quiescent budget, and the slow_cold decision stays listed. The step comparator's own core of "Pair select settling" decides in 385 / 490 / 325 ps, inside the budget at slow_cold, with its 1.6 um latch tail and its own loads for each pair.
 
 Comparator offset
-  With the preamplifier the offset sigma of 8 samples is 2.6 to 2.7 mV for the window pair, 2.9 to 3.0 mV for the emergency pair and 3.2 to 3.5 mV for the step pairs, against 3 mV. The first cut without a preamplifier gave 4.5 to 14 mV, set by its 0.13 um cascodes. Raising the preamplifier's gain from 4.3 to 5.2 with larger latch devices (inputs 2/0.3 um, regenerative 1.2/0.2 um) brought the latch's share from 5.6 mV to the present figures. Widening the rppd loads to 1 um (against their 0.01 um width sigma) gave 2.4 / 3.0 / 3.4 / 3.1 mV, no better within the spread of eight samples, and slowed the slow_cold decision to 500 ps, so it was not kept. The alert and step pairs share one design, which was not split. With the step comparator's own core of "Pair select settling" the sign-off's eight samples give 3.09 / 2.72 / 3.14 mV for the lower pair and 3.11 / 2.84 / 3.60 mV for the upper pair at typical / slow_cold / fast_hot, and over 24 seeds at typical 3.00 / 2.66 mV against the tail-switched cell's 2.26 / 2.37 mV on the block runner, so the step pairs stay at the edge of 3 mV. In the same run the unchanged alert cell gave 2.93 / 2.82 / 2.89 mV on its emergency pair (3.02 mV at fast_hot before): the draws move when devices are added to the netlist, and that difference is the spread of eight samples (.ci/run).
+  With the preamplifier the offset sigma of 8 samples is 2.6 to 2.7 mV for the window pair, 2.9 to 3.0 mV for the emergency pair and 3.2 to 3.5 mV for the step pairs, against 3 mV. The first cut without a preamplifier gave 4.5 to 14 mV, set by its 0.13 um cascodes. Raising the preamplifier's gain from 4.3 to 5.2 with larger latch devices (inputs 2/0.3 um, regenerative 1.2/0.2 um) brought the latch's share from 5.6 mV to the present figures. Widening the rppd loads to 1 um (against their 0.01 um width sigma) gave 2.4 / 3.0 / 3.4 / 3.1 mV, no better within the spread of eight samples, and slowed the slow_cold decision to 500 ps, so it was not kept. The alert and step pairs share one design, which was not split. With the step comparator's own core of "Pair select settling" the sign-off's eight samples give 3.09 / 2.72 / 3.14 mV for the lower pair and 3.11 / 2.84 / 3.60 mV for the upper pair at typical / slow_cold / fast_hot, and over 24 seeds at typical 3.00 / 2.66 mV against the tail-switched cell's 2.26 / 2.37 mV on the block runner, so the step pairs stay at the edge of 3 mV. In the same run the unchanged alert cell gave 2.93 / 2.82 / 2.89 mV on its emergency pair (3.02 mV at fast_hot before): the draws move when devices are added to the netlist, and that difference is the spread of eight samples (.ci/run). After the alert pairs got their own loads ("Alert pair select settling") and the step comparator its enable-kick capacitors, the sign-off's draw gave 3.59 / 3.50 / 3.81 mV for the alert's emergency pair, 2.32 / 2.44 / 2.14 mV for its window pair, and 4.18 / 3.85 / 4.83 and 3.28 / 3.13 / 4.21 mV for the step pairs, while 16 to 24 seeds on the block runner gave 2.98 mV (emergency) and 3.03 / 2.70 mV (step) at typical. Eight samples cannot separate these cells; the emergency pair is listed again as missed (.ci/run).
 
 Fine comparator offset
   The fine comparator's static preamplifier (VREF pair 64/0.5 um, 19 kohm rppd loads, gain 6.5) gave an offset sigma of 1.42 mV over one set of eight seeds and 1.58 mV over the sign-off's eight, against 1.5 mV. Three changes were tried: the VREF pair at 96/0.5 um with larger latch inputs (1.78 mV), 2 um wide loads (1.61 mV), and 28 kohm loads with a larger latch (1.49 mV at typical, but at fast_hot the loads took 0.87 V and the preamplifier lost its gain: 7.2 mV). The kept cell has the first sizing with 4/0.4 um cross-coupled latch NMOS: 1.56 / 1.53 / 1.61 mV at typical / slow_cold / fast_hot. The sigma of eight samples moves by about a quarter between seed sets, so none of the changes was resolved from the others. With the steered cell of "Fine comparator select kick" the sign-off's eight samples give 0.88 / 0.89 / 0.93 mV, which meets the row; over sixteen seeds at typical the steered cell gave 1.00 mV and the previous one 0.92 mV, so the drop in the sign-off's draw is sampling spread rather than a gain (offset_fine deck, run outside the sign-off).
