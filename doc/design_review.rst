@@ -102,7 +102,7 @@ Review of the first landing
    * - L3: the comparators miss their decision, kickback and offset budgets
      - serious
      - preamplified comparators (alert, step, fine), one input pair a threshold; offset benches with mismatch samples at every corner
-     - comparator bench, worst pair: alert 360 / 475 / 335 ps, step 385 / 490 / 325 ps at typical / slow_cold / fast_hot (``signoff sim``, schematic); kick 0.17 mV on the alert's tap, 0.15 mV on the step's; offset sigma of 8 samples: alert window 2.57 / 2.68 / 2.69 mV, emergency 2.93 / 2.82 / 2.89 mV, step lower 3.09 / 2.72 / 3.14 mV, step upper 3.11 / 2.84 / 3.60 mV against 3 mV (.ci/run); fine comparator 1 mV decision 716 / 862 / 743 ps with every decision right, offset 0.88 / 0.89 / 0.93 mV against 1.5 mV; every miss listed
+     - comparator bench, worst pair: alert 360 / 475 / 335 ps, step 385 / 490 / 325 ps at typical / slow_cold / fast_hot (``signoff sim``, schematic); kick 0.17 mV on the alert's tap, 0.15 mV on the step's; offset sigma of 8 samples: alert window 2.32 / 2.44 / 2.14 mV, emergency 3.59 / 3.50 / 3.81 mV, step lower 4.18 / 3.85 / 4.83 mV, step upper 3.28 / 3.13 / 4.21 mV against 3 mV (.ci/run of the final cells; the draw moves with every netlist change); fine comparator 1 mV decision 716 / 862 / 743 ps with every decision right, offset 0.88 / 0.89 / 0.93 mV against 1.5 mV; every miss listed
    * - L4: the ladder's taps take about a microsecond to open after power-down
      - serious
      - tap decoupling split between VSS and the switched end of its half of the string, in the ratio of the tap's resistors
@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone with an empty HOME printed 86.4 CPU-minutes in 11.8 minutes on 8 cores, inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone with an empty HOME printed 91.5 CPU-minutes in 13.8 minutes on 8 cores for the final cells, inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------
