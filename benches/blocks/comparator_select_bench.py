@@ -20,7 +20,7 @@ def alert_section():
     "vtedn ntedn 0 {vref-200m}","rtedn ntedn tedn 12.7k","xctedn tedn 0 cap_cmim w=25.8u l=25.8u",
     "vtwup ntwup 0 {vref+18m}","rtwup ntwup twup 2k","xctwup twup 0 cap_cmim w=33.7u l=33.7u",
     "vteup nteup 0 {vref+200m}","rteup nteup teup 12.7k","xcteup teup 0 cap_cmim w=25.8u l=25.8u"]
-    samples=[]; kicks=[]; sel="PWL(0 0"; level=0; k=2; t_half=[]; vdn="PWL(0 "+halves[0][0]; vup="PWL(0 "+halves[0][1]
+    samples=[]; kicks=[]; sel="PWL(0 0"; level=0; k=2; vdn="PWL(0 "+halves[0][0]; vup="PWL(0 "+halves[0][1]
     for h,(ldn,lup) in enumerate(halves):
         if h:
             # VOUT moves on pair A, 20 ns before the half's first change
