@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone with an empty HOME printed 91.5 CPU-minutes in 13.8 minutes on 8 cores for the final cells, inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone with an empty HOME printed 89.5 CPU-minutes in 13.5 minutes on 8 cores for the final cells, inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------

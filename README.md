@@ -77,7 +77,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (86.4 CPU-minutes and 11.8 minutes on 8 cores, on a fresh clone). One load step takes 5.5 CPU-minutes at typical on its own (4.6 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (89.5 CPU-minutes and 13.5 minutes on 8 cores, on a fresh clone). One load step takes 5.5 CPU-minutes at typical on its own (4.6 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
 
 ## Layout of the repository
 
