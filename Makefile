@@ -23,7 +23,7 @@ $(COSIM): $(RTL)
 	# vlnggen names its library after a .v file; the sources are .sv
 	test -f build/cosim/.so && mv build/cosim/.so $@
 
-# loop model cases (a) to (d) at the three corners
+# loop model cases (a) to (e) at the three corners, with and without offsets
 loop-model:
 	$(PYTHON) -m alacrity.loop_model
 

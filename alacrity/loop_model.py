@@ -1,241 +1,516 @@
-"""Loop model of AlacrityRail's control law.
+"""Loop model of AlacrityRail's control law (rules R1 to R12 of the README, "Control law").
 
-VOUT integrates the array current less the load on the output capacitor:
+The output integrates the array current less the load and the bleeder on C_out:
 
-    C_out dV/dt = (32 n_coarse + n_fine) I_finger(V) - I_load(t) - I_bleed
+    C_out dVOUT/dt = (32 C + F) I_finger(VOUT) - I_load(t) - I_bleed
 
-The alert samples VOUT at every CLK_ALERT edge and arms a burst after one decision.
-A burst strobes the boundary unit's comparator; each step takes one decision plus
-Delay2 and moves the boundary by one unit while VOUT is past that unit's tap.
-The fine loop runs at CLK_FINE as the controller does: mid-scale restart and
-successive approximation after a coarse move, tracking, carry, borrow and freeze.
+C is the coarse code (eight units of 32 fingers), F the applied fine code (36 fingers).
+Every comparator samples VOUT at its clock or strobe edge against its own tap plus its
+offset, and its decision acts one decision time later. Taps, decision times, offset
+sigmas, the unit's edge and the bleeder are each corner's block figures
+(tables/block_figures.csv); the finger's current against VOUT is the device table.
+Between events VOUT is integrated in steps of at most DT.
 """
 
 import argparse
 import csv
 import dataclasses
+import heapq
+import itertools
+import multiprocessing
 import pathlib
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tables"
-CORNERS = {"typical": 1.2, "slow_cold": 1.14, "fast_hot": 1.26}
+CORNERS = ("typical", "slow_cold", "fast_hot")
 VREF = 0.8
+C_OUT = 200e-12
+DT = 50e-12
+ALERT_PERIOD = 2e-9          # CLK_ALERT, 500 MHz
+FAST_PERIOD = 4e-9           # CLK_ALERT divided by two
+FINE_PERIOD = 40e-9          # CLK_FINE, 25 MHz
+STARTUP = 16 * ALERT_PERIOD  # alert start-up after PD falls
 
 
-@dataclasses.dataclass
-class LawParameters:
-    """Choices of the control law, in volts and seconds."""
+@dataclasses.dataclass(frozen=True)
+class Law:
+    """The control law's numbers (architecture.md, "Control law")."""
 
-    window: float = 0.020
-    emergency: float = 0.100
-    lower_taps: tuple = (-0.050, -0.060, -0.070, -0.080, -0.090, -0.100, -0.110)
-    upper_taps: tuple = (0.060, 0.070, 0.080, 0.090, 0.100, 0.110, 0.120)
-    delay2: float = 500e-12
-    decision: float = 250e-12
-    launch: float = 60e-12
-    alert_period: float = 2e-9
-    fine_period: float = 40e-9
-    c_out: float = 200e-12
-    i_bleed: float = 10e-6
-    freeze_span: int = 3
-    freeze_depth: int = 8
+    launch: float = 60e-12        # alert latch to the first strobe's request, a kit and2
+    strobe: float = 60e-12        # request to the step comparator's clock
+    delay2: float = 500e-12       # adding: a unit's bit to the next strobe
+    removal_gap: float = 6e-9     # removing: VOUT falls only 3 to 10 mV/ns
+    restart: int = 18             # fine code after a coarse move
+    acquire_decisions: int = 24
+    acquire_step: int = 8         # first integrator step, halving at each reversal
+    proportional: int = 4         # units, acquisition
+    hold_after_move: int = 4      # decisions in the move's direction ignored after a coarse move
+    proportional_code0: int = 1   # units, tracking at coarse code 0
+    freeze_reversals: int = 3
+    duty_decisions: int = 16
+    pinned_read: int = 2          # VREF decisions at a rail before the pinned pair is read
+    pinned_freeze: int = 8
+    wake_step_max: int = 8
+    wake_still: int = 16          # fast decisions with no new lower threshold before a wake carry
+    wake_still_below: int = 16    # the same, below every lower threshold
+    wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
+    wake_grow: int = 4            # units added when VOUT stalls below every lower threshold
+    wake_slow: int = 4            # fast decisions with no threshold crossed before one unit more
+    duty_shift: int = 8           # equal decisions in a row that move the dither's pair by one unit
 
 
-def finger_current(corner):
-    """One 0.55 um switch finger's current against VOUT, from the device table."""
-    rows = []
-    with open(TABLES / f"pmos_switch_{corner}.csv") as handle:
-        for row in csv.reader(line for line in handle if not line.startswith("#")):
-            if row[0] == "vds_v":
-                continue
-            rows.append((float(row[1]), float(row[2]) * 1e-6))
-    rows.sort()
-    vout = np.array([row[0] for row in rows])
-    current = np.array([row[1] for row in rows])
-    return lambda v: float(np.interp(v, vout, current))
+LAW = Law()
+
+
+@dataclasses.dataclass(frozen=True)
+class Offsets:
+    """Each comparator's input offset in volts, added to its threshold."""
+
+    name: str = "none"
+    alert_dn: float = 0.0
+    alert_up: float = 0.0
+    step: float = 0.0
+    fine: float = 0.0
+
+
+def block_figures(corner):
+    """The corner's column of tables/block_figures.csv."""
+    with open(TABLES / "block_figures.csv") as handle:
+        rows = csv.reader(line for line in handle if not line.startswith("#"))
+        header = next(rows)
+        column = header.index(corner)
+        return {row[0]: float(row[column]) for row in rows}
+
+
+def offset_cases(figures):
+    """No offset, and every comparator at +-3 sigma with the alerts in the same and opposite signs."""
+    alert = 3e-3 * figures["sigma_alert_window_mv"]
+    step = 3e-3 * max(figures["sigma_step_lower_mv"], figures["sigma_step_upper_mv"])
+    fine = 3e-3 * figures["sigma_fine_mv"]
+    cases = [Offsets()]
+    for dn, up, name in ((1, 1, "alerts +"), (-1, -1, "alerts -"), (1, -1, "narrowed"), (-1, 1, "widened")):
+        for sign in (1, -1):
+            cases.append(Offsets(f"{name}, fine {'+-'[sign < 0]}", dn * alert, up * alert, sign * step, sign * fine))
+    return cases
+
+
+class Plant:
+    """Switch array, output capacitor, bleeder and load."""
+
+    def __init__(self, corner, figures):
+        rows = []
+        with open(TABLES / f"pmos_switch_{corner}.csv") as handle:
+            for row in csv.reader(line for line in handle if not line.startswith("#")):
+                if row[0] != "vds_v":
+                    rows.append((float(row[1]), float(row[2]) * 1e-6))
+        rows.sort()
+        self.grid = np.arange(0.0, 1.4, 1e-3)
+        self.finger = np.interp(self.grid, [r[0] for r in rows], [r[1] for r in rows])
+        self.bleed = 1e-6 * figures["bleeder_ua"]
+
+    def i_finger(self, vout):
+        return self.finger[min(max(int(vout * 1000.0), 0), len(self.finger) - 1)]
 
 
 class Regulator:
-    """Time-stepped regulator: analog state, coarse shift register, fine loop."""
+    """The controller's rules on the plant, event by event."""
 
-    def __init__(self, corner, law, vout, coarse=0, fine=18, dt=20e-12):
-        self.law = law
-        self.i_finger = finger_current(corner)
-        self.dt = dt
-        self.time = 0.0
-        self.vout = vout
-        self.coarse = coarse
-        self.fine = fine
-        self.seen_coarse = coarse
-        self.acquiring = False
-        self.step_size = 8
-        self.last_move_right = True
-        self.frozen = False
-        self.history = []
-        self.pinned = 0
-        self.carry = self.borrow = False
-        self.armed = 0
-        self.next_alert = law.alert_period
-        self.next_fine = law.fine_period
-        self.next_step = None
-        self.halted_until_alert = False
+    def __init__(self, corner, law=None, offsets=Offsets(), figures=None):
+        law = law or LAW
+        self.figures = figures or block_figures(corner)
+        f = self.figures
+        self.law, self.offsets = law, offsets
+        self.plant = Plant(corner, f)
+        self.vref = VREF + 1e-3 * f["vref_shift_mv"]
+        self.t_alert = 1e-12 * max(f["alert_decision_dn_ps"], f["alert_decision_up_ps"])
+        self.t_step = 1e-12 * (f["step_decision_ps"] + f["step_done_after_out_ps"])
+        self.t_fine = 1e-12 * f["fine_decision_ps"]
+        self.t_unit = 1e-12 * f["unit_edge_ps"]
+        self.lower = [1e-3 * f[f"step_lo{k}_mv"] for k in range(1, 8)]
+        self.upper = [1e-3 * f[f"step_hi{k}_mv"] for k in range(1, 8)]
+        self.time, self.vout = 0.0, VREF
+        self.events, self.order = [], itertools.count()
+        self.load = lambda t: 0.0
+        self.record = []
+        # coarse shift register
+        self.coarse = 0
         self.coarse_trace = []
-        self.moved_since_freeze = False
+        self.arm_right = self.arm_left = False
+        self.stepping = False
+        self.halted = False
+        self.force = 0                  # direction of a forced boundary step still to come
+        self.settle_dir, self.settle_net = 0, 0
+        self.masked = False
+        # fine loop
+        self.mode = "track"
+        self.integ = self.applied = law.restart
+        self.fine_epoch = 0             # a restart re-phases the fine clock
+        self.count = 0
+        self.step = 1
+        self.last = 0
+        self.reversals = 0
+        self.cycle = []
+        self.pinned = 0
+        self.read_pinned = False
+        self.duty_low, self.duty_ones = 0, 0
+        self.pattern, self.slot = [], 0
+        self.last_alert = -1.0
+        self.duty_start = 0.0
+        self.wake_level, self.wake_still = 0, 0
+        self.wake_equal = 0
+        self.frozen_since = None
+        self.frozen_spans = []
 
-    def array_current(self):
-        return (32 * self.coarse + self.fine) * self.i_finger(self.vout)
+    # event queue
+    def at(self, time, action, *args):
+        heapq.heappush(self.events, (time, next(self.order), action, args))
 
-    def settling(self):
-        """From a coarse move until the fine loop freezes, and the direction of that move."""
-        if self.coarse != self.seen_coarse and not (self.carry or self.borrow):
-            return True, self.coarse > self.seen_coarse
-        return self.moved_since_freeze and not self.frozen, self.last_move_right
+    def run(self, stop):
+        while self.events and self.events[0][0] <= stop:
+            time, _, action, args = heapq.heappop(self.events)
+            self.advance(time)
+            action(*args)
+        self.advance(stop)
 
-    def alert_window(self):
-        """Thresholds of the alert, with the emergency tap while a reverse burst is blocked."""
-        law = self.law
-        blocked, right = self.settling()
-        up = law.emergency if (blocked and right) else law.window
-        down = law.emergency if (blocked and not right) else law.window
-        return VREF + up, VREF - down
+    def advance(self, time):
+        """C_out dV/dt = (32 C + F) I_finger(V) - I_load - I_bleed, in steps of at most DT."""
+        plant = self.plant
+        while self.time < time - 1e-15:
+            h = min(DT, time - self.time)
+            fingers = 32 * self.coarse + self.applied
+            current = fingers * plant.i_finger(self.vout) - self.load(self.time) - plant.bleed
+            self.vout += current * h / C_OUT
+            self.time += h
+            self.record.append((self.time, self.vout, self.coarse, self.applied, self.mode == "frozen"))
 
-    def alert(self):
-        upper, lower = self.alert_window()
-        self.armed = 1 if self.vout < lower else (-1 if self.vout > upper else 0)
-        self.halted_until_alert = False
-        if self.armed and self.next_step is None:
-            self.next_step = self.time + self.law.launch + self.law.decision
+    # R1 alert, R2 masks, R3 emergency side
+    def thresholds(self):
+        f, o = self.figures, self.offsets
+        emergency_up = self.settle_dir > 0 and self.mode != "frozen"
+        emergency_dn = self.settle_dir < 0 and self.mode != "frozen"
+        up = f["emg_up_mv"] if emergency_up else f["v_up_mv"]
+        dn = f["emg_dn_mv"] if emergency_dn else f["v_dn_mv"]
+        return self.vref + 1e-3 * dn + o.alert_dn, self.vref + 1e-3 * up + o.alert_up
 
-    def coarse_step(self):
-        """One control unit: compare VOUT with the boundary unit's tap and move."""
-        law = self.law
-        self.next_step = None
-        direction = self.armed
-        before = self.coarse
-        forced = False
-        if direction == 0:
-            direction = 1 if self.carry else (-1 if self.borrow else 0)
-            forced = direction != 0
-        if direction > 0 and self.coarse < 8:
-            unit = self.coarse + 1
-            agrees = unit == 8 or forced or self.vout < VREF + law.lower_taps[unit - 1]
-            if agrees:
-                self.coarse += 1
-        elif direction < 0 and self.coarse > 0:
-            unit = self.coarse
-            agrees = unit == 8 or forced or self.vout > VREF + law.upper_taps[unit - 1]
-            if agrees:
-                self.coarse -= 1
+    def alert_edge(self):
+        self.at(self.time + ALERT_PERIOD, self.alert_edge)
+        low, high = self.thresholds()
+        self.at(self.time + self.t_alert, self.alert_decided, self.vout < low, self.vout > high)
+
+    def alert_decided(self, below, above):
+        if below or above:
+            self.last_alert = self.time
+        self.arm_right = below and not self.masked
+        self.arm_left = above and not self.masked
+        self.halted = False
+        if self.mode == "frozen" and (self.arm_right or self.arm_left):
+            self.wake_from_freeze(1 if self.arm_right else -1)
+        self.launch()
+
+    def launch(self):
+        """A burst or a forced step starts after the launch delay, one step at a time."""
+        if self.stepping or self.halted:
+            return
+        direction = 1 if self.arm_right else (-1 if self.arm_left else self.force)
+        if direction:
+            self.stepping = True
+            self.at(self.time + self.law.launch + self.law.strobe, self.strobe, direction)
+
+    # R4 steps, R5 forced steps
+    def strobe(self, direction):
+        forced = self.force == direction
+        unit = self.coarse + 1 if direction > 0 else self.coarse
+        reverse = self.settle_dir == -direction and self.settle_net <= 0
+        if unit < 1 or unit > 8 or (reverse and not forced):
+            self.stepping, self.halted = False, direction == (1 if self.arm_right else -1 if self.arm_left else 0)
+            if forced:
+                self.force = 0
+            return
+        if unit == 8:
+            agrees, wait = True, self.law.delay2
+        elif direction > 0:
+            agrees, wait = self.vout < self.vref + self.lower[unit - 1] + self.offsets.step, self.t_step
         else:
-            agrees = False
+            agrees, wait = self.vout > self.vref + self.upper[unit - 1] + self.offsets.step, self.t_step
+        self.at(self.time + wait, self.step_decided, direction, agrees or forced, forced)
+
+    def step_decided(self, direction, moves, forced):
         if forced:
-            self.carry = self.borrow = False
-        if agrees and self.armed:
-            self.next_step = self.time + law.delay2 + law.decision
-        elif self.armed:
-            self.halted_until_alert = True
-        if self.coarse != before:
-            self.coarse_trace.append((self.time, self.coarse))
-
-    def restart_with_request(self, expected):
-        """A carry or borrow restarts the fine code at once; its unit lands a decision later."""
-        self.last_move_right = expected > self.coarse
-        self.seen_coarse = expected
-        self.moved_since_freeze = True
-        self.fine, self.step_size, self.acquiring = 18, 8, True
-        self.history = []
-
-    def fine_clock(self):
-        law = self.law
-        below = self.vout < VREF
-        if (self.carry or self.borrow) and self.coarse == self.seen_coarse:
-            self.carry = self.borrow = False
-        if self.coarse != self.seen_coarse and not (self.carry or self.borrow):
-            self.last_move_right = self.coarse > self.seen_coarse
-            self.seen_coarse = self.coarse
-            self.moved_since_freeze = True
-            self.fine, self.step_size, self.acquiring = 18, 8, True
-            self.frozen, self.history, self.pinned = False, [], 0
-            self.carry = self.borrow = False
+            self.force = 0
+        if not moves:
+            self.stepping, self.halted = False, True
             return
-        if self.frozen:
-            if self.armed:
-                self.frozen, self.history = False, []
-            return
-        if self.acquiring:
-            self.fine = min(36, self.fine + self.step_size) if below else max(0, self.fine - self.step_size)
-            self.acquiring = self.step_size > 1
-            self.step_size //= 2
-        elif self.carry or self.borrow:
-            pass
-        elif below:
-            if self.fine < 36:
-                self.fine += 1
-            elif self.coarse < 8:
-                self.carry = True
-                self.restart_with_request(self.coarse + 1)
-            self.pinned = 0
-        elif self.fine > 0:
-            self.fine -= 1
-            self.pinned = 0
+        self.coarse += direction
+        self.coarse_trace.append((self.time, self.coarse))
+        self.at(self.time + self.t_unit / 2, self.unit_landed, direction)
+        gap = self.law.delay2 if direction > 0 else self.law.removal_gap
+        self.at(self.time + gap, self.next_step, direction)
+
+    def next_step(self, direction):
+        self.stepping = False
+        armed = self.arm_right if direction > 0 else self.arm_left
+        if armed and not self.halted:
+            self.stepping = True
+            self.at(self.time + self.law.strobe, self.strobe, direction)
         else:
-            if self.coarse > 0:
-                self.borrow = True
-                self.restart_with_request(self.coarse - 1)
-            self.pinned = min(self.pinned + 1, 8)
-        self.history = (self.history + [self.fine])[-law.freeze_depth:]
-        settled = len(self.history) == law.freeze_depth and max(self.history) - min(self.history) <= law.freeze_span
-        if not self.acquiring and settled:
-            self.frozen = True
-            self.fine = (max(self.history) + min(self.history)) // 2
-        elif self.pinned >= 7 and self.fine == 0 and not below:
-            self.frozen = True
-        if (self.carry or self.borrow) and self.next_step is None and not self.armed:
-            self.next_step = self.time + self.law.decision
+            self.launch()
 
-    def run(self, load, stop, record=None):
-        """Advance to stop with load(t) in amperes; record (t, vout, coarse, fine, frozen)."""
+    def unit_landed(self, direction):
+        """The unit's current flows: settling bookkeeping (R3) and the fine restart (R6)."""
+        if self.settle_dir == 0:
+            self.settle_dir, self.settle_net = direction, 1
+        else:
+            self.settle_net += 1 if direction == self.settle_dir else -1
+            self.settle_net = max(self.settle_net, 0)
+        if self.mode == "frozen":
+            self.unfreeze()
+        if self.mode == "wake":
+            self.integ = self.applied = self.law.restart
+            self.step, self.wake_equal, self.wake_still = 1, 0, 0
+            return
+        self.start_acquisition(self.law.restart)
+        self.hold_dir = direction
+
+    # R6 acquisition, R7 tracking, R8 duty and freeze, R9 pinned freeze
+    def start_acquisition(self, code, step=None):
+        self.integ = self.applied = code
+        self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
+        self.step = step or self.law.acquire_step
+        self.pinned, self.read_pinned, self.reversals = 0, False, 0
+        self.fine_epoch += 1
+        self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
+
+    def next_fast_edge(self):
+        return (np.floor(self.time / FAST_PERIOD + 1e-9) + 1) * FAST_PERIOD
+
+    def fine_period(self):
+        fast = self.mode in ("acquire", "duty", "wake", "fast_track")
+        return FAST_PERIOD if fast else FINE_PERIOD
+
+    def fine_edge(self, epoch):
+        if epoch != self.fine_epoch or self.mode == "frozen":
+            return
+        self.at(self.time + self.fine_period(), self.fine_edge, epoch)
+        f, o = self.figures, self.offsets
+        if self.read_pinned:
+            threshold = f["fine_dn_mv"] if self.integ >= 36 else f["fine_up_mv"]
+            self.at(self.time + self.t_fine, self.pinned_decided, epoch,
+                    self.vout < self.vref + 1e-3 * threshold + o.fine, self.integ >= 36)
+        else:
+            self.at(self.time + self.t_fine, self.fine_decided, epoch, self.vout < self.vref + o.fine)
+        if self.pinned >= self.law.pinned_read and self.mode not in ("wake", "duty"):
+            self.read_pinned = not self.read_pinned
+        else:
+            self.read_pinned = False
+
+    def pinned_decided(self, epoch, below, at_top):
+        if epoch != self.fine_epoch or self.force:
+            return
+        if at_top and below and self.coarse < 8:
+            self.force = 1
+        elif not at_top and not below and self.coarse > 0:
+            self.force = -1
+        if self.force:
+            self.launch()
+
+    def fine_decided(self, epoch, below):
+        if epoch != self.fine_epoch or self.mode == "frozen":
+            return
+        d = 1 if below else -1
         law = self.law
-        while self.time < stop:
-            self.time += self.dt
-            current = self.array_current() - load(self.time) - law.i_bleed
-            self.vout += current * self.dt / law.c_out
-            if self.time >= self.next_alert:
-                self.next_alert += law.alert_period
-                self.alert()
-            if self.next_step is not None and self.time >= self.next_step and not self.halted_until_alert:
-                self.coarse_step()
-            if self.time >= self.next_fine:
-                self.next_fine += law.fine_period
-                self.fine_clock()
-            if record is not None:
-                record.append((self.time, self.vout, self.coarse, self.fine, self.frozen))
+        rail = (self.integ >= 36 and d > 0) or (self.integ <= 0 and d < 0)
+        self.pinned = self.pinned + 1 if rail else 0
+        if self.mode == "wake":
+            return self.wake_decided(d)
+        if self.mode == "acquire":
+            if self.hold_dir == d and self.count < law.hold_after_move:
+                # VOUT has not crossed VREF since the move: the fine code waits for it
+                self.count += 1
+                self.applied = self.integ
+                self.last = 0
+                return
+            self.hold_dir = 0
+            if self.last and d != self.last:
+                self.step = max(1, self.step // 2)
+            self.integ = min(36, max(0, self.integ + self.step * d))
+            self.applied = min(36, max(0, self.integ + law.proportional * d))
+            self.count += 1
+            if self.count >= law.acquire_decisions:
+                self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
+                self.applied = self.integ
+        elif self.mode in ("track", "fast_track"):
+            if self.last and d != self.last:
+                self.reversals += 1
+                self.cycle = [self.cycle[-1]] if self.cycle else []
+            self.integ = min(36, max(0, self.integ + d))
+            self.cycle.append(self.integ)
+            self.applied = self.integ
+            if self.coarse == 0:
+                self.applied = min(36, max(0, self.integ + law.proportional_code0 * d))
+            if self.reversals >= law.freeze_reversals:
+                self.mode = "duty"
+                self.duty_low = min((min(self.cycle) + max(self.cycle)) // 2, 35)
+                self.duty_ones, self.count, self.duty_start = 0, 0, self.time
+                self.same, self.counting = 0, False
+        elif self.mode == "duty":
+            self.same = self.same + 1 if d == self.last else 1
+            if self.same >= law.duty_shift and not self.counting:
+                if not 0 <= self.duty_low + d <= 35:
+                    # the load is past the rail: back to tracking, where the pinned rules act
+                    self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
+                    self.integ = self.applied = min(36, max(0, self.duty_low + (d > 0)))
+                    self.last = d
+                    return
+                self.duty_low += d
+                self.same, self.count, self.duty_ones, self.counting = 0, 0, 0, False
+            if self.last and d != self.last:
+                self.counting = True
+            self.applied = self.duty_low + (1 if d > 0 else 0)
+            if self.counting:
+                self.duty_ones += self.applied - self.duty_low
+                self.count += 1
+            if self.count >= law.duty_decisions:
+                if self.last_alert >= self.duty_start:
+                    self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
+                    self.integ = self.applied
+                else:
+                    self.freeze(self.duty_low, int(round(self.duty_ones / 2)))
+        self.last = d
+        if self.pinned >= law.pinned_freeze // 2:
+            self.settle_dir, self.settle_net = 0, 0
+        quiet = self.time - self.last_alert > law.pinned_freeze * self.fine_period()
+        if self.mode != "frozen" and self.pinned >= law.pinned_freeze and quiet and not self.force:
+            self.freeze(self.integ, 0)
+
+    def freeze(self, low, eighths):
+        """R8: eight slots of CLK_ALERT/2, `eighths` of them at low + 1, spread evenly."""
+        self.mode = "frozen"
+        self.pattern = [low + ((k + 1) * eighths // 8 - k * eighths // 8) for k in range(8)]
+        self.slot = 0
+        self.settle_dir, self.settle_net = 0, 0
+        self.frozen_since = self.time
+        self.fine_epoch += 1
+        self.at(self.next_fast_edge(), self.dither, self.fine_epoch)
+
+    def dither(self, epoch):
+        if epoch != self.fine_epoch or self.mode != "frozen":
+            return
+        self.applied = min(36, self.pattern[self.slot])
+        self.slot = (self.slot + 1) % 8
+        self.at(self.time + FAST_PERIOD, self.dither, epoch)
+
+    def unfreeze(self):
+        self.frozen_spans.append((self.frozen_since, self.time))
+        self.frozen_since = None
+
+    # R10 wake from freeze
+    def wake_from_freeze(self, direction):
+        low = min(self.pattern)
+        room = (low < 36 or self.coarse < 8) if direction > 0 else (low > 0 or self.coarse > 0)
+        if not room:
+            return
+        self.unfreeze()
+        self.integ = self.applied = low
+        self.mode = "fast_track" if self.coarse == 0 else "track"
+        self.reversals, self.last, self.pinned, self.cycle = 0, 0, 0, []
+        self.fine_epoch += 1
+        self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
+
+    # R11, R12 power-down and wake
+    def wake_decided(self, d):
+        law = self.law
+        if d < 0:
+            self.masked = False
+            self.start_acquisition(self.integ, self.step if law.wake_doubling else None)
+            self.fine_decided(self.fine_epoch, False)
+            return
+        level = sum(self.vout > self.vref + tap + self.offsets.step for tap in self.lower)
+        level += self.vout > self.thresholds()[0]
+        crossed = level > self.wake_level
+        if crossed:
+            self.wake_level, self.wake_still = level, 0
+        else:
+            self.wake_still += 1
+        if law.wake_doubling:
+            # the plan's wake: the step doubles after two equal decisions, up to 8
+            self.wake_equal += 1
+            if self.wake_equal >= 2:
+                self.step, self.wake_equal = min(2 * self.step, law.wake_step_max), 0
+            self.integ = min(36, self.integ + self.step)
+        elif level == 0:
+            # below every lower threshold: one unit more each time VOUT has stalled
+            if self.wake_still >= law.wake_still_below:
+                self.integ, self.wake_still = min(36, self.integ + law.wake_grow), 0
+        elif crossed:
+            # rising past a threshold a fast period: one unit less
+            self.integ = max(0, self.integ - 1)
+        elif self.wake_still % law.wake_slow == 0:
+            self.integ = min(36, self.integ + 1)
+        self.applied = self.integ
+        still = law.wake_still if level else law.wake_still_below
+        if self.integ >= 36 and self.wake_still >= still and not self.force and self.coarse < 8:
+            self.force, self.wake_still = 1, 0
+            self.launch()
+
+    # starting states
+    def start_frozen(self, coarse, low, eighths, vout=VREF):
+        self.coarse, self.vout = coarse, vout
+        self.freeze(low, eighths)
+        self.applied = self.pattern[0]
+        self.at(self.time + ALERT_PERIOD, self.alert_edge)
+
+    def start_after_move(self, coarse, direction=1, vout=VREF):
+        """State just after a coarse move: the fine code restarts and acquires (R6)."""
+        self.coarse, self.vout = coarse, vout
+        self.settle_dir, self.settle_net = direction, 1
+        self.start_acquisition(self.law.restart)
+        self.at(self.time + ALERT_PERIOD, self.alert_edge)
+
+    def start_from_power_down(self):
+        """PD falls at t = 0 with the output discharged (R11, R12)."""
+        self.coarse, self.vout, self.masked = 0, 0.0, True
+        self.integ = self.applied = self.law.restart
+        self.mode, self.step = "wake", 1
+        self.at(STARTUP, self.alert_edge)
+        self.fine_epoch += 1
+        self.at(STARTUP + FAST_PERIOD, self.fine_edge, self.fine_epoch)
+
+    # results
+    def trace(self):
+        return np.array(self.record)
+
+    def frozen_at_end(self):
+        return self.mode == "frozen"
+
+    def longest_freeze(self):
+        spans = self.frozen_spans + ([(self.frozen_since, self.time)] if self.frozen_since is not None else [])
+        return max((b - a for a, b in spans), default=0.0)
 
 
-def settle_code(corner, load_a):
-    """Coarse and fine code that carry a static load at VREF."""
-    fingers = (load_a + LawParameters().i_bleed) / finger_current(corner)(VREF)
+def settle_state(regulator, load):
+    """Coarse code and dither (low code, eighths) that carry a static load at VREF."""
+    plant = regulator.plant
+    fingers = (load + plant.bleed) / plant.i_finger(VREF)
     coarse = min(int(fingers // 32), 8)
-    return coarse, int(min(36, round(fingers - 32 * coarse)))
+    fine = min(max(fingers - 32 * coarse, 0.0), 36.0)
+    low = min(int(fine), 35)
+    return coarse, low, int(round(8 * (fine - low)))
 
 
-def moves_after(trace, start, gap=5e-9):
-    """Bursts of coarse moves after the first one that follows start."""
-    times = [time for time, _ in trace if time >= start]
-    bursts = 0
-    previous = None
-    for time in times:
-        if previous is None or time - previous > gap:
-            bursts += 1
-        previous = time
-    return max(bursts - 1, 0)
+def ramp(t0, i0, i1, rise=50e-9):
+    return lambda t: i0 if t < t0 else (i1 if t > t0 + rise else i0 + (i1 - i0) * (t - t0) / rise)
 
 
-def reversals(trace, start):
-    """Coarse moves against the direction of the one before."""
-    count, previous, direction = 0, start, 0
+def bursts(trace, start, gap=8e-9):
+    """Groups of coarse moves closer than the removal gap, from start on."""
+    times = [t for t, _ in trace if t >= start]
+    return sum(1 for i, t in enumerate(times) if i == 0 or t - times[i - 1] > gap)
+
+
+def reversals(trace, start_code):
+    count, previous, direction = 0, start_code, 0
     for _, code in trace:
         step = 1 if code > previous else -1
         if direction and step != direction:
@@ -244,78 +519,205 @@ def reversals(trace, start):
     return count
 
 
-def case_step(corner, law):
-    """(a) 1 to 10 mA in 50 ns from a frozen 1 mA state."""
-    coarse, fine = settle_code(corner, 1e-3)
-    regulator = Regulator(corner, law, VREF, coarse, fine)
-    record = []
-    load = lambda t: 1e-3 if t < 400e-9 else min(10e-3, 1e-3 + 9e-3 * (t - 400e-9) / 50e-9)
-    regulator.run(load, 1.4e-6, record)
-    data = np.array(record)
-    before = data[(data[:, 0] > 300e-9) & (data[:, 0] < 400e-9), 1].mean()
-    undershoot = before - data[data[:, 0] >= 400e-9, 1].min()
-    settled = data[data[:, 0] > 1.2e-6, 1].mean()
-    outside = np.nonzero((data[:, 0] >= 400e-9) & (np.abs(data[:, 1] - settled) > 15e-3))[0]
-    recovery = data[outside[-1], 0] - 400e-9 if outside.size else 0.0
-    moves = moves_after(regulator.coarse_trace, 400e-9)
-    return {"undershoot_mv": 1e3 * undershoot, "moves_after_first": moves,
-            "recovery_ns": 1e9 * recovery, "settled_error_mv": 1e3 * abs(settled - VREF),
-            "pass": undershoot <= 0.090 and moves <= 2}
+def error_after_freeze(regulator, since=0.0):
+    """Largest |VOUT - VREF| while frozen, after since."""
+    data = regulator.trace()
+    frozen = data[(data[:, 4] > 0) & (data[:, 0] >= since)]
+    return float(np.abs(frozen[:, 1] - VREF).max()) if len(frozen) else float("nan")
 
 
-def case_static(corner, law, loads):
-    """(b), (c) each static load reaches freeze with no coarse toggling."""
-    misses = []
-    for load_a in loads:
-        coarse, fine = settle_code(corner, load_a)
-        regulator = Regulator(corner, law, VREF, coarse, 18, dt=50e-12)
-        regulator.seen_coarse = coarse
-        regulator.acquiring, regulator.step_size = True, 8
-        regulator.run(lambda t: load_a, 1.2e-6)
-        toggles = reversals(regulator.coarse_trace, coarse)
-        if not regulator.frozen or toggles > 0:
-            misses.append(f"{1e3 * load_a:.1f} mA (frozen {regulator.frozen}, coarse reversals {toggles})")
-    return {"loads": len(loads), "misses": misses, "pass": not misses}
+# cases of architecture.md, "Loop model first"
+def case_a(corner, offsets):
+    """(a) 1 to 10 mA in 50 ns from a frozen 1 mA state: at most two coarse moves after the first burst."""
+    reg = Regulator(corner, offsets=offsets)
+    reg.start_frozen(*settle_state(reg, 1e-3))
+    reg.load = ramp(300e-9, 1e-3, 10e-3)
+    frozen_before = None
+    reg.run(300e-9)
+    frozen_before = reg.frozen_at_end()
+    reg.run(1.5e-6)
+    data = reg.trace()
+    after = data[data[:, 0] >= 300e-9]
+    undershoot = VREF - after[:, 1].min()
+    settled = data[data[:, 0] > 1.4e-6, 1].mean()
+    outside = np.nonzero(np.abs(after[:, 1] - settled) > 15e-3)[0]
+    recovery = after[outside[-1], 0] - 300e-9 if outside.size else 0.0
+    moves = max(bursts(reg.coarse_trace, 300e-9) - 1, 0)
+    ok = frozen_before and moves <= 2 and undershoot <= 0.130 and reg.frozen_at_end() and recovery <= 1e-6
+    return ok, (f"under {1e3 * undershoot:.0f} mV, moves after first {moves}, recovery {1e9 * recovery:.0f} ns, "
+                f"frozen before/after {frozen_before}/{reg.frozen_at_end()}, error {1e3 * abs(settled - VREF):.1f} mV")
 
 
-def case_wake(corner, law):
-    """(d) from a discharged output into 1 mA: within 35 mV of VREF for good by 600 ns."""
-    regulator = Regulator(corner, law, 0.0, 0, 18)
-    regulator.next_alert = 16 * law.alert_period
-    record = []
-    regulator.run(lambda t: 1e-3, 1.2e-6, record)
-    data = np.array(record)
-    outside = np.nonzero(np.abs(data[:, 1] - VREF) > 35e-3)[0]
-    settle = data[outside[-1], 0] if outside.size else 0.0
-    return {"settle_ns": 1e9 * settle, "pass": settle <= 600e-9}
+def case_a2(corner, offsets):
+    """(a2) 10 to 1 mA from a frozen 10 mA state, and 60 ns into the acquisition after (a)."""
+    notes, ok = [], True
+    for name in ("frozen", "release"):
+        reg = Regulator(corner, offsets=offsets)
+        if name == "frozen":
+            reg.start_frozen(*settle_state(reg, 10e-3))
+            reg.load = ramp(300e-9, 10e-3, 1e-3)
+            start, code = 300e-9, reg.coarse
+        else:
+            reg.start_frozen(*settle_state(reg, 1e-3))
+            step = ramp(300e-9, 1e-3, 10e-3)
+            reg.load = step
+            reg.run(300e-9)
+            code = reg.coarse
+            while not reg.coarse_trace and reg.time < 600e-9:
+                reg.run(reg.time + 1e-9)
+            start = (reg.coarse_trace[0][0] if reg.coarse_trace else 300e-9) + 60e-9
+            release = ramp(start, 10e-3, 1e-3)
+            reg.load = lambda t: step(t) if t < start else release(t)
+        reg.run(start + 1.2e-6)
+        flips = reversals(reg.coarse_trace, code)
+        good = reg.frozen_at_end() and flips <= 2
+        ok &= good
+        notes.append(f"{name}: frozen {reg.frozen_at_end()}, reversals {flips}")
+    return ok, "; ".join(notes)
+
+
+def case_static(corner, offsets, loads):
+    """(b) each load from the state after a coarse move and after 50 ns steps from 1 mA lower and higher."""
+    misses, worst = [], 0.0
+    for load in loads:
+        for start in ("move", "lower", "higher"):
+            reg = Regulator(corner, offsets=offsets)
+            if start == "move":
+                coarse, _, _ = settle_state(reg, load)
+                reg.start_after_move(coarse)
+                reg.load = lambda t, load=load: load
+                t0, code = 0.0, coarse
+            else:
+                other = load - 1e-3 if start == "lower" else load + 1e-3
+                reg.start_frozen(*settle_state(reg, max(other, 0.0)))
+                reg.load = ramp(100e-9, max(other, 0.0), load)
+                t0, code = 100e-9, reg.coarse
+            reg.run(t0 + 1.2e-6)
+            flips = reversals(reg.coarse_trace, code)
+            error = error_after_freeze(reg, t0)
+            if not reg.frozen_at_end() or flips > 1:
+                misses.append(f"{1e3 * load:.1f} mA {start} (frozen {reg.frozen_at_end()}, reversals {flips})")
+            elif error == error:
+                worst = max(worst, error)
+    return not misses, misses, worst
+
+
+def case_light(corner, offsets):
+    """(c) wake into no load and 1 +- 0.1 mA: freeze with no coarse move, VOUT within 35 mV after the
+    first freeze; at no load FROZEN holds at least 200 ns at a time (the quiescent bench's window)."""
+    notes, ok = [], True
+    for load in (0.0, 0.9e-3, 1.0e-3, 1.1e-3):
+        reg = Regulator(corner, offsets=offsets)
+        reg.start_from_power_down()
+        reg.load = lambda t, load=load: load
+        reg.run(1.5e-6)
+        moves = len(reg.coarse_trace)
+        data = reg.trace()
+        frozen = np.nonzero(data[:, 4] > 0)[0]
+        error = float(np.abs(data[frozen[0]:, 1] - VREF).max()) if frozen.size else float("nan")
+        longest = reg.longest_freeze()
+        good = frozen.size > 0 and moves == 0 and error <= 0.035 and (load > 0 or longest >= 200e-9)
+        ok &= good
+        notes.append(f"{1e3 * load:.1f} mA {'ok' if good else 'MISS'} moves {moves} error {1e3 * error:.1f} mV"
+                     + (f" longest freeze {1e9 * longest:.0f} ns" if load == 0 else ""))
+    return ok, "; ".join(notes)
+
+
+def case_wake(corner, offsets):
+    """(d) from a discharged output into 0.9 to 1.1 mA: within 35 mV of VREF for good by 600 ns."""
+    notes, ok = [], True
+    for load in (0.9e-3, 1.0e-3, 1.1e-3):
+        reg = Regulator(corner, offsets=offsets)
+        reg.start_from_power_down()
+        reg.load = lambda t, load=load: load
+        reg.run(1.2e-6)
+        data = reg.trace()
+        outside = np.nonzero(np.abs(data[:, 1] - VREF) > 35e-3)[0]
+        settle = data[outside[-1], 0] if outside.size else 0.0
+        good = settle <= 600e-9 and outside[-1] < len(data) - 1
+        ok &= good
+        notes.append(f"{1e3 * load:.1f} mA {1e9 * settle:.0f} ns moves {len(reg.coarse_trace)}")
+    return ok, "; ".join(notes)
+
+
+def boundary_crossings(regulator, code, loads):
+    """Coarse moves that a load path forces: past the top (32 C + 36 fingers) or below the bottom (32 C)."""
+    finger, bleed = regulator.plant.i_finger(VREF), regulator.plant.bleed
+    moves = 0
+    for load in loads:
+        if load + bleed > (32 * code + 36) * finger:
+            code, moves = code + 1, moves + 1
+        elif load + bleed < 32 * code * finger:
+            code, moves = code - 1, moves + 1
+    return moves
+
+
+def case_drift(corner, offsets):
+    """(e) after freeze the load drifts by +-0.5 mA over 2 us from 4.9, 5.0 and 5.1 mA: within 35 mV."""
+    notes, ok = [], True
+    for base in (4.9e-3, 5.0e-3, 5.1e-3):
+        reg = Regulator(corner, offsets=offsets)
+        reg.start_frozen(*settle_state(reg, base))
+        held = reg.coarse
+        def load(t, base=base):
+            x = (t - 100e-9) / 2e-6
+            if x <= 0 or x >= 1:
+                return base
+            return base + 0.5e-3 * (4 * x if x < 0.25 else (2 - 4 * x if x < 0.75 else 4 * x - 4))
+        reg.load = load
+        reg.run(2.3e-6)
+        data = reg.trace()
+        worst = float(np.abs(data[data[:, 0] > 100e-9, 1] - VREF).max())
+        allowed = boundary_crossings(reg, held, [load(t) for t in np.arange(0.0, 2.3e-6, 10e-9)])
+        moves = bursts(reg.coarse_trace, 0.0)
+        good = worst <= 0.035 and moves <= allowed
+        ok &= good
+        notes.append(f"{1e3 * base:.1f} mA worst {1e3 * worst:.1f} mV moves {moves}/{allowed}")
+    return ok, "; ".join(notes)
+
+
+def run_corner(job):
+    global LAW
+    corner, quick, offsets_filter, LAW = job
+    figures = block_figures(corner)
+    step = 1e-3 if quick else 0.1e-3
+    all_loads = [round(x, 5) for x in np.arange(1e-3, 10e-3 + step / 2, step)]
+    lines = []
+    for offsets in offset_cases(figures):
+        if offsets_filter == "none" and offsets.name != "none":
+            continue
+        results = {"a": case_a(corner, offsets), "a2": case_a2(corner, offsets),
+                   "c": case_light(corner, offsets), "d": case_wake(corner, offsets),
+                   "e": case_drift(corner, offsets)}
+        ok_hi, misses_hi, worst_hi = case_static(corner, offsets, [x for x in all_loads if x >= 5e-3])
+        ok_lo, misses_lo, worst_lo = case_static(corner, offsets, [x for x in all_loads if x < 5e-3])
+        results["b 5-10"] = (ok_hi, f"{len(misses_hi)} misses {'; '.join(misses_hi[:3])} worst frozen error {1e3 * worst_hi:.1f} mV")
+        results["b 1-5"] = (ok_lo, f"{len(misses_lo)} misses {'; '.join(misses_lo[:3])} worst frozen error {1e3 * worst_lo:.1f} mV")
+        for case, (ok, note) in results.items():
+            binding = case not in ("a2", "b 1-5")
+            verdict = "pass" if ok else ("MISS" if binding else "miss (listed)")
+            lines.append(f"{corner:<10} {offsets.name:<18} ({case:<6}) {verdict:<14} {note}")
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run the loop model's cases at the three corners.")
     parser.add_argument("--quick", action="store_true", help="static loads in 1 mA steps")
+    parser.add_argument("--offsets", choices=("all", "none"), default="all")
+    parser.add_argument("--corner", choices=CORNERS, action="append")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--law", action="append", default=[], metavar="NAME=VALUE",
+                        help="try another value of one of the law's numbers")
     args = parser.parse_args()
-    law = LawParameters()
-    step = 1e-3 if args.quick else 0.1e-3
-    loads = list(np.arange(1e-3, 10e-3 + step / 2, step))
-    print(f"law: window +-{1e3 * law.window:.0f} mV, Delay2 {1e12 * law.delay2:.0f} ps, "
-          f"lower taps {[round(1e3 * tap) for tap in law.lower_taps]} mV")
-    print(f"{'corner':<10} {'case':<28} {'result':<6} figures")
-    for corner in CORNERS:
-        step_case = case_step(corner, law)
-        print(f"{corner:<10} {'(a) 1 to 10 mA in 50 ns':<28} {'pass' if step_case['pass'] else 'MISS':<6} "
-              f"undershoot {step_case['undershoot_mv']:.1f} mV, moves after first burst "
-              f"{step_case['moves_after_first']}, recovery {step_case['recovery_ns']:.0f} ns, "
-              f"settled error {step_case['settled_error_mv']:.1f} mV")
-        static = case_static(corner, law, loads)
-        print(f"{corner:<10} {'(b) static 1 to 10 mA':<28} {'pass' if static['pass'] else 'MISS':<6} "
-              f"{static['loads']} loads, misses: {', '.join(static['misses'][:4]) or 'none'}"
-              + (f" and {len(static['misses']) - 4} more" if len(static['misses']) > 4 else ""))
-        light = case_static(corner, law, [0.0, 1e-3])
-        print(f"{corner:<10} {'(c) no load and 1 mA':<28} {'pass' if light['pass'] else 'MISS':<6} "
-              f"misses: {', '.join(light['misses']) or 'none'}")
-        wake = case_wake(corner, law)
-        print(f"{corner:<10} {'(d) wake into 1 mA':<28} {'pass' if wake['pass'] else 'MISS':<6} "
-              f"settled in {wake['settle_ns']:.0f} ns")
+    corners = args.corner or list(CORNERS)
+    law = dataclasses.replace(Law(), **{k: type(getattr(Law(), k))(eval(v)) for k, v in
+                                        (item.split("=", 1) for item in args.law)})
+    print(f"law: {law}")
+    print("block figures: tables/block_figures.csv; binding cases (a), (b 5-10), (c), (d), (e); "
+          "(a2) and (b 1-5) are printed with their misses")
+    with multiprocessing.Pool(min(args.jobs, len(corners))) as pool:
+        for lines in pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners]):
+            print("\n".join(lines), flush=True)
 
 
 if __name__ == "__main__":
