@@ -51,10 +51,12 @@ class Law:
     freeze_reversals: int = 3
     duty_decisions: int = 16
     pinned_read: int = 2          # VREF decisions at a rail before the pinned pair is read
+    pinned_read_against: int = 4  # the same, for a carry or borrow against the move being settled
     pinned_freeze: int = 8
     wake_step_max: int = 8
     wake_still: int = 16          # fast decisions with no new lower threshold before a wake carry
     wake_still_below: int = 16    # the same, below every lower threshold
+    wake_step: int = 4            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
     wake_grow: int = 4            # units added when VOUT stalls below every lower threshold
     wake_slow: int = 4            # fast decisions with no threshold crossed before one unit more
@@ -154,6 +156,7 @@ class Regulator:
         self.cycle = []
         self.pinned = 0
         self.read_pinned = False
+        self.pinned_inside = False
         self.duty_low, self.duty_ones = 0, 0
         self.pattern, self.slot = [], 0
         self.last_alert = -1.0
@@ -205,6 +208,10 @@ class Regulator:
         self.arm_right = below and not self.masked
         self.arm_left = above and not self.masked
         self.halted = False
+        pinned_way = 1 if self.integ >= 36 else -1
+        if self.pinned >= self.law.pinned_read and (self.arm_right if pinned_way > 0 else self.arm_left):
+            # R5: a burst armed the pinned code's way forces its boundary step
+            self.force = self.force or pinned_way
         if self.mode == "frozen" and (self.arm_right or self.arm_left):
             self.wake_from_freeze(1 if self.arm_right else -1)
         self.launch()
@@ -278,7 +285,7 @@ class Regulator:
         self.integ = self.applied = code
         self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
         self.step = step or self.law.acquire_step
-        self.pinned, self.read_pinned, self.reversals = 0, False, 0
+        self.pinned, self.read_pinned, self.reversals, self.pinned_inside = 0, False, 0, False
         self.fine_epoch += 1
         self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
 
@@ -300,13 +307,19 @@ class Regulator:
                     self.vout < self.vref + 1e-3 * threshold + o.fine, self.integ >= 36)
         else:
             self.at(self.time + self.t_fine, self.fine_decided, epoch, self.vout < self.vref + o.fine)
-        if self.pinned >= self.law.pinned_read and self.mode not in ("wake", "duty"):
+        at_top = self.integ >= 36
+        against = self.settle_dir == (-1 if at_top else 1)
+        needed = self.law.pinned_read_against if against else self.law.pinned_read
+        if self.pinned >= needed and self.mode not in ("wake", "duty"):
             self.read_pinned = not self.read_pinned
         else:
             self.read_pinned = False
 
     def pinned_decided(self, epoch, below, at_top):
-        if epoch != self.fine_epoch or self.force:
+        if epoch != self.fine_epoch:
+            return
+        self.pinned_inside = (not below) if at_top else below
+        if self.force:
             return
         if at_top and below and self.coarse < 8:
             self.force = 1
@@ -365,8 +378,8 @@ class Regulator:
                     return
                 self.duty_low += d
                 self.same, self.count, self.duty_ones, self.counting = 0, 0, 0, False
-            if self.last and d != self.last:
-                self.counting = True
+            if self.last and d != self.last and not self.counting:
+                self.counting, self.duty_start = True, self.time
             self.applied = self.duty_low + (1 if d > 0 else 0)
             if self.counting:
                 self.duty_ones += self.applied - self.duty_low
@@ -378,10 +391,8 @@ class Regulator:
                 else:
                     self.freeze(self.duty_low, int(round(self.duty_ones / 2)))
         self.last = d
-        if self.pinned >= law.pinned_freeze // 2:
-            self.settle_dir, self.settle_net = 0, 0
         quiet = self.time - self.last_alert > law.pinned_freeze * self.fine_period()
-        if self.mode != "frozen" and self.pinned >= law.pinned_freeze and quiet and not self.force:
+        if self.mode != "frozen" and self.pinned >= law.pinned_freeze and quiet and self.pinned_inside and not self.force:
             self.freeze(self.integ, 0)
 
     def freeze(self, low, eighths):
@@ -412,6 +423,10 @@ class Regulator:
         if not room:
             return
         self.unfreeze()
+        if self.law.wake_step:
+            # the freeze's wake acquires on the fast clock from the lower dither code
+            self.start_acquisition(low, self.law.wake_step)
+            return
         self.integ = self.applied = low
         self.mode = "fast_track" if self.coarse == 0 else "track"
         self.reversals, self.last, self.pinned, self.cycle = 0, 0, 0, []
