@@ -456,7 +456,7 @@ class Regulator:
             self.integ = min(36, self.integ + self.step)
         elif level == 0:
             # below every lower threshold: one unit more each time VOUT has stalled
-            if self.wake_still >= law.wake_still_below:
+            if self.wake_still >= law.wake_still_below and self.integ < 36:
                 self.integ, self.wake_still = min(36, self.integ + law.wake_grow), 0
         elif crossed:
             # rising past a threshold a fast period: one unit less

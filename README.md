@@ -76,11 +76,11 @@ The plan's law (architecture.md, "Control law") as the loop model (alacrity/loop
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 4 decisions after the move, decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF.
 - R7 Tracking. One unit a CLK_FINE period; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 1-unit proportional term.
-- R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 1, n the middle of the last tracking cycle; until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); the fraction of n + 1 over the next 16 decisions, in eighths, is held spread over eight slots, with the comparator stopped, if neither alert fired meanwhile.
+- R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 1, n the lower of the last two tracking codes; until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); the fraction of n + 1 over the next 16 decisions, in eighths, is held spread over eight slots, with the comparator stopped, if neither alert fired meanwhile.
 - R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code.
 - R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 4 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); its burst goes on as in R4.
 - R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off.
-- R12 Wake from power-down (changed from the plan's doubling step). The fine code starts at 18. Below every lower threshold (the seven step taps and V_DN, strobed on the fast clock) it grows by 4 units every 16 decisions; above the lowest one it drops one unit at each decision that sees a new threshold crossed and grows one unit after 4 decisions with none, which holds the slope near 2.5 mV/ns; at 36 with no new threshold for 16 decisions a unit is added as a carry. The first decision above VREF starts the acquisition (R6) from the code reached, without a restart.
+- R12 Wake from power-down (changed from the plan's doubling step). The fine code starts at 18. Below every lower threshold (the seven step taps and V_DN, strobed on the fast clock) it grows by 4 units every 16 decisions up to 36; above the lowest one it drops one unit at each decision that sees a new threshold crossed and grows one unit after 4 decisions with none, which holds the slope near 2.5 mV/ns; at 36 with no new threshold for 16 decisions a unit is added as a carry. The first decision above VREF starts the acquisition (R6) from the code reached, without a restart.
 
 ## Running it
 
