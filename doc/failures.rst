@@ -106,7 +106,10 @@ Pair select settling
   The preamplified comparator chose its pair by switching the pair's tail on. A bench that toggles the step comparator's select with EN high and strobes it 0.5 to 5 ns later, with VOUT between the two taps so that the two pairs disagree, showed that the upper pair decided 5 mV right only from 5 ns after the select changed, at every corner, on taps of 10 kohm and 1 pF; until then the comparator kept giving the lower pair's answer. Three attempts were made, each on the select, start-up and comparator benches at the three corners. (1) Each step comparator's select follows its own unit's bit (a unit that is on can only be removed, which reads the upper tap, and one that is off only added), so the select changes only after that comparator's own decision; an opposite burst can still strobe it one alert period, 2 ns, later, so this alone did not close the case, and it is kept. (2) Both pairs biased while EN is high, each pair's drains steered by NMOS cascodes to the shared loads or to VIN: the taps moved less than 0.2 mV, but the upper pair was right only from 3 / 3 / 4 ns at typical / slow_cold / fast_hot. The tap kick had hidden two other causes. The shared loads hold the old pair's saturated difference (about 0.5 V) and recover in about 0.4 ns, and the StrongARM's internal nodes x1 and x2 keep the last decision through reset (the side that fell last stays about 0.1 V lower), which acts against an opposite decision like about 14 mV at the latch input. With an equaliser on x1 and x2 it was right from 2 ns but wrong at 1 ns, and the cascodes left the pair only 55 to 93 mV of drain voltage at the +120 mV tap, so it was not kept. (3) Each pair on its own rppd loads, both biased while EN is high, the selected loads fed to the one latch input pair through PMOS pass gates, and x1 and x2 equalised in reset. A first cut that chose between two latch input pairs by a switch in the latch tail was right from 1 ns but let DONE fall after the next strobe at slow_cold. The kept cell (``comparator_dual``, used by the step comparator only) is right from 1 ns after a select change at every corner, for both directions. The pass gates cost 15 to 35 ps of decision, which a 1.6 um latch tail (0.7 um before) more than recovers. The step comparator draws 36.2 / 22.5 / 45.1 uA with EN high at typical / slow_cold / fast_hot, twice as much as before, and it is off in freeze. The same remedy would cost the alert comparator 137 fJ a decision against 100 fJ; its own fix is in "Alert pair select settling".
 
 Alert pair select settling
-  A section of the select bench drives both alert comparators at 500 MHz on the top's tap impedances (window 2 kohm and 1.7 pF, emergency 12.7 kohm and 1.0 pF), changes the select at eight phases of the clock period each way, with VOUT 5 mV inside the new pair's threshold, and reads five edges after each change. The tail-switched cell was right only from 2500 ps after the change at typical and slow_cold, against 2 ns (at most one stale decision). The released pair's source charged up through its own falling current, so the old pair kept steering current of the old sign into the shared loads, and the loads held the old pair's saturated 0.6 V difference, recovering with a time constant of about 0.7 ns. The x1/x2 equaliser alone gave 2500 ps, and PMOS pull-ups on the released sources 2250 ps with up to 3.5 mV of kick on the emergency tap; neither was kept. The kept cell puts each pair on its own loads, still with one tail on at a time, so the energy stays where it was, passes the selected loads to the latch through PMOS pass gates and equalises x1 and x2 in reset, so a released pair's loads rest at VIN with no old decision on them. It is right from 1750 / 1750 / 1500 ps at typical / slow_cold / fast_hot, decides in 375 / 480 / 325 ps and takes 95.6 fJ a decision at typical. A keep-alive of about 1 uA in the released tail gave the same settling for 2 uA more and was not kept. The selected pair's turn-on still kicks its own tap: measured from just before the change to the decision 2 ns later, 2.6 / 6.0 mV on the dn / up emergency taps and 1.9 / 1.2 mV on the window taps at typical (up to 8.7 mV on EMG_UP at fast_hot), decaying with the emergency tap's 12.7 ns time constant; every 5 mV decision is still right. Nothing cancels it yet (listed as alert_select_kick).
+  A section of the select bench drives both alert comparators at 500 MHz on the top's tap impedances (window 2 kohm and 1.7 pF, emergency 12.7 kohm and 1.0 pF), changes the select at eight phases of the clock period each way, with VOUT 5 mV inside the new pair's threshold, and reads five edges after each change. The tail-switched cell was right only from 2500 ps after the change at typical and slow_cold, against 2 ns (at most one stale decision). The released pair's source charged up through its own falling current, so the old pair kept steering current of the old sign into the shared loads, and the loads held the old pair's saturated 0.6 V difference, recovering with a time constant of about 0.7 ns. The x1/x2 equaliser alone gave 2500 ps, and PMOS pull-ups on the released sources 2250 ps with up to 3.5 mV of kick on the emergency tap; neither was kept. The kept cell puts each pair on its own loads, still with one tail on at a time, so the energy stays where it was, passes the selected loads to the latch through PMOS pass gates and equalises x1 and x2 in reset, so a released pair's loads rest at VIN with no old decision on them. It is right from 1750 / 1750 / 1500 ps at typical / slow_cold / fast_hot, decides in 375 / 480 / 325 ps and takes 95.6 fJ a decision at typical. A keep-alive of about 1 uA in the released tail gave the same settling for 2 uA more and was not kept. The selected pair's turn-on still kicks its own tap: measured from just before the change to the decision 2 ns later, 2.6 / 6.0 mV on the dn / up emergency taps and 1.9 / 1.2 mV on the window taps at typical (up to 8.7 mV on EMG_UP at fast_hot), decaying with the emergency tap's 12.7 ns time constant; every 5 mV decision is still right. The remedies are in "Alert select kick".
+
+Alert select kick
+  The select bench now also changes each alert's select in isolation (32 ns apart, both VOUT levels, at 0 and 1 ns into the clock period) and reads every tap at each decision edge from 2 to 20 ns after the change, for the newly selected and the released pair (alert_kick_mv the worst): with the kept cell 6.33 / 2.98 / 9.03 mV at typical / slow_cold / fast_hot, on EMG_UP, against 1 mV. Measured into stiff taps at typical, the charge is almost all the tap device's channel charge, 0.28 to 0.45 fC per uA of its current, so it grows with the tap device's share of the tail (0.4 to 7.3 fC as VOUT moves past the tap) and with the corner's tail current (11 / 18.5 / 23 uA); the drain swing on Cgd adds up to 1.5 fC and the source swing on the overlap about 0.6 fC. Three attempts were made, each on the select and comparator benches at the three corners. (1) cap_cmim from SELB and its inverse through about 50 kohm of rppd, sized per tap (2.1 to 4 fF, a difference of two where less than the kit's smallest was needed): 2.22 / 2.72 / 4.62 mV, because a fixed charge follows neither VOUT's place against the tap nor the corner. (2) Both pairs biased at 8 uA on 76 kohm loads, chosen by the pass gates alone: 1.33 mV at typical, but right only from 2750 / 3000 ps after a select change at typical / slow_cold, since the shared latch inputs carried the old pair's saturated difference into the new pair's slower loads. (3) Both pairs at half current, each with its own latch input devices, the other pair's latch gates held at VSS, the reference halved to pay for them: right from 250 ps, 0.56 mV at slow_cold, but 1.43 / 2.00 mV on EMG_UP at typical / fast_hot (every other tap at most 0.89 mV), where the tap device runs in triode near the window (the likely cause, not shown). It also raised the window pair's offset sigma from 2.52 to 3.28 mV over 32 seeds at typical against 3 mV, a met row, and let EN kick the emergency taps up to 4.5 mV, so it was not kept. The alert keeps the cell of "Alert pair select settling", and the kick stands as missed after three attempts (alert_select_kick in the pending list). Its effect on the loop: a select change happens at a coarse move and at freeze; the kick on the emergency tap moves a +-200 mV threshold by a few mV, and on the window taps it is 1.9 / 2.7 mV at typical / fast_hot.
 
 Time step too small under xtrtol=7
   With the bridges in the deck ngspice cuts the truncation tolerance to 1; ``xtrtol=7`` restores the default. On the design with one shared step select it gave the same code sequence as KLU's default, VOUT within 0.52 mV, in 6.0 instead of 9.2 CPU-minutes, and the whole sign-off ran with it. Once each step comparator's select followed its own unit, the load step at typical stopped at 215 ns with a time step too small, while KLU's default and the default solver both ran through with the same codes (VOUT within 0.07 mV of each other). ``xtrtol=4`` ran through with the same code sequence, VOUT within 0.55 mV, in 8.1 CPU-minutes, and is the sign-off setting.

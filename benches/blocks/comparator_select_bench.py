@@ -38,7 +38,25 @@ def alert_section():
                     samples.append((h,new,d+period*j,edge+period*j+1.9))
                 kicks.append((new,tc-0.1,edge-d+2.0))
                 level=new; k+=1
-    end=first_edge+period*slot*k
+    # isolated changes, 32 ns apart, for the kick left 2 to 20 ns after each change
+    iso=[]; gap=32.0
+    t0=first_edge+period*slot*k
+    for h,(ldn,lup) in enumerate(halves):
+        prev=halves[1] if h==0 else halves[0]
+        vdn+=f" {t0+4:.3f}n {prev[0]} {t0+4.5:.3f}n {ldn}"; vup+=f" {t0+4:.3f}n {prev[1]} {t0+4.5:.3f}n {lup}"
+        t0+=24
+        for d in (0.0,1.0):
+            for _ in range(2):
+                tc=t0+d
+                new=1-level
+                lv="0" if level==0 else "{vdd}"; nv="0" if new==0 else "{vdd}"
+                sel+=f" {tc-0.05:.3f}n {lv} {tc+0.05:.3f}n {nv}"
+                # decisions: the clock edge before the change, then every edge from 2 to 20 ns after it
+                ref=t0-period if d==0.0 else t0
+                reads=[t0+period*j for j in range(1,11) if 2.0<=period*j-d<=20.0]
+                iso.append((new,ref,reads))
+                level=new; t0+=gap
+    end=t0
     t_static=(8.0,30.0)
     net+=["* VOUT sides through 1 ohm and 200 pF",
     f"vvdn nvadn 0 {vdn})","rvdn nvadn voutadn 1","cvdn voutadn 0 200p",
@@ -82,6 +100,33 @@ def alert_section():
                     meas+=[f"meas tran kb{a}{i} find v({tap}) at={tb:.3f}n",f"meas tran ka{a}{i} find v({tap}) at={ta:.3f}n",
                     f"let kick_{tag} = max(kick_{tag}, abs(ka{a}{i} - kb{a}{i})*1e3)"]
             meas+=[f'echo "alert_select_kick_{tag}_mv = $&kick_{tag}"']
+    # the released pair's tap, at the same instants
+    for a in ("dn","up"):
+        for new,way,tap in ((0,"emergency",f"te{a}"),(1,"window",f"tw{a}")):
+            tag=f"{a}_{way}"
+            meas+=[f"let rkick_{tag} = 0"]
+            for i,(n,tb,ta) in enumerate(kicks):
+                if n==new:
+                    meas+=[f"meas tran rb{a}{i} find v({tap}) at={tb:.3f}n",f"meas tran ra{a}{i} find v({tap}) at={ta:.3f}n",
+                    f"let rkick_{tag} = max(rkick_{tag}, abs(ra{a}{i} - rb{a}{i})*1e3)"]
+            meas+=[f'echo "alert_release_kick_{tag}_mv = $&rkick_{tag}"']
+    # isolated changes: each tap at every decision from 2 to 20 ns after a change against the decision before it
+    for a in ("dn","up"):
+        for way,tap,sel_new in (("emergency",f"te{a}",1),("window",f"tw{a}",0)):
+            for kind in ("select","release"):
+                tag=f"{kind}_{a}_{way}"
+                meas+=[f"let lk_{tag} = 0"]
+                for i,(n,ref,rd) in enumerate(iso):
+                    if (n==sel_new)==(kind=="select"):
+                        meas+=[f"meas tran lr{a}{way[0]}{i} find v({tap}) at={ref:.3f}n"]
+                        for j,t in enumerate(rd):
+                            meas+=[f"meas tran lt{a}{way[0]}{i}_{j} find v({tap}) at={t:.3f}n",
+                            f"let lk_{tag} = max(lk_{tag}, abs(lt{a}{way[0]}{i}_{j} - lr{a}{way[0]}{i})*1e3)"]
+                meas+=[f'echo "alert_{kind}_kick_20ns_{a}_{way}_mv = $&lk_{tag}"']
+    worst=[f"lk_{kind}_{a}_{way}" for a in ("dn","up") for way in ("emergency","window") for kind in ("select","release")]
+    worst+=[f"{p}kick_{a}_{way}" for a in ("dn","up") for way in ("emergency","window") for p in ("","r")]
+    meas+=["let alert_kick_mv = 0"]+[f"let alert_kick_mv = max(alert_kick_mv, {w})" for w in worst]
+    meas+=['echo "alert_kick_mv = $&alert_kick_mv"']
     # supply current with EN high, clock stopped before 31 ns, then running on pair A
     for a in ("dn","up"):
         meas+=[f"meas tran is{a} avg i(vam{a}) from={t_static[0]}n to={t_static[1]}n",
