@@ -4,9 +4,12 @@ PYTHON ?= python3
 CORNER ?= typical
 COSIM := build/cosim/controller.so
 RTL := rtl/alacrityrail_controller.sv rtl/controller_cosim.sv
-VERILATOR_FLAGS := --timing -Wno-fatal -Wno-MULTIDRIVEN -Wno-UNOPTFLAT -Wno-WIDTHEXPAND --top-module controller_cosim
+RTL_INCLUDES := rtl/alacrityrail_delays.sv
+# ALACRITYRAIL_COSIM takes the delay cells out of the logic: ngspice runs them as transistors
+VERILATOR_FLAGS := -Wno-fatal -Wno-MULTIDRIVEN -Wno-UNOPTFLAT -Wno-WIDTHEXPAND \
+  -DALACRITYRAIL_COSIM -I../../rtl --top-module controller_cosim
 
-.PHONY: all tables cosim test loop-model load-step blocks signoff clean
+.PHONY: all tables cosim test loop-model load-step blocks logic-bench signoff clean
 
 all: cosim
 
@@ -17,11 +20,17 @@ tables:
 # controller for d_cosim, built by ngspice's Verilator script (no -march=native)
 cosim: $(COSIM)
 
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) $(RTL_INCLUDES)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- $(VERILATOR_FLAGS) $(addprefix ../../,$(RTL)) > build.log 2>&1
 	# vlnggen names its library after a .v file; the sources are .sv
 	test -f build/cosim/.so && mv build/cosim/.so $@
+
+# controller's self-checking bench in Icarus, the delay cells at their typical delays
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -Irtl -o build/logic/controller_bench.vvp benches/logic/controller_bench.sv rtl/alacrityrail_controller.sv
+	vvp -n build/logic/controller_bench.vvp
 
 # loop model cases (a) to (e) at the three corners, with and without offsets
 loop-model:

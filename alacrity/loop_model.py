@@ -47,7 +47,7 @@ class Law:
     acquire_step: int = 8         # first integrator step, halving at each reversal
     proportional: int = 4         # units, acquisition
     hold_after_move: int = 4      # decisions in the move's direction ignored after a coarse move
-    proportional_code0: int = 1   # units, tracking at coarse code 0
+    proportional_code0: int = 2   # units, tracking at coarse code 0
     freeze_reversals: int = 3
     duty_decisions: int = 16
     pinned_read: int = 2          # VREF decisions at a rail before the pinned pair is read
@@ -56,10 +56,12 @@ class Law:
     wake_step_max: int = 8
     wake_still: int = 16          # fast decisions with no new lower threshold before a wake carry
     wake_still_below: int = 16    # the same, below every lower threshold
-    wake_step: int = 4            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
+    fine_read: float = 2e-9       # the fine decision is read half a fast period after its clock edge
+    wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
     wake_grow: int = 4            # units added when VOUT stalls below every lower threshold
     wake_slow: int = 4            # fast decisions with no threshold crossed before one unit more
+    duty_shift_counting: bool = False  # the pair may also move while counting, never back
     duty_shift: int = 8           # equal decisions in a row that move the dither's pair by one unit
 
 
@@ -128,7 +130,8 @@ class Regulator:
         self.vref = VREF + 1e-3 * f["vref_shift_mv"]
         self.t_alert = 1e-12 * max(f["alert_decision_dn_ps"], f["alert_decision_up_ps"])
         self.t_step = 1e-12 * (f["step_decision_ps"] + f["step_done_after_out_ps"])
-        self.t_fine = 1e-12 * f["fine_decision_ps"]
+        # the controller reads the fine decision on the CLK_ALERT edge where the fine clock falls
+        self.t_fine = max(1e-12 * f["fine_decision_ps"], law.fine_read)
         self.t_unit = 1e-12 * f["unit_edge_ps"]
         self.lower = [1e-3 * f[f"step_lo{k}_mv"] for k in range(1, 8)]
         self.upper = [1e-3 * f[f"step_hi{k}_mv"] for k in range(1, 8)]
@@ -301,7 +304,7 @@ class Regulator:
             return
         self.at(self.time + self.fine_period(), self.fine_edge, epoch)
         f, o = self.figures, self.offsets
-        if self.read_pinned:
+        if self.read_pinned and self.pinned >= self.law.pinned_read:
             threshold = f["fine_dn_mv"] if self.integ >= 36 else f["fine_up_mv"]
             self.at(self.time + self.t_fine, self.pinned_decided, epoch,
                     self.vout < self.vref + 1e-3 * threshold + o.fine, self.integ >= 36)
@@ -366,10 +369,11 @@ class Regulator:
                 self.mode = "duty"
                 self.duty_low = min((min(self.cycle) + max(self.cycle)) // 2, 35)
                 self.duty_ones, self.count, self.duty_start = 0, 0, self.time
-                self.same, self.counting = 0, False
+                self.same, self.counting, self.shifted = 0, False, 0
         elif self.mode == "duty":
             self.same = self.same + 1 if d == self.last else 1
-            if self.same >= law.duty_shift and not self.counting:
+            may_shift = not self.counting or (law.duty_shift_counting and self.shifted != -d)
+            if self.same >= law.duty_shift and may_shift:
                 if not 0 <= self.duty_low + d <= 35:
                     # the load is past the rail: back to tracking, where the pinned rules act
                     self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
@@ -377,6 +381,7 @@ class Regulator:
                     self.last = d
                     return
                 self.duty_low += d
+                self.shifted = d
                 self.same, self.count, self.duty_ones, self.counting = 0, 0, 0, False
             if self.last and d != self.last and not self.counting:
                 self.counting, self.duty_start = True, self.time
@@ -392,7 +397,7 @@ class Regulator:
                     self.freeze(self.duty_low, int(round(self.duty_ones / 2)))
         self.last = d
         quiet = self.time - self.last_alert > law.pinned_freeze * self.fine_period()
-        if self.mode != "frozen" and self.pinned >= law.pinned_freeze and quiet and self.pinned_inside and not self.force:
+        if self.mode not in ("frozen", "duty") and self.pinned >= law.pinned_freeze and quiet and self.pinned_inside and not self.force:
             self.freeze(self.integ, 0)
 
     def freeze(self, low, eighths):

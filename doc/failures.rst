@@ -118,4 +118,8 @@ Closed-loop run cost
   Under gear integration, KLU and ``xtrtol=4`` the whole regulator ran at 6.7 CPU-minutes a simulated microsecond at typical (the load step in a sign-off run), over the plan's 6. Beyond KLU and the two ``xtrtol`` settings above, two more changes were tried, each as two load steps run side by side on the same machine. (1) A maximum time step of 1 ns on the ``.tran`` line (ngspice caps the step at the print step of 0.1 ns when none is given) cut the time points by 7.6 % and the CPU time by only 1 % (6.76 against 6.84 CPU-minutes), because the points are set by the 500 MHz alert clock's edges, not by the cap; it was not kept. (2) Trapezoidal integration took 5.03 against 6.84 CPU-minutes at typical, 5.02 against 6.08 at slow_cold and 6.86 against 8.19 at fast_hot. At typical it gave the same code sequence with VOUT within 0.94 mV, where the difference sits at the coarse edges only (0.04 mV elsewhere). At slow_cold it gave the same sequence of 66 moves, 2 ns later from the first burst on. At fast_hot, where the present law rings through the whole run, the two agree within 0.5 mV up to 387 ns and then part at one step that took 2.6 ns under gear, a decision at the edge of its threshold. The quiescent run (2.73 against 3.87 CPU-minutes) agreed within 0.003 mV and 0.2 % of supply current, and the wake run (5.37 against 6.77) within 1 mV up to 51 ns, ending within 0.1 mV. Trapezoidal integration is kept for the closed-loop benches (load step, wake, quiescent); the block, offset, matching and power-down benches stay on gear. The comparison has to be made again on a load step that settles, because the present law's runs turn on marginal decisions. With the final cells the load step at typical took 5.5 CPU-minutes on its own, 4.6 CPU-minutes a simulated microsecond, and the whole .ci/run 86.4 CPU-minutes. The controller's d_cosim reports 'XSPICE time is behind vtime' when the analog solver steps back after the controller has moved on; under trapezoidal integration this happened 6 / 37 / 300 times in the load steps at typical / slow_cold / fast_hot, against 13 times in the gear run at fast_hot, with the controller at most 56 to 78 ps ahead under either method.
 
 Loop model of the revised law
-  The loop model was rewritten as an event model of the plan's law (README, "Control law", R1 to R12), with each corner's taps, decision times, offset sigmas, unit edge and bleeder from a whole sign-off run (tables/block_figures.csv, written by alacrity/block_figures.py), and the cases of architecture.md at +-3 sigma in eight sign combinations and without offsets. Each change below was run on (a), (c), (d) and (e) at the three corners without offsets, and then on every case with 1 mA steps of (b) (`python3 -m alacrity.loop_model --quick`). (1) The plan's wake, with its step doubling up to 8, reached VREF with the fine code at 36, 2.3 mA into 200 pF at typical: VOUT overshot to +128 mV at no load, where only the 10 uA bleeder brings it back, and at 1 mA the coarse code then rang between 0 and 1 to the end of the run at every corner. Restarting at 18 on the first decision above VREF cut the overshoot at 1 mA but not at no load. The kept wake limits the slope with the lower thresholds (R12). (2) Tracking at 25 MHz at coarse code 0 let VOUT fall 23 mV a period at fast_hot (one unit is 116 uA there), past unit 1's lower tap, and the code rang between 0 and 1; tracking at code 0 now runs on the fast clock with the 1-unit proportional term (R7). (3) The dither's duty taken from the pair of the last two codes saturated whenever the tracking cycle spanned more than one unit, and the loop sat in the duty count with VOUT drifting 68 mV; the pair now moves after 8 equal decisions before its first reversal, goes back to tracking past a rail, and only alerts after that first reversal keep it from freezing (R8). (4) An acquisition step of 2 took 14 units off in about 50 ns after a carry or borrow (its restart leaves 14 units of residual), and VOUT went 47 to 68 mV past VREF in case (e); a first step of 8 gave 39 mV, but its first decision after an adding move still saw VOUT below VREF and added 8 + 4 units, which rang at fast_hot between 5 and 7 mA. Ignoring, for four decisions after a move, the decisions in the move's own direction (R6) took case (e) to within 33 mV. (5) With the alert waking a frozen loop into tracking at step 1 on 25 MHz, a 1 mA step at fast_hot let VOUT reach the next unit's lower tap, the burst added a unit that the load did not need, and the code rang between two coarse codes (case (b) from 5 to 7 mA at fast_hot, up to 17 loads a combination). The wake now acquires on the fast clock from a first step of 4 (R10): step 2 left seven misses of (a), step 4 two. (6) A borrow during the 50 ns ramp of case (a), launched by the pinned threshold while VOUT was still high from the previous unit, removed a unit that the load needed 20 ns later; a carry or borrow against the move being settled now waits four pinned decisions (R5). (7) A code pinned at 0 with VOUT between the fine threshold and a window narrowed by the alert offsets never froze, since the alert fired and its burst's comparator disagreed; R5's forced boundary step for a burst armed the pinned way, which the first cut had left out, now borrows the unit, and a pinned freeze waits for the pinned pair to see VOUT inside its threshold (R9). With these changes every binding case passes at every corner in every offset combination except (a) at fast_hot in 2 of 9 (alerts -3 sigma or window widened, with fine and step offsets +3 sigma): the 50 ns ramp is met by three single-unit bursts and a borrow, three moves after the first against two. The step offset of that combination is 3 x 4.83 mV, the sign-off's draw, against a budget of 3 mV; with the step sigma at 3 or 4 mV the same case passes with one move (a run outside `make loop-model`). (a2) and (b) below 5 mA miss at a few loads in some combinations and are printed as listed misses (doc/loop_model_cases.txt, written by `make loop-model`).
+  The loop model was rewritten as an event model of the plan's law (README, "Control law", R1 to R12), with each corner's taps, decision times, offset sigmas, unit edge and bleeder from a whole sign-off run (tables/block_figures.csv, written by alacrity/block_figures.py), and the cases of architecture.md at +-3 sigma in eight sign combinations and without offsets. Each change below was run on (a), (c), (d) and (e) at the three corners without offsets, and then on every case with 1 mA steps of (b) (`python3 -m alacrity.loop_model --quick`). (1) The plan's wake, with its step doubling up to 8, reached VREF with the fine code at 36, 2.3 mA into 200 pF at typical: VOUT overshot to +128 mV at no load, where only the 10 uA bleeder brings it back, and at 1 mA the coarse code then rang between 0 and 1 to the end of the run at every corner. Restarting at 18 on the first decision above VREF cut the overshoot at 1 mA but not at no load. The kept wake limits the slope with the lower thresholds (R12). (2) Tracking at 25 MHz at coarse code 0 let VOUT fall 23 mV a period at fast_hot (one unit is 116 uA there), past unit 1's lower tap, and the code rang between 0 and 1; tracking at code 0 now runs on the fast clock with the 1-unit proportional term (R7). (3) The dither's duty taken from the pair of the last two codes saturated whenever the tracking cycle spanned more than one unit, and the loop sat in the duty count with VOUT drifting 68 mV; the pair now moves after 8 equal decisions before its first reversal, goes back to tracking past a rail, and only alerts after that first reversal keep it from freezing (R8). (4) An acquisition step of 2 took 14 units off in about 50 ns after a carry or borrow (its restart leaves 14 units of residual), and VOUT went 47 to 68 mV past VREF in case (e); a first step of 8 gave 39 mV, but its first decision after an adding move still saw VOUT below VREF and added 8 + 4 units, which rang at fast_hot between 5 and 7 mA. Ignoring, for four decisions after a move, the decisions in the move's own direction (R6) took case (e) to within 33 mV. (5) With the alert waking a frozen loop into tracking at step 1 on 25 MHz, a 1 mA step at fast_hot let VOUT reach the next unit's lower tap, the burst added a unit that the load did not need, and the code rang between two coarse codes (case (b) from 5 to 7 mA at fast_hot, up to 17 loads a combination). The wake now acquires on the fast clock from a first step of 4 (R10): step 2 left seven misses of (a), step 4 two. (6) A borrow during the 50 ns ramp of case (a), launched by the pinned threshold while VOUT was still high from the previous unit, removed a unit that the load needed 20 ns later; a carry or borrow against the move being settled now waits four pinned decisions (R5). (7) A code pinned at 0 with VOUT between the fine threshold and a window narrowed by the alert offsets never froze, since the alert fired and its burst's comparator disagreed; R5's forced boundary step for a burst armed the pinned way, which the first cut had left out, now borrows the unit, and a pinned freeze waits for the pinned pair to see VOUT inside its threshold (R9). (8) The controller reads each fine decision 2 ns after the comparator's clock edge (the falling edge of the fine clock, one CLK_ALERT edge later), where the model had used the comparator's own 0.72 to 0.86 ns. With that latency in the model, 47 binding cases missed: at coarse code 0 the fine loop's limit cycle grew to +-20 mV, as the first closed-loop transistor run had shown, so the dither's count started on a swing, froze on the wrong pair and drifted to the window; and waking a frozen loop into acquisition from a first step of 4 rang 40 to 47 mV in case (e) at fast_hot. A 2-unit proportional term at code 0 (1 and 3 tried, 21 / 29 misses against 47 and 21 for 2) and a first step of 2 after a freeze (4 and 1 tried) left 9; the model then also read the pinned pair once after the code had left the rail, which launched a borrow that no pinned code asked for (the controller only launches an armed carry or borrow), and fixing that left the misses below. With the 2 ns read every binding case passes at every corner in every offset combination except (a) in 2 of 9 combinations at typical and 4 of 9 at fast_hot: the 50 ns ramp is met by single-unit bursts, each halting at the next graded tap as the fine restart lifts VOUT, and the last one is borrowed back, three moves after the first against two (undershoot at most 99 mV, recovery at most 132 ns, frozen after). This does not rest on the step comparator's offset: with its sigma at 3 mV the same cases give three moves. (a2) and (b) below 5 mA miss at a few loads in some combinations and are printed as listed misses (doc/loop_model_cases.txt, written by `make loop-model`).
+
+Controller of the revised law
+  The controller (rtl/alacrityrail_controller.sv) now runs the README's rules. Its asynchronous delays are named kit cells (rtl/alacrityrail_delays.sv: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, the removal gap 17 sg13g2_dlygate4sd3_1, the strobe an sg13g2_buf_1), which Yosys keeps (4 buf_1, 20 dlygate4sd3_1); in the cosimulation each path leaves the controller through a bridge and passes the same cells' transistor netlists in the top. Cells alone, 40 ps input edge, 2 fF load: launch and Delay2 398 / 455 / 372 ps rising, gap 5.80 / 6.46 / 5.55 ns, strobe 51 / 67 / 41 ps at typical / slow_cold / fast_hot, with about 40 ps of bridges on top (a deck outside the sign-off). Three faults were met on the way. With no `#` delay left in the cosimulated logic, Verilator's --timing made vlnggen link a timing library that Verilator had not built, and the build failed; the cosim build runs without --timing. read_slang refused the code flops with both PD and TEST_EN as asynchronous controls; they share one load, the forced code gated by PD. In the first closed-loop run the one-unit loop on the fast clock at coarse code 0, with no proportional term, grew to +-8 to 10 mV, its dither count started on a swing and froze 4 units low, and unit 1 was added and borrowed every 98 ns; a proportional term at code 0 on the fast clock too (now 2 units, "Loop model of the revised law") fixed it.
+  The load step at typical (signoff sim load_step) was run three times with the revised law. (1) The first cut (an alert waking a frozen loop into tracking at step 1, 1-unit term at code 0): no coarse move at 1 mA, frozen only from 123 to 145 ns, at code 12 and full duty against a load of about 12.3 units; after the step three adds, undershoot 82.6 mV, frozen at 10 mA from 709 ns, 1.38 mV over the last 200 ns; 419 CPU-seconds. (2) With the model's rules (first step 8, four held decisions after a move, a frozen loop woken into acquisition from a first step of 4): frozen from 199 to 343 ns. (3) With a 2-unit term at code 0 and a first step of 2 after a freeze: frozen from 203 to 345 ns; VOUT drifted from +8.8 mV at the freeze to the +18 mV window, which woke the loop 5 ns before the end of the bench's 250 to 350 ns baseline, so the post gives no figure; after the step four units in two bursts, VOUT down to 713.2 mV (102 mV below the drifted baseline, 87 mV below VREF), frozen at 10 mA from 757 ns to the end within 0.44 mV. A trace of the dither count in run (2) showed the cause: the pair walked up from 11 to 13 on runs of eight equal decisions while VOUT was still recovering from the tracking swing, the count then started on VOUT crossing VREF, and every one of its 16 decisions saw code 13 above the load, so the loop froze on 13 with no dither. In the model a pair that moves and counts again after a count all one way gave the same binding results and nine more listed misses, and was not tried on transistors. The wake at typical with run (3)'s controller met its row, 231.8 ns; the quiescent run froze at code 0 from 95 to 581 ns at 82 to 96 uA of supply, and VOUT, drained by the bleeder at 0.05 mV/ns, reached V_DN and woke the loop inside the bench's 500 to 700 ns window, so it gives no figure.

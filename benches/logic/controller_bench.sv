@@ -1,0 +1,196 @@
+// AlacrityRail controller bench
+`timescale 1ps/1ps
+
+module controller_bench;
+
+  // Plant: typical unit currents at VOUT = 0.8 V (matching bench), the array's output conductance
+  // of 1.34 times its current per volt (pmos_switch table, typical), 200 pF
+  localparam real Vref = 0.8;
+  localparam real CoarseUnit = 2.8e-3;
+  localparam real FineUnit = CoarseUnit / 32.0;
+  localparam real Cout = 200e-12;
+  localparam real Conductance = 1.34;
+  localparam real Window = 0.018;
+  localparam real Emergency = 0.200;
+  localparam real Pinned = 0.012;
+  localparam int  TimeStep = 10;          // ps
+  localparam int  AlertDecision = 400;    // ps, clock to OUT
+  localparam int  StepDecision = 400;
+  localparam int  DoneAfterOut = 50;
+  localparam int  DoneReset = 100;
+  localparam int  FineDecision = 800;
+
+  logic        pd, aclk, fclk, alert_dn_out, alert_up_out, fine_out;
+  logic [7:1]  step_out, step_done;
+  logic        test_en;
+  logic [3:0]  test_coarse;
+  logic [5:0]  test_fine;
+  logic [4:0]  test_select;
+  logic [8:1]  coarse_on;
+  logic [35:0] fine_on;
+  logic [7:1]  step_upper, step_strobe;
+  logic        step_en, sel_emg_up, sel_emg_dn, fine_sel_low, fine_sel_high;
+  logic        alert_dn_en, alert_up_en, fine_en, fine_clk, frozen, test_decision;
+
+  alacrityrail_controller dut (.*);
+
+  int failures = 0;
+
+  // Clocks: 500 MHz alert, 25 MHz fine
+  initial aclk = 1'b0;
+  always #1000 aclk = !aclk;
+  initial fclk = 1'b0;
+  always #20000 fclk = !fclk;
+
+  // Output node: array current less the load on 200 pF
+  real vout, load;
+  int coarse_count, fine_count;
+  assign coarse_count = $countones(coarse_on);
+  assign fine_count = $countones(fine_on);
+  real array;
+  always #TimeStep begin
+    array = (coarse_count * CoarseUnit + fine_count * FineUnit) * (1.0 + Conductance * (Vref - vout));
+    vout = vout + (array - load) * TimeStep * 1e-12 / Cout;
+  end
+
+  // Alert comparators: latched at CLK_ALERT's rising edge
+  logic dn_decision, up_decision;
+  always @(posedge aclk) begin
+    dn_decision = alert_dn_en && vout < Vref - (sel_emg_dn ? Emergency : Window);
+    up_decision = alert_up_en && vout > Vref + (sel_emg_up ? Emergency : Window);
+    #AlertDecision;
+    alert_dn_out = dn_decision;
+    alert_up_out = up_decision;
+  end
+
+  // Fine comparator on the controller's clock: OUT = 1 below the selected threshold
+  logic fine_decision;
+  always @(posedge fine_clk) begin
+    fine_decision = fine_en && vout < (fine_sel_low ? Vref - Pinned : (fine_sel_high ? Vref + Pinned : Vref));
+    #FineDecision;
+    fine_out = fine_decision;
+  end
+
+  // Step comparators: lower taps -50 to -110 mV, upper +60 to +120 mV; DONE after OUT
+  genvar k;
+  generate
+    for (k = 1; k <= 7; k++) begin : g_step
+      localparam real LowerTap = Vref - 0.050 - 0.010 * (k - 1);
+      localparam real UpperTap = Vref + 0.060 + 0.010 * (k - 1);
+      logic below;
+      always @(posedge step_strobe[k]) begin
+        below = vout < (step_upper[k] ? UpperTap : LowerTap);
+        #StepDecision;
+        if (step_strobe[k] && step_en) begin
+          step_out[k] = below;
+          #DoneAfterOut;
+          step_done[k] = 1'b1;
+        end
+      end
+      always @(negedge step_strobe[k]) begin
+        #DoneReset;
+        step_done[k] = 1'b0;
+      end
+    end
+  endgenerate
+
+  // Coarse moves and the fine code at each, recorded as they happen
+  int moves;
+  int fine_after_move;
+  int lower_tap_at_move;
+  always @(coarse_count) begin
+    if (!test_en && !pd) begin
+      moves++;
+      #1;
+      fine_after_move = fine_count;
+      $display("  %0t ps: coarse %0d, fine %0d, VOUT %.1f mV from VREF", $time, coarse_count, fine_count,
+               1e3 * (vout - Vref));
+    end
+  end
+
+  // Last decision of each step comparator, taken at its DONE
+  logic [7:1] step_answer;
+  always @(posedge step_done[1]) step_answer[1] = step_out[1];
+  always @(posedge step_done[2]) step_answer[2] = step_out[2];
+  always @(posedge step_done[3]) step_answer[3] = step_out[3];
+  always @(posedge step_done[4]) step_answer[4] = step_out[4];
+  always @(posedge step_done[5]) step_answer[5] = step_out[5];
+  always @(posedge step_done[6]) step_answer[6] = step_out[6];
+  always @(posedge step_done[7]) step_answer[7] = step_out[7];
+
+  logic alert_at_move;
+  always @(coarse_on) alert_at_move = alert_dn_out;
+
+  task automatic check(input string name, input logic ok);
+    if (ok) $display("  pass: %s", name);
+    else begin
+      $display("  FAIL: %s", name);
+      failures++;
+    end
+  endtask
+
+  // Preload through test mode and release, as a tester does
+  task automatic preload(input int coarse, input int fine, input real start, input real current);
+    test_coarse = 4'(coarse);
+    test_fine = 6'(fine);
+    test_select = 5'd31;
+    pd = 1'b0;
+    #100;
+    test_en = 1'b1;
+    vout = start;
+    load = current;
+    #20000;
+    test_en = 1'b0;
+    moves = 0;
+  endtask
+
+  // Pinned at 36 with the alert armed and VOUT between the window and the boundary unit's lower
+  // tap: exactly one unit lands, forced, and the fine code restarts at 18
+  task automatic case_pinned_carry;
+    real tap;
+    int  coarse_before;
+    $display("case pinned_carry: coarse 3, fine 36, VOUT 30 mV low, 40 uA more load than the array");
+    preload(3, 36, Vref - 0.030, (3 * CoarseUnit + 36 * FineUnit) * (1.0 + Conductance * 0.030) + 40e-6);
+    coarse_before = 3;
+    tap = Vref - 0.050 - 0.010 * 3;
+    fork
+      wait (moves > 0);
+      #400000;
+    join_any
+    disable fork;
+    #10;
+    check("a unit landed within 400 ns", moves > 0);
+    check("VOUT was between the unit's lower tap and the window when it landed",
+          vout > tap && vout < Vref - Window);
+    check("the fine code restarted at 18 when the unit landed", fine_after_move == 18);
+    check("the alert had armed the burst", alert_at_move);
+    check("the step was forced: unit 4's comparator decided, above its lower tap", step_answer[4] == 1'b0);
+    #20000;
+    check("exactly one unit landed", moves == 1 && coarse_count == coarse_before + 1);
+  endtask
+
+  initial begin
+    pd = 1'b1;
+    test_en = 1'b0;
+    test_coarse = 4'd0;
+    test_fine = 6'd0;
+    test_select = 5'd31;
+    alert_dn_out = 1'b0;
+    alert_up_out = 1'b0;
+    fine_out = 1'b0;
+    step_out = 7'd0;
+    step_done = 7'd0;
+    step_answer = 7'bx;
+    vout = 0.0;
+    load = 0.0;
+    moves = 0;
+    #10000;
+
+    case_pinned_carry();
+
+    $display("logic.failures = %0d", failures);
+    if (failures != 0) $fatal(1, "controller bench failed");
+    $finish;
+  end
+
+endmodule

@@ -25,15 +25,15 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 
 | Row | Figure | Limit | Source, run |
 |---|---|---|---|
-| function_typical (settled error after the load step, typical) | no figure: the 1 mA preload never freezes under the present law, so the bench gives none | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
-| wake_up, typical | no figure: every unit flashes in from 0 V and the code rings between the emergency thresholds to the end of the run | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
-| quiescent, typical | no figure: at no load FROZEN never covers the 200 ns window | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
+| function_typical (settled error after the load step, typical) | no figure: the loop froze at 1 mA from 203 to 345 ns, but on a dither pair a unit above the load, and VOUT reached the window before the 350 ns step, so the bench's baseline is not frozen; at 10 mA it froze from 757 ns within 0.44 mV | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
+| wake_up, typical | 231.8 ns | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
+| quiescent, typical | no figure: frozen at code 0 from 95 to 581 ns at 82 to 96 uA, then the bleeder drains VOUT to V_DN inside the 500 to 700 ns window | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
 | power_down, typical | 0.038 uA | 2 uA | schematic, .ci/run |
 | power_down_hot (stretch), fast_hot | 2.98 uA | 20 uA | schematic, .ci/run |
 | coarse_matching, 8 samples | 3.9 / 2.8 / 4.9 % at typical / slow_cold / fast_hot | 10 % | schematic, .ci/run |
 | fine_range, 8 samples | 1.11 to 1.13 units over the three corners | 1.0 to 1.25 | schematic, same run |
 
-The control law is still the first landing's, so the regulator does not freeze at light load and the rows that need a freeze give no figure; they are listed in signoff/pending. The plot below is the load step at typical under the sign-off settings: at the step VOUT falls to 0.724 V while the coarse code climbs to 3 units within 18 ns, overshoots to 0.905 V, falls to 0.708 V before a fourth unit comes in at 428 ns, overshoots again to 0.874 V, a borrow at 782 ns throws it down to 0.710 V, and FROZEN never rises.
+The controller runs the revised law of "Control law" below. The plot is the load step at typical: the loop freezes at 1 mA at 203 ns with no coarse move, VOUT drifts up from +8.8 mV because the frozen pair is a unit above the load, and the alert wakes it at 345 ns, 5 ns before the step; at the step two bursts bring in four units, VOUT falls to 0.713 V, and the loop freezes at 10 mA from 757 ns to the end within 0.44 mV. The rows that need a freeze over a bench's window give no figure and are listed in signoff/pending.
 
 ![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
 
@@ -67,7 +67,7 @@ Every row that is not met at every corner, and every part not built yet, is list
 
 ## Control law
 
-The plan's law (architecture.md, "Control law") as the loop model (alacrity/loop_model.py) runs it, rule by rule. Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and doc/failures.rst ("Loop model of the revised law") says why.
+The plan's law (architecture.md, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, 2 ns after the comparator's clock edge, and the model does the same. Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and doc/failures.rst ("Loop model of the revised law") says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
@@ -75,10 +75,10 @@ The plan's law (architecture.md, "Control law") as the loop model (alacrity/loop
 - R4 Steps. A right burst strobes the comparator of unit C + 1 on its lower tap and adds the unit if VOUT is below it, then waits Delay2 (0.5 ns); a left burst strobes unit C's comparator on its upper tap and removes the unit if VOUT is above it, then waits the 6 ns removal gap; unit 8 moves on the alert alone. A step that disagrees halts the burst until the next alert decision.
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 4 decisions after the move, decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF.
-- R7 Tracking. One unit a CLK_FINE period; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 1-unit proportional term.
+- R7 Tracking. One unit a CLK_FINE period; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 2-unit proportional term (the plan: 1).
 - R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 1, n the lower of the last two tracking codes; until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); the fraction of n + 1 over the next 16 decisions, in eighths, is held spread over eight slots, with the comparator stopped, if neither alert fired meanwhile.
 - R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code.
-- R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 4 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); its burst goes on as in R4.
+- R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 2 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); its burst goes on as in R4.
 - R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off.
 - R12 Wake from power-down (changed from the plan's doubling step). The fine code starts at 18. Below every lower threshold (the seven step taps and V_DN, strobed on the fast clock) it grows by 4 units every 16 decisions up to 36; above the lowest one it drops one unit at each decision that sees a new threshold crossed and grows one unit after 4 decisions with none, which holds the slope near 2.5 mV/ns; at 36 with no new threshold for 16 decisions a unit is added as a carry. The first decision above VREF starts the acquisition (R6) from the code reached, without a restart.
 
