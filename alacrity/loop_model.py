@@ -1,4 +1,4 @@
-"""Loop model of AlacrityRail's control law (rules R1 to R12 of the README, "Control law").
+"""Loop model of AlacrityRail's control law (rules R1 to R13 of the README, "Control law").
 
 The output integrates the array current less the load and the bleeder on C_out:
 
@@ -36,7 +36,7 @@ STARTUP = 16 * ALERT_PERIOD  # alert start-up after PD falls
 
 @dataclasses.dataclass(frozen=True)
 class Law:
-    """The control law's numbers (architecture.md, "Control law")."""
+    """The control law's numbers (AlacrityRail architecture, "Control law")."""
 
     launch: float = 60e-12        # alert latch to the first strobe's request, a kit and2
     strobe: float = 60e-12        # request to the step comparator's clock
@@ -63,6 +63,8 @@ class Law:
     wake_slow: int = 4            # fast decisions with no threshold crossed before one unit more
     duty_shift_counting: bool = False  # the pair may also move while counting, never back
     duty_shift: int = 8           # equal decisions in a row that move the dither's pair by one unit
+    duty_span: int = 2            # the duty is counted between n and n + 2 (the plan: n + 1)
+    bottom_duty: bool = True      # at coarse code 0 the pinned freeze at fine 0 counts the duty of 0 and 2 instead
 
 
 LAW = Law()
@@ -367,17 +369,20 @@ class Regulator:
                 self.applied = min(36, max(0, self.integ + law.proportional_code0 * d))
             if self.reversals >= law.freeze_reversals:
                 self.mode = "duty"
-                self.duty_low = min((min(self.cycle) + max(self.cycle)) // 2, 35)
+                self.duty_low = min(min(self.cycle[-2:]), 36 - law.duty_span)
                 self.duty_ones, self.count, self.duty_start = 0, 0, self.time
                 self.same, self.counting, self.shifted = 0, False, 0
         elif self.mode == "duty":
             self.same = self.same + 1 if d == self.last else 1
             may_shift = not self.counting or (law.duty_shift_counting and self.shifted != -d)
+            if law.bottom_duty and self.coarse == 0 and self.duty_low + d < 0:
+                # at the bottom of coarse code 0 the bleeder alone pulls VOUT back: no move
+                may_shift = False
             if self.same >= law.duty_shift and may_shift:
-                if not 0 <= self.duty_low + d <= 35:
+                if not 0 <= self.duty_low + d <= 36 - law.duty_span:
                     # the load is past the rail: back to tracking, where the pinned rules act
                     self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
-                    self.integ = self.applied = min(36, max(0, self.duty_low + (d > 0)))
+                    self.integ = self.applied = min(36, max(0, self.duty_low + law.duty_span * (d > 0)))
                     self.last = d
                     return
                 self.duty_low += d
@@ -385,7 +390,7 @@ class Regulator:
                 self.same, self.count, self.duty_ones, self.counting = 0, 0, 0, False
             if self.last and d != self.last and not self.counting:
                 self.counting, self.duty_start = True, self.time
-            self.applied = self.duty_low + (1 if d > 0 else 0)
+            self.applied = self.duty_low + (law.duty_span if d > 0 else 0)
             if self.counting:
                 self.duty_ones += self.applied - self.duty_low
                 self.count += 1
@@ -394,11 +399,20 @@ class Regulator:
                     self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
                     self.integ = self.applied
                 else:
-                    self.freeze(self.duty_low, int(round(self.duty_ones / 2)))
+                    # the load in eighths above n: the sum of (code - n) over 16 decisions, halved
+                    eighths = (self.duty_ones + 1) // 2
+                    self.freeze(self.duty_low + eighths // 8, eighths % 8)
         self.last = d
         quiet = self.time - self.last_alert > law.pinned_freeze * self.fine_period()
         if self.mode not in ("frozen", "duty") and self.pinned >= law.pinned_freeze and quiet and self.pinned_inside and not self.force:
-            self.freeze(self.integ, 0)
+            if law.bottom_duty and self.coarse == 0 and self.integ == 0:
+                # nothing to borrow: the bleeder is the load, between 0 and 2
+                self.mode, self.duty_low = "duty", 0
+                self.duty_ones, self.count, self.duty_start = 0, 0, self.time
+                self.same, self.counting, self.shifted = 0, False, 0
+                self.read_pinned = False
+            else:
+                self.freeze(self.integ, 0)
 
     def freeze(self, low, eighths):
         """R8: eight slots of CLK_ALERT/2, `eighths` of them at low + 1, spread evenly."""
@@ -488,6 +502,21 @@ class Regulator:
         self.start_acquisition(self.law.restart)
         self.at(self.time + ALERT_PERIOD, self.alert_edge)
 
+    def start_from_test(self, coarse, fine, release, vout=VREF):
+        """Codes forced through test mode until `release`, then tracking at step 1 from them, on the
+        fast clock at coarse code 0, as from a freeze (the benches' preload)."""
+        self.coarse, self.vout = coarse, vout
+        self.integ = self.applied = fine
+        self.mode = "test"
+        self.at(release, self.release_test)
+
+    def release_test(self):
+        self.at(self.time + ALERT_PERIOD, self.alert_edge)
+        self.mode = "fast_track" if self.coarse == 0 else "track"
+        self.reversals, self.last, self.pinned, self.cycle = 0, 0, 0, []
+        self.fine_epoch += 1
+        self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
+
     def start_from_power_down(self):
         """PD falls at t = 0 with the output discharged (R11, R12)."""
         self.coarse, self.vout, self.masked = 0, 0.0, True
@@ -546,7 +575,7 @@ def error_after_freeze(regulator, since=0.0):
     return float(np.abs(frozen[:, 1] - VREF).max()) if len(frozen) else float("nan")
 
 
-# cases of architecture.md, "Loop model first"
+# cases of AlacrityRail architecture, "Loop model first"
 def case_a(corner, offsets):
     """(a) 1 to 10 mA in 50 ns from a frozen 1 mA state: at most two coarse moves after the first burst."""
     reg = Regulator(corner, offsets=offsets)
@@ -566,6 +595,42 @@ def case_a(corner, offsets):
     ok = frozen_before and moves <= 2 and undershoot <= 0.130 and reg.frozen_at_end() and recovery <= 1e-6
     return ok, (f"under {1e3 * undershoot:.0f} mV, moves after first {moves}, recovery {1e9 * recovery:.0f} ns, "
                 f"frozen before/after {frozen_before}/{reg.frozen_at_end()}, error {1e3 * abs(settled - VREF):.1f} mV")
+
+
+def case_release(corner, offsets):
+    """(t) the load step bench's start: the corner's 1 mA code (coarse 0, fine 13 at typical) forced
+    until 20 ns, then released into 0.9, 1.0 and 1.1 mA; frozen over the bench's whole 250 to 350 ns
+    baseline, with no coarse move."""
+    notes, ok = [], True
+    for load in (0.9e-3, 1.0e-3, 1.1e-3):
+        reg = Regulator(corner, offsets=offsets)
+        coarse, low, eighths = settle_state(reg, 1e-3)
+        reg.start_from_test(coarse, low + (eighths >= 4), 20e-9)
+        reg.load = lambda t, load=load: load
+        reg.run(350e-9)
+        data = reg.trace()
+        window = data[data[:, 0] >= 250e-9]
+        held = bool(window[:, 4].all())
+        first = data[np.nonzero(data[:, 4] > 0)[0][0], 0] if data[:, 4].any() else float("nan")
+        good = held and not reg.coarse_trace
+        ok &= good
+        notes.append(f"{1e3 * load:.1f} mA {'ok' if good else 'MISS'} first freeze {1e9 * first:.0f} ns "
+                     f"held {held} moves {len(reg.coarse_trace)}")
+    return ok, "; ".join(notes)
+
+
+def case_quiescent(corner, offsets):
+    """(q) the quiescent bench: codes 0 forced until 20 ns, released into no load (the bleeder alone);
+    frozen over the bench's whole 500 to 700 ns window, with no coarse move."""
+    reg = Regulator(corner, offsets=offsets)
+    reg.start_from_test(0, 0, 20e-9)
+    reg.run(700e-9)
+    data = reg.trace()
+    held = bool(data[data[:, 0] >= 500e-9, 4].all())
+    first = data[np.nonzero(data[:, 4] > 0)[0][0], 0] if data[:, 4].any() else float("nan")
+    good = held and not reg.coarse_trace
+    return good, (f"first freeze {1e9 * first:.0f} ns, held {held}, moves {len(reg.coarse_trace)}, "
+                  f"pattern {reg.pattern}")
 
 
 def case_a2(corner, offsets):
@@ -706,7 +771,7 @@ def run_corner(job):
     for offsets in offset_cases(figures):
         if offsets_filter == "none" and offsets.name != "none":
             continue
-        results = {"a": case_a(corner, offsets), "a2": case_a2(corner, offsets),
+        results = {"t": case_release(corner, offsets), "q": case_quiescent(corner, offsets), "a": case_a(corner, offsets), "a2": case_a2(corner, offsets),
                    "c": case_light(corner, offsets), "d": case_wake(corner, offsets),
                    "e": case_drift(corner, offsets)}
         ok_hi, misses_hi, worst_hi = case_static(corner, offsets, [x for x in all_loads if x >= 5e-3])
@@ -733,7 +798,7 @@ def main():
     law = dataclasses.replace(Law(), **{k: type(getattr(Law(), k))(eval(v)) for k, v in
                                         (item.split("=", 1) for item in args.law)})
     print(f"law: {law}")
-    print("block figures: tables/block_figures.csv; binding cases (a), (b 5-10), (c), (d), (e); "
+    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (e); "
           "(a2) and (b 1-5) are printed with their misses")
     with multiprocessing.Pool(min(args.jobs, len(corners))) as pool:
         for lines in pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners]):

@@ -26,7 +26,9 @@ vts0 ts0 0 0
 * real load does, instead of driving VOUT negative while PD is high
 bload vout 0 i=1m*tanh(max(v(vout),0)/50m)
 .ic v(vout)=0
-.option method=trap reltol=1e-3
+* 1 Tohm from every node to ground: with PD high the ladder's taps float, and at slow_cold the
+* operating point failed on them once the controller's delay cells joined the top
+.option method=trap reltol=1e-3 rshunt=1e12
 .save v(vout) v(frozen)
 .tran 0.1n 1.2u
 

@@ -20,7 +20,7 @@ First review
    * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
      - serious
      - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency threshold from the coarse move until the fine loop freezes; the alert comparator now reads it on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
-     - loop model case (b) misses at every corner after three laws (doc/failures.rst, "Control law in the loop model"); static bench open
+     - loop model case (b) misses at every corner after three laws (Design failures, "Control law in the loop model"); static bench open
    * - R3: at light load fine dither starts the coarse loop
      - serious
      - unit 1 guarded by taps at -50/+60 mV, unit 8 moved on the alert alone at the top of the array
@@ -94,7 +94,7 @@ Review of the first landing
    * - L1: at light load the output is an integrator, and a 25 MHz fine loop cannot absorb the mid-scale restart
      - serious
      - the revised control law (fast acquisition, freeze on two codes, carry and borrow from the pinned thresholds); the blocks now give it the pinned thresholds, the emergency pairs and the step enable
-     - open: the law is not in the loop model or the controller yet (listed as loop_model); the load step at typical still cycles at 1 mA and never freezes
+     - loop model (``make loop-model``, doc/loop_model_cases.txt): every binding case at every corner and offset combination passes except (a) in 2 / 0 / 4 of 9 combinations at typical / slow_cold / fast_hot, three coarse moves after the first burst against two (listed as loop_model); controller with the same rules: load step at typical froze at 1 mA from 203 to 345 ns with no coarse move, and at 10 mA from 757 ns within 0.44 mV, but woke 5 ns before the baseline's end, so no figure (listed as function_typical); wake at typical 231.8 ns (``signoff sim``, schematic); Design failures, "Loop model of the revised law" and "Controller of the revised law"
    * - L2: the alert comparators and the clock input alone break the quiescent row
      - serious
      - alert comparator with a static preamplifier and a small latch, no DONE logic on the alert instances; clock input of one PD-gated NOR a clock at its real load of about 18 fF; step comparators off in freeze, switched on by an armed burst or an unfreeze
@@ -110,7 +110,7 @@ Review of the first landing
    * - L5: the step tap is still moving when its comparator is strobed after a direction change
      - serious
      - no selector: each step comparator has a pair on its lower and one on its upper tap, both taps always decoupled, the pair chosen by its own unit's bit
-     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: with both pairs biased on their own loads and the latch's internal nodes equalised in reset, the step comparator decides 5 mV right from 1 ns after a select change (upper pair) and 0.5 ns (lower pair) at every corner, against the 2 ns after which an opposite burst can strobe it (project row step_select_settle, met); the alert comparator, each pair on its own loads with one tail on at a time, is right from 1.75 / 1.75 / 1.5 ns after its select changes at typical / slow_cold / fast_hot against 2 ns (project row alert_select_settle), but the pair turning on kicks its tap up to 6.0 mV at typical (listed as alert_select_kick)
+     - comparator bench: kick left on the idle pair's tap 0.17 mV at typical (project row comparator_kick_idle); select bench: with both pairs biased on their own loads and the latch's internal nodes equalised in reset, the step comparator decides 5 mV right from 1 ns after a select change (upper pair) and 0.5 ns (lower pair) at every corner, against the 2 ns after which an opposite burst can strobe it (project row step_select_settle, met); the alert comparator, each pair on its own loads with one tail on at a time, is right from 1.75 / 1.75 / 1.5 ns after its select changes at typical / slow_cold / fast_hot against 2 ns (project row alert_select_settle), but a select change kicks the emergency taps by up to 6.33 / 2.98 / 9.03 mV from 2 to 20 ns after it at typical / slow_cold / fast_hot; three attempts recorded, the best (1.43 / 2.00 mV) raised the window pair's offset to 3.28 mV and was not kept (listed as alert_select_kick, Design failures, "Alert select kick")
    * - L6: latches without a reset state, OUT sampled on DONE two gates apart
      - serious
      - every latch is reset with EN low; the step comparator's DONE rises only once OUT agrees with the latch
@@ -141,11 +141,11 @@ Review of the revised plan
    * - P1: a single frozen code cannot hold both 35 mV rows at fast_hot
      - serious
      - freeze on two codes at a measured duty (the law); window about +-18 mV
-     - open for the law (loop model cases (c), (d), (e)); ladder window +-18 mV at typical, the upper side VIN-scaled after three attempts to reference it (listed as ladder_window)
+     - loop model cases (c), (d) and (e) pass at every corner in every offset combination, with the controller's 2 ns read (``make loop-model``); ladder window +-18 mV at typical, the upper side VIN-scaled after three attempts to reference it (listed as ladder_window)
    * - P2: the carry collides with the burst the same alert arms
      - serious
      - only the shift register moves the boundary; the pinned decision forces one step
-     - open: the controller does not have the law yet; the fine comparator's pinned-threshold pairs are built and decide 1 mV right at every corner, the first decision after a select change included (``signoff sim ... comparator_fine``, schematic)
+     - the controller forces the boundary step of a burst the pinned code's way, or launches a one-step forced burst from the pinned-threshold decision; its own bench's first case (fine code pinned at 36, the alert armed, VOUT between the window and the boundary tap) lands exactly one unit (``make logic-bench``, logic.failures = 0); the fine comparator's pinned-threshold pairs are built and decide 1 mV right at every corner, the first decision after a select change included (``signoff sim ... comparator_fine``, schematic)
    * - P3: the tap network's budgets cannot close while decoupled nodes are switched
      - serious
      - one pair a threshold on its own decoupled tap, the pair chosen by its tail; alert 100 fJ; quiescent 150 uA; decision 500 ps at slow_cold
@@ -153,11 +153,11 @@ Review of the revised plan
    * - P4: the asynchronous delays exist only in simulation
      - serious
      - kit delay cells in the RTL and their transistor netlists in the top
-     - open (listed as controller_delays)
+     - named sg13g2_dlygate4sd3_1 and sg13g2_buf_1 instances, kept by Yosys; in the cosimulation the same cells' transistor netlists in the top: launch and Delay2 398 / 455 / 372 ps, gap 5.80 / 6.46 / 5.55 ns at typical / slow_cold / fast_hot (a deck outside the sign-off); the routed delays are not reported yet (listed as controller_delays)
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone with an empty HOME printed 89.5 CPU-minutes in 13.5 minutes on 8 cores for the final cells, inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone with an empty HOME printed 124.2 CPU-minutes in 20.3 minutes on 8 cores with the revised law's controller (89.5 before it), inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------
@@ -173,7 +173,7 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trape
      - Budget
    * - load_step
      - 1.2 us
-     - 5.5 CPU-minutes
+     - 7.0 CPU-minutes with the revised law's controller and its delay cells (5.5 before)
      - 7.3 CPU-minutes (22 for three corners)
    * - wake
      - 1.2 us
@@ -199,9 +199,13 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trape
      - search of 11 steps a pair
      - 19 to 25 s a sample
      - as above
+   * - comparator_select
+     - 0.77 us
+     - 229 to 253 s (with the isolated alert select changes; 136 s before)
+     - as above
    * - comparator, comparator_fine, ladder, clock_input, power_stage
      - 80 ns, 210 ns, a few hundred ns, 360 ns, 60 ns
      - 29 s, 24 s, under 1 s, 20 s, 18 s
      - as above
 
-The whole regulator runs at 4.6 CPU-minutes a simulated microsecond at typical (the load step under trapezoidal integration), inside the plan's 6, and the whole sign-off took 86.4 CPU-minutes of its 200 (.ci/run on a fresh clone).
+The whole regulator runs at 5.8 CPU-minutes a simulated microsecond at typical with the revised law's controller (the load step under trapezoidal integration; 4.6 with the first landing's law), inside the plan's 6. The whole sign-off took 124.2 CPU-minutes of its 200 in 20.3 minutes on 8 cores (.ci/run on a fresh clone of a27606e), up from 89.5: the closed-loop runs now carry the delay cells' transistors and a loop that keeps deciding, and the select bench reads every alert tap after isolated changes. On a two-core machine that is about 62 minutes of the 120.

@@ -63,6 +63,7 @@ module alacrityrail_controller (
   localparam int WakeGrow = 4;        // units added when VOUT stalls below every lower threshold
   localparam int WakeSlow = 4;        // decisions with no threshold crossed before one unit more
   localparam int DutyShift = 8;       // equal decisions that move the dither pair before its first reversal
+  localparam logic [5:0] DutySpan = 6'd2;  // the duty is counted between n and n + 2
   localparam int HoldAfterMove = 4;   // decisions in a move's own direction ignored after it
   localparam logic [3:0] AcquireStep = 4'd8, WakeFromFreezeStep = 4'd2;
 
@@ -520,7 +521,8 @@ module alacrityrail_controller (
                 if (reversed && reversals == 2'd2) begin
                   // Three reversals: measure the duty of n + 1 on the fast clock
                   state <= Duty;
-                  dither_low <= (integrator < track_previous) ? integrator : track_previous;
+                  dither_low <= ((integrator < track_previous) ? integrator : track_previous) > FineTop - DutySpan
+                                ? FineTop - DutySpan : ((integrator < track_previous) ? integrator : track_previous);
                   duty_ones <= 5'd0;
                   decision_count <= 5'd0;
                   duty_counting <= 1'b0;
@@ -546,9 +548,17 @@ module alacrityrail_controller (
                 end
                 if (pinned_count >= 4'(PinnedFreeze - 1) && pinned_quiet && pinned_inside && !alert_now
                     && !carry_launch && !borrow_launch) begin
-                  state <= Frozen;
+                  // at fine 0 of coarse code 0 there is nothing to borrow and the bleeder is the
+                  // load: its duty between 0 and 2 is counted instead
+                  if (at_bottom && count == 4'd0) state <= Duty;
+                  else state <= Frozen;
                   dither_low <= integrator;
                   dither_ones <= 4'd0;
+                  duty_ones <= 5'd0;
+                  decision_count <= 5'd0;
+                  duty_counting <= 1'b0;
+                  duty_same <= 4'd0;
+                  alert_fired <= 1'b0;
                   pinned_turn <= 1'b0;
                   fine_sel_low <= 1'b0;
                   fine_sel_high <= 1'b0;
@@ -575,7 +585,7 @@ module alacrityrail_controller (
               track_previous <= integrator;
             end else if (decide) begin
               last_decision <= fine_below ? 2'd1 : 2'd2;
-              integrator <= fine_below ? dither_low + 6'd1 : dither_low;
+              integrator <= fine_below ? dither_low + DutySpan : dither_low;
               if (!duty_counting && reversed) begin
                 duty_counting <= 1'b1;
                 duty_same <= 4'd0;
@@ -584,10 +594,12 @@ module alacrityrail_controller (
                 if (duty_same == 4'(DutyShift - 1)) begin
                   // the load is outside the pair: move it a unit, or past a rail back to tracking
                   duty_same <= 4'd0;
-                  if (fine_below && dither_low == 6'd35) begin
+                  if (fine_below && dither_low == FineTop - DutySpan) begin
                     state <= Track;
                     reversals <= 2'd0;
                     integrator <= FineTop;
+                  end else if (!fine_below && dither_low == 6'd0 && count == 4'd0) begin
+                    // at the bottom of coarse code 0 the bleeder alone pulls VOUT back: no move
                   end else if (!fine_below && dither_low == 6'd0) begin
                     state <= Track;
                     reversals <= 2'd0;
@@ -601,14 +613,11 @@ module alacrityrail_controller (
                 decision_count <= decision_count + 5'd1;
                 duty_ones <= duty_total;
                 if (decision_count == 5'(DutyDecisions - 1)) begin
-                  // m of eight slots at n + 1: the count of n + 1 among the 16, halved and rounded
+                  // k of the 16 at n + 2 puts the load k eighths above n: the freeze holds
+                  // n + k / 8 and, in k mod 8 of eight slots, the code above it
                   state <= Frozen;
-                  if (duty_total >= 5'd15) begin
-                    dither_low <= dither_low + 6'd1;
-                    dither_ones <= 4'd0;
-                  end else begin
-                    dither_ones <= 4'((duty_total + 5'd1) >> 1);
-                  end
+                  dither_low <= dither_low + {4'd0, duty_total[4:3]};
+                  dither_ones <= {1'b0, duty_total[2:0]};
                   dither_slot <= 3'd0;
                   dither_phase <= 1'b0;
                   settle_base <= count;

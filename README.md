@@ -25,15 +25,17 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 
 | Row | Figure | Limit | Source, run |
 |---|---|---|---|
-| function_typical (settled error after the load step, typical) | no figure: the loop froze at 1 mA from 203 to 345 ns, but on a dither pair a unit above the load, and VOUT reached the window before the 350 ns step, so the bench's baseline is not frozen; at 10 mA it froze from 757 ns within 0.44 mV | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
-| wake_up, typical | 231.8 ns | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
-| quiescent, typical | no figure: frozen at code 0 from 95 to 581 ns at 82 to 96 uA, then the bleeder drains VOUT to V_DN inside the 500 to 700 ns window | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
+| function_typical (settled error after the load step, typical) | 1.977 mV, frozen at 1 mA over the whole 250 to 350 ns baseline and at 10 mA from 877 ns to the end | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
+| undershoot, typical | 90.99 mV below the 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
+| recovery, typical | 167.2 ns | 1000 ns | schematic, same run |
+| wake_up, typical | 231.9 ns, frozen from 529 ns to the end | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
+| quiescent, typical | 108.9 uA, frozen from 279 ns to the end of the 700 ns run | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
 | power_down, typical | 0.038 uA | 2 uA | schematic, .ci/run |
 | power_down_hot (stretch), fast_hot | 2.98 uA | 20 uA | schematic, .ci/run |
 | coarse_matching, 8 samples | 3.9 / 2.8 / 4.9 % at typical / slow_cold / fast_hot | 10 % | schematic, .ci/run |
 | fine_range, 8 samples | 1.11 to 1.13 units over the three corners | 1.0 to 1.25 | schematic, same run |
 
-The controller runs the revised law of "Control law" below. The plot is the load step at typical: the loop freezes at 1 mA at 203 ns with no coarse move, VOUT drifts up from +8.8 mV because the frozen pair is a unit above the load, and the alert wakes it at 345 ns, 5 ns before the step; at the step two bursts bring in four units, VOUT falls to 0.713 V, and the loop freezes at 10 mA from 757 ns to the end within 0.44 mV. The rows that need a freeze over a bench's window give no figure and are listed in signoff/pending.
+The controller runs the revised law of "Control law" below. The plot is the load step at typical: released from the preloaded 1 mA code at 20 ns, the loop freezes at 163 ns with no coarse move and holds VOUT 2 to 5 mV below VREF to the step at 350 ns. The alert wakes it at 359 ns, when VOUT has fallen to 759 mV on the ramp; by the time the first step comparator decides, VOUT is below three graded lower taps, so one burst adds three units in 2.2 ns while the load is still at 3.3 mA, and VOUT overshoots to 921 mV. When the ramp reaches 10 mA the three units are short, VOUT falls to 705 mV at 409 ns, a second burst adds two units, and two single borrows follow at 448 and 498 ns; the loop freezes at 10 mA from 877 ns to the end, within 1.98 mV of VREF over the last 200 ns. The loop model meets the same ramp with single-unit bursts and no overshoot (Design failures, "Controller of the revised law").
 
 ![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
 
@@ -63,11 +65,11 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 | Code edge to 90 % of coarse unit current | 105 / 139 / 85 ps | 200 ps at slow_cold | schematic, `signoff sim ... power_stage` |
 | Array current, all units on, VOUT 0.8 V | 21.9 / 15.6 / 31.2 mA | 14 mA at slow_cold | schematic, same |
 
-Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints. The design failures met so far are in doc/failures.rst, and the review findings with their tests in doc/design_review.rst.
+Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints. The design failures met so far are in Design failures, and the review findings with their tests in Design review (both under doc/).
 
 ## Control law
 
-The plan's law (architecture.md, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, 2 ns after the comparator's clock edge, and the model does the same. Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and doc/failures.rst ("Loop model of the revised law") says why.
+The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, 2 ns after the comparator's clock edge, and the model does the same. Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
@@ -76,11 +78,12 @@ The plan's law (architecture.md, "Control law") as the loop model (alacrity/loop
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 4 decisions after the move, decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF.
 - R7 Tracking. One unit a CLK_FINE period; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 2-unit proportional term (the plan: 1).
-- R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 1, n the lower of the last two tracking codes; until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); the fraction of n + 1 over the next 16 decisions, in eighths, is held spread over eight slots, with the comparator stopped, if neither alert fired meanwhile.
-- R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code.
+- R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 2 (the plan: n + 1), n the lower of the last two tracking codes; until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); if k of the next 16 decisions chose n + 2, the load is k eighths above n, and the freeze holds n + k div 8 with the code above it in k mod 8 of eight slots, with the comparator stopped, if neither alert fired meanwhile.
+- R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code; at fine 0 of coarse code 0, where there is nothing to borrow and the bleeder is the load, the duty of 0 and 2 is counted instead (R8), and the pair does not move below 0 (the plan: freeze at 0).
 - R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 2 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); its burst goes on as in R4.
 - R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off.
 - R12 Wake from power-down (changed from the plan's doubling step). The fine code starts at 18. Below every lower threshold (the seven step taps and V_DN, strobed on the fast clock) it grows by 4 units every 16 decisions up to 36; above the lowest one it drops one unit at each decision that sees a new threshold crossed and grows one unit after 4 decisions with none, which holds the slope near 2.5 mV/ns; at 36 with no new threshold for 16 decisions a unit is added as a carry. The first decision above VREF starts the acquisition (R6) from the code reached, without a restart.
+- R13 Test-mode release. When TEST_EN falls the loop tracks at step 1 from the forced codes (R7; on CLK_ALERT / 2 at coarse code 0), as the benches' preload needs.
 
 ## Running it
 
@@ -94,7 +97,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (89.5 CPU-minutes and 13.5 minutes on 8 cores, on a fresh clone). One load step takes 5.5 CPU-minutes at typical on its own (4.6 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (124.2 CPU-minutes and 20.3 minutes on 8 cores, on a fresh clone). One load step takes 7.0 CPU-minutes at typical on its own (5.8 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
 
 ## Layout of the repository
 
