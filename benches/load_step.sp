@@ -37,7 +37,9 @@ rts0 ts0_src ts0 1k
 iload vout 0 pwl(0 1m 350n 1m 400n 10m)
 
 .ic v(vout)=0.8
-.option method=trap reltol=1e-3
+* 1 Tohm from every node to ground: at slow_cold the operating point failed (gmin and source
+* stepping both) once the controller's delay cells joined the top
+.option method=trap reltol=1e-3 rshunt=1e12
 .save v(vout) v(frozen) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
 + v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
 .tran 0.1n 1.2u

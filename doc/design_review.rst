@@ -24,15 +24,15 @@ First review
    * - R3: at light load fine dither starts the coarse loop
      - serious
      - unit 1 guarded by taps at -50/+60 mV, unit 8 moved on the alert alone at the top of the array
-     - loop model case (c) misses at every corner at 1 mA, while no load freezes since the freeze span became three (``python3 -m alacrity.loop_model --quick``); quiescent bench at typical froze for about 40 ns only, wake bench 1157 ns at typical (both listed)
+     - with the revised law (L1): loop model case (c), a wake into no load and 0.9 to 1.1 mA, passes at every corner in every offset combination with no coarse move (``make loop-model``); quiescent bench at typical frozen on codes 0 and 1 from 279 ns to the end, 108.9 uA; wake at typical 231.9 ns with no coarse move (``signoff sim``, schematic)
    * - R4: the freeze rule rarely fires
      - serious
      - freeze when the last eight fine codes span at most three units (the loop model's choice; two never froze at 1 mA on transistors), at the middle code; pinned at 0 with VOUT high for eight cycles
-     - load_step requires a freeze between the release and the step: at typical the 1 mA preload cycled over four codes and never froze, so the run gave no figure (listed); quiescent bench froze for about 40 ns only; logic bench open
+     - replaced by the revised law's dithered freeze (L1, P1): the load step at typical froze at 1 mA from 163 ns over its whole baseline and at 10 mA from 877 ns to the end; the quiescent bench froze from 279 ns to its end (``signoff sim``, schematic); logic bench: first case only
    * - R5: the undershoot budget did not close with a registered alert
      - serious
      - alert latch arms the burst without a register; window at +-20 mV
-     - load_step at typical (``signoff sim``, schematic, trapezoidal integration): first burst 16 ns after the ramp starts, lowest VOUT 0.708 V, 92 mV below vref, before a fourth unit comes in 78 ns after the ramp, but no figure because the loop never froze before the step (listed); corners open
+     - load_step at typical with the revised law (``signoff sim``, schematic): undershoot 90.99 mV below the frozen baseline, against 130 mV; the first burst adds three units 13 to 15 ns after the ramp starts; the row wants the extracted array (listed as undershoot); corners in .ci/run
    * - R6: power-down current with the bench clocks running
      - serious
      - clock input gated by PD at its first stage; array outputs gated by PD
@@ -94,11 +94,11 @@ Review of the first landing
    * - L1: at light load the output is an integrator, and a 25 MHz fine loop cannot absorb the mid-scale restart
      - serious
      - the revised control law (fast acquisition, freeze on two codes, carry and borrow from the pinned thresholds); the blocks now give it the pinned thresholds, the emergency pairs and the step enable
-     - loop model (``make loop-model``, doc/loop_model_cases.txt): every binding case at every corner and offset combination passes except (a) in 2 / 0 / 4 of 9 combinations at typical / slow_cold / fast_hot, three coarse moves after the first burst against two (listed as loop_model); controller with the same rules: load step at typical froze at 1 mA from 203 to 345 ns with no coarse move, and at 10 mA from 757 ns within 0.44 mV, but woke 5 ns before the baseline's end, so no figure (listed as function_typical); wake at typical 231.8 ns (``signoff sim``, schematic); Design failures, "Loop model of the revised law" and "Controller of the revised law"
+     - loop model (``make loop-model``, doc/loop_model_cases.txt): every binding case at every corner and offset combination passes, the benches' release (t) and no-load (q) starts included, except (a) in 2 / 0 / 4 of 9 combinations at typical / slow_cold / fast_hot, three coarse moves after the first burst against two (listed as loop_model); controller with the same rules (``signoff sim``, schematic, typical): load step frozen at 1 mA from 163 ns over the whole baseline, function_typical met at 1.977 mV, frozen at 10 mA from 877 ns; quiescent 108.9 uA, frozen from 279 ns; wake 231.9 ns; Design failures, "Loop model of the revised law" and "Controller of the revised law"
    * - L2: the alert comparators and the clock input alone break the quiescent row
      - serious
      - alert comparator with a static preamplifier and a small latch, no DONE logic on the alert instances; clock input of one PD-gated NOR a clock at its real load of about 18 fF; step comparators off in freeze, switched on by an armed burst or an unfreeze
-     - comparator bench: 95 fJ a decision at typical; clock input bench: 17.2 uA at typical, 44 ps edges at slow_cold (project rows alert_energy, clock_current, clock_edge_*); step comparator start-up bench: a 5 mV decision right from 0.4 ns after EN rises at every corner, wrong at 0.3 ns, against the controller's 0.5 ns from arm to first strobe (project row step_startup); quiescent bench: no figure, because the first landing's law overshoots at no load and never stays frozen for the window (listed); in a true freeze the blocks add up to about 120 uA (alerts 2 x 40, clock input 17, ladder 13, bleeder 10)
+     - comparator bench: 95 fJ a decision at typical; clock input bench: 17.2 uA at typical, 44 ps edges at slow_cold (project rows alert_energy, clock_current, clock_edge_*); step comparator start-up bench: a 5 mV decision right from 0.4 ns after EN rises at every corner, wrong at 0.3 ns, against the controller's 0.5 ns from arm to first strobe (project row step_startup), but that bench restarts a comparator that was off for only 8 ns; from a bias discharged since the operating point, a decision 2.4 ns after EN was wrong at slow_cold (listed as comparator_cold_start); quiescent bench: no figure, because the first landing's law overshoots at no load and never stays frozen for the window (listed); in a true freeze the blocks add up to about 120 uA (alerts 2 x 40, clock input 17, ladder 13, bleeder 10)
    * - L3: the comparators miss their decision, kickback and offset budgets
      - serious
      - preamplified comparators (alert, step, fine), one input pair a threshold; offset benches with mismatch samples at every corner
@@ -173,15 +173,15 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trape
      - Budget
    * - load_step
      - 1.2 us
-     - 7.0 CPU-minutes with the revised law's controller and its delay cells (5.5 before)
+     - 6.7 CPU-minutes with the revised law's controller and its delay cells (5.5 with the first landing's law)
      - 7.3 CPU-minutes (22 for three corners)
    * - wake
      - 1.2 us
-     - 5.3 CPU-minutes
+     - 6.6 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - quiescent
      - 0.7 us
-     - 2.8 CPU-minutes
+     - 3.8 CPU-minutes
      - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
@@ -208,4 +208,4 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trape
      - 29 s, 24 s, under 1 s, 20 s, 18 s
      - as above
 
-The whole regulator runs at 5.8 CPU-minutes a simulated microsecond at typical with the revised law's controller (the load step under trapezoidal integration; 4.6 with the first landing's law), inside the plan's 6. The whole sign-off took 124.2 CPU-minutes of its 200 in 20.3 minutes on 8 cores (.ci/run on a fresh clone of a27606e), up from 89.5: the closed-loop runs now carry the delay cells' transistors and a loop that keeps deciding, and the select bench reads every alert tap after isolated changes. On a two-core machine that is about 62 minutes of the 120.
+The whole regulator runs at 5.5 CPU-minutes a simulated microsecond at typical with the revised law's controller (the load step under trapezoidal integration; 4.6 with the first landing's law), inside the plan's 6. The whole sign-off took 124.2 CPU-minutes of its 200 in 20.3 minutes on 8 cores (.ci/run on a fresh clone of a27606e), up from 89.5: the closed-loop runs now carry the delay cells' transistors and a loop that keeps deciding, and the select bench reads every alert tap after isolated changes. On a two-core machine that is about 62 minutes of the 120.

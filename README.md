@@ -51,7 +51,7 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 | Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | schematic, same |
 | Step comparator right after its pair select changes | from 1 ns (upper pair) and 0.5 ns (lower pair) at every corner | 2 ns, one alert period after its unit moved | schematic, `signoff sim ... comparator_select` |
 | Alert comparator right after its pair select changes | from 1.75 / 1.75 / 1.5 ns, both alerts and directions, eight clock phases | 2 ns | schematic, `signoff sim ... comparator_select` |
-| Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
+| Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns, after 8 ns off; from a bias discharged since the operating point, wrong 2.4 ns after EN at slow_cold (listed as comparator_cold_start) | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
 | Kick left on a step tap at the first strobe after enable | 0.14 / 0.32 mV (lower / upper) at typical, at most 0.94 mV at the other corners | 1 mV at typical | schematic, same |
 | Alert and step offset sigma, 8 samples | alert window 2.1 to 2.4 mV, emergency 3.5 to 3.8 mV, step 3.1 to 4.8 mV by pair and corner | 3 mV, emergency and step pairs missed | schematic, .ci/run |
 | Fine decision, 1 mV at 250 MHz | 716 / 862 / 743 ps, every decision right, the first after a select change and after EN included | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
