@@ -28,12 +28,14 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | function_typical (settled error after the load step, typical) | 1.977 mV, frozen at 1 mA over the whole 250 to 350 ns baseline and at 10 mA from 877 ns to the end | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
 | undershoot, typical | 90.99 mV below the 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
 | recovery, typical | 167.2 ns | 1000 ns | schematic, same run |
-| wake_up, typical | 231.9 ns, frozen from 529 ns to the end | 1000 ns | schematic, `signoff sim ... wake --corner typical` |
+| wake_up, typical | 231.9 ns, frozen from 529 ns to the end | 1000 ns | schematic, `signoff sim ... wake --corner typical`, and the same in `.ci/run` on a fresh clone of 0583054 |
+| wake_up, slow_cold / fast_hot | 627.7 / 362.6 ns, frozen at the end | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of 0583054 |
+| function_corners, slow_cold / fast_hot | no figure: not frozen over the baseline (signoff/pending) | 35 mV | schematic, `.ci/run` on a fresh clone of 0583054 |
 | quiescent, typical | 108.9 uA, frozen from 279 ns to the end of the 700 ns run | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
-| power_down, typical | 0.038 uA | 2 uA | schematic, .ci/run |
-| power_down_hot (stretch), fast_hot | 2.98 uA | 20 uA | schematic, .ci/run |
-| coarse_matching, 8 samples | 3.9 / 2.8 / 4.9 % at typical / slow_cold / fast_hot | 10 % | schematic, .ci/run |
-| fine_range, 8 samples | 1.11 to 1.13 units over the three corners | 1.0 to 1.25 | schematic, same run |
+| power_down, typical | 0.0455 uA | 2 uA | schematic, `.ci/run` on a fresh clone of 0583054 |
+| power_down_hot (stretch), fast_hot | 3.52 uA | 20 uA | schematic, same run |
+| coarse_matching, 8 samples | at most 6.0 / 4.3 / 7.7 % at typical / slow_cold / fast_hot | 10 % | schematic, same run |
+| fine_range, 8 samples | 1.12 to 1.15 units over the three corners | 1.0 to 1.25 | schematic, same run |
 
 The controller runs the revised law of "Control law" below. The plot is the load step at typical: released from the preloaded 1 mA code at 20 ns, the loop freezes at 163 ns with no coarse move and holds VOUT 2 to 5 mV below VREF to the step at 350 ns. The alert wakes it at 359 ns, when VOUT has fallen to 759 mV on the ramp; by the time the first step comparator decides, VOUT is below three graded lower taps, so one burst adds three units in 2.2 ns while the load is still at 3.3 mA, and VOUT overshoots to 921 mV. When the ramp reaches 10 mA the three units are short, VOUT falls to 705 mV at 409 ns, a second burst adds two units, and two single borrows follow at 448 and 498 ns; the loop freezes at 10 mA from 877 ns to the end, within 1.98 mV of VREF over the last 200 ns. The loop model meets the same ramp with single-unit bursts and no overshoot (Design failures, "Controller of the revised law").
 
@@ -97,7 +99,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (124.2 CPU-minutes and 20.3 minutes on 8 cores, on a fresh clone). One load step takes 7.0 CPU-minutes at typical on its own (5.8 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (119.6 CPU-minutes and 18.0 minutes on 8 cores, on a fresh clone of 0583054). One load step takes 6.7 CPU-minutes at typical on its own (5.5 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
 
 ## Layout of the repository
 
