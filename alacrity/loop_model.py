@@ -368,10 +368,7 @@ class Regulator:
             if self.coarse == 0:
                 self.applied = min(36, max(0, self.integ + law.proportional_code0 * d))
             if self.reversals >= law.freeze_reversals:
-                self.mode = "duty"
-                self.duty_low = min(min(self.cycle[-2:]), 36 - law.duty_span)
-                self.duty_ones, self.count, self.duty_start = 0, 0, self.time
-                self.same, self.counting, self.shifted = 0, False, 0
+                self.start_duty(min(min(self.cycle[-2:]), 36 - law.duty_span))
         elif self.mode == "duty":
             self.same = self.same + 1 if d == self.last else 1
             may_shift = not self.counting or (law.duty_shift_counting and self.shifted != -d)
@@ -407,12 +404,16 @@ class Regulator:
         if self.mode not in ("frozen", "duty") and self.pinned >= law.pinned_freeze and quiet and self.pinned_inside and not self.force:
             if law.bottom_duty and self.coarse == 0 and self.integ == 0:
                 # nothing to borrow: the bleeder is the load, between 0 and 2
-                self.mode, self.duty_low = "duty", 0
-                self.duty_ones, self.count, self.duty_start = 0, 0, self.time
-                self.same, self.counting, self.shifted = 0, False, 0
+                self.start_duty(0)
                 self.read_pinned = False
             else:
                 self.freeze(self.integ, 0)
+
+    def start_duty(self, low):
+        """R8: the pair low and low + span, its duty counted from the first reversal."""
+        self.mode, self.duty_low = "duty", low
+        self.duty_ones, self.count, self.duty_start = 0, 0, self.time
+        self.same, self.counting, self.shifted = 0, False, 0
 
     def freeze(self, low, eighths):
         """R8: eight slots of CLK_ALERT/2, `eighths` of them at low + 1, spread evenly."""
@@ -597,6 +598,12 @@ def case_a(corner, offsets):
                 f"frozen before/after {frozen_before}/{reg.frozen_at_end()}, error {1e3 * abs(settled - VREF):.1f} mV")
 
 
+def first_freeze(data):
+    """Time of the first frozen sample of a trace, nan if it never froze."""
+    frozen = np.nonzero(data[:, 4] > 0)[0]
+    return data[frozen[0], 0] if frozen.size else float("nan")
+
+
 def case_release(corner, offsets):
     """(t) the load step bench's start: the corner's 1 mA code (coarse 0, fine 13 at typical) forced
     until 20 ns, then released into 0.9, 1.0 and 1.1 mA; frozen over the bench's whole 250 to 350 ns
@@ -611,7 +618,7 @@ def case_release(corner, offsets):
         data = reg.trace()
         window = data[data[:, 0] >= 250e-9]
         held = bool(window[:, 4].all())
-        first = data[np.nonzero(data[:, 4] > 0)[0][0], 0] if data[:, 4].any() else float("nan")
+        first = first_freeze(data)
         good = held and not reg.coarse_trace
         ok &= good
         notes.append(f"{1e3 * load:.1f} mA {'ok' if good else 'MISS'} first freeze {1e9 * first:.0f} ns "
@@ -627,7 +634,7 @@ def case_quiescent(corner, offsets):
     reg.run(700e-9)
     data = reg.trace()
     held = bool(data[data[:, 0] >= 500e-9, 4].all())
-    first = data[np.nonzero(data[:, 4] > 0)[0][0], 0] if data[:, 4].any() else float("nan")
+    first = first_freeze(data)
     good = held and not reg.coarse_trace
     return good, (f"first freeze {1e9 * first:.0f} ns, held {held}, moves {len(reg.coarse_trace)}, "
                   f"pattern {reg.pattern}")

@@ -317,6 +317,7 @@ module alacrityrail_controller (
   logic signed [7:0] move_size;
   logic [5:0]        integrator_next;
   logic [4:0]        duty_total;
+  logic [5:0]        pair_low;
   always_comb begin
     reversed = last_decision != 2'd0 && (last_decision == 2'd1) != fine_below;
     acquire_size = (reversed && step_size > 4'd1) ? step_size >> 1 : step_size;
@@ -325,6 +326,9 @@ module alacrityrail_controller (
     at_top = integrator == FineTop && fine_below;
     at_bottom = integrator == 6'd0 && !fine_below;
     duty_total = duty_ones + {4'd0, fine_below};
+    // the dither pair's lower code: the lower of the last two tracking codes, with n + 2 in range
+    pair_low = (integrator < track_previous) ? integrator : track_previous;
+    if (pair_low > FineTop - DutySpan) pair_low = FineTop - DutySpan;
   end
 
   logic alert_now;
@@ -519,10 +523,9 @@ module alacrityrail_controller (
               end else begin
                 track_previous <= integrator;
                 if (reversed && reversals == 2'd2) begin
-                  // Three reversals: measure the duty of n + 1 on the fast clock
+                  // Three reversals: measure the duty of n and n + 2 on the fast clock
                   state <= Duty;
-                  dither_low <= ((integrator < track_previous) ? integrator : track_previous) > FineTop - DutySpan
-                                ? FineTop - DutySpan : ((integrator < track_previous) ? integrator : track_previous);
+                  dither_low <= pair_low;
                   duty_ones <= 5'd0;
                   decision_count <= 5'd0;
                   duty_counting <= 1'b0;
