@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone of 0583054 with an empty HOME printed 119.6 CPU-minutes in 18.0 minutes on 8 cores with the revised law's controller (89.5 with the first landing's law), inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone of 27da4b1 with an empty HOME printed 113.8 CPU-minutes in 17.4 minutes on 8 cores with the revised law's controller (89.5 with the first landing's law), inside the 200 CPU-minute budget
 
 CPU time of the benches
 -----------------------
@@ -208,4 +208,4 @@ CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trape
      - 29 s, 24 s, under 1 s, 20 s, 18 s
      - as above
 
-The whole regulator runs at 5.5 CPU-minutes a simulated microsecond at typical with the revised law's controller (the load step under trapezoidal integration; 4.6 with the first landing's law), inside the plan's 6. The whole sign-off took 119.6 CPU-minutes of its 200 in 18.0 minutes on 8 cores (.ci/run on a fresh clone of 0583054), up from 89.5 with the first landing's law: the closed-loop runs now carry the delay cells' transistors and a loop that keeps deciding, and the select bench reads every alert tap after isolated changes. On a two-core machine that is about 60 minutes of the 120.
+The whole regulator runs at 5.5 CPU-minutes a simulated microsecond at typical with the revised law's controller (the load step under trapezoidal integration; 4.6 with the first landing's law), inside the plan's 6. The whole sign-off took 113.8 CPU-minutes of its 200 in 17.4 minutes on 8 cores (.ci/run on a fresh clone of 27da4b1), up from 89.5 with the first landing's law: the closed-loop runs now carry the delay cells' transistors and a loop that keeps deciding, and the select bench reads every alert tap after isolated changes. On a two-core machine that is about 57 minutes of the 120.

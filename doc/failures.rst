@@ -126,4 +126,7 @@ Controller of the revised law
   The transistors and the model disagree by more than 15 mV on the undershoot. The model's case (a) at typical without offsets falls to 74 mV below VREF, adding units 1, 2 and 3 one a burst at 11, 27 and 41 ns into the ramp; the transistor run falls to 705 mV, 95 mV below VREF (91 mV below its baseline). The ramp drops VOUT quadratically, by 0.45 mV times the square of the nanoseconds into it on 200 pF, so a few nanoseconds of latency between the alert's threshold and the first unit decide how deep VOUT is when the first step comparator reads it. On transistors the first unit rose 7.4 ns after VOUT crossed V_DN (FROZEN fell at 359.3 ns), where the model has 4.7 ns; the run saves no node that breaks this down into the alert's sampling on its 2 ns clock, its decision, the launch and the step comparators' start from off in freeze. VOUT was then 80 mV down, below the lower taps of units 1 to 3, so one burst added three units in 2.2 ns against a load still at 3.3 mA. VOUT overshot to 921 mV, and when the ramp reached 10 mA the three units and the fine code were short: the deepest point is this second dip at 409 ns, followed by a burst of two units and two borrows. The model has no step comparator start from freeze and no bridge delays; the model of the loop's errors, not built yet (listed as loop_error_model and model_agreement), is to take these delays from block runs.
 
 Comparator start from a discharged bias
-  The load step at slow_cold (signoff sim load_step --corner slow_cold, schematic) gave no figure: unit 1 came in at 23.3 ns, 3 ns after the test-mode release, and the coarse code then cycled between 0 and 1 every 100 ns to the step. A 60 ns rerun of the same deck with the comparators' nodes saved showed why. In test mode only the selected comparator is enabled, so the alert and step comparators had been off since the operating point, with their tail bias (vb) at 0.05 V. After EN rose at 20.2 ns, vb climbed through 0.13, 0.31 and 0.33 V at 0.1, 1.8 and 2.3 ns and settled at 0.44 V about 15 ns later: the one reference device of about 2 uA charges the diode and both tails' gates. At the first strobe of unit 1's step comparator, 2.4 ns after EN, the pair's drains were still at VIN, the latch decided on its own, and it said VOUT (773 mV) was below its 749.5 mV tap; the upper alert's first decision was wrong the same way, while the lower one was right. The start-up bench (row step_startup) turns EN off for only 8 ns between its windows, so vb is still charged there and it measured a warm restart; its first window, from the operating point, is the 0.3 ns one that it reports as wrong. At typical the load step's freeze of 196 ns left the step comparators' bias charged enough that the wake's first decisions were right; how long a freeze can last before the same happens, and at which temperature the leakage is fastest, is not measured. Not fixed yet (listed as comparator_cold_start): the remedies to try are a bias reference that stays on in freeze and goes off with PD only (about 2 uA a comparator), and alert and step comparators warmed with bursts masked for some alert cycles after a test-mode release, as after PD.
+  The load step at slow_cold (signoff sim load_step --corner slow_cold, schematic) gave no figure: unit 1 came in at 23.3 ns, 3 ns after the test-mode release, and the coarse code then cycled between 0 and 1 every 100 ns to the step. A 60 ns rerun of the same deck with the comparators' nodes saved showed why. In test mode only the selected comparator is enabled, so the alert and step comparators had been off since the operating point, with their tail bias (vb) at 0.05 V. After EN rose at 20.2 ns, vb climbed through 0.13, 0.31 and 0.33 V at 0.1, 1.8 and 2.3 ns and settled at 0.44 V about 15 ns later: the one reference device of about 2 uA charges the diode and both tails' gates. At the first strobe of unit 1's step comparator, 2.4 ns after EN, the pair's drains were still at VIN, the latch decided on its own, and it said VOUT (773 mV) was below its 749.5 mV tap; the upper alert's first decision was wrong the same way, while the lower one was right. The start-up bench (row step_startup) turns EN off for only 8 ns between its windows, so vb is still charged there and it measured a warm restart; its first window, from the operating point, is the 0.3 ns one that it reports as wrong. At typical, after the load step's freeze of 196 ns, the wake added each unit only once VOUT was below its tap (read from VOUT and the coarse code; the bias was not saved in that run); how long a freeze can last before the same happens, and at which temperature the leakage is fastest, is not measured. Not fixed yet (listed as comparator_cold_start): the remedies to try are a bias reference that stays on in freeze and goes off with PD only (about 2 uA a comparator), and alert and step comparators warmed with bursts masked for some alert cycles after a test-mode release, as after PD.
+
+Operating point at slow_cold
+  Once the controller's delay cells joined the top (kit sg13g2 cell netlists between the bridges), the wake and the load step at slow_cold stopped before their first time step: gmin stepping and source stepping both failed and the transient operating point gave "timestep too small" (signoff sim wake and load_step --corner slow_cold; in the wake, PD is high and the ladder's taps float). Both decks now set `rshunt=1e12`, 1 pS from every node to ground, a conductance far below any device's at these nodes. With it both operating points converged at slow_cold, and the load step at typical gave the same figures as without it (1.977 mV, 90.99 mV, 167.2 ns; signoff sim load_step --corner typical before, .ci/run after).

@@ -28,11 +28,11 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | function_typical (settled error after the load step, typical) | 1.977 mV, frozen at 1 mA over the whole 250 to 350 ns baseline and at 10 mA from 877 ns to the end | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
 | undershoot, typical | 90.99 mV below the 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
 | recovery, typical | 167.2 ns | 1000 ns | schematic, same run |
-| wake_up, typical | 231.9 ns, frozen from 529 ns to the end | 1000 ns | schematic, `signoff sim ... wake --corner typical`, and the same in `.ci/run` on a fresh clone of 0583054 |
-| wake_up, slow_cold / fast_hot | 627.7 / 362.6 ns, frozen at the end | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of 0583054 |
-| function_corners, slow_cold / fast_hot | no figure: not frozen over the baseline (signoff/pending) | 35 mV | schematic, `.ci/run` on a fresh clone of 0583054 |
+| wake_up, typical | 231.9 ns, frozen from 529 ns to the end | 1000 ns | schematic, `signoff sim ... wake --corner typical`, and the same in `.ci/run` on a fresh clone of 27da4b1 |
+| wake_up, slow_cold / fast_hot | 627.7 / 362.6 ns, frozen at the end | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of 27da4b1 |
+| function_corners, slow_cold / fast_hot | no figure: not frozen over the baseline (signoff/pending) | 35 mV | schematic, `.ci/run` on a fresh clone of 27da4b1 |
 | quiescent, typical | 108.9 uA, frozen from 279 ns to the end of the 700 ns run | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
-| power_down, typical | 0.0455 uA | 2 uA | schematic, `.ci/run` on a fresh clone of 0583054 |
+| power_down, typical | 0.0455 uA | 2 uA | schematic, `.ci/run` on a fresh clone of 27da4b1 |
 | power_down_hot (stretch), fast_hot | 3.52 uA | 20 uA | schematic, same run |
 | coarse_matching, 8 samples | at most 6.0 / 4.3 / 7.7 % at typical / slow_cold / fast_hot | 10 % | schematic, same run |
 | fine_range, 8 samples | 1.12 to 1.15 units over the three corners | 1.0 to 1.25 | schematic, same run |
@@ -99,7 +99,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (119.6 CPU-minutes and 18.0 minutes on 8 cores, on a fresh clone of 0583054). One load step takes 6.7 CPU-minutes at typical on its own (5.5 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (113.8 CPU-minutes and 17.4 minutes on 8 cores, on a fresh clone of 27da4b1). One load step takes 6.7 CPU-minutes at typical on its own (5.5 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
 
 ## Layout of the repository
 
