@@ -9,7 +9,7 @@ RTL_INCLUDES := rtl/alacrityrail_delays.sv
 VERILATOR_FLAGS := -Wno-fatal -Wno-MULTIDRIVEN -Wno-UNOPTFLAT -Wno-WIDTHEXPAND \
   -DALACRITYRAIL_COSIM -I../../rtl --top-module controller_cosim
 
-.PHONY: all tables cosim test loop-model load-step blocks logic-bench signoff clean
+.PHONY: all tables cosim test loop-model load-step blocks crossings logic-bench signoff clean
 
 all: cosim
 
@@ -54,6 +54,10 @@ CORNERS := typical slow_cold fast_hot
 blocks:
 	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  signoff sim signoff/alacrityrail.toml $$bench --corner $$corner || exit 1; done; done
+
+# block benches at the corner crossings outside the sign-off; report in doc/corner_crossings.txt
+crossings:
+	$(PYTHON) -m alacrity.crossings
 
 signoff: cosim
 	signoff run signoff/alacrityrail.toml

@@ -25,9 +25,12 @@ def corners():
     return {corner["name"]: corner for corner in data["corner"]}
 
 
-def header(corner_name, mismatch=False):
-    """Model and parameter lines for one corner, as signoff writes them."""
-    corner = corners()[corner_name]
+def header(corner_name, mismatch=False, corner=None):
+    """Model and parameter lines for one corner, as signoff writes them.
+
+    A corner that is not in the locked file (a crossing) is given as a dict with the same keys.
+    """
+    corner = corner or corners()[corner_name]
     process = corner["process"]
     suffix = "_mismatch" if mismatch else ""
     res = corner.get("res", "typ")
@@ -54,7 +57,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, corner_name="typical", includes=(), timeout=900, seed=None):
+def run(deck, folder, corner_name="typical", includes=(), timeout=900, seed=None, corner=None):
     """Run one deck in its own folder at one corner; return the log text.
 
     The deck is the body only: title, corner header and includes are added here.
@@ -64,7 +67,7 @@ def run(deck, folder, corner_name="typical", includes=(), timeout=900, seed=None
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    text = f"* {folder.name} at {corner_name}\n" + header(corner_name, mismatch=seed is not None)
+    text = f"* {folder.name} at {corner_name}\n" + header(corner_name, seed is not None, corner)
     if seed is not None:
         text += f".option seed={seed}\n"
     for path in includes:

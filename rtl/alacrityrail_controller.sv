@@ -35,7 +35,9 @@ module alacrityrail_controller (
   // The cosimulation runs the delay cells as transistors at each corner: each path leaves here,
   // passes the cells in the SPICE top and comes back. Order: launch right, launch left, Delay2, gap, strobe.
   output logic [4:0]  chain_in,
-  input  logic [4:0]  chain_out
+  input  logic [4:0]  chain_out,
+  // each unit's DONE after its code clock's delay cell, which sits on the DONE net in the top
+  input  logic [7:1]  done_clock_in
 `endif
 );
 
@@ -150,6 +152,20 @@ module alacrityrail_controller (
   delay_strobe u_strobe (.a(strobe_in), .y(strobe_out));
 `endif
 
+  // Code clocks: each unit's DONE through a delay cell, so that OUT, which settles before DONE,
+  // has passed the code logic before the unit's flops are clocked
+  logic [7:1] done_clock;
+`ifdef ALACRITYRAIL_COSIM
+  assign done_clock = done_clock_in;
+`else
+  genvar d;
+  generate
+    for (d = 1; d <= 7; d++) begin : g_done
+      delay_done u_done (.a(step_done[d]), .y(done_clock[d]));
+    end
+  endgenerate
+`endif
+
   // Launch: the alert's burst, a carry or a borrow through the same cells. Each launch rises
   // after its delay and falls with its cause, so a burst ends as soon as the arm drops.
   logic carry_now, borrow_now;
@@ -182,17 +198,19 @@ module alacrityrail_controller (
   assign ready_right = parity == delay2_out;
   assign ready_left = parity == gap_out;
 
-  // Strobe of the boundary unit's comparator; it falls with DONE or with the arm
+  // Strobe of the boundary unit's comparator. It falls with the delayed DONE, when the unit's
+  // flops take the decision, or with the arm; holding it until then keeps DONE high for longer
+  // than the delay cell, which would swallow a shorter pulse.
   logic [8:1] target;
   logic       strobe_request;
   assign target = want_right ? right_unit : (want_left ? left_unit : 8'd0);
-  assign strobe_request = ((want_right && ready_right) || (want_left && ready_left)) && !(|step_done);
+  assign strobe_request = ((want_right && ready_right) || (want_left && ready_left)) && !(|done_clock);
   assign strobe_in = strobe_request;
 
   logic [8:1] burst_strobe;
   assign burst_strobe = {8{strobe_out && strobe_request}} & target;
 
-  // Control units 1 to 7: act on their own DONE while they are the burst's boundary.
+  // Control units 1 to 7: act on their own delayed DONE while they are the burst's boundary.
   // A unit that is off reads its lower tap and is added below it; one that is on reads its
   // upper tap and is removed above it (OUT = 0). A disagreeing step halts its unit until the
   // next alert decision.
@@ -213,12 +231,12 @@ module alacrityrail_controller (
       assign adding = !code_bits[k];
       assign agree = adding ? (step_out[k] || force_right) : !(step_out[k] && !force_left);
 
-      always_ff @(posedge step_done[k] or posedge code_hold) begin
+      always_ff @(posedge done_clock[k] or posedge code_hold) begin
         if (code_hold) code_bits[k] <= code_load[k];
         else if (owner && agree) code_bits[k] <= adding;
       end
 
-      always_ff @(posedge step_done[k] or posedge pd) begin
+      always_ff @(posedge done_clock[k] or posedge pd) begin
         if (pd) halt_toggle[k] <= 1'b0;
         else if (owner && !agree) halt_toggle[k] <= !halt_toggle[k];
       end

@@ -30,6 +30,14 @@ module delay_delay2 (
   (* keep *) sg13g2_buf_1 u_drive (.A(wait_node), .X(y));
 endmodule
 
+// A unit's code clock: from its comparator's DONE, so that the data computed from OUT settles first
+module delay_done (
+  input  logic a,
+  output logic y
+);
+  (* keep *) sg13g2_dlygate4sd1_1 u_wait (.A(a), .X(y));
+endmodule
+
 // Gap between removals, about 6 ns: VOUT falls only 3 to 10 mV/ns after a removal
 module delay_gap (
   input  logic a,
@@ -54,12 +62,20 @@ module sg13g2_buf_1 (input A, output X);
 endmodule
 
 (* blackbox *)
+module sg13g2_dlygate4sd1_1 (input A, output X);
+endmodule
+
+(* blackbox *)
 module sg13g2_dlygate4sd3_1 (input A, output X);
 endmodule
 `else
 // Simulation stand-ins of the kit cells, at their typical delays (transistor netlists, 1.2 V, 25 C)
 module sg13g2_buf_1 (input A, output X);
   assign #53 X = A;
+endmodule
+
+module sg13g2_dlygate4sd1_1 (input A, output X);
+  assign #117 X = A;
 endmodule
 
 module sg13g2_dlygate4sd3_1 (input A, output X);

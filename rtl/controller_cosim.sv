@@ -3,14 +3,14 @@
 
 // ngspice's Verilator shim shifts an int, so no vector may be wider than 32 bits.
 module controller_cosim (
-  input  logic [8:0]  in_high,
+  input  logic [15:0] in_high,
   input  logic [31:0] in_low,
   output logic [9:0]  out_a,
   output logic [31:0] out_b,
   output logic [31:0] out_c
 );
 
-  logic [40:0] in_bits;
+  logic [47:0] in_bits;
   logic [73:0] out_bits;
   assign in_bits = {in_high, in_low};
   assign {out_a, out_b, out_c} = out_bits;
@@ -23,8 +23,9 @@ module controller_cosim (
   logic [5:0] test_fine;
   logic [4:0] test_select;
   logic [4:0] chain_out;
+  logic [7:1] done_clock_in;
   assign {pd, aclk, fclk, alert_dn_out, alert_up_out, fine_out, step_out, step_done,
-          test_en, test_coarse, test_fine, test_select, chain_out} = in_bits;
+          test_en, test_coarse, test_fine, test_select, chain_out, done_clock_in} = in_bits;
 
   logic [8:1]  coarse_on;
   logic [35:0] fine_on;

@@ -81,6 +81,15 @@ xgap14 GAP14 GAP13 VIN VSS sg13g2_dlygate4sd3_1
 xgap15 GAP15 GAP14 VIN VSS sg13g2_dlygate4sd3_1
 xgap16 GAP16 GAP15 VIN VSS sg13g2_dlygate4sd3_1
 xgap17 GAP_Y GAP16 VIN VSS sg13g2_dlygate4sd3_1
+* code clocks: each unit's DONE through an sg13g2_dlygate4sd1_1, about 120 ps, so that the code
+* logic's data from OUT (75 ps ahead of DONE at fast_hot) settles before its flops are clocked
+xdone1 DONE_CLOCK1 STEP_DONE1 VIN VSS sg13g2_dlygate4sd1_1
+xdone2 DONE_CLOCK2 STEP_DONE2 VIN VSS sg13g2_dlygate4sd1_1
+xdone3 DONE_CLOCK3 STEP_DONE3 VIN VSS sg13g2_dlygate4sd1_1
+xdone4 DONE_CLOCK4 STEP_DONE4 VIN VSS sg13g2_dlygate4sd1_1
+xdone5 DONE_CLOCK5 STEP_DONE5 VIN VSS sg13g2_dlygate4sd1_1
+xdone6 DONE_CLOCK6 STEP_DONE6 VIN VSS sg13g2_dlygate4sd1_1
+xdone7 DONE_CLOCK7 STEP_DONE7 VIN VSS sg13g2_dlygate4sd1_1
 * strobe driver, shared by the step comparators
 xstrobe_drive STROBE_Y STROBE_A VIN VSS sg13g2_buf_1
 cwire_launch_right LAUNCH_RIGHT_Y VSS 2f  $ wire estimate
@@ -88,6 +97,13 @@ cwire_launch_left LAUNCH_LEFT_Y VSS 2f  $ wire estimate
 cwire_delay2 DELAY2_Y VSS 2f  $ wire estimate
 cwire_gap GAP_Y VSS 2f  $ wire estimate
 cwire_strobe STROBE_Y VSS 2f  $ wire estimate
+cwire_done_clock1 DONE_CLOCK1 VSS 2f  $ wire estimate
+cwire_done_clock2 DONE_CLOCK2 VSS 2f  $ wire estimate
+cwire_done_clock3 DONE_CLOCK3 VSS 2f  $ wire estimate
+cwire_done_clock4 DONE_CLOCK4 VSS 2f  $ wire estimate
+cwire_done_clock5 DONE_CLOCK5 VSS 2f  $ wire estimate
+cwire_done_clock6 DONE_CLOCK6 VSS 2f  $ wire estimate
+cwire_done_clock7 DONE_CLOCK7 VSS 2f  $ wire estimate
 
 * controller: bridges and the cosimulated logic, highest bit first
 ato_logic [
@@ -96,12 +112,14 @@ ato_logic [
 + TEST_EN TEST_COARSE3 TEST_COARSE2 TEST_COARSE1 TEST_COARSE0 TEST_FINE5 TEST_FINE4 TEST_FINE3 TEST_FINE2 TEST_FINE1
 + TEST_FINE0 TEST_SELECT4 TEST_SELECT3 TEST_SELECT2 TEST_SELECT1 TEST_SELECT0
 + LAUNCH_RIGHT_Y LAUNCH_LEFT_Y DELAY2_Y GAP_Y STROBE_Y
++ DONE_CLOCK7 DONE_CLOCK6 DONE_CLOCK5 DONE_CLOCK4 DONE_CLOCK3 DONE_CLOCK2 DONE_CLOCK1
 + ] [
 + d_PD d_ACLK d_FCLK d_DN_OUT d_UP_OUT d_FINE_OUT d_STEP_OUT7 d_STEP_OUT6 d_STEP_OUT5 d_STEP_OUT4
 + d_STEP_OUT3 d_STEP_OUT2 d_STEP_OUT1 d_STEP_DONE7 d_STEP_DONE6 d_STEP_DONE5 d_STEP_DONE4 d_STEP_DONE3 d_STEP_DONE2 d_STEP_DONE1
 + d_TEST_EN d_TEST_COARSE3 d_TEST_COARSE2 d_TEST_COARSE1 d_TEST_COARSE0 d_TEST_FINE5 d_TEST_FINE4 d_TEST_FINE3 d_TEST_FINE2 d_TEST_FINE1
 + d_TEST_FINE0 d_TEST_SELECT4 d_TEST_SELECT3 d_TEST_SELECT2 d_TEST_SELECT1 d_TEST_SELECT0
 + d_LAUNCH_RIGHT_Y d_LAUNCH_LEFT_Y d_DELAY2_Y d_GAP_Y d_STROBE_Y
++ d_DONE_CLOCK7 d_DONE_CLOCK6 d_DONE_CLOCK5 d_DONE_CLOCK4 d_DONE_CLOCK3 d_DONE_CLOCK2 d_DONE_CLOCK1
 + ] alacrityrail_adc
 actrl [
 + d_PD d_ACLK d_FCLK d_DN_OUT d_UP_OUT d_FINE_OUT d_STEP_OUT7 d_STEP_OUT6 d_STEP_OUT5 d_STEP_OUT4
@@ -109,6 +127,7 @@ actrl [
 + d_TEST_EN d_TEST_COARSE3 d_TEST_COARSE2 d_TEST_COARSE1 d_TEST_COARSE0 d_TEST_FINE5 d_TEST_FINE4 d_TEST_FINE3 d_TEST_FINE2 d_TEST_FINE1
 + d_TEST_FINE0 d_TEST_SELECT4 d_TEST_SELECT3 d_TEST_SELECT2 d_TEST_SELECT1 d_TEST_SELECT0
 + d_LAUNCH_RIGHT_Y d_LAUNCH_LEFT_Y d_DELAY2_Y d_GAP_Y d_STROBE_Y
++ d_DONE_CLOCK7 d_DONE_CLOCK6 d_DONE_CLOCK5 d_DONE_CLOCK4 d_DONE_CLOCK3 d_DONE_CLOCK2 d_DONE_CLOCK1
 + ] [
 + d_COARSE_ON8 d_COARSE_ON7 d_COARSE_ON6 d_COARSE_ON5 d_COARSE_ON4 d_COARSE_ON3 d_COARSE_ON2 d_COARSE_ON1 d_FINE_ON35 d_FINE_ON34
 + d_FINE_ON33 d_FINE_ON32 d_FINE_ON31 d_FINE_ON30 d_FINE_ON29 d_FINE_ON28 d_FINE_ON27 d_FINE_ON26 d_FINE_ON25 d_FINE_ON24
