@@ -13,57 +13,58 @@ xpen top enb VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1
 xnen bot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * upper string
-* 13.33 uA at typical, 1.3 % under the lower string, so VREF's net current is about 1.9 uA at either VIN end;
+* 11.1 uA at typical, 1.3 % under the lower string; VREF's net current is 1.6 uA at either VIN end and
+* 2.0 uA at the corner crossings (bcs resistors at 1.14 V), which set the string's current;
 * the taps scale with VIN - VREF (+-15 % over 1.14 to 1.26 V); rppd w = 1 um throughout for matching
 * (0.01 um width sigma is 1 %); l from 70 ohm of ends + 257 ohm/um
-* 12 mV, 900 ohm
-xru1 FINE_UP VREF VSS rppd w=1u l=3.23u
-* 6 mV, 450 ohm
-xru2 V_UP FINE_UP VSS rppd w=1u l=1.48u
-* 42 mV, 3150 ohm
-xru3 STEP_HI1 V_UP VSS rppd w=1u l=11.99u
-* 10 mV, 751 ohm
-xru4 STEP_HI2 STEP_HI1 VSS rppd w=1u l=2.65u
-* 10 mV, 751 ohm
-xru5 STEP_HI3 STEP_HI2 VSS rppd w=1u l=2.65u
-* 10 mV, 751 ohm
-xru6 STEP_HI4 STEP_HI3 VSS rppd w=1u l=2.65u
-* 10 mV, 751 ohm
-xru7 STEP_HI5 STEP_HI4 VSS rppd w=1u l=2.65u
-* 10 mV, 751 ohm
-xru8 STEP_HI6 STEP_HI5 VSS rppd w=1u l=2.65u
-* 10 mV, 751 ohm
-xru9 STEP_HI7 STEP_HI6 VSS rppd w=1u l=2.65u
-* 80 mV, 6001 ohm
-xru10 EMG_UP STEP_HI7 VSS rppd w=1u l=23.09u
-* 194 mV to the enable, sets the upper current, 14553 ohm
-xru11 top EMG_UP VSS rppd w=1u l=56.39u
+* 12 mV, 1080 ohm
+xru1 FINE_UP VREF VSS rppd w=1u l=3.93u
+* 6 mV, 540 ohm
+xru2 V_UP FINE_UP VSS rppd w=1u l=1.83u
+* 42 mV, 3781 ohm
+xru3 STEP_HI1 V_UP VSS rppd w=1u l=14.44u
+* 10 mV, 900 ohm
+xru4 STEP_HI2 STEP_HI1 VSS rppd w=1u l=3.23u
+* 10 mV, 900 ohm
+xru5 STEP_HI3 STEP_HI2 VSS rppd w=1u l=3.23u
+* 10 mV, 900 ohm
+xru6 STEP_HI4 STEP_HI3 VSS rppd w=1u l=3.23u
+* 10 mV, 900 ohm
+xru7 STEP_HI5 STEP_HI4 VSS rppd w=1u l=3.23u
+* 10 mV, 900 ohm
+xru8 STEP_HI6 STEP_HI5 VSS rppd w=1u l=3.23u
+* 10 mV, 900 ohm
+xru9 STEP_HI7 STEP_HI6 VSS rppd w=1u l=3.23u
+* 80 mV, 7204 ohm
+xru10 EMG_UP STEP_HI7 VSS rppd w=1u l=27.76u
+* 194 mV to the enable, sets the upper current, 17474 ohm
+xru11 top EMG_UP VSS rppd w=1u l=67.72u
 
 * lower string
-* 13.50 uA at typical: taps are ratios of VREF; EMG_DN's Thevenin resistance (0.15 V / I) wants more
+* 11.25 uA at typical: taps are ratios of VREF; EMG_DN's Thevenin resistance (0.15 V / I) wants more
 * current, VREF's net current at the VIN ends (0.15 x I) less
-* 12 mV, 890 ohm
-xrd1 VREF FINE_DN VSS rppd w=1u l=3.19u
-* 6 mV, 445 ohm
-xrd2 FINE_DN V_DN VSS rppd w=1u l=1.46u
-* 32 mV, 2371 ohm
-xrd3 V_DN STEP_LO1 VSS rppd w=1u l=8.96u
-* 10 mV, 741 ohm
-xrd4 STEP_LO1 STEP_LO2 VSS rppd w=1u l=2.61u
-* 10 mV, 741 ohm
-xrd5 STEP_LO2 STEP_LO3 VSS rppd w=1u l=2.61u
-* 10 mV, 741 ohm
-xrd6 STEP_LO3 STEP_LO4 VSS rppd w=1u l=2.61u
-* 10 mV, 741 ohm
-xrd7 STEP_LO4 STEP_LO5 VSS rppd w=1u l=2.61u
-* 10 mV, 741 ohm
-xrd8 STEP_LO5 STEP_LO6 VSS rppd w=1u l=2.61u
-* 10 mV, 741 ohm
-xrd9 STEP_LO6 STEP_LO7 VSS rppd w=1u l=2.61u
-* 90 mV, 6666 ohm
-xrd10 STEP_LO7 EMG_DN VSS rppd w=1u l=25.68u
-* 598 mV to the enable, sets the lower current, 44325 ohm
-xrd11 EMG_DN bot VSS rppd w=1u l=172.31u
+* 12 mV, 1067 ohm
+xrd1 VREF FINE_DN VSS rppd w=1u l=3.88u
+* 6 mV, 535 ohm
+xrd2 FINE_DN V_DN VSS rppd w=1u l=1.81u
+* 32 mV, 2848 ohm
+xrd3 V_DN STEP_LO1 VSS rppd w=1u l=10.81u
+* 10 mV, 890 ohm
+xrd4 STEP_LO1 STEP_LO2 VSS rppd w=1u l=3.19u
+* 10 mV, 890 ohm
+xrd5 STEP_LO2 STEP_LO3 VSS rppd w=1u l=3.19u
+* 10 mV, 890 ohm
+xrd6 STEP_LO3 STEP_LO4 VSS rppd w=1u l=3.19u
+* 10 mV, 890 ohm
+xrd7 STEP_LO4 STEP_LO5 VSS rppd w=1u l=3.19u
+* 10 mV, 890 ohm
+xrd8 STEP_LO5 STEP_LO6 VSS rppd w=1u l=3.19u
+* 10 mV, 890 ohm
+xrd9 STEP_LO6 STEP_LO7 VSS rppd w=1u l=3.19u
+* 90 mV, 8004 ohm
+xrd10 STEP_LO7 EMG_DN VSS rppd w=1u l=30.87u
+* 598 mV to the enable, sets the lower current, 53225 ohm
+xrd11 EMG_DN bot VSS rppd w=1u l=206.83u
 
 * VREF decoupling
 * 20 pF in three tiles under the 75 um limit: holds the fine comparator's kick
@@ -134,7 +135,7 @@ xcs_step_lo6 STEP_LO6 VSS cap_cmim w=24.18u l=24.18u
 xcb_step_lo7 STEP_LO7 bot cap_cmim w=9.67u l=9.67u
 xcs_step_lo7 STEP_LO7 VSS cap_cmim w=24.0u l=24.0u
 * EMG_DN: -200 mV, 1.20 pF with its loads, 25.1 % on the bottom end
-* (1.2 pF against 11.6 kohm: a kick decays to 72 % of Q / 1 pF in 2 ns, at the 10 kohm, 1 pF design point to 82 %)
+* (1.2 pF against 13.9 kohm: a kick decays to 74 % of Q / 1 pF in 2 ns, at the 10 kohm, 1 pF design point to 82 %)
 xcb_emg_dn EMG_DN bot cap_cmim w=14.1u l=14.1u
 xcs_emg_dn EMG_DN VSS cap_cmim w=24.16u l=24.16u
 
