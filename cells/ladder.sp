@@ -135,7 +135,7 @@ xcs_step_lo6 STEP_LO6 VSS cap_cmim w=24.18u l=24.18u
 xcb_step_lo7 STEP_LO7 bot cap_cmim w=9.67u l=9.67u
 xcs_step_lo7 STEP_LO7 VSS cap_cmim w=24.0u l=24.0u
 * EMG_DN: -200 mV, 1.20 pF with its loads, 25.1 % on the bottom end
-* (1.2 pF against 13.9 kohm: a kick decays to 74 % of Q / 1 pF in 2 ns, at the 10 kohm, 1 pF design point to 82 %)
+* (1.2 pF against 13.3 kohm: a kick decays to 74 % of Q / 1 pF in 2 ns, at the 10 kohm, 1 pF design point to 82 %)
 xcb_emg_dn EMG_DN bot cap_cmim w=14.1u l=14.1u
 xcs_emg_dn EMG_DN VSS cap_cmim w=24.16u l=24.16u
 
