@@ -1,10 +1,16 @@
 """Block figures for the loop model, collected from a whole sign-off run.
 
-Reads the run's values.csv (decision times, offset sigmas, unit edge) and the ladder
-bench's logs (every tap and the VREF shift at each corner), and writes
-tables/block_figures.csv, which the loop model reads.
+Reads the run's values.csv (decision times, offset sigmas, unit edge), the ladder
+bench's logs (every tap and the VREF shift at each corner), the delay cells' logs (launch,
+strobe, Delay2 and the removal gap of the kit cells) and the step comparator's start-up logs,
+and writes tables/block_figures.csv, which the loop model reads.
 
     python3 -m alacrity.block_figures build/signoff/alacrityrail --source ".ci/run of ..."
+
+A `signoff sim` run of one bench at one corner updates that corner's figures of the bench in
+the present table:
+
+    python3 -m alacrity.block_figures --update --source "..." FOLDER_TYPICAL FOLDER_SLOW_COLD FOLDER_FAST_HOT
 """
 
 import argparse
@@ -53,6 +59,43 @@ def ladder_taps(folder, corner):
     return taps
 
 
+DELAYS = ("launch_ps", "launch_fall_ps", "strobe_ps", "gap_rise_ps", "gap_fall_ps")
+STARTUP_PS = (300, 400, 500, 600, 1000, 2000)
+
+
+def run_log(folder, bench, corner):
+    """name = value lines that a bench's run printed at a corner, or None without a run."""
+    path = folder / "spec" / bench / corner / "run.log"
+    if not path.exists():
+        return None
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M)}
+
+
+def delay_cells(folder, corner):
+    """The kit cells' delays in ps (delay_cells bench): launch and Delay2 rising and falling
+    (the same cells), the strobe buffer, the removal gap rising and falling."""
+    found = run_log(folder, "delay_cells", corner)
+    if found is None:
+        return {}
+    return {f"delay_{name}": found[name] for name in DELAYS}
+
+
+def step_start(folder, corner):
+    """The step comparator's start from EN in ps: the shortest EN-to-strobe time from which every
+    decision of the start-up bench is right."""
+    found = run_log(folder, "comparator_startup", corner)
+    if found is None:
+        return {}
+    start = None
+    for ps in reversed(STARTUP_PS):
+        if found[f"startup_ok_{ps}ps"] < 0.5:
+            break
+        start = ps
+    if start is None:
+        raise SystemExit(f"the step comparator is wrong 2 ns after EN at {corner} in {folder}")
+    return {"step_start_ps": float(start)}
+
+
 def collect(folder):
     values = sign_off_values(folder)
     table = {}
@@ -65,19 +108,66 @@ def collect(folder):
             entry[figure] = values[key]
         for name, value in ladder_taps(folder, corner).items():
             entry[name if name == "bleeder_ua" else f"{name}_mv"] = value
+        for part in (delay_cells(folder, corner), step_start(folder, corner)):
+            if not part:
+                raise SystemExit(f"no delay_cells or comparator_startup run at {corner} in {folder}")
+            entry.update(part)
         table[corner] = entry
     return table
 
 
+def read_table():
+    """The present table: its source lines and {corner: {figure: value}}."""
+    sources, table = [], {corner: {} for corner in CORNERS}
+    with open(OUT) as handle:
+        lines = handle.read().splitlines()
+    sources = [line[len("# source: "):] for line in lines if line.startswith("# source: ")]
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    header = rows[0]
+    for row in rows[1:]:
+        for corner in CORNERS:
+            table[corner][row[0]] = float(row[header.index(corner)])
+    return sources, table
+
+
+def update(folders):
+    """The present table with the figures of the benches run in folders, at the corners they ran."""
+    sources, table = read_table()
+    found = []
+    for folder in folders:
+        for corner in CORNERS:
+            for part in (delay_cells(folder, corner), step_start(folder, corner)):
+                table[corner].update(part)
+                found += [f"{name} at {corner}" for name in part]
+    if not found:
+        raise SystemExit(f"no delay_cells or comparator_startup run in {', '.join(map(str, folders))}")
+    return sources, table, found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", type=pathlib.Path, help="the sign-off run's folder, e.g. build/signoff/alacrityrail")
+    parser.add_argument("folder", type=pathlib.Path, nargs="+",
+                        help="the sign-off run's folder, e.g. build/signoff/alacrityrail; with --update, "
+                             "one or more signoff sim folders (each run empties its own, so copy them)")
     parser.add_argument("--source", required=True, help="which run made the folder, written into the table")
+    parser.add_argument("--update", action="store_true",
+                        help="update the present table from one bench's signoff sim run")
     args = parser.parse_args()
-    table = collect(args.folder)
+    sources = []
+    if args.update:
+        sources, table, found = update(args.folder)
+        for corner in CORNERS:
+            missing = [name for name in table["typical"] if name not in table[corner]]
+            if missing:
+                raise SystemExit(f"{', '.join(missing)} still missing at {corner}")
+        print(f"updated {len(found)} figures")
+    else:
+        table = collect(args.folder[0])
+    if args.source not in sources:
+        sources.append(args.source)
     names = list(table["typical"])
     lines = ["# generated by alacrity/block_figures.py; run it again after a sign-off run that changes a block",
-             f"# source: {args.source}",
+             *[f"# source: {source}" for source in sources],
              "# a figure that the sign-off prints at typical only is used at every corner",
              "figure," + ",".join(CORNERS)]
     lines += [name + "," + ",".join(f"{table[c][name]:.6g}" for c in CORNERS) for name in names]

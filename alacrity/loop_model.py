@@ -7,8 +7,12 @@ The output integrates the array current less the load and the bleeder on C_out:
 C is the coarse code (eight units of 32 fingers), F the applied fine code (36 fingers).
 Every comparator samples VOUT at its clock or strobe edge against its own tap plus its
 offset, and its decision acts one decision time later. Taps, decision times, offset
-sigmas, the unit's edge and the bleeder are each corner's block figures
+sigmas, the unit's edge, the bleeder, the kit delay cells of the launch, strobe, Delay2 and
+removal gap, and the step comparator's start from EN are each corner's block figures
 (tables/block_figures.csv); the finger's current against VOUT is the device table.
+The controller's clocking is the RTL's (rtl/alacrityrail_controller.sv): the fine decision
+is read one alert period after its sample, in tracking the sample is the second alert edge
+after CLK_FINE rises, and a wake from freeze samples two alert edges after the alert's.
 Between events VOUT is integrated in steps of at most DT.
 """
 
@@ -32,16 +36,15 @@ ALERT_PERIOD = 2e-9          # CLK_ALERT, 500 MHz
 FAST_PERIOD = 4e-9           # CLK_ALERT divided by two
 FINE_PERIOD = 40e-9          # CLK_FINE, 25 MHz
 STARTUP = 16 * ALERT_PERIOD  # alert start-up after PD falls
+FINE_PHASE = 1e-9 + 3e-9     # CLK_FINE rises at 1 ns (the benches); synchroniser, then the sample
+BRIDGE_IN = 10e-12           # analog to logic bridge
+BRIDGE_OUT = 30e-12          # d_cosim's 10 ps and half the output bridge's 40 ps edge
 
 
 @dataclasses.dataclass(frozen=True)
 class Law:
     """The control law's numbers (AlacrityRail architecture, "Control law")."""
 
-    launch: float = 60e-12        # alert latch to the first strobe's request, a kit and2
-    strobe: float = 60e-12        # request to the step comparator's clock
-    delay2: float = 500e-12       # adding: a unit's bit to the next strobe
-    removal_gap: float = 6e-9     # removing: VOUT falls only 3 to 10 mV/ns
     restart: int = 18             # fine code after a coarse move
     acquire_decisions: int = 24
     acquire_step: int = 8         # first integrator step, halving at each reversal
@@ -56,7 +59,10 @@ class Law:
     wake_step_max: int = 8
     wake_still: int = 16          # fast decisions with no new lower threshold before a wake carry
     wake_still_below: int = 16    # the same, below every lower threshold
-    fine_read: float = 2e-9       # the fine decision is read half a fast period after its clock edge
+    fine_read: float = 2e-9       # the fine decision is read one alert period after its sample
+    wake_sample: int = 2          # alert periods from the waking alert's sample to the fine comparator's
+    resettle: str = "reverse"      # which move sets the settling direction besides the first after a freeze:
+                                  # "carry" a carry or borrow (S9), "reverse" any move against it, "none"
     wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
     wake_grow: int = 4            # units added when VOUT stalls below every lower threshold
@@ -75,10 +81,15 @@ class Offsets:
     """Each comparator's input offset in volts, added to its threshold."""
 
     name: str = "none"
-    alert_dn: float = 0.0
+    alert_dn: float = 0.0         # window pairs
     alert_up: float = 0.0
-    step: float = 0.0
-    fine: float = 0.0
+    emg_dn: float = 0.0           # emergency pairs
+    emg_up: float = 0.0
+    step_lower: float = 0.0       # every step comparator's lower and upper pair
+    step_upper: float = 0.0
+    fine: float = 0.0             # fine comparator: VREF pair, pinned pairs
+    fine_low: float = 0.0
+    fine_high: float = 0.0
 
 
 def block_figures(corner):
@@ -91,14 +102,19 @@ def block_figures(corner):
 
 
 def offset_cases(figures):
-    """No offset, and every comparator at +-3 sigma with the alerts in the same and opposite signs."""
-    alert = 3e-3 * figures["sigma_alert_window_mv"]
-    step = 3e-3 * max(figures["sigma_step_lower_mv"], figures["sigma_step_upper_mv"])
-    fine = 3e-3 * figures["sigma_fine_mv"]
+    """No offset, and every comparator's pair at +-3 of its own sigma, the alerts in the same and
+    opposite signs (window and emergency pair of one comparator alike), the step and fine pairs
+    together in each sign."""
+    def s(name):
+        return 3e-3 * figures[f"sigma_{name}_mv"]
     cases = [Offsets()]
     for dn, up, name in ((1, 1, "alerts +"), (-1, -1, "alerts -"), (1, -1, "narrowed"), (-1, 1, "widened")):
         for sign in (1, -1):
-            cases.append(Offsets(f"{name}, fine {'+-'[sign < 0]}", dn * alert, up * alert, sign * step, sign * fine))
+            cases.append(Offsets(f"{name}, fine {'+-'[sign < 0]}",
+                                 dn * s("alert_window"), up * s("alert_window"),
+                                 dn * s("alert_emergency"), up * s("alert_emergency"),
+                                 sign * s("step_lower"), sign * s("step_upper"),
+                                 sign * s("fine"), sign * s("fine_low"), sign * s("fine_high")))
     return cases
 
 
@@ -135,6 +151,12 @@ class Regulator:
         # the controller reads the fine decision on the CLK_ALERT edge where the fine clock falls
         self.t_fine = max(1e-12 * f["fine_decision_ps"], law.fine_read)
         self.t_unit = 1e-12 * f["unit_edge_ps"]
+        # kit delay cells at the corner, with the bridges that the cosimulation passes
+        self.t_launch = BRIDGE_IN + BRIDGE_OUT + 1e-12 * f["delay_launch_ps"] + BRIDGE_IN
+        self.t_strobe = BRIDGE_OUT + 1e-12 * f["delay_strobe_ps"] + BRIDGE_IN + BRIDGE_OUT
+        self.t_delay2 = {1: 1e-12 * f["delay_launch_ps"], 0: 1e-12 * f["delay_launch_fall_ps"]}
+        self.t_gap = {1: 1e-12 * f["delay_gap_rise_ps"], 0: 1e-12 * f["delay_gap_fall_ps"]}
+        self.t_step_start = 1e-12 * f["step_start_ps"]
         self.lower = [1e-3 * f[f"step_lo{k}_mv"] for k in range(1, 8)]
         self.upper = [1e-3 * f[f"step_hi{k}_mv"] for k in range(1, 8)]
         self.time, self.vout = 0.0, VREF
@@ -146,7 +168,10 @@ class Regulator:
         self.coarse_trace = []
         self.arm_right = self.arm_left = False
         self.stepping = False
-        self.halted = False
+        self.halted = 0                 # direction of a halted burst, until the next alert decision
+        self.arm_since = {1: None, -1: None}
+        self.step_en = 0.0              # the step comparators' enable rose (None: off in freeze)
+        self.code_time = 0.0            # last change of the coarse code
         self.force = 0                  # direction of a forced boundary step still to come
         self.settle_dir, self.settle_net = 0, 0
         self.masked = False
@@ -168,6 +193,7 @@ class Regulator:
         self.duty_start = 0.0
         self.wake_level, self.wake_still = 0, 0
         self.wake_equal = 0
+        self.last_fine_edge = 0.0
         self.frozen_since = None
         self.frozen_spans = []
 
@@ -191,28 +217,43 @@ class Regulator:
             current = fingers * plant.i_finger(self.vout) - self.load(self.time) - plant.bleed
             self.vout += current * h / C_OUT
             self.time += h
-            self.record.append((self.time, self.vout, self.coarse, self.applied, self.mode == "frozen"))
+            self.record.append((self.time, self.vout, self.coarse, self.applied, self.mode == "frozen",
+                                self.settle_dir < 0 and self.mode != "frozen"))
 
     # R1 alert, R2 masks, R3 emergency side
     def thresholds(self):
         f, o = self.figures, self.offsets
         emergency_up = self.settle_dir > 0 and self.mode != "frozen"
         emergency_dn = self.settle_dir < 0 and self.mode != "frozen"
-        up = f["emg_up_mv"] if emergency_up else f["v_up_mv"]
-        dn = f["emg_dn_mv"] if emergency_dn else f["v_dn_mv"]
-        return self.vref + 1e-3 * dn + o.alert_dn, self.vref + 1e-3 * up + o.alert_up
+        up = 1e-3 * f["emg_up_mv"] + o.emg_up if emergency_up else 1e-3 * f["v_up_mv"] + o.alert_up
+        dn = 1e-3 * f["emg_dn_mv"] + o.emg_dn if emergency_dn else 1e-3 * f["v_dn_mv"] + o.alert_dn
+        return self.vref + dn, self.vref + up
 
     def alert_edge(self):
         self.at(self.time + ALERT_PERIOD, self.alert_edge)
         low, high = self.thresholds()
         self.at(self.time + self.t_alert, self.alert_decided, self.vout < low, self.vout > high)
+        # a halted unit is released on CLK_ALERT's falling edge, by which the decision is valid
+        self.at(self.time + ALERT_PERIOD / 2, self.release_halt)
+
+    def release_halt(self):
+        if self.halted:
+            self.halted = 0
+            self.launch()
 
     def alert_decided(self, below, above):
         if below or above:
             self.last_alert = self.time
+            if self.step_en is None:
+                # the step comparators are enabled straight from the alert's output in freeze
+                self.step_en = self.time + BRIDGE_IN + BRIDGE_OUT
         self.arm_right = below and not self.masked
         self.arm_left = above and not self.masked
-        self.halted = False
+        for direction, armed in ((1, self.arm_right), (-1, self.arm_left)):
+            if not armed:
+                self.arm_since[direction] = None
+            elif self.arm_since[direction] is None:
+                self.arm_since[direction] = self.time
         pinned_way = 1 if self.integ >= 36 else -1
         if self.pinned >= self.law.pinned_read and (self.arm_right if pinned_way > 0 else self.arm_left):
             # R5: a burst armed the pinned code's way forces its boundary step
@@ -222,13 +263,18 @@ class Regulator:
         self.launch()
 
     def launch(self):
-        """A burst or a forced step starts after the launch delay, one step at a time."""
-        if self.stepping or self.halted:
-            return
+        """A burst or a forced step starts after the launch cells, one step at a time; an arm that
+        stays high keeps its launch, so a halted burst restarts after the strobe alone."""
         direction = 1 if self.arm_right else (-1 if self.arm_left else self.force)
-        if direction:
-            self.stepping = True
-            self.at(self.time + self.law.launch + self.law.strobe, self.strobe, direction)
+        if self.stepping or not direction or self.halted == direction:
+            return
+        if self.arm_since[direction] is None:
+            self.arm_since[direction] = self.time   # a carry or borrow through the same launch
+        start = max(self.time, self.arm_since[direction] + self.t_launch) + self.t_strobe
+        if self.step_en is not None:
+            start = max(start, self.step_en + self.t_step_start)
+        self.stepping = True
+        self.at(start, self.strobe, direction)
 
     # R4 steps, R5 forced steps
     def strobe(self, direction):
@@ -236,42 +282,52 @@ class Regulator:
         unit = self.coarse + 1 if direction > 0 else self.coarse
         reverse = self.settle_dir == -direction and self.settle_net <= 0
         if unit < 1 or unit > 8 or (reverse and not forced):
-            self.stepping, self.halted = False, direction == (1 if self.arm_right else -1 if self.arm_left else 0)
+            self.stepping = False
+            self.halted = direction if direction == (1 if self.arm_right else -1 if self.arm_left else 0) else 0
             if forced:
                 self.force = 0
             return
         if unit == 8:
-            agrees, wait = True, self.law.delay2
+            agrees, wait = True, 0.0
         elif direction > 0:
-            agrees, wait = self.vout < self.vref + self.lower[unit - 1] + self.offsets.step, self.t_step
+            agrees, wait = self.vout < self.vref + self.lower[unit - 1] + self.offsets.step_lower, self.t_step
         else:
-            agrees, wait = self.vout > self.vref + self.upper[unit - 1] + self.offsets.step, self.t_step
-        self.at(self.time + wait, self.step_decided, direction, agrees or forced, forced)
+            agrees, wait = self.vout > self.vref + self.upper[unit - 1] + self.offsets.step_upper, self.t_step
+        # DONE (or unit 8's strobe) clocks the code through the input bridge
+        self.at(self.time + wait + BRIDGE_IN, self.step_decided, direction, agrees or forced, forced)
 
     def step_decided(self, direction, moves, forced):
         if forced:
             self.force = 0
         if not moves:
-            self.stepping, self.halted = False, True
+            self.stepping, self.halted = False, direction
             return
         self.coarse += direction
+        self.code_time = self.time
         self.coarse_trace.append((self.time, self.coarse))
-        self.at(self.time + self.t_unit / 2, self.unit_landed, direction)
-        gap = self.law.delay2 if direction > 0 else self.law.removal_gap
-        self.at(self.time + gap, self.next_step, direction)
+        self.at(self.time + BRIDGE_OUT + self.t_unit / 2, self.unit_landed, direction, forced)
+        # the code's parity through Delay2 (adding) or the gap (removing), rising to an odd code
+        cells = self.t_delay2 if direction > 0 else self.t_gap
+        self.at(self.time + BRIDGE_OUT + cells[self.coarse % 2] + BRIDGE_IN, self.next_step, direction)
 
     def next_step(self, direction):
         self.stepping = False
         armed = self.arm_right if direction > 0 else self.arm_left
-        if armed and not self.halted:
+        if armed and self.halted != direction:
             self.stepping = True
-            self.at(self.time + self.law.strobe, self.strobe, direction)
+            self.at(self.time + self.t_strobe, self.strobe, direction)
         else:
             self.launch()
 
-    def unit_landed(self, direction):
+    def unit_landed(self, direction, forced=False):
         """The unit's current flows: settling bookkeeping (R3) and the fine restart (R6)."""
-        if self.settle_dir == 0:
+        against = self.settle_dir == -direction
+        if self.mode != "wake" and ((forced and self.law.resettle == "carry")
+                                    or (against and self.law.resettle == "reverse")):
+            # a carry or borrow sets the settling direction: the side that would undo it reads
+            # its emergency threshold until the next freeze
+            self.settle_dir, self.settle_net = direction, 1
+        elif self.settle_dir == 0:
             self.settle_dir, self.settle_net = direction, 1
         else:
             self.settle_net += 1 if direction == self.settle_dir else -1
@@ -282,34 +338,54 @@ class Regulator:
             self.integ = self.applied = self.law.restart
             self.step, self.wake_equal, self.wake_still = 1, 0, 0
             return
-        self.start_acquisition(self.law.restart)
+        # the controller sees the move at the next alert edge and clocks the fine comparator at the one after
+        self.start_acquisition(self.law.restart, first=self.next_alert_edge(self.code_time) + ALERT_PERIOD)
         self.hold_dir = direction
 
     # R6 acquisition, R7 tracking, R8 duty and freeze, R9 pinned freeze
-    def start_acquisition(self, code, step=None):
+    def start_acquisition(self, code, step=None, first=None):
         self.integ = self.applied = code
         self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
         self.step = step or self.law.acquire_step
         self.pinned, self.read_pinned, self.reversals, self.pinned_inside = 0, False, 0, False
         self.fine_epoch += 1
-        self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
+        self.at(self.next_fast_edge() if first is None else first, self.fine_edge, self.fine_epoch)
 
     def next_fast_edge(self):
         return (np.floor(self.time / FAST_PERIOD + 1e-9) + 1) * FAST_PERIOD
+
+    @staticmethod
+    def next_alert_edge(time):
+        return (np.floor(time / ALERT_PERIOD + 1e-9) + 1) * ALERT_PERIOD
 
     def fine_period(self):
         fast = self.mode in ("acquire", "duty", "wake", "fast_track")
         return FAST_PERIOD if fast else FINE_PERIOD
 
+    def next_fine_edge(self):
+        """The fast clock's next edge, or in tracking the next sample after a CLK_FINE rise."""
+        if self.fine_period() == FAST_PERIOD:
+            return self.time + FAST_PERIOD
+        return (np.floor((self.time - FINE_PHASE) / FINE_PERIOD + 1e-9) + 1) * FINE_PERIOD + FINE_PHASE
+
     def fine_edge(self, epoch):
         if epoch != self.fine_epoch or self.mode == "frozen":
             return
-        self.at(self.time + self.fine_period(), self.fine_edge, epoch)
+        phase = (self.time - FINE_PHASE) % FINE_PERIOD
+        if self.fine_period() == FINE_PERIOD and 1e-12 < phase < FINE_PERIOD - 1e-12:
+            # tracking samples only after a CLK_FINE rise
+            self.at(self.next_fine_edge(), self.fine_edge, epoch)
+            return
+        self.last_fine_edge = self.time
+        self.at(self.next_fine_edge(), self.fine_edge, epoch)
         f, o = self.figures, self.offsets
         if self.read_pinned and self.pinned >= self.law.pinned_read:
-            threshold = f["fine_dn_mv"] if self.integ >= 36 else f["fine_up_mv"]
+            if self.integ >= 36:
+                threshold = 1e-3 * f["fine_dn_mv"] + o.fine_low
+            else:
+                threshold = 1e-3 * f["fine_up_mv"] + o.fine_high
             self.at(self.time + self.t_fine, self.pinned_decided, epoch,
-                    self.vout < self.vref + 1e-3 * threshold + o.fine, self.integ >= 36)
+                    self.vout < self.vref + threshold, self.integ >= 36)
         else:
             self.at(self.time + self.t_fine, self.fine_decided, epoch, self.vout < self.vref + o.fine)
         at_top = self.integ >= 36
@@ -411,6 +487,10 @@ class Regulator:
 
     def start_duty(self, low):
         """R8: the pair low and low + span, its duty counted from the first reversal."""
+        if self.fine_period() == FINE_PERIOD:
+            # from tracking the fast clock goes on one fast period after the last sample
+            self.fine_epoch += 1
+            self.at(self.last_fine_edge + FAST_PERIOD, self.fine_edge, self.fine_epoch)
         self.mode, self.duty_low = "duty", low
         self.duty_ones, self.count, self.duty_start = 0, 0, self.time
         self.same, self.counting, self.shifted = 0, False, 0
@@ -418,6 +498,7 @@ class Regulator:
     def freeze(self, low, eighths):
         """R8: eight slots of CLK_ALERT/2, `eighths` of them at low + 1, spread evenly."""
         self.mode = "frozen"
+        self.step_en = None
         self.pattern = [low + ((k + 1) * eighths // 8 - k * eighths // 8) for k in range(8)]
         self.slot = 0
         self.settle_dir, self.settle_net = 0, 0
@@ -443,15 +524,18 @@ class Regulator:
         if not room:
             return
         self.unfreeze()
+        # the controller leaves freeze at the next alert edge (FINE_EN rises), and clocks the fine
+        # comparator at the one after, its bias ready
+        first = np.floor(self.time / ALERT_PERIOD + 1e-9) * ALERT_PERIOD + self.law.wake_sample * ALERT_PERIOD
         if self.law.wake_step:
             # the freeze's wake acquires on the fast clock from the lower dither code
-            self.start_acquisition(low, self.law.wake_step)
+            self.start_acquisition(low, self.law.wake_step, first=first)
             return
         self.integ = self.applied = low
         self.mode = "fast_track" if self.coarse == 0 else "track"
         self.reversals, self.last, self.pinned, self.cycle = 0, 0, 0, []
         self.fine_epoch += 1
-        self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
+        self.at(first, self.fine_edge, self.fine_epoch)
 
     # R11, R12 power-down and wake
     def wake_decided(self, d):
@@ -461,7 +545,7 @@ class Regulator:
             self.start_acquisition(self.integ, self.step if law.wake_doubling else None)
             self.fine_decided(self.fine_epoch, False)
             return
-        level = sum(self.vout > self.vref + tap + self.offsets.step for tap in self.lower)
+        level = sum(self.vout > self.vref + tap + self.offsets.step_lower for tap in self.lower)
         level += self.vout > self.thresholds()[0]
         crossed = level > self.wake_level
         if crossed:
@@ -516,7 +600,10 @@ class Regulator:
         self.mode = "fast_track" if self.coarse == 0 else "track"
         self.reversals, self.last, self.pinned, self.cycle = 0, 0, 0, []
         self.fine_epoch += 1
-        self.at(self.next_fast_edge(), self.fine_edge, self.fine_epoch)
+        first = self.next_alert_edge(self.time) + ALERT_PERIOD
+        if self.mode == "track":
+            first = (np.floor((first - FINE_PHASE) / FINE_PERIOD - 1e-9) + 1) * FINE_PERIOD + FINE_PHASE
+        self.at(first, self.fine_edge, self.fine_epoch)
 
     def start_from_power_down(self):
         """PD falls at t = 0 with the output discharged (R11, R12)."""
@@ -570,10 +657,20 @@ def reversals(trace, start_code):
 
 
 def error_after_freeze(regulator, since=0.0):
-    """Largest |VOUT - VREF| while frozen, after since."""
+    """Largest |VOUT - VREF| from the first freeze after since to the end, whatever FROZEN does
+    (the static bench's figure)."""
     data = regulator.trace()
-    frozen = data[(data[:, 4] > 0) & (data[:, 0] >= since)]
-    return float(np.abs(frozen[:, 1] - VREF).max()) if len(frozen) else float("nan")
+    data = data[data[:, 0] >= since]
+    frozen = data[:, 4] > 0
+    # a freeze that begins after since; a freeze held from before since counts from since
+    begins = np.nonzero(frozen[1:] & ~frozen[:-1])[0] + 1
+    if begins.size:
+        first = begins[0]
+    elif frozen.all():
+        first = 0
+    else:
+        return float("nan")
+    return float(np.abs(data[first:, 1] - VREF).max())
 
 
 # cases of AlacrityRail architecture, "Loop model first"
@@ -588,14 +685,21 @@ def case_a(corner, offsets):
     reg.run(1.5e-6)
     data = reg.trace()
     after = data[data[:, 0] >= 300e-9]
-    undershoot = VREF - after[:, 1].min()
+    # as the load step bench measures it: from the mean of the 100 ns before the step
+    baseline = data[(data[:, 0] >= 200e-9) & (data[:, 0] < 300e-9), 1].mean()
+    undershoot = baseline - after[:, 1].min()
+    overshoot = after[:, 1].max() - VREF
     settled = data[data[:, 0] > 1.4e-6, 1].mean()
     outside = np.nonzero(np.abs(after[:, 1] - settled) > 15e-3)[0]
     recovery = after[outside[-1], 0] - 300e-9 if outside.size else 0.0
     moves = max(bursts(reg.coarse_trace, 300e-9) - 1, 0)
+    units = " ".join(f"{'+-'[c < p]}{1e9 * (t - 300e-9):.1f}" for (t, c), p in
+                     zip(reg.coarse_trace, [reg.coarse_trace[0][1] - 1] + [c for _, c in reg.coarse_trace]))
     ok = frozen_before and moves <= 2 and undershoot <= 0.130 and reg.frozen_at_end() and recovery <= 1e-6
-    return ok, (f"under {1e3 * undershoot:.0f} mV, moves after first {moves}, recovery {1e9 * recovery:.0f} ns, "
-                f"frozen before/after {frozen_before}/{reg.frozen_at_end()}, error {1e3 * abs(settled - VREF):.1f} mV")
+    return ok, (f"under {1e3 * undershoot:.1f} mV (baseline {1e3 * (baseline - VREF):+.1f}), over "
+                f"{1e3 * overshoot:+.1f} mV, moves after first {moves}, recovery {1e9 * recovery:.0f} ns, "
+                f"frozen before/after {frozen_before}/{reg.frozen_at_end()}, error {1e3 * abs(settled - VREF):.1f} mV, "
+                f"units at ns {units}")
 
 
 def first_freeze(data):
@@ -687,9 +791,10 @@ def case_static(corner, offsets, loads):
             reg.run(t0 + 1.2e-6)
             flips = reversals(reg.coarse_trace, code)
             error = error_after_freeze(reg, t0)
-            if not reg.frozen_at_end() or flips > 1:
-                misses.append(f"{1e3 * load:.1f} mA {start} (frozen {reg.frozen_at_end()}, reversals {flips})")
-            elif error == error:
+            if not reg.frozen_at_end() or flips > 1 or not error <= 0.035:
+                misses.append(f"{1e3 * load:.1f} mA {start} (frozen {reg.frozen_at_end()}, reversals {flips}, "
+                              f"error {1e3 * error:.1f} mV)")
+            if error == error:
                 worst = max(worst, error)
     return not misses, misses, worst
 
@@ -744,28 +849,85 @@ def boundary_crossings(regulator, code, loads):
     return moves
 
 
+def drift_triangle(base):
+    """5 mA by +-0.5 mA over 2 us: up, down through base, back."""
+    def load(t):
+        x = (t - 100e-9) / 2e-6
+        if x <= 0 or x >= 1:
+            return base
+        return base + 0.5e-3 * (4 * x if x < 0.25 else (2 - 4 * x if x < 0.75 else 4 * x - 4))
+    return load
+
+
+def drift_down(base):
+    """0.5 mA down over 2 us, towards V_UP, then held."""
+    return lambda t: base - 0.5e-3 * min(max((t - 100e-9) / 2e-6, 0.0), 1.0)
+
+
 def case_drift(corner, offsets):
-    """(e) after freeze the load drifts by +-0.5 mA over 2 us from 4.9, 5.0 and 5.1 mA: within 35 mV."""
+    """(e) after freeze the load drifts by +-0.5 mA over 2 us from 4.9, 5.0 and 5.1 mA, and from
+    10 mA down towards V_UP: within 35 mV from the first freeze (the start) to the end, whatever
+    FROZEN does, frozen at the end, no coarse move but for a coarse boundary crossed."""
     notes, ok = [], True
-    for base in (4.9e-3, 5.0e-3, 5.1e-3):
+    for base, load in [(b, drift_triangle(b)) for b in (4.9e-3, 5.0e-3, 5.1e-3)] + [(10e-3, drift_down(10e-3))]:
         reg = Regulator(corner, offsets=offsets)
         reg.start_frozen(*settle_state(reg, base))
         held = reg.coarse
-        def load(t, base=base):
-            x = (t - 100e-9) / 2e-6
-            if x <= 0 or x >= 1:
-                return base
-            return base + 0.5e-3 * (4 * x if x < 0.25 else (2 - 4 * x if x < 0.75 else 4 * x - 4))
         reg.load = load
-        reg.run(2.3e-6)
+        reg.run(2.5e-6)
         data = reg.trace()
-        worst = float(np.abs(data[data[:, 0] > 100e-9, 1] - VREF).max())
-        allowed = boundary_crossings(reg, held, [load(t) for t in np.arange(0.0, 2.3e-6, 10e-9)])
+        worst = float(np.abs(data[:, 1] - VREF).max())
+        allowed = boundary_crossings(reg, held, [load(t) for t in np.arange(0.0, 2.5e-6, 10e-9)])
         moves = bursts(reg.coarse_trace, 0.0)
-        good = worst <= 0.035 and moves <= allowed
+        good = worst <= 0.035 and moves <= allowed and reg.frozen_at_end()
         ok &= good
-        notes.append(f"{1e3 * base:.1f} mA worst {1e3 * worst:.1f} mV moves {moves}/{allowed}")
+        notes.append(f"{1e3 * base:.1f} mA{' down' if base > 6e-3 else ''} worst {1e3 * worst:.1f} mV "
+                     f"moves {moves}/{allowed}{'' if reg.frozen_at_end() else ' not frozen at end'}")
     return ok, "; ".join(notes)
+
+
+def case_return(corner, offsets):
+    """(d2) 1 mA from the 1 mA code released 60 and 80 mV low (a unit added, then borrowed back),
+    and with one unit too many: each freezes within 1 us with one move back, and after it VOUT
+    stays at least 3 sigma of the step offset inside the re-added unit's lower tap, or the lower
+    alert reads its emergency threshold (review of the second landing, S9)."""
+    notes, ok = [], True
+    f = block_figures(corner)
+    margin = 3e-3 * f["sigma_step_lower_mv"]
+    for start in ("60 mV low", "80 mV low", "one unit too many"):
+        reg = Regulator(corner, offsets=offsets, figures=f)
+        coarse, low, eighths = settle_state(reg, 1e-3)
+        fine = low + (eighths >= 4)
+        if start == "one unit too many":
+            reg.start_from_test(coarse + 1, fine, 1e-9)
+        else:
+            reg.start_from_test(coarse, fine, 1e-9, vout=VREF - 1e-3 * float(start.split()[0]))
+        reg.load = lambda t: 1e-3
+        reg.run(1.2e-6)
+        data = reg.trace()
+        begin = coarse + (start == "one unit too many")
+        codes = [c for _, c in reg.coarse_trace]
+        first = first_freeze(data)
+        # one move back: the code goes out once (the start's burst) and returns once, to stay
+        flips = reversals(reg.coarse_trace, begin)
+        back = [t for (t, c), p in zip(reg.coarse_trace, [begin] + codes) if c < p]
+        good = first <= 1e-6 and reg.frozen_at_end() and (not codes or codes[-1] == coarse) \
+            and flips <= (start != "one unit too many") and (start != "one unit too many" or codes == [coarse])
+        inside = "no move back"
+        if back:
+            after = data[data[:, 0] >= back[-1]]
+            tap = VREF + 1e-3 * f[f"step_lo{coarse + 1}_mv"]
+            window = after[after[:, 5] == 0]
+            if window.size:
+                least = float((window[:, 1] - tap).min())
+                inside = f"{1e3 * least:.1f} mV inside unit {coarse + 1}'s tap"
+                good &= least >= margin
+            else:
+                inside = "lower alert on its emergency threshold"
+        ok &= bool(good)
+        notes.append(f"{start} {'ok' if good else 'MISS'} codes {[begin] + codes} "
+                     f"first freeze {1e9 * first:.0f} ns, after the move back {inside}")
+    return ok, f"(3 sigma {1e3 * margin:.1f} mV) " + "; ".join(notes)
 
 
 def run_corner(job):
@@ -780,11 +942,12 @@ def run_corner(job):
             continue
         results = {"t": case_release(corner, offsets), "q": case_quiescent(corner, offsets), "a": case_a(corner, offsets), "a2": case_a2(corner, offsets),
                    "c": case_light(corner, offsets), "d": case_wake(corner, offsets),
+                   "d2": case_return(corner, offsets),
                    "e": case_drift(corner, offsets)}
         ok_hi, misses_hi, worst_hi = case_static(corner, offsets, [x for x in all_loads if x >= 5e-3])
         ok_lo, misses_lo, worst_lo = case_static(corner, offsets, [x for x in all_loads if x < 5e-3])
-        results["b 5-10"] = (ok_hi, f"{len(misses_hi)} misses {'; '.join(misses_hi[:3])} worst frozen error {1e3 * worst_hi:.1f} mV")
-        results["b 1-5"] = (ok_lo, f"{len(misses_lo)} misses {'; '.join(misses_lo[:3])} worst frozen error {1e3 * worst_lo:.1f} mV")
+        results["b 5-10"] = (ok_hi, f"{len(misses_hi)} misses {'; '.join(misses_hi[:3])} worst error from first freeze {1e3 * worst_hi:.1f} mV")
+        results["b 1-5"] = (ok_lo, f"{len(misses_lo)} misses {'; '.join(misses_lo[:3])} worst error from first freeze {1e3 * worst_lo:.1f} mV")
         for case, (ok, note) in results.items():
             binding = case not in ("a2", "b 1-5")
             verdict = "pass" if ok else ("MISS" if binding else "miss (listed)")
@@ -805,7 +968,7 @@ def main():
     law = dataclasses.replace(Law(), **{k: type(getattr(Law(), k))(eval(v)) for k, v in
                                         (item.split("=", 1) for item in args.law)})
     print(f"law: {law}")
-    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (e); "
+    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (d2), (e); "
           "(a2) and (b 1-5) are printed with their misses")
     with multiprocessing.Pool(min(args.jobs, len(corners))) as pool:
         for lines in pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners]):

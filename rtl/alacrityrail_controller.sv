@@ -113,7 +113,8 @@ module alacrityrail_controller (
   assign started = state != Startup;
   assign masked = state == Wake;
 
-  // Settling direction: set by the first move after a freeze, until the next freeze
+  // Settling direction: set by the first move after a freeze and by every move against it (a carry,
+  // a borrow or a burst past the emergency threshold), until the next freeze
   logic settle_right, settle_left;
   always_comb begin
     settle_right = 1'b0;
@@ -242,8 +243,7 @@ module alacrityrail_controller (
 
   // Fine loop, on CLK_ALERT
   logic [4:0] startup_count;
-  logic       fclk_sync, fclk_slow, fine_clock, fine_clock_fast, fine_clock_run, fine_warm;
-  logic [1:0] warm_count;
+  logic       fclk_sync, fclk_slow, fine_clock, fine_clock_fast, fine_clock_run, fine_warm, fine_ready;
   logic [5:0] integrator, dither_low, track_previous;
   logic [3:0] step_size;
   logic       step_same;
@@ -260,8 +260,13 @@ module alacrityrail_controller (
   logic       pinned_inside, duty_counting;
   logic [3:0] duty_same;
 
-  // The fine comparator is clocked two alert cycles after its enable rises (3 ns start-up)
-  assign fine_warm = warm_count == 2'd2;
+  // The fine comparator is clocked from the first CLK_ALERT edge at least half a period after its
+  // enable rises, 2 ns after it when the enable rises with the state (its bias is kept ready)
+  always_ff @(negedge aclk or posedge pd) begin
+    if (pd) fine_ready <= 1'b0;
+    else fine_ready <= fine_en;
+  end
+  assign fine_warm = fine_ready && fine_en;
 
   always_comb begin
     fine_clock_fast = 1'b1;
@@ -282,13 +287,14 @@ module alacrityrail_controller (
     end
   end
 
-  // Clock of the fine comparator: CLK_ALERT / 2, or CLK_FINE synchronised, from one register so
-  // that it has no runt pulse. Its decision is read on the CLK_ALERT edge where it falls.
+  // Clock of the fine comparator, from one register so that it has no runt pulse: CLK_ALERT / 2,
+  // or in tracking one CLK_ALERT period after each synchronised CLK_FINE rise. Its decision is
+  // read on the CLK_ALERT edge where it falls, one alert period after its sample.
   logic fine_clock_next, decide;
   always_comb begin
     if (!fine_clock_run || !fine_warm) fine_clock_next = 1'b0;
     else if (fine_clock_fast) fine_clock_next = !fine_clock;
-    else fine_clock_next = fclk_slow;
+    else fine_clock_next = fclk_sync && !fclk_slow;
   end
   assign decide = fine_clock && !fine_clock_next;
 
@@ -342,7 +348,6 @@ module alacrityrail_controller (
       fclk_sync <= 1'b0;
       fclk_slow <= 1'b0;
       fine_clock <= 1'b0;
-      warm_count <= 2'd0;
       integrator <= FineMid;
       step_size <= 4'd1;
       step_same <= 1'b0;
@@ -380,7 +385,6 @@ module alacrityrail_controller (
       fclk_sync <= fclk;
       fclk_slow <= fclk_sync;
       fine_clock <= fine_clock_next;
-      warm_count <= !fine_en ? 2'd0 : (fine_warm ? 2'd2 : warm_count + 2'd1);
       seen_bits <= code_bits;
       if (alert_now) alert_fired <= 1'b1;
       if (pinned_count == 4'd0) pinned_quiet <= 1'b1;
@@ -447,6 +451,11 @@ module alacrityrail_controller (
           if (!settle_known) begin
             settle_known <= 1'b1;
             settle_right_held <= count > settle_base;
+          end else if (settle_right_held != (count > seen_count)) begin
+            // a move against the settling direction sets it: the side that would undo the move
+            // reads its emergency threshold until the next freeze, and one unit may go back
+            settle_right_held <= count > seen_count;
+            settle_base <= seen_count;
           end
         end
       end else begin

@@ -169,6 +169,109 @@ module controller_bench;
     check("exactly one unit landed", moves == 1 && coarse_count == coarse_before + 1);
   endtask
 
+  // Tracking on CLK_FINE at coarse code 2: each sample's decision moves the code one alert period
+  // after that sample, not half a fine period later
+  localparam int StateTrack = 3;   // the controller's Track state
+  task automatic case_tracking_read;
+    int  samples, followed, earlier;
+    logic below;
+    $display("case tracking_read: coarse 2, fine 18, the load half a fine unit above the code");
+    preload(2, 18, Vref, 2 * CoarseUnit + 18.5 * FineUnit);
+    samples = 0;
+    followed = 0;
+    fork
+      begin
+        while (samples < 3) begin
+          @(posedge fine_clk);
+          if (dut.state == StateTrack && !dut.track_fast && !fine_sel_low && !fine_sel_high) begin
+            below = vout < Vref;
+            earlier = fine_count;
+            #3000;
+            samples++;
+            if (fine_count == earlier + (below ? 1 : -1)) followed++;
+            $display("  %0t ps: sample %s VREF, fine %0d to %0d 3 ns later", $time - 3000,
+                     below ? "below" : "above", earlier, fine_count);
+          end
+        end
+      end
+      #600000;
+    join_any
+    disable fork;
+    check("three tracking samples on CLK_FINE within 600 ns", samples == 3);
+    check("the code followed each sample's own decision within 3 ns", followed == samples && samples > 0);
+  endtask
+
+  // An alert while frozen: FINE_EN rises at the next alert edge, the fine comparator samples at the one
+  // after (2 ns later, its bias kept ready) and the code follows that decision at the next
+  task automatic case_wake_read;
+    time alert_sample, enable_rise, clock_rise, code_change;
+    int  earlier;
+    logic frozen_seen;
+    $display("case wake_read: frozen near 1 mA at coarse 0, then 0.4 mA more load");
+    preload(0, 12, Vref, 12.4 * FineUnit);
+    frozen_seen = 1'b0;
+    fork
+      wait (frozen);
+      #2000000;
+    join_any
+    disable fork;
+    frozen_seen = frozen;
+    check("frozen within 2 us", frozen_seen);
+    #20000;
+    load = load + 0.4e-3;
+    alert_sample = 0;
+    fork
+      begin
+        while (alert_sample == 0) begin
+          @(posedge aclk);
+          if (frozen && vout < Vref - (sel_emg_dn ? Emergency : Window)) alert_sample = $time;
+        end
+        @(posedge fine_en);
+        enable_rise = $time;
+        @(posedge fine_clk);
+        clock_rise = $time;
+        earlier = fine_count;
+        @(fine_count);
+        code_change = $time;
+      end
+      #1000000;
+    join_any
+    disable fork;
+    $display("  alert sample %0t ps; FINE_EN +%0d ps, fine clock +%0d ps, code %0d to %0d at +%0d ps",
+             alert_sample, enable_rise - alert_sample, clock_rise - alert_sample, earlier, fine_count,
+             code_change - alert_sample);
+    check("the fine comparator sampled two alert edges after the alert's sample",
+          alert_sample > 0 && clock_rise - alert_sample <= 4100);
+    check("FINE_EN rose at least 1.9 ns before that sample", clock_rise - enable_rise >= 1900);
+    check("the code followed that decision one alert period later",
+          code_change - clock_rise <= 2100 && fine_count > earlier);
+  endtask
+
+  // Released at the 1 mA code 60 mV low: unit 1 is added, then removed again; the move back sets the
+  // settling direction, so the lower alert reads its emergency threshold and unit 1 stays out
+  task automatic case_move_back;
+    int  back_moves;
+    logic emergency_after;
+    $display("case move_back: coarse 0, fine 13, VOUT 60 mV low, the load the code carries there");
+    preload(0, 13, Vref - 0.060, 13.0 * FineUnit * (1.0 + Conductance * 0.060));
+    fork
+      wait (moves >= 2);
+      #600000;
+    join_any
+    disable fork;
+    check("unit 1 was added and removed again", moves == 2 && coarse_count == 0);
+    @(posedge aclk);
+    #10;
+    emergency_after = sel_emg_dn && !sel_emg_up;
+    check("after the move back the lower alert reads its emergency threshold", emergency_after);
+    fork
+      wait (frozen);
+      #1000000;
+    join_any
+    disable fork;
+    check("frozen within 1 us of the move back, with no other move", frozen && moves == 2);
+  endtask
+
   initial begin
     pd = 1'b1;
     test_en = 1'b0;
@@ -187,6 +290,9 @@ module controller_bench;
     #10000;
 
     case_pinned_carry();
+    case_tracking_read();
+    case_wake_read();
+    case_move_back();
 
     $display("logic.failures = %0d", failures);
     if (failures != 0) $fatal(1, "controller bench failed");
