@@ -32,9 +32,14 @@ logic-bench:
 	iverilog -g2012 -Irtl -o build/logic/controller_bench.vvp benches/logic/controller_bench.sv rtl/alacrityrail_controller.sv
 	vvp -n build/logic/controller_bench.vvp
 
-# loop model cases (a) to (e) at the three corners, with and without offsets
+# loop model cases (t), (q), (a) to (e) and (d2) at the three corners, with and without offsets,
+# written to doc/loop_model_cases.txt (three processes)
+LOOP_MODEL_HEADER := \# generated: output of make loop-model (python3 -m alacrity.loop_model --jobs 3, 0.1 mA loads) on the block figures of tables/block_figures.csv; rerun it after a change of the law or the blocks
+
 loop-model:
-	$(PYTHON) -m alacrity.loop_model
+	{ echo "$(LOOP_MODEL_HEADER)"; $(PYTHON) -m alacrity.loop_model --jobs 3; } > doc/loop_model_cases.txt.new
+	mv doc/loop_model_cases.txt.new doc/loop_model_cases.txt
+	tail -n 20 doc/loop_model_cases.txt
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -49,7 +49,7 @@ class Law:
     acquire_decisions: int = 24
     acquire_step: int = 8         # first integrator step, halving at each reversal
     proportional: int = 4         # units, acquisition
-    hold_after_move: int = 4      # decisions in the move's direction ignored after a coarse move
+    hold_after_move: int = 3      # decisions in the move's direction ignored after a coarse move
     proportional_code0: int = 2   # units, tracking at coarse code 0
     freeze_reversals: int = 3
     duty_decisions: int = 16
@@ -85,8 +85,8 @@ class Offsets:
     alert_up: float = 0.0
     emg_dn: float = 0.0           # emergency pairs
     emg_up: float = 0.0
-    step_lower: float = 0.0       # every step comparator's lower and upper pair
-    step_upper: float = 0.0
+    step_lower: tuple = (0.0,) * 7  # each step comparator's lower and upper pair, units 1 to 7
+    step_upper: tuple = (0.0,) * 7
     fine: float = 0.0             # fine comparator: VREF pair, pinned pairs
     fine_low: float = 0.0
     fine_high: float = 0.0
@@ -101,10 +101,13 @@ def block_figures(corner):
         return {row[0]: float(row[column]) for row in rows}
 
 
+DRAWS = (1, 2)  # seeds of the drawn offset cases
+
+
 def offset_cases(figures):
-    """No offset, and every comparator's pair at +-3 of its own sigma, the alerts in the same and
+    """No offset; every comparator's pair at +-3 of its own sigma, the alerts in the same and
     opposite signs (window and emergency pair of one comparator alike), the step and fine pairs
-    together in each sign."""
+    together in each sign; and two draws, each pair its own offset from its own sigma."""
     def s(name):
         return 3e-3 * figures[f"sigma_{name}_mv"]
     cases = [Offsets()]
@@ -113,8 +116,16 @@ def offset_cases(figures):
             cases.append(Offsets(f"{name}, fine {'+-'[sign < 0]}",
                                  dn * s("alert_window"), up * s("alert_window"),
                                  dn * s("alert_emergency"), up * s("alert_emergency"),
-                                 sign * s("step_lower"), sign * s("step_upper"),
+                                 (sign * s("step_lower"),) * 7, (sign * s("step_upper"),) * 7,
                                  sign * s("fine"), sign * s("fine_low"), sign * s("fine_high")))
+    for seed in DRAWS:
+        draw = np.random.default_rng(seed).standard_normal(23) / 3
+        cases.append(Offsets(f"drawn, seed {seed}",
+                             draw[0] * s("alert_window"), draw[1] * s("alert_window"),
+                             draw[2] * s("alert_emergency"),
+                             draw[3] * s("alert_emergency"),
+                             tuple(draw[4:11] * s("step_lower")), tuple(draw[11:18] * s("step_upper")),
+                             draw[18] * s("fine"), draw[19] * s("fine_low"), draw[20] * s("fine_high")))
     return cases
 
 
@@ -290,9 +301,9 @@ class Regulator:
         if unit == 8:
             agrees, wait = True, 0.0
         elif direction > 0:
-            agrees, wait = self.vout < self.vref + self.lower[unit - 1] + self.offsets.step_lower, self.t_step
+            agrees, wait = self.vout < self.vref + self.lower[unit - 1] + self.offsets.step_lower[unit - 1], self.t_step
         else:
-            agrees, wait = self.vout > self.vref + self.upper[unit - 1] + self.offsets.step_upper, self.t_step
+            agrees, wait = self.vout > self.vref + self.upper[unit - 1] + self.offsets.step_upper[unit - 1], self.t_step
         # DONE (or unit 8's strobe) clocks the code through the input bridge
         self.at(self.time + wait + BRIDGE_IN, self.step_decided, direction, agrees or forced, forced)
 
@@ -545,7 +556,7 @@ class Regulator:
             self.start_acquisition(self.integ, self.step if law.wake_doubling else None)
             self.fine_decided(self.fine_epoch, False)
             return
-        level = sum(self.vout > self.vref + tap + self.offsets.step_lower for tap in self.lower)
+        level = sum(self.vout > self.vref + tap + offset for tap, offset in zip(self.lower, self.offsets.step_lower))
         level += self.vout > self.thresholds()[0]
         crossed = level > self.wake_level
         if crossed:
@@ -971,8 +982,14 @@ def main():
     print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (d2), (e); "
           "(a2) and (b 1-5) are printed with their misses")
     with multiprocessing.Pool(min(args.jobs, len(corners))) as pool:
-        for lines in pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners]):
-            print("\n".join(lines), flush=True)
+        results = pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners])
+    lines = [line for corner_lines in results for line in corner_lines]
+    print("\n".join(lines))
+    misses = [line for line in lines if " MISS " in line]
+    listed = [line for line in lines if "miss (listed)" in line]
+    print(f"binding misses: {len(misses)}; listed misses of (a2) and (b 1-5): {len(listed)}")
+    for line in misses:
+        print(f"MISS {line[:60].rstrip()}")
 
 
 if __name__ == "__main__":

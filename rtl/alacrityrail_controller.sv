@@ -64,7 +64,7 @@ module alacrityrail_controller (
   localparam int WakeSlow = 4;        // decisions with no threshold crossed before one unit more
   localparam int DutyShift = 8;       // equal decisions that move the dither pair before its first reversal
   localparam logic [5:0] DutySpan = 6'd2;  // the duty is counted between n and n + 2
-  localparam int HoldAfterMove = 4;   // decisions in a move's own direction ignored after it
+  localparam int HoldAfterMove = 3;   // decisions in a move's own direction ignored after it
   localparam logic [3:0] AcquireStep = 4'd8, WakeFromFreezeStep = 4'd2;
 
   // Test-mode codes, clamped
