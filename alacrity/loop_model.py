@@ -61,8 +61,9 @@ class Law:
     wake_still_below: int = 16    # the same, below every lower threshold
     fine_read: float = 2e-9       # the fine decision is read one alert period after its sample
     wake_sample: int = 2          # alert periods from the waking alert's sample to the fine comparator's
-    resettle: str = "reverse"      # which move sets the settling direction besides the first after a freeze:
-                                  # "carry" a carry or borrow (S9), "reverse" any move against it, "none"
+    resettle: str = "both"        # after a move against the settling direction (S9): "both" sides read their
+                                  # emergency thresholds; it sets the direction: "carry" a carry or borrow,
+                                  # "reverse" any such move; "none" (the plan)
     wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
     wake_grow: int = 4            # units added when VOUT stalls below every lower threshold
@@ -185,6 +186,7 @@ class Regulator:
         self.code_time = 0.0            # last change of the coarse code
         self.force = 0                  # direction of a forced boundary step still to come
         self.settle_dir, self.settle_net = 0, 0
+        self.reversed = False           # a move against the settling direction since the last freeze
         self.masked = False
         # fine loop
         self.mode = "track"
@@ -229,13 +231,13 @@ class Regulator:
             self.vout += current * h / C_OUT
             self.time += h
             self.record.append((self.time, self.vout, self.coarse, self.applied, self.mode == "frozen",
-                                self.settle_dir < 0 and self.mode != "frozen"))
+                                (self.settle_dir < 0 or self.reversed) and self.mode != "frozen"))
 
     # R1 alert, R2 masks, R3 emergency side
     def thresholds(self):
         f, o = self.figures, self.offsets
-        emergency_up = self.settle_dir > 0 and self.mode != "frozen"
-        emergency_dn = self.settle_dir < 0 and self.mode != "frozen"
+        emergency_up = (self.settle_dir > 0 or self.reversed) and self.mode != "frozen"
+        emergency_dn = (self.settle_dir < 0 or self.reversed) and self.mode != "frozen"
         up = 1e-3 * f["emg_up_mv"] + o.emg_up if emergency_up else 1e-3 * f["v_up_mv"] + o.alert_up
         dn = 1e-3 * f["emg_dn_mv"] + o.emg_dn if emergency_dn else 1e-3 * f["v_dn_mv"] + o.alert_dn
         return self.vref + dn, self.vref + up
@@ -333,6 +335,9 @@ class Regulator:
     def unit_landed(self, direction, forced=False):
         """The unit's current flows: settling bookkeeping (R3) and the fine restart (R6)."""
         against = self.settle_dir == -direction
+        if self.mode != "wake" and against and self.law.resettle == "both":
+            # a move against the settling direction: both sides read their emergency thresholds
+            self.reversed = True
         if self.mode != "wake" and ((forced and self.law.resettle == "carry")
                                     or (against and self.law.resettle == "reverse")):
             # a carry or borrow sets the settling direction: the side that would undo it reads
@@ -513,6 +518,7 @@ class Regulator:
         self.pattern = [low + ((k + 1) * eighths // 8 - k * eighths // 8) for k in range(8)]
         self.slot = 0
         self.settle_dir, self.settle_net = 0, 0
+        self.reversed = False
         self.frozen_since = self.time
         self.fine_epoch += 1
         self.at(self.next_fast_edge(), self.dither, self.fine_epoch)

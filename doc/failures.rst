@@ -120,13 +120,13 @@ Closed-loop run cost
 Loop model of the revised law
   The loop model was rewritten as an event model of the plan's law (README, "Control law", R1 to R12), with each corner's taps, decision times, offset sigmas, unit edge and bleeder from a whole sign-off run (tables/block_figures.csv, written by alacrity/block_figures.py), and the cases of AlacrityRail architecture, "Loop model first", at +-3 sigma in eight sign combinations and without offsets. Each change below was run on (a), (c), (d) and (e) at the three corners without offsets, and then on every case with 1 mA steps of (b) (`python3 -m alacrity.loop_model --quick`). (1) The plan's wake, with its step doubling up to 8, reached VREF with the fine code at 36, 2.3 mA into 200 pF at typical: VOUT overshot to +128 mV at no load, where only the 10 uA bleeder brings it back, and at 1 mA the coarse code then rang between 0 and 1 to the end of the run at every corner. Restarting at 18 on the first decision above VREF cut the overshoot at 1 mA but not at no load. The kept wake limits the slope with the lower thresholds (R12). (2) Tracking at 25 MHz at coarse code 0 let VOUT fall 23 mV a period at fast_hot (one unit is 116 uA there), past unit 1's lower tap, and the code rang between 0 and 1; tracking at code 0 now runs on the fast clock with the 1-unit proportional term (R7). (3) The dither's duty taken from the pair of the last two codes saturated whenever the tracking cycle spanned more than one unit, and the loop sat in the duty count with VOUT drifting 68 mV; the pair now moves after 8 equal decisions before its first reversal, goes back to tracking past a rail, and only alerts after that first reversal keep it from freezing (R8). (4) An acquisition step of 2 took 14 units off in about 50 ns after a carry or borrow (its restart leaves 14 units of residual), and VOUT went 47 to 68 mV past VREF in case (e); a first step of 8 gave 39 mV, but its first decision after an adding move still saw VOUT below VREF and added 8 + 4 units, which rang at fast_hot between 5 and 7 mA. Ignoring, for four decisions after a move, the decisions in the move's own direction (R6) took case (e) to within 33 mV. (5) With the alert waking a frozen loop into tracking at step 1 on 25 MHz, a 1 mA step at fast_hot let VOUT reach the next unit's lower tap, the burst added a unit that the load did not need, and the code rang between two coarse codes (case (b) from 5 to 7 mA at fast_hot, up to 17 loads a combination). The wake now acquires on the fast clock from a first step of 4 (R10): step 2 left seven misses of (a), step 4 two. (6) A borrow during the 50 ns ramp of case (a), launched by the pinned threshold while VOUT was still high from the previous unit, removed a unit that the load needed 20 ns later; a carry or borrow against the move being settled now waits four pinned decisions (R5). (7) A code pinned at 0 with VOUT between the fine threshold and a window narrowed by the alert offsets never froze, since the alert fired and its burst's comparator disagreed; R5's forced boundary step for a burst armed the pinned way, which the first cut had left out, now borrows the unit, and a pinned freeze waits for the pinned pair to see VOUT inside its threshold (R9). (8) The controller reads each fine decision 2 ns after the comparator's clock edge (the falling edge of the fine clock, one CLK_ALERT edge later), where the model had used the comparator's own 0.72 to 0.86 ns. With that latency in the model, 47 binding cases missed: at coarse code 0 the fine loop's limit cycle grew to +-20 mV, as the first closed-loop transistor run had shown, so the dither's count started on a swing, froze on the wrong pair and drifted to the window; and waking a frozen loop into acquisition from a first step of 4 rang 40 to 47 mV in case (e) at fast_hot. A 2-unit proportional term at code 0 (1 and 3 tried, 21 / 29 misses against 47 and 21 for 2) and a first step of 2 after a freeze (4 and 1 tried) left 9; the model then also read the pinned pair once after the code had left the rail, which launched a borrow that no pinned code asked for (the controller only launches an armed carry or borrow), and fixing that left the misses below. With the 2 ns read every binding case passes at every corner in every offset combination except (a) in 2 of 9 combinations at typical and 4 of 9 at fast_hot: the 50 ns ramp is met by single-unit bursts, each halting at the next graded tap as the fine restart lifts VOUT, and the last one is borrowed back, three moves after the first against two (undershoot at most 99 mV, recovery at most 132 ns, frozen after). This does not rest on the step comparator's offset: with its sigma at 3 mV the same cases give three moves. (a2) and (b) below 5 mA miss at a few loads in some combinations and are printed as listed misses (doc/loop_model_cases.txt, written by `make loop-model`). (9) The controller's load step at typical (below, run 3) froze on a pair one unit above the load, and the model had no case that started as the bench does. Case (t) now starts from the corner's 1 mA code forced until 20 ns and released into 0.9, 1.0 and 1.1 mA (R13), and needs the freeze to hold over the bench's 250 to 350 ns baseline with no coarse move; case (q) releases codes 0 into no load and needs it over the quiescent bench's 500 to 700 ns. With the law of (8), (t) missed in 3 / 6 / 4 of 27 loads and combinations at typical / slow_cold / fast_hot (released from code 13 at every corner, 3 / 9 / 15), and (q) in 5 / 7 / 5 of 9 combinations. The model showed the same sequence as the transistors at 1.0 mA, typical: the tracking swing left VOUT 6 to 9 mV below VREF at the duty's start, code 13 sits 0.2 to 0.3 unit above the load and lifts VOUT by only about 0.1 mV/ns, so eight equal decisions moved the pair from 11 to 12 and on to 13, the count began when VOUT crossed VREF and saw code 13 in all 16 decisions, and the freeze on 13 started 11 mV high and drifted to the window. Undoing a move when the count began all one way (3 and 4 decisions tried: 2 / 11 / 20 misses on the code-13 start), 12 and 16 equal decisions to move (2 to 3 / 9 to 10 / 20), the pair from the middle of the last swing (3 / 8 / 15), a proportional term of 1, 3 or 4 at code 0 (up to 27 misses) and a release into acquisition from first steps of 1 to 8 (15 to 25) did not mend it. Counting the duty between n and n + 2 did (R8): a load inside the wider pair is at least a unit from the code that brings VOUT back, so the swing's offset is gone within a few decisions, a move after eight equal decisions leaves a load near the pair's edge still inside it, and the count of n + 2 among 16 decisions is the load in eighths above n, the same resolution as before. Case (t) then passes in every combination at every corner, the binding misses are the same six of (a), and the listed misses of (a2) and (b) below 5 mA fell from 35 to 22 with none added. At no load the pinned freeze at fine 0 of coarse code 0 held no current, and the 10 uA bleeder (0.09 to 0.16 unit) drained VOUT from at most 12 mV above VREF to V_DN within 600 ns, so (q) failed; counting the duty of 0 and 2 there instead, with no move below 0 (R9), froze on 0 and 1 at one or two eighths and passes (q) in every combination, and the no-load error of (c) fell from 11.6 to 25.5 mV to 1.5 to 22.0 mV.
   (10) The model then took what the transistors run (review of the second landing, S7): the launch, strobe, Delay2 and removal gap from the kit cells' delays at each corner (the delay_cells bench: launch and Delay2 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling, strobe 51 / 67 / 41 ps, gap 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns at typical / slow_cold / fast_hot, against the 60 ps, 60 ps, 0.5 ns and 6 ns that it had used), the bridges of the cosimulation, the step comparators' 0.4 ns start from EN, a halted step released on CLK_ALERT's falling edge, each pair's offset at 3 of its own sigma (step lower and upper, window, emergency, the fine comparator's VREF and pinned pairs) and two seeded draws of every pair from its own sigma, and the controller's clock edges (a move seen at the next alert edge and sampled at the one after; tracking sampled at the second alert edge after each CLK_FINE rise; a wake from freeze sampled two alert edges after the alert's). Cases (b) and (e) now fail above 35 mV from the first freeze to the end, and (e) has a drift from 10 mA down by 0.5 mA towards V_UP. A first cut of (b) counted from the freeze held from before the load step, so the step's own transient counted (up to 58 mV); it now counts from the first freeze after the step. With the law of (9), (a) missed at typical in 3 of 9 combinations: three moves after the first burst, since the third burst, about 44 ns into the ramp, found VOUT below unit 4's tap too and added two units 1.1 ns apart (with the real Delay2 the second strobe comes before VOUT has risen past the next tap), and one was borrowed back. The fine code after each adding move had held at 18 for four fast decisions (16 ns) while the ramp added 2.9 mA; holding three (R6) passes (a) everywhere (two also passed; a first acquisition step of 4 or a proportional term of 6 each left one miss), and no other case changed.
-  (11) Case (d2) (review of the second landing, S9): released at the 1 mA code 60 and 80 mV low, and with one unit too many. With the plan's settling rule (set only by the first move after a freeze) 18 of 33 corner and offset combinations missed: after the added unit came back out, the lower alert stayed on its window, VOUT fell to 3.0 mV above unit 1's lower tap at slow_cold, and in some combinations the code locked into 0, 1, 0, 1 with no freeze, as the transistors did at slow_cold. A carry or borrow setting the settling direction, the review's example, left 10 misses: the unit mostly came back out through the upper alert past its emergency tap (VOUT 200 to 250 mV high after the added unit), not a borrow, so the rule did not act. Any move against the settling direction setting it, with a net count of one (R3), passes all 33, with VOUT at least 34.8 mV above unit 1's tap after the move back wherever the lower alert is on its window. At 80 mV low, and at 60 mV low with the step offsets at +3 sigma, the first burst adds two units (unit 2's strobe comes 1.1 ns after unit 1's, with VOUT still below unit 2's -60 mV tap) and both come back; the case counts one move out and one back.
+  (11) Case (d2) (review of the second landing, S9): released at the 1 mA code 60 and 80 mV low, and with one unit too many. With the plan's settling rule (set only by the first move after a freeze, the other side on its emergency tap) 18 of 33 corner and offset combinations missed: after the added unit came back out, the lower alert was on its window, VOUT fell to 3.0 mV above unit 1's lower tap at slow_cold, and in some combinations the code locked into 0, 1, 0, 1 with no freeze, as the transistors did at slow_cold. A carry or borrow setting the settling direction, the review's example, left 10 misses: the unit mostly came back out through the upper alert past its emergency tap (VOUT 200 to 250 mV high after the added unit), not through a borrow, so the rule did not act. Any move against the settling direction setting it, with a net count of one, passed all 33, but (b) below 5 mA then rang at slow_cold, 2.7 to 3.0 mA from above, in four combinations (20 to 25 coarse reversals, VOUT +-250 mV): a carry after two borrows put the lower alert back on its window, and the same burst added two more units below their taps. Both sides of the alert on their emergency taps after a move against the settling direction, with the net count as before (R3), passes all 33 and the whole model (the listed misses fell from 7 to 2). At 80 mV low, and at 60 mV low with the step offsets at +3 sigma, the first burst adds two units (unit 2's strobe comes 1.1 ns after unit 1's, with VOUT still below unit 2's -60 mV tap) and both come back; the case counts one move out and one back.
 
 Controller of the revised law
   The controller (rtl/alacrityrail_controller.sv) now runs the README's rules. Its asynchronous delays are named kit cells (rtl/alacrityrail_delays.sv: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, the removal gap 17 sg13g2_dlygate4sd3_1, the strobe an sg13g2_buf_1), which Yosys keeps (4 buf_1, 20 dlygate4sd3_1); in the cosimulation each path leaves the controller through a bridge and passes the same cells' transistor netlists in the top. Cells alone, 40 ps input edge, 2 fF load: launch and Delay2 398 / 455 / 372 ps rising, gap 5.80 / 6.46 / 5.55 ns, strobe 51 / 67 / 41 ps at typical / slow_cold / fast_hot, with about 40 ps of bridges on top (a deck outside the sign-off). Three faults were met on the way. With no `#` delay left in the cosimulated logic, Verilator's --timing made vlnggen link a timing library that Verilator had not built, and the build failed; the cosim build runs without --timing. read_slang refused the code flops with both PD and TEST_EN as asynchronous controls; they share one load, the forced code gated by PD. In the first closed-loop run the one-unit loop on the fast clock at coarse code 0, with no proportional term, grew to +-8 to 10 mV, its dither count started on a swing and froze 4 units low, and unit 1 was added and borrowed every 98 ns; a proportional term at code 0 on the fast clock too (now 2 units, "Loop model of the revised law") fixed it.
   The load step at typical (signoff sim load_step) was run three times with the revised law. (1) The first cut (an alert waking a frozen loop into tracking at step 1, 1-unit term at code 0): no coarse move at 1 mA, frozen only from 123 to 145 ns, at code 12 and full duty against a load of about 12.3 units; after the step three adds, undershoot 82.6 mV, frozen at 10 mA from 709 ns, 1.38 mV over the last 200 ns; 419 CPU-seconds. (2) With the model's rules (first step 8, four held decisions after a move, a frozen loop woken into acquisition from a first step of 4): frozen from 199 to 343 ns. (3) With a 2-unit term at code 0 and a first step of 2 after a freeze: frozen from 203 to 345 ns; VOUT drifted from +8.8 mV at the freeze to the +18 mV window, which woke the loop 5 ns before the end of the bench's 250 to 350 ns baseline, so the post gives no figure; after the step four units in two bursts, VOUT down to 713.2 mV (102 mV below the drifted baseline, 87 mV below VREF), frozen at 10 mA from 757 ns to the end within 0.44 mV. A trace of the dither count in run (2) showed the cause: the pair walked up from 11 to 13 on runs of eight equal decisions while VOUT was still recovering from the tracking swing, the count then started on VOUT crossing VREF, and every one of its 16 decisions saw code 13 above the load, so the loop froze on 13 with no dither. In the model a pair that moves and counts again after a count all one way gave the same binding results and nine more listed misses, and was not tried on transistors. The wake at typical with run (3)'s controller met its row, 231.8 ns; the quiescent run froze at code 0 from 95 to 581 ns at 82 to 96 uA of supply, and VOUT, drained by the bleeder at 0.05 mV/ns, reached V_DN and woke the loop inside the bench's 500 to 700 ns window, so it gives no figure. (4) With the duty counted between n and n + 2 and the no-load rule of "Loop model of the revised law" (9), the load step at typical froze at 1 mA from 163 ns and held to 359 ns, VOUT 2 to 5 mV below VREF, and met function_typical at 1.977 mV over the last 200 ns, frozen at 10 mA from 877 ns to the end (signoff sim load_step --corner typical, schematic, 399 CPU-seconds); undershoot 90.99 mV below the baseline, recovery 167.2 ns, three coarse moves after the first burst. The quiescent run froze on 0 and 1 from 279 ns to the end of its 700 ns with VOUT within 798.8 to 800.4 mV and met its row at 108.9 uA (226 CPU-seconds); the wake met its row at 231.9 ns and froze from 529 ns (398 CPU-seconds).
   The transistors and the model disagree by more than 15 mV on the undershoot. The model's case (a) at typical without offsets falls to 74 mV below VREF, adding units 1, 2 and 3 one a burst at 11, 27 and 41 ns into the ramp; the transistor run falls to 705 mV, 95 mV below VREF (91 mV below its baseline). The ramp drops VOUT quadratically, by 0.45 mV times the square of the nanoseconds into it on 200 pF, so a few nanoseconds of latency between the alert's threshold and the first unit decide how deep VOUT is when the first step comparator reads it. On transistors the first unit rose 7.4 ns after VOUT crossed V_DN (FROZEN fell at 359.3 ns), where the model has 4.7 ns; the run saves no node that breaks this down into the alert's sampling on its 2 ns clock, its decision, the launch and the step comparators' start from off in freeze. VOUT was then 80 mV down, below the lower taps of units 1 to 3, so one burst added three units in 2.2 ns against a load still at 3.3 mA. VOUT overshot to 921 mV, and when the ramp reached 10 mA the three units and the fine code were short: the deepest point is this second dip at 409 ns, followed by a burst of two units and two borrows. The model has no step comparator start from freeze and no bridge delays; the model of the loop's errors, not built yet (listed as loop_error_model and model_agreement), is to take these delays from block runs.
-  The controller was brought to the model's clocking and to R3 of the revised law (review of the second landing, S3, S5, S9), each change with a case of the controller bench (make logic-bench) that was run once against the previous controller and failed there. (1) In tracking the fine comparator's clock followed the synchronised CLK_FINE, high for 20 ns, and the decision was read where it fell, 20 ns after its sample; it is now one alert period long from the second CLK_ALERT edge after each CLK_FINE rise, and read 2 ns after its sample. Case tracking_read: on the previous controller the code had not moved 3 ns after each of three tracking samples; now it follows each sample's own decision. (2) An alert while frozen reached the fine comparator's first sample 8 ns after the alert's sample and the code 10 ns after it (state change, two warm-up cycles, a clock edge, the read; case wake_read on the previous controller). The warm-up count is replaced by one flop on CLK_ALERT's falling edge that lets the clock start once FINE_EN has been high since that edge: FINE_EN rises 2 ns after the alert's sample, the comparator samples at 4 ns and the code follows at 6 ns. (3) After unit 1 had been added and came back out, SEL_EMG_DN stayed low on the previous controller (case move_back); a move against the settling direction now sets it. The three cases pass with the pinned-carry case (logic.failures = 0), and `make cosim` builds.
+  The controller was brought to the model's clocking and to R3 of the revised law (review of the second landing, S3, S5, S9), each change with a case of the controller bench (make logic-bench) that was run once against the previous controller and failed there. (1) In tracking the fine comparator's clock followed the synchronised CLK_FINE, high for 20 ns, and the decision was read where it fell, 20 ns after its sample; it is now one alert period long from the second CLK_ALERT edge after each CLK_FINE rise, and read 2 ns after its sample. Case tracking_read: on the previous controller the code had not moved 3 ns after each of three tracking samples; now it follows each sample's own decision. (2) An alert while frozen reached the fine comparator's first sample 8 ns after the alert's sample and the code 10 ns after it (state change, two warm-up cycles, a clock edge, the read; case wake_read on the previous controller). The warm-up count is replaced by one flop on CLK_ALERT's falling edge that lets the clock start once FINE_EN has been high since that edge: FINE_EN rises 2 ns after the alert's sample, the comparator samples at 4 ns and the code follows at 6 ns. (3) After unit 1 had been added and came back out, SEL_EMG_DN stayed low on the previous controller (case move_back); a move against the settling direction now raises both emergency selects until the next freeze. The three cases pass with the pinned-carry case (logic.failures = 0), and `make cosim` builds.
 
 Comparator start from a discharged bias
   The load step at slow_cold (signoff sim load_step --corner slow_cold, schematic) gave no figure: unit 1 came in at 23.3 ns, 3 ns after the test-mode release, and the coarse code then cycled between 0 and 1 every 100 ns to the step. A 60 ns rerun of the same deck with the comparators' nodes saved showed why. In test mode only the selected comparator is enabled, so the alert and step comparators had been off since the operating point, with their tail bias (vb) at 0.05 V. After EN rose at 20.2 ns, vb climbed through 0.13, 0.31 and 0.33 V at 0.1, 1.8 and 2.3 ns and settled at 0.44 V about 15 ns later: the one reference device of about 2 uA charges the diode and both tails' gates. At the first strobe of unit 1's step comparator, 2.4 ns after EN, the pair's drains were still at VIN, the latch decided on its own, and it said VOUT (773 mV) was below its 749.5 mV tap; the upper alert's first decision was wrong the same way, while the lower one was right. The start-up bench (row step_startup) turns EN off for only 8 ns between its windows, so vb is still charged there and it measured a warm restart; its first window, from the operating point, is the 0.3 ns one that it reports as wrong. At typical, after the load step's freeze of 196 ns, the wake added each unit only once VOUT was below its tap (read from VOUT and the coarse code; the bias was not saved in that run); how long a freeze can last before the same happens, and at which temperature the leakage is fastest, is not measured. Not fixed yet (listed as comparator_cold_start): the remedies to try are a bias reference that stays on in freeze and goes off with PD only (about 2 uA a comparator), and alert and step comparators warmed with bursts masked for some alert cycles after a test-mode release, as after PD.

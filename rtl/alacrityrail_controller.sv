@@ -102,7 +102,7 @@ module alacrityrail_controller (
   state_t     state;
   logic       carry_armed, borrow_armed, carry_launch, borrow_launch;
   logic [3:0] settle_base;
-  logic       settle_known, settle_right_held;
+  logic       settle_known, settle_right_held, settle_reversed;
 
   // A coarse move is seen at once: the fine code restarts at 18 when the bit changes, and the
   // fine loop takes the move at its next clock
@@ -113,16 +113,19 @@ module alacrityrail_controller (
   assign started = state != Startup;
   assign masked = state == Wake;
 
-  // Settling direction: set by the first move after a freeze and by every move against it (a carry,
-  // a borrow or a burst past the emergency threshold), until the next freeze
-  logic settle_right, settle_left;
+  // Settling direction: set by the first move after a freeze, until the next freeze. After a move
+  // against it (a carry, a borrow or a burst past the emergency threshold) both sides of the alert
+  // read their emergency thresholds, so that the unit just moved cannot come straight back.
+  logic settle_right, settle_left, settle_both;
   always_comb begin
     settle_right = 1'b0;
     settle_left = 1'b0;
+    settle_both = 1'b0;
     if (!test_en && (state == Acquire || state == Track || state == Duty || state == Frozen)) begin
       if (settle_known) begin
         settle_right = settle_right_held;
         settle_left = !settle_right_held;
+        settle_both = settle_reversed;
       end else begin
         settle_right = count > settle_base;
         settle_left = count < settle_base;
@@ -373,6 +376,7 @@ module alacrityrail_controller (
       track_fast <= 1'b0;
       settle_base <= 4'd0;
       settle_known <= 1'b0;
+      settle_reversed <= 1'b0;
       settle_right_held <= 1'b0;
       wake_peak <= 4'd0;
       wake_still <= 5'd0;
@@ -410,6 +414,7 @@ module alacrityrail_controller (
         fine_sel_high <= test_select == SelectPinnedHigh;
         settle_base <= forced_coarse;
         settle_known <= 1'b0;
+        settle_reversed <= 1'b0;
         track_fast <= forced_coarse == 4'd0;
       end else if (state == Startup) begin
         startup_count <= startup_count + 5'd1;
@@ -452,10 +457,7 @@ module alacrityrail_controller (
             settle_known <= 1'b1;
             settle_right_held <= count > settle_base;
           end else if (settle_right_held != (count > seen_count)) begin
-            // a move against the settling direction sets it: the side that would undo the move
-            // reads its emergency threshold until the next freeze, and one unit may go back
-            settle_right_held <= count > seen_count;
-            settle_base <= seen_count;
+            settle_reversed <= 1'b1;
           end
         end
       end else begin
@@ -470,6 +472,7 @@ module alacrityrail_controller (
               last_decision <= 2'd2;
               decision_count <= 5'd1;
               settle_known <= 1'b0;
+              settle_reversed <= 1'b0;
               hold_dir <= 2'd0;
             end else if (decide) begin
               // Slope-limited rise: a unit less for each lower threshold crossed within a decision,
@@ -578,6 +581,7 @@ module alacrityrail_controller (
                   borrow_armed <= 1'b0;
                   settle_base <= count;
                   settle_known <= 1'b0;
+                  settle_reversed <= 1'b0;
                 end
               end else begin
                 pinned_count <= 4'd0;
@@ -634,6 +638,7 @@ module alacrityrail_controller (
                   dither_phase <= 1'b0;
                   settle_base <= count;
                   settle_known <= 1'b0;
+                  settle_reversed <= 1'b0;
                 end
               end
             end
@@ -644,6 +649,7 @@ module alacrityrail_controller (
             if (dither_phase) dither_slot <= dither_slot + 3'd1;
             settle_base <= count;
             settle_known <= 1'b0;
+            settle_reversed <= 1'b0;
             // An alert wakes tracking if the code, or a carry or borrow, has room its way
             if ((alert_dn_out && (dither_low < FineTop || count < 4'd8))
                 || (alert_up_out && (dither_low > 6'd0 || dither_ones != 4'd0 || count > 4'd0))) begin
@@ -721,8 +727,8 @@ module alacrityrail_controller (
     for (int i = 1; i <= 7; i++)
       step_upper[i] = test_en ? (test_select == 5'(i + 9)) : (code_bits[i] && state != Wake);
   end
-  assign sel_emg_up = test_en ? test_select == SelectEmergencyUp : settle_right;
-  assign sel_emg_dn = test_en ? test_select == SelectEmergencyDn : settle_left;
+  assign sel_emg_up = test_en ? test_select == SelectEmergencyUp : settle_right || settle_both;
+  assign sel_emg_dn = test_en ? test_select == SelectEmergencyDn : settle_left || settle_both;
 
   // Enables: in test mode only the selected comparator
   always_comb begin

@@ -247,8 +247,8 @@ module controller_bench;
           code_change - clock_rise <= 2100 && fine_count > earlier);
   endtask
 
-  // Released at the 1 mA code 60 mV low: unit 1 is added, then removed again; the move back sets the
-  // settling direction, so the lower alert reads its emergency threshold and unit 1 stays out
+  // Released at the 1 mA code 60 mV low: unit 1 is added, then removed again; after the move back
+  // both sides of the alert read their emergency thresholds, and unit 1 stays out
   task automatic case_move_back;
     int  back_moves;
     logic emergency_after;
@@ -262,8 +262,8 @@ module controller_bench;
     check("unit 1 was added and removed again", moves == 2 && coarse_count == 0);
     @(posedge aclk);
     #10;
-    emergency_after = sel_emg_dn && !sel_emg_up;
-    check("after the move back the lower alert reads its emergency threshold", emergency_after);
+    emergency_after = sel_emg_dn && sel_emg_up;
+    check("after the move back both alerts read their emergency thresholds", emergency_after);
     fork
       wait (frozen);
       #1000000;
