@@ -71,7 +71,7 @@ Every row that is not met at every corner, and every part not built yet, is list
 
 ## Control law
 
-The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma. Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
+The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included; 2.0 mA of (b) at fast_hot in two combinations is a listed miss (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
