@@ -126,7 +126,7 @@ Controller of the revised law
   The controller (rtl/alacrityrail_controller.sv) now runs the README's rules. Its asynchronous delays are named kit cells (rtl/alacrityrail_delays.sv: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, the removal gap 17 sg13g2_dlygate4sd3_1, the strobe an sg13g2_buf_1), which Yosys keeps (4 buf_1, 20 dlygate4sd3_1); in the cosimulation each path leaves the controller through a bridge and passes the same cells' transistor netlists in the top. Cells alone, 40 ps input edge, 2 fF load: launch and Delay2 398 / 455 / 372 ps rising, gap 5.80 / 6.46 / 5.55 ns, strobe 51 / 67 / 41 ps at typical / slow_cold / fast_hot, with about 40 ps of bridges on top (a deck outside the sign-off). Three faults were met on the way. With no `#` delay left in the cosimulated logic, Verilator's --timing made vlnggen link a timing library that Verilator had not built, and the build failed; the cosim build runs without --timing. read_slang refused the code flops with both PD and TEST_EN as asynchronous controls; they share one load, the forced code gated by PD. In the first closed-loop run the one-unit loop on the fast clock at coarse code 0, with no proportional term, grew to +-8 to 10 mV, its dither count started on a swing and froze 4 units low, and unit 1 was added and borrowed every 98 ns; a proportional term at code 0 on the fast clock too (now 2 units, "Loop model of the revised law") fixed it.
   The load step at typical (signoff sim load_step) was run three times with the revised law. (1) The first cut (an alert waking a frozen loop into tracking at step 1, 1-unit term at code 0): no coarse move at 1 mA, frozen only from 123 to 145 ns, at code 12 and full duty against a load of about 12.3 units; after the step three adds, undershoot 82.6 mV, frozen at 10 mA from 709 ns, 1.38 mV over the last 200 ns; 419 CPU-seconds. (2) With the model's rules (first step 8, four held decisions after a move, a frozen loop woken into acquisition from a first step of 4): frozen from 199 to 343 ns. (3) With a 2-unit term at code 0 and a first step of 2 after a freeze: frozen from 203 to 345 ns; VOUT drifted from +8.8 mV at the freeze to the +18 mV window, which woke the loop 5 ns before the end of the bench's 250 to 350 ns baseline, so the post gives no figure; after the step four units in two bursts, VOUT down to 713.2 mV (102 mV below the drifted baseline, 87 mV below VREF), frozen at 10 mA from 757 ns to the end within 0.44 mV. A trace of the dither count in run (2) showed the cause: the pair walked up from 11 to 13 on runs of eight equal decisions while VOUT was still recovering from the tracking swing, the count then started on VOUT crossing VREF, and every one of its 16 decisions saw code 13 above the load, so the loop froze on 13 with no dither. In the model a pair that moves and counts again after a count all one way gave the same binding results and nine more listed misses, and was not tried on transistors. The wake at typical with run (3)'s controller met its row, 231.8 ns; the quiescent run froze at code 0 from 95 to 581 ns at 82 to 96 uA of supply, and VOUT, drained by the bleeder at 0.05 mV/ns, reached V_DN and woke the loop inside the bench's 500 to 700 ns window, so it gives no figure. (4) With the duty counted between n and n + 2 and the no-load rule of "Loop model of the revised law" (9), the load step at typical froze at 1 mA from 163 ns and held to 359 ns, VOUT 2 to 5 mV below VREF, and met function_typical at 1.977 mV over the last 200 ns, frozen at 10 mA from 877 ns to the end (signoff sim load_step --corner typical, schematic, 399 CPU-seconds); undershoot 90.99 mV below the baseline, recovery 167.2 ns, three coarse moves after the first burst. The quiescent run froze on 0 and 1 from 279 ns to the end of its 700 ns with VOUT within 798.8 to 800.4 mV and met its row at 108.9 uA (226 CPU-seconds); the wake met its row at 231.9 ns and froze from 529 ns (398 CPU-seconds).
   The transistors and the model disagree by more than 15 mV on the undershoot. The model's case (a) at typical without offsets falls to 74 mV below VREF, adding units 1, 2 and 3 one a burst at 11, 27 and 41 ns into the ramp; the transistor run falls to 705 mV, 95 mV below VREF (91 mV below its baseline). The ramp drops VOUT quadratically, by 0.45 mV times the square of the nanoseconds into it on 200 pF, so a few nanoseconds of latency between the alert's threshold and the first unit decide how deep VOUT is when the first step comparator reads it. On transistors the first unit rose 7.4 ns after VOUT crossed V_DN (FROZEN fell at 359.3 ns), where the model has 4.7 ns; the run saves no node that breaks this down into the alert's sampling on its 2 ns clock, its decision, the launch and the step comparators' start from off in freeze. VOUT was then 80 mV down, below the lower taps of units 1 to 3, so one burst added three units in 2.2 ns against a load still at 3.3 mA. VOUT overshot to 921 mV, and when the ramp reached 10 mA the three units and the fine code were short: the deepest point is this second dip at 409 ns, followed by a burst of two units and two borrows. The model has no step comparator start from freeze and no bridge delays; the model of the loop's errors, not built yet (listed as loop_error_model and model_agreement), is to take these delays from block runs.
-  The controller was brought to the model's clocking and to R3 of the revised law (review of the second landing, S3, S5, S9), each change with a case of the controller bench (make logic-bench) that was run once against the previous controller and failed there. (1) In tracking the fine comparator's clock followed the synchronised CLK_FINE, high for 20 ns, and the decision was read where it fell, 20 ns after its sample; it is now one alert period long from the second CLK_ALERT edge after each CLK_FINE rise, and read 2 ns after its sample. Case tracking_read: on the previous controller the code had not moved 3 ns after each of three tracking samples; now it follows each sample's own decision. (2) An alert while frozen reached the fine comparator's first sample 8 ns after the alert's sample and the code 10 ns after it (state change, two warm-up cycles, a clock edge, the read; case wake_read on the previous controller). The warm-up count is replaced by one flop on CLK_ALERT's falling edge that lets the clock start once FINE_EN has been high since that edge: FINE_EN rises 2 ns after the alert's sample, the comparator samples at 4 ns and the code follows at 6 ns. (3) After unit 1 had been added and came back out, SEL_EMG_DN stayed low on the previous controller (case move_back); a move against the settling direction now raises both emergency selects until the next freeze. The three cases pass with the pinned-carry case (logic.failures = 0), and `make cosim` builds. The load step at typical on this controller (signoff sim load_step --corner typical, schematic, 536 CPU-seconds) froze at 1 mA from 159.3 to 359.3 ns and met function_typical at 1.976 mV, frozen at 10 mA from 817.3 ns to the end; undershoot 90.52 mV below the -4.2 mV baseline, overshoot to +122.8 mV, recovery 163.2 ns. Its units came at 12.9, 13.9 and 15.0 ns after the step start (VOUT 77.8 mV down at the first, below units 1 to 3's taps), two more at 58.9 and 60.1 ns, and two borrows at 98.4 and 144.2 ns, the second through the pinned threshold with both alerts on their emergency taps. The same run with a move against the settling direction setting it instead (the first cut of "Loop model of the revised law" (11)) gave the same units, 127.6 ns of recovery and 1.381 mV, its second borrow at 105.3 ns through the upper window (561 CPU-seconds). The model's (a) at typical gives 75.7 mV without offsets and 84.9 to 86.3 mV with the step offsets at -3 sigma, its first unit at 11.6 ns (13.6 ns with those offsets); the transistors' first strobes said no within their own offset (review of the second landing, S7), so their first burst found VOUT below three taps.
+  The controller was brought to the model's clocking and to R3 of the revised law (review of the second landing, S3, S5, S9), each change with a case of the controller bench (make logic-bench) that was run once against the previous controller and failed there. (1) In tracking the fine comparator's clock followed the synchronised CLK_FINE, high for 20 ns, and the decision was read where it fell, 20 ns after its sample; it is now one alert period long from the second CLK_ALERT edge after each CLK_FINE rise, and read 2 ns after its sample. Case tracking_read: on the previous controller the code had not moved 3 ns after each of three tracking samples; now it follows each sample's own decision. (2) An alert while frozen reached the fine comparator's first sample 8 ns after the alert's sample and the code 10 ns after it (state change, two warm-up cycles, a clock edge, the read; case wake_read on the previous controller). The warm-up count is replaced by one flop on CLK_ALERT's falling edge that lets the clock start once FINE_EN has been high since that edge: FINE_EN rises 2 ns after the alert's sample, the comparator samples at 4 ns and the code follows at 6 ns. (3) After unit 1 had been added and came back out, SEL_EMG_DN stayed low on the previous controller (case move_back); a move against the settling direction now raises both emergency selects until the next freeze. The three cases pass with the pinned-carry case (logic.failures = 0), and `make cosim` builds. The load step at typical on this controller (signoff sim load_step --corner typical, schematic, 536 CPU-seconds) froze at 1 mA from 159.3 to 359.3 ns and met function_typical at 1.976 mV, frozen at 10 mA from 817.3 ns to the end; undershoot 90.52 mV below the -4.2 mV baseline, overshoot to +122.8 mV, recovery 163.2 ns. Its units came at 12.9, 13.9 and 15.0 ns after the step start (VOUT 77.8 mV down at the first, below units 1 to 3's taps), two more at 58.9 and 60.1 ns, and two borrows at 98.4 and 144.2 ns, the second through the pinned threshold with both alerts on their emergency taps. The same run with a move against the settling direction setting it instead (the first cut of "Loop model of the revised law" (11)) gave the same units, 127.6 ns of recovery and 1.381 mV, its second removal at 105.3 ns with VOUT still 95.6 mV high (561 CPU-seconds). The model's (a) at typical gives 75.7 mV without offsets and 84.9 to 86.3 mV with the step offsets at -3 sigma, its first unit at 11.6 ns (13.6 ns with those offsets); the transistors' first strobes said no within their own offset (review of the second landing, S7), so their first burst found VOUT below three taps.
 
 Comparator start from a discharged bias
   The load step at slow_cold (signoff sim load_step --corner slow_cold, schematic) gave no figure: unit 1 came in at 23.3 ns, 3 ns after the test-mode release, and the coarse code then cycled between 0 and 1 every 100 ns to the step. A 60 ns rerun of the same deck with the comparators' nodes saved showed why. In test mode only the selected comparator is enabled, so the alert and step comparators had been off since the operating point, with their tail bias (vb) at 0.05 V. After EN rose at 20.2 ns, vb climbed through 0.13, 0.31 and 0.33 V at 0.1, 1.8 and 2.3 ns and settled at 0.44 V about 15 ns later: the one reference device of about 2 uA charges the diode and both tails' gates. At the first strobe of unit 1's step comparator, 2.4 ns after EN, the pair's drains were still at VIN, the latch decided on its own, and it said VOUT (773 mV) was below its 749.5 mV tap; the upper alert's first decision was wrong the same way, while the lower one was right. The start-up bench (row step_startup) turns EN off for only 8 ns between its windows, so vb is still charged there and it measured a warm restart; its first window, from the operating point, is the 0.3 ns one that it reports as wrong. At typical, after the load step's freeze of 196 ns, the wake added each unit only once VOUT was below its tap (read from VOUT and the coarse code; the bias was not saved in that run); how long a freeze can last before the same happens, and at which temperature the leakage is fastest, is not measured. Not fixed yet (listed as comparator_cold_start): the remedies to try are a bias reference that stays on in freeze and goes off with PD only (about 2 uA a comparator), and alert and step comparators warmed with bursts masked for some alert cycles after a test-mode release, as after PD.
