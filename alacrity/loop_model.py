@@ -340,8 +340,8 @@ class Regulator:
             self.reversed = True
         if self.mode != "wake" and ((forced and self.law.resettle == "carry")
                                     or (against and self.law.resettle == "reverse")):
-            # a carry or borrow sets the settling direction: the side that would undo it reads
-            # its emergency threshold until the next freeze
+            # the variants in which the move sets the settling direction, so that the side that
+            # would undo it reads its emergency threshold until the next freeze
             self.settle_dir, self.settle_net = direction, 1
         elif self.settle_dir == 0:
             self.settle_dir, self.settle_net = direction, 1
@@ -558,7 +558,9 @@ class Regulator:
     def wake_decided(self, d):
         law = self.law
         if d < 0:
+            # the first move after the wake sets the settling direction (R3), as after a freeze
             self.masked = False
+            self.settle_dir, self.settle_net, self.reversed = 0, 0, False
             self.start_acquisition(self.integ, self.step if law.wake_doubling else None)
             self.fine_decided(self.fine_epoch, False)
             return
