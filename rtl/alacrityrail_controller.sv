@@ -66,7 +66,7 @@ module alacrityrail_controller (
   localparam int WakeSlow = 4;        // decisions with no threshold crossed before one unit more
   localparam int DutyShift = 8;       // equal decisions that move the dither pair before its first reversal
   localparam logic [5:0] DutySpan = 6'd2;  // the duty is counted between n and n + 2
-  localparam int HoldAfterMove = 4;   // decisions in a move's own direction ignored after it
+  localparam int HoldAfterMove = 3;   // decisions in a move's own direction ignored after it
   localparam logic [3:0] AcquireStep = 4'd8, WakeFromFreezeStep = 4'd2;
 
   // Test-mode codes, clamped
@@ -104,7 +104,7 @@ module alacrityrail_controller (
   state_t     state;
   logic       carry_armed, borrow_armed, carry_launch, borrow_launch;
   logic [3:0] settle_base;
-  logic       settle_known, settle_right_held;
+  logic       settle_known, settle_right_held, settle_reversed;
 
   // A coarse move is seen at once: the fine code restarts at 18 when the bit changes, and the
   // fine loop takes the move at its next clock
@@ -115,15 +115,19 @@ module alacrityrail_controller (
   assign started = state != Startup;
   assign masked = state == Wake;
 
-  // Settling direction: set by the first move after a freeze, until the next freeze
-  logic settle_right, settle_left;
+  // Settling direction: set by the first move after a freeze, until the next freeze. After a move
+  // against it (a carry, a borrow or a burst past the emergency threshold) both sides of the alert
+  // read their emergency thresholds, so that the unit just moved cannot come straight back.
+  logic settle_right, settle_left, settle_both;
   always_comb begin
     settle_right = 1'b0;
     settle_left = 1'b0;
+    settle_both = 1'b0;
     if (!test_en && (state == Acquire || state == Track || state == Duty || state == Frozen)) begin
       if (settle_known) begin
         settle_right = settle_right_held;
         settle_left = !settle_right_held;
+        settle_both = settle_reversed;
       end else begin
         settle_right = count > settle_base;
         settle_left = count < settle_base;
@@ -260,8 +264,7 @@ module alacrityrail_controller (
 
   // Fine loop, on CLK_ALERT
   logic [4:0] startup_count;
-  logic       fclk_sync, fclk_slow, fine_clock, fine_clock_fast, fine_clock_run, fine_warm;
-  logic [1:0] warm_count;
+  logic       fclk_sync, fclk_slow, fine_clock, fine_clock_fast, fine_clock_run, fine_warm, fine_ready;
   logic [5:0] integrator, dither_low, track_previous;
   logic [3:0] step_size;
   logic       step_same;
@@ -278,8 +281,13 @@ module alacrityrail_controller (
   logic       pinned_inside, duty_counting;
   logic [3:0] duty_same;
 
-  // The fine comparator is clocked two alert cycles after its enable rises (3 ns start-up)
-  assign fine_warm = warm_count == 2'd2;
+  // The fine comparator is clocked from the first CLK_ALERT edge at least half a period after its
+  // enable rises, 2 ns after it when the enable rises with the state (its bias is kept ready)
+  always_ff @(negedge aclk or posedge pd) begin
+    if (pd) fine_ready <= 1'b0;
+    else fine_ready <= fine_en;
+  end
+  assign fine_warm = fine_ready && fine_en;
 
   always_comb begin
     fine_clock_fast = 1'b1;
@@ -300,13 +308,14 @@ module alacrityrail_controller (
     end
   end
 
-  // Clock of the fine comparator: CLK_ALERT / 2, or CLK_FINE synchronised, from one register so
-  // that it has no runt pulse. Its decision is read on the CLK_ALERT edge where it falls.
+  // Clock of the fine comparator, from one register so that it has no runt pulse: CLK_ALERT / 2,
+  // or in tracking one CLK_ALERT period after each synchronised CLK_FINE rise. Its decision is
+  // read on the CLK_ALERT edge where it falls, one alert period after its sample.
   logic fine_clock_next, decide;
   always_comb begin
     if (!fine_clock_run || !fine_warm) fine_clock_next = 1'b0;
     else if (fine_clock_fast) fine_clock_next = !fine_clock;
-    else fine_clock_next = fclk_slow;
+    else fine_clock_next = fclk_sync && !fclk_slow;
   end
   assign decide = fine_clock && !fine_clock_next;
 
@@ -360,7 +369,6 @@ module alacrityrail_controller (
       fclk_sync <= 1'b0;
       fclk_slow <= 1'b0;
       fine_clock <= 1'b0;
-      warm_count <= 2'd0;
       integrator <= FineMid;
       step_size <= 4'd1;
       step_same <= 1'b0;
@@ -386,6 +394,7 @@ module alacrityrail_controller (
       track_fast <= 1'b0;
       settle_base <= 4'd0;
       settle_known <= 1'b0;
+      settle_reversed <= 1'b0;
       settle_right_held <= 1'b0;
       wake_peak <= 4'd0;
       wake_still <= 5'd0;
@@ -398,7 +407,6 @@ module alacrityrail_controller (
       fclk_sync <= fclk;
       fclk_slow <= fclk_sync;
       fine_clock <= fine_clock_next;
-      warm_count <= !fine_en ? 2'd0 : (fine_warm ? 2'd2 : warm_count + 2'd1);
       seen_bits <= code_bits;
       if (alert_now) alert_fired <= 1'b1;
       if (pinned_count == 4'd0) pinned_quiet <= 1'b1;
@@ -424,6 +432,7 @@ module alacrityrail_controller (
         fine_sel_high <= test_select == SelectPinnedHigh;
         settle_base <= forced_coarse;
         settle_known <= 1'b0;
+        settle_reversed <= 1'b0;
         track_fast <= forced_coarse == 4'd0;
       end else if (state == Startup) begin
         startup_count <= startup_count + 5'd1;
@@ -465,6 +474,8 @@ module alacrityrail_controller (
           if (!settle_known) begin
             settle_known <= 1'b1;
             settle_right_held <= count > settle_base;
+          end else if (settle_right_held != (count > seen_count)) begin
+            settle_reversed <= 1'b1;
           end
         end
       end else begin
@@ -479,6 +490,7 @@ module alacrityrail_controller (
               last_decision <= 2'd2;
               decision_count <= 5'd1;
               settle_known <= 1'b0;
+              settle_reversed <= 1'b0;
               hold_dir <= 2'd0;
             end else if (decide) begin
               // Slope-limited rise: a unit less for each lower threshold crossed within a decision,
@@ -587,6 +599,7 @@ module alacrityrail_controller (
                   borrow_armed <= 1'b0;
                   settle_base <= count;
                   settle_known <= 1'b0;
+                  settle_reversed <= 1'b0;
                 end
               end else begin
                 pinned_count <= 4'd0;
@@ -643,6 +656,7 @@ module alacrityrail_controller (
                   dither_phase <= 1'b0;
                   settle_base <= count;
                   settle_known <= 1'b0;
+                  settle_reversed <= 1'b0;
                 end
               end
             end
@@ -653,6 +667,7 @@ module alacrityrail_controller (
             if (dither_phase) dither_slot <= dither_slot + 3'd1;
             settle_base <= count;
             settle_known <= 1'b0;
+            settle_reversed <= 1'b0;
             // An alert wakes tracking if the code, or a carry or borrow, has room its way
             if ((alert_dn_out && (dither_low < FineTop || count < 4'd8))
                 || (alert_up_out && (dither_low > 6'd0 || dither_ones != 4'd0 || count > 4'd0))) begin
@@ -730,8 +745,8 @@ module alacrityrail_controller (
     for (int i = 1; i <= 7; i++)
       step_upper[i] = test_en ? (test_select == 5'(i + 9)) : (code_bits[i] && state != Wake);
   end
-  assign sel_emg_up = test_en ? test_select == SelectEmergencyUp : settle_right;
-  assign sel_emg_dn = test_en ? test_select == SelectEmergencyDn : settle_left;
+  assign sel_emg_up = test_en ? test_select == SelectEmergencyUp : settle_right || settle_both;
+  assign sel_emg_dn = test_en ? test_select == SelectEmergencyDn : settle_left || settle_both;
 
   // Enables: in test mode only the selected comparator
   always_comb begin
