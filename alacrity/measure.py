@@ -230,3 +230,82 @@ def first_rise(time, value, level, start, stop):
     if inside.size == 0:
         raise MeasureError(f"never above {level:g} between {start:g} and {stop:g}")
     return float(time[inside[0]])
+
+
+def overshoot(time, vout, vref, step_start):
+    """Largest VOUT above vref from the step start to the end of the run (V); negative if never above."""
+    time, vout = _check(time, vout)
+    after = vout[time >= step_start]
+    if after.size == 0:
+        raise MeasureError("no samples after the step")
+    return float(np.max(after)) - vref
+
+
+def unit_on_times(time, bits, vdd, start):
+    """Time of each coarse unit's first turn-on after start, less start (s), by unit number.
+
+    A unit on at start, or never turned on after it, is left out.
+    """
+    times = {}
+    for unit, bit in enumerate(bits, start=1):
+        time_checked, bit = _check(time, bit)
+        high = bit > vdd / 2
+        after = time_checked >= start
+        if not np.any(after):
+            raise MeasureError(f"no samples after {start:g}")
+        first = np.argmax(after)
+        if high[first]:
+            continue
+        rises = np.nonzero(after & high)[0]
+        if rises.size:
+            times[unit] = float(time_checked[rises[0]]) - start
+    return times
+
+
+def static_error_from_freeze(time, vout, frozen, vref, vdd, start, stop):
+    """Largest |VOUT - vref| from the first freeze after start to stop (V), whatever FROZEN does meanwhile.
+
+    Fails unless FROZEN rises in [start, stop) and is high at stop, so that a run that never froze
+    or was still re-acquiring at its end gives no figure.
+    """
+    time, frozen = _check(time, frozen)
+    if stop > time[-1] or start < time[0]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the waveform")
+    first = first_rise(time, frozen, vdd / 2, start, stop)
+    if level_at(time, frozen, stop) <= vdd / 2:
+        raise MeasureError(f"FROZEN is low at {stop:g}, the end of the window")
+    return static_error(time, vout, vref, [(first, stop)]), first
+
+
+def coarse_bursts(time, count, start, gap=5e-9):
+    """Bursts of coarse moves from start on; changes closer than gap belong to one burst."""
+    return coarse_moves(time, count, start, gap) + int(any_move(time, count, start))
+
+
+def any_move(time, count, start):
+    """Whether the coarse count changes at or after start."""
+    time, count = _check(time, np.asarray(count, dtype=float))
+    after = time[1:] >= start
+    return bool(np.any(after & (count[1:] != count[:-1])))
+
+
+def coarse_reversals(time, count, start):
+    """Changes of direction of the coarse count from start on."""
+    time, count = _check(time, np.asarray(count, dtype=float))
+    steps = np.sign(np.diff(count[time >= start]))
+    steps = steps[steps != 0]
+    return int(np.count_nonzero(steps[1:] != steps[:-1]))
+
+
+def move_times(time, count, start):
+    """Instants from start on at which the coarse count changes (the first sample of each new count)."""
+    time, count = _check(time, np.asarray(count, dtype=float))
+    changed = np.nonzero(count[1:] != count[:-1])[0] + 1
+    return [float(time[i]) for i in changed if time[i] >= start]
+
+
+def any_low(time, value, level, start, stop):
+    """Whether value is at or below level anywhere in [start, stop]."""
+    time, value = _check(time, value)
+    inside = (time >= start) & (time <= stop)
+    return bool(np.any(value[inside] <= level))

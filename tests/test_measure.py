@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from alacrity import measure  # noqa: E402
 import load_step  # noqa: E402
 import quiescent  # noqa: E402
+import release  # noqa: E402
+import static  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -147,12 +149,96 @@ def test_load_step_file_known_answer():
     print("load step figures from a known waveform file")
     values = load_step.figures(CASES / "load_step_known.dat", 1.2, 0.8)
     assert values["undershoot_mv"] == pytest.approx(90.0, abs=0.5)
-    # 0.79 V settled, plus the exponential's tail at the start of the last 200 ns (1.0 us)
-    assert values["settled_error_mv"] == pytest.approx(10.0 + 80.0 * np.exp(-620 / 100), abs=0.01)
+    # the 840 mV bump at 700 ns, 40 mV above vref
+    assert values["overshoot_mv"] == pytest.approx(40.0, abs=0.01)
+    # 0.79 V settled, plus the exponential's tail at the start of the last 200 ns (1.2 us)
+    assert values["settled_error_mv"] == pytest.approx(10.0 + 80.0 * np.exp(-570 / 100), abs=0.01)
     assert values["recovery_ns"] == pytest.approx(30 + 100 * np.log(80 / 15), abs=2.5)
     assert values["coarse_moves"] == 1
+    assert values["coarse_code_before"] == 0
     assert values["coarse_code_after"] == 4
-    assert values["first_freeze_ns"] == pytest.approx(150.0, abs=1.0)
+    assert values["first_freeze_ns"] == pytest.approx(400.0, abs=1.0)
+    assert values["fine_low_before"] == 12
+    assert values["fine_high_before"] == 13
+    for unit in (1, 2, 3):
+        assert values[f"unit{unit}_on_ns"] == pytest.approx(20.0, abs=0.01)
+    for unit in (4, 5):
+        assert values[f"unit{unit}_on_ns"] == pytest.approx(23.0, abs=0.01)
+    assert "unit6_on_ns" not in values
+
+
+def test_overshoot_known_height_both_signs():
+    print("overshoot above vref after the step, and a run that never rises above it")
+    time = np.linspace(0, 1e-6, 1001)
+    vout = np.where(time > 600e-9, 0.86, 0.79)
+    vout[time > 700e-9] = 0.81
+    assert measure.overshoot(time, vout, 0.8, 500e-9) == pytest.approx(0.06, abs=1e-9)
+    # a peak before the step does not count
+    early = np.where((time > 100e-9) & (time < 200e-9), 0.95, vout)
+    assert measure.overshoot(time, early, 0.8, 500e-9) == pytest.approx(0.06, abs=1e-9)
+    # never above vref: negative, the distance of the highest point below it
+    low = np.where(time > 600e-9, 0.78, 0.79)
+    assert measure.overshoot(time, low, 0.8, 650e-9) == pytest.approx(-0.02, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, vout, 0.8, 2e-6)
+
+
+def test_unit_on_times_known():
+    print("each unit's first turn-on after the step; a unit on before it, or never on, is left out")
+    time = np.linspace(0, 100e-9, 1001)
+    bits = [np.where(time >= 5e-9, 1.2, 0.0),           # on before the start
+            np.where(time >= 47e-9, 1.2, 0.0),
+            np.where(time >= 31e-9, 1.2, 0.0),          # before unit 2, so order is kept by unit
+            np.zeros_like(time)]
+    times = measure.unit_on_times(time, bits, 1.2, 20e-9)
+    assert times == {2: pytest.approx(27e-9, abs=1e-12), 3: pytest.approx(11e-9, abs=1e-12)}
+
+
+def test_static_counts_the_excursion_of_a_reacquisition():
+    print("static error over both phases: the excursion while FROZEN is low counts, the preload does not")
+    values = static.figures(CASES / "static_reacquires.dat", 1.2, 0.8)
+    assert values["dn_5ma_error_mv"] == pytest.approx(25.0, abs=0.05)
+    assert values["up_10ma_error_mv"] == pytest.approx(28.0, abs=0.05)
+    assert values["error_mv"] == pytest.approx(28.0, abs=0.05)
+    assert values["dn_5ma_first_freeze_ns"] == pytest.approx(190.0, abs=0.6)
+    assert values["up_10ma_first_freeze_ns"] == pytest.approx(190.0, abs=0.6)
+    assert values["dn_5ma_woken"] == 1 and values["up_10ma_woken"] == 1
+    # the larger excursion below vref in the first phase
+    swapped = static.figures(CASES / "static_reacquires_swapped.dat", 1.2, 0.8)
+    assert swapped["dn_5ma_error_mv"] == pytest.approx(30.0, abs=0.05)
+    assert swapped["up_10ma_error_mv"] == pytest.approx(22.0, abs=0.05)
+    assert swapped["error_mv"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_static_error_from_freeze_known_window():
+    print("from the first freeze after start to stop, whatever FROZEN does meanwhile")
+    time = np.linspace(0, 100e-9, 1001)
+    vout = np.full_like(time, 0.8)
+    vout[(time > 10e-9) & (time < 15e-9)] = 0.70     # before the first freeze
+    vout[(time > 50e-9) & (time < 55e-9)] = 0.77     # while FROZEN is low again
+    vout[(time > 70e-9) & (time < 72e-9)] = 0.81
+    frozen = np.where(((time >= 30e-9) & (time < 45e-9)) | (time >= 60e-9), 1.2, 0.0)
+    error, first = measure.static_error_from_freeze(time, vout, frozen, 0.8, 1.2, 0, 100e-9)
+    assert error == pytest.approx(0.03, abs=1e-9)
+    assert first == pytest.approx(30e-9, abs=0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.static_error_from_freeze(time, vout, frozen, 0.8, 1.2, 0, 50e-9)
+
+
+def test_release_known_answer():
+    print("release figures from a known waveform file")
+    values = release.figures(CASES / "release_known.dat", 1.2, 0.8)
+    assert values["settled_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert values["first_move_ns"] == pytest.approx(15.0, abs=0.6)
+    assert values["coarse_code_at_release"] == 3
+    assert values["release_bursts"] == 3
+    assert values["release_reversals"] == 1
+    assert values["release_move1_ns"] == pytest.approx(30.0, abs=0.6)
+    assert values["release_move1_code"] == 2
+    assert values["release_move3_ns"] == pytest.approx(100.0, abs=0.6)
+    assert values["release_move3_code"] == 2
+    assert values["frozen_from_ns"] == pytest.approx(200.0, abs=0.6)
+    assert values["coarse_code_after"] == 2
 
 
 def test_load_step_ringing_counts_its_peak():
@@ -175,6 +261,9 @@ def test_quiescent_known_answer():
     (load_step, "load_step_not_frozen_at_end.dat", "did not freeze again after the step"),
     (quiescent, "quiescent_charging.dat", "VOUT charges 20 mV over the window"),
     (quiescent, "quiescent_unfrozen.dat", "FROZEN does not cover the window"),
+    (static, "static_never_frozen.dat", "never froze"),
+    (static, "static_not_frozen_at_end.dat", "re-acquired in its last phase and did not freeze again"),
+    (release, "release_frozen_at_release.dat", "was frozen at the release, not acquiring"),
 ])
 def test_state_not_asked_for_fails(bench, case, why):
     print(f"no figure from a run that {why}")
@@ -217,6 +306,36 @@ def test_post_script_exits_nonzero_on_missing_file(tmp_path):
         capture_output=True, text=True,
     )
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("script, corner, vdd", [
+    ("static.py", "typical", "1.2"),             # the deck wrote nothing
+    ("static.py", "typical", "1.14"),            # codes chosen by a supply not the corner's
+    ("static.py", "", "1.2"),
+    ("release.py", "slow_cold", "1.14"),
+])
+def test_new_post_scripts_fail_without_their_run(tmp_path, script, corner, vdd):
+    print(f"{script} fails at {corner or 'no corner'}, {vdd} V, where the deck wrote nothing")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / script)],
+        env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd, "PATH": "/usr/bin:/bin"},
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+
+
+def test_static_supply_check_names_the_corner(tmp_path):
+    print("the static post script refuses a supply that is not its corner's before reading anything")
+    (tmp_path / "static.dat").write_text((CASES / "static_reacquires.dat").read_text())
+    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    good = subprocess.run([sys.executable, str(ROOT / "benches" / "static.py")],
+                          env={**env, "SIGNOFF_CORNER": "fast_hot", "SIGNOFF_VDD": "1.26"},
+                          capture_output=True, text=True)
+    assert good.returncode == 0 and "error_mv = 28" in good.stdout
+    bad = subprocess.run([sys.executable, str(ROOT / "benches" / "static.py")],
+                         env={**env, "SIGNOFF_CORNER": "fast_hot", "SIGNOFF_VDD": "1.2"},
+                         capture_output=True, text=True)
+    assert bad.returncode != 0
 
 
 def test_first_rise_known_instant():

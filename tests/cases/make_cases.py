@@ -14,39 +14,105 @@ def write(name, columns):
     """Write a wrdata-style file: header of names, then rows."""
     names = list(columns)
     rows = np.column_stack([columns[key] for key in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    lines = [" ".join(names)] + [" ".join(f"{value:.7g}" for value in row) for row in rows]
     (HERE / name).write_text("\n".join(lines) + "\n")
     print(f"wrote {name}")
 
 
 def load_step():
-    """0.80 V, dip of 90 mV at 380 ns, back to 0.79 V with a 100 ns time constant.
+    """0.80 V, dip of 90 mV at 630 ns, back to 0.79 V with a 100 ns time constant, a 40 mV bump at 700 ns.
 
-    FROZEN is high from 150 ns until just after the step and again from 900 ns to the end.
+    FROZEN is high from 400 ns until just after the step at 600 ns and again from 1150 ns to the end;
+    the fine code dithers between 12 and 13 while frozen before the step.
     """
-    time = np.linspace(0, 1.2e-6, 1201)
+    time = np.linspace(0, 1.4e-6, 1401)
     vout = np.full_like(time, 0.80)
-    after = time >= 350e-9
-    dip = np.where(time < 380e-9, -0.09 * (time - 350e-9) / 30e-9, -0.09)
-    settle = -0.01 + (-0.08) * np.exp(-(time - 380e-9) / 100e-9)
-    vout[after] = 0.80 + np.where(time[after] < 380e-9, dip[after], settle[after])
-    frozen = np.where(((time >= 150e-9) & (time < 352e-9)) | (time >= 900e-9), 1.2, 0.0)
-    count = np.where(time < 370e-9, 0, np.where(time < 373e-9, 3, np.where(time < 550e-9, 5, 4)))
+    after = time >= 600e-9
+    dip = np.where(time < 630e-9, -0.09 * (time - 600e-9) / 30e-9, -0.09)
+    settle = -0.01 + (-0.08) * np.exp(-(time - 630e-9) / 100e-9)
+    vout[after] = 0.80 + np.where(time[after] < 630e-9, dip[after], settle[after])
+    # overshoot: 840 mV from 700 to 720 ns
+    vout[(time >= 700e-9) & (time < 720e-9)] = 0.84
+    frozen = np.where(((time >= 400e-9) & (time < 602e-9)) | (time >= 1150e-9), 1.2, 0.0)
+    # units 1 to 3 on at 620 ns, 4 and 5 at 623 ns, unit 5 off at 800 ns
+    count = np.where(time < 619.9e-9, 0, np.where(time < 622.9e-9, 3, np.where(time < 799.9e-9, 5, 4)))
+    fine = np.where(time < 602e-9, 12 + ((time % 8e-9) < 4e-9), 18)
     columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen}
     for k in range(1, 9):
         columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
+    for j in range(36):
+        columns[f"v(xdut.fine_on{j})"] = np.where(fine > j, 1.2, 0.0)
     write("load_step_known.dat", columns)
     write("load_step_not_frozen.dat", {**columns, "v(frozen)": np.zeros_like(time)})
-    # froze once after the release, unfroze 50 ns before the step and stayed so
-    once = np.where((time >= 100e-9) & (time < 300e-9), 1.2, 0.0)
+    # froze once after the wake, unfroze 50 ns before the step and stayed so
+    once = np.where((time >= 350e-9) & (time < 550e-9), 1.2, 0.0)
     write("load_step_froze_once.dat", {**columns, "v(frozen)": once})
     # frozen before the step, never again after it
-    write("load_step_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < 352e-9, 1.2, 0.0)})
-    # settled but ringing: 20 mV of 10 MHz around 0.79 V over the whole run after 600 ns
+    write("load_step_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < 602e-9, 1.2, 0.0)})
+    # settled but ringing: 20 mV of 10 MHz around 0.79 V over the whole run after 850 ns
     ringing = vout.copy()
-    late = time >= 600e-9
-    ringing[late] = 0.79 + 0.02 * np.sin(2 * np.pi * 10e6 * (time[late] - 600e-9))
+    late = time >= 850e-9
+    ringing[late] = 0.79 + 0.02 * np.sin(2 * np.pi * 10e6 * (time[late] - 850e-9))
     write("load_step_ringing.dat", {**columns, "v(vout)": ringing})
+
+
+def static():
+    """Two phases as the static bench runs them, each frozen, drifting into an alert threshold,
+    re-acquiring with an excursion while FROZEN is low, and frozen again to the phase's end.
+
+    Phase A (release 10 ns, end 649 ns): frozen from 200 ns, VOUT down to 775 mV at 420 ns while
+    re-acquiring (25 mV). Phase B (test mode 650 to 660 ns, end 1300 ns): 900 mV during the preload,
+    which does not count, frozen from 850 ns, VOUT up to 828 mV at 1020 ns while re-acquiring (28 mV).
+    The second file swaps the depths: 30 mV below in A, 22 mV above in B.
+    """
+    time = np.linspace(0, 1.3e-6, 2601)
+
+    def run(depth_a, height_b):
+        vout = np.full_like(time, 0.800)
+        # A: drift from 330 ns to 18 mV below at 400 ns, dip to the excursion at 420 ns, back by 480 ns
+        drift = (time >= 330e-9) & (time < 400e-9)
+        vout[drift] = 0.800 - 0.018 * (time[drift] - 330e-9) / 70e-9
+        down = (time >= 400e-9) & (time < 420e-9)
+        vout[down] = 0.782 - (depth_a - 0.018) * (time[down] - 400e-9) / 20e-9
+        back = (time >= 420e-9) & (time < 480e-9)
+        vout[back] = 0.800 - depth_a + (depth_a - 0.001) * (time[back] - 420e-9) / 60e-9
+        vout[(time >= 480e-9) & (time < 650e-9)] = 0.799
+        # B: the preload lifts VOUT to 900 mV, back at VREF from 700 ns
+        vout[(time >= 650e-9) & (time < 700e-9)] = 0.900
+        drift = (time >= 970e-9) & (time < 1000e-9)
+        vout[drift] = 0.800 + 0.019 * (time[drift] - 970e-9) / 30e-9
+        up = (time >= 1000e-9) & (time < 1020e-9)
+        vout[up] = 0.819 + (height_b - 0.019) * (time[up] - 1000e-9) / 20e-9
+        back = (time >= 1020e-9) & (time < 1080e-9)
+        vout[back] = 0.800 + height_b - (height_b - 0.002) * (time[back] - 1020e-9) / 60e-9
+        vout[time >= 1080e-9] = 0.802
+        return vout
+
+    frozen = np.where(((time >= 200e-9) & (time < 402e-9)) | ((time >= 520e-9) & (time < 650e-9))
+                      | ((time >= 850e-9) & (time < 1002e-9)) | (time >= 1100e-9), 1.2, 0.0)
+    columns = {"time": time, "v(vout)": run(0.025, 0.028), "v(frozen)": frozen}
+    write("static_reacquires.dat", columns)
+    write("static_reacquires_swapped.dat", {**columns, "v(vout)": run(0.030, 0.022)})
+    write("static_never_frozen.dat", {**columns, "v(frozen)": np.zeros_like(time)})
+    # B re-acquires after its alert and never freezes again
+    write("static_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < 1002e-9, frozen, 0.0)})
+
+
+def release():
+    """The release bench: a burst at 365 ns, the release at 400 ns during the acquisition, two
+    removals at 430 and 437 ns and one addition at 500 ns, VOUT 803 mV from 580 ns, frozen from 600 ns.
+    """
+    time = np.linspace(0, 800e-9, 1601)
+    vout = np.where(time < 580e-9, 0.79, 0.803)
+    frozen = np.where((time < 350e-9) | (time >= 600e-9), 1.2, 0.0)
+    count = np.where(time < 365e-9, 0, np.where(time < 430e-9, 3, np.where(time < 437e-9, 2,
+                     np.where(time < 500e-9, 1, 2))))
+    columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen}
+    for k in range(1, 9):
+        columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
+    write("release_known.dat", columns)
+    # frozen already at the release: it did not fall in an acquisition
+    write("release_frozen_at_release.dat", {**columns, "v(frozen)": np.full_like(time, 1.2)})
 
 
 def quiescent():
@@ -77,5 +143,7 @@ def garbled():
 
 if __name__ == "__main__":
     load_step()
+    static()
+    release()
     quiescent()
     garbled()
