@@ -8,35 +8,52 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from alacrity import measure, post  # noqa: E402
 
-# phase: (release, load move, end), as in the deck
-PHASES = {
-    "dn_5ma": (10e-9, 330e-9, 649e-9),
-    "up_10ma": (660e-9, 970e-9, 1300e-9),
-}
+PHASES = ("dn_5ma", "up_10ma")
+# the load's own step with phase B's preload ends by its release
+PRELOAD_STEP = 10e-9
 # the deck picks each corner's codes by its supply
 SUPPLY_CLASS = {"slow_cold": lambda vdd: vdd < 1.17, "fast_hot": lambda vdd: vdd > 1.23,
                 "typical": lambda vdd: 1.17 <= vdd <= 1.23}
 
 
+def phase_windows(time, test_en, load, vdd):
+    """(release, load move, end) of each phase, from TEST_EN's edges and the load's first move."""
+    high = test_en > vdd / 2
+    edges = [(float(time[i + 1]), bool(high[i + 1])) for i in range(time.size - 1) if high[i + 1] != high[i]]
+    if not high[0] or len(edges) < 3 or [rising for _, rising in edges[:3]] != [False, True, False]:
+        raise measure.MeasureError("TEST_EN does not show phase A's release and phase B's preload and release")
+    release_a, preload_b, release_b = (at for at, _ in edges[:3])
+    windows = []
+    for release, end in ((release_a, preload_b), (release_b, time[-1])):
+        base = measure.level_at(time, load, release)
+        moved = (time > release) & (time < end) & (abs(load - base) > 1e-6)
+        if not moved.any():
+            raise measure.MeasureError(f"the load never moved between {release:g} and {end:g}")
+        windows.append((release, float(time[moved][0]), float(end)))
+    return windows
+
+
 def figures(path, vdd, vref):
     """Largest |VOUT - vref| from each phase's first freeze to its end, FROZEN high at both ends."""
-    time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)"])
+    time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)", "v(test_en)", "v(load_set)"])
     vout = columns["v(vout)"]
     frozen = columns["v(frozen)"]
-    if time[-1] < max(end for _, _, end in PHASES.values()) - 1e-12:
-        raise measure.MeasureError("the run ends before its last phase")
     values, worst = {}, 0.0
-    for name, (release, move, end) in PHASES.items():
-        error, first = measure.static_error_from_freeze(time, vout, frozen, vref, vdd, release, end)
+    windows = phase_windows(time, columns["v(test_en)"], columns["v(load_set)"], vdd)
+    for name, (release, move, end) in zip(PHASES, windows):
+        # phase A ends where phase B's preload forces FROZEN low
+        stop = end - 0.2e-9 if name == PHASES[0] else end
+        error, first = measure.static_error_from_freeze(time, vout, frozen, vref, vdd, release, stop)
         # the load moves only from a freeze
         if measure.level_at(time, frozen, move) <= vdd / 2:
             raise measure.MeasureError(f"{name}: FROZEN is low when the load starts to move")
-        woken = measure.any_low(time, frozen, vdd / 2, move, end)
         values[f"{name}_first_freeze_ns"] = 1e9 * (first - release)
-        values[f"{name}_woken"] = int(woken)
+        values[f"{name}_woken"] = int(measure.any_low(time, frozen, vdd / 2, move, stop))
+        values[f"{name}_length_ns"] = 1e9 * (end - release)
         values[f"{name}_error_mv"] = 1e3 * error
         worst = max(worst, error)
     values["error_mv"] = 1e3 * worst
+    values["run_ns"] = 1e9 * time[-1]
     return values
 
 

@@ -203,6 +203,8 @@ def test_static_counts_the_excursion_of_a_reacquisition():
     assert values["dn_5ma_first_freeze_ns"] == pytest.approx(190.0, abs=0.6)
     assert values["up_10ma_first_freeze_ns"] == pytest.approx(190.0, abs=0.6)
     assert values["dn_5ma_woken"] == 1 and values["up_10ma_woken"] == 1
+    assert values["dn_5ma_length_ns"] == pytest.approx(640.0, abs=0.6)
+    assert values["up_10ma_length_ns"] == pytest.approx(640.0, abs=0.6)
     # the larger excursion below vref in the first phase
     swapped = static.figures(CASES / "static_reacquires_swapped.dat", 1.2, 0.8)
     assert swapped["dn_5ma_error_mv"] == pytest.approx(30.0, abs=0.05)
@@ -263,6 +265,7 @@ def test_quiescent_known_answer():
     (quiescent, "quiescent_unfrozen.dat", "FROZEN does not cover the window"),
     (static, "static_never_frozen.dat", "never froze"),
     (static, "static_not_frozen_at_end.dat", "re-acquired in its last phase and did not freeze again"),
+    (static, "static_one_phase.dat", "never started its second phase"),
     (release, "release_frozen_at_release.dat", "was frozen at the release, not acquiring"),
 ])
 def test_state_not_asked_for_fails(bench, case, why):

@@ -60,8 +60,8 @@ def static():
     """Two phases as the static bench runs them, each frozen, drifting into an alert threshold,
     re-acquiring with an excursion while FROZEN is low, and frozen again to the phase's end.
 
-    Phase A (release 10 ns, end 649 ns): frozen from 200 ns, VOUT down to 775 mV at 420 ns while
-    re-acquiring (25 mV). Phase B (test mode 650 to 660 ns, end 1300 ns): 900 mV during the preload,
+    Phase A (release 10 ns, load move 330 ns, end 650 ns): frozen from 200 ns, VOUT down to 775 mV at 420 ns while
+    re-acquiring (25 mV). Phase B (test mode 650 to 660 ns, load move 970 ns, end 1300 ns): 900 mV during the preload,
     which does not count, frozen from 850 ns, VOUT up to 828 mV at 1020 ns while re-acquiring (28 mV).
     The second file swaps the depths: 30 mV below in A, 22 mV above in B.
     """
@@ -88,14 +88,20 @@ def static():
         vout[time >= 1080e-9] = 0.802
         return vout
 
-    frozen = np.where(((time >= 200e-9) & (time < 402e-9)) | ((time >= 520e-9) & (time < 650e-9))
+    frozen = np.where(((time >= 200e-9) & (time < 402e-9)) | ((time >= 520e-9) & (time < 651e-9))
                       | ((time >= 850e-9) & (time < 1002e-9)) | (time >= 1100e-9), 1.2, 0.0)
-    columns = {"time": time, "v(vout)": run(0.025, 0.028), "v(frozen)": frozen}
+    test_en = np.where((time < 10e-9) | ((time >= 650e-9) & (time < 660e-9)), 1.2, 0.0)
+    # 5 mA, up 0.17 mA from 330 ns; 10 mA from the preload, down 0.34 mA from 970 ns
+    load = np.where(time < 330e-9, 5e-3, np.where(time < 650e-9, 5.17e-3, np.where(time < 970e-9, 10e-3, 9.66e-3)))
+    columns = {"time": time, "v(vout)": run(0.025, 0.028), "v(frozen)": frozen, "v(test_en)": test_en,
+               "v(load_set)": load}
     write("static_reacquires.dat", columns)
     write("static_reacquires_swapped.dat", {**columns, "v(vout)": run(0.030, 0.022)})
     write("static_never_frozen.dat", {**columns, "v(frozen)": np.zeros_like(time)})
     # B re-acquires after its alert and never freezes again
     write("static_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < 1002e-9, frozen, 0.0)})
+    # no phase B: TEST_EN rises only once
+    write("static_one_phase.dat", {**columns, "v(test_en)": np.where(time < 10e-9, 1.2, 0.0)})
 
 
 def release():
