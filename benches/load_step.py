@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from alacrity import measure, post  # noqa: E402
 
 PD_FALL = 2e-9
-STEP_START = 600e-9
+STEP_START = 700e-9
 BASELINE = 100e-9
 COARSE = [f"v(xdut.coarse_on{k})" for k in range(1, 9)]
 FINE = [f"v(xdut.fine_on{j})" for j in range(36)]

@@ -149,15 +149,15 @@ def test_load_step_file_known_answer():
     print("load step figures from a known waveform file")
     values = load_step.figures(CASES / "load_step_known.dat", 1.2, 0.8)
     assert values["undershoot_mv"] == pytest.approx(90.0, abs=0.5)
-    # the 840 mV bump at 700 ns, 40 mV above vref
+    # the 840 mV bump 100 ns after the step, 40 mV above vref
     assert values["overshoot_mv"] == pytest.approx(40.0, abs=0.01)
-    # 0.79 V settled, plus the exponential's tail at the start of the last 200 ns (1.2 us)
+    # 0.79 V settled, plus the exponential's tail at the start of the last 200 ns (1.3 us)
     assert values["settled_error_mv"] == pytest.approx(10.0 + 80.0 * np.exp(-570 / 100), abs=0.01)
     assert values["recovery_ns"] == pytest.approx(30 + 100 * np.log(80 / 15), abs=2.5)
     assert values["coarse_moves"] == 1
     assert values["coarse_code_before"] == 0
     assert values["coarse_code_after"] == 4
-    assert values["first_freeze_ns"] == pytest.approx(400.0, abs=1.0)
+    assert values["first_freeze_ns"] == pytest.approx(500.0, abs=1.0)
     assert values["fine_low_before"] == 12
     assert values["fine_high_before"] == 13
     for unit in (1, 2, 3):

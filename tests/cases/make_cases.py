@@ -20,23 +20,26 @@ def write(name, columns):
 
 
 def load_step():
-    """0.80 V, dip of 90 mV at 630 ns, back to 0.79 V with a 100 ns time constant, a 40 mV bump at 700 ns.
+    """0.80 V, dip of 90 mV 30 ns after the step at 700 ns, back to 0.79 V with a 100 ns time
+    constant, a 40 mV bump 100 ns after the step.
 
-    FROZEN is high from 400 ns until just after the step at 600 ns and again from 1150 ns to the end;
+    FROZEN is high from 500 ns until 2 ns after the step and again from 1250 ns to the end;
     the fine code dithers between 12 and 13 while frozen before the step.
     """
-    time = np.linspace(0, 1.4e-6, 1401)
+    step = 700e-9
+    time = np.linspace(0, 1.5e-6, 1501)
     vout = np.full_like(time, 0.80)
-    after = time >= 600e-9
-    dip = np.where(time < 630e-9, -0.09 * (time - 600e-9) / 30e-9, -0.09)
-    settle = -0.01 + (-0.08) * np.exp(-(time - 630e-9) / 100e-9)
-    vout[after] = 0.80 + np.where(time[after] < 630e-9, dip[after], settle[after])
-    # overshoot: 840 mV from 700 to 720 ns
-    vout[(time >= 700e-9) & (time < 720e-9)] = 0.84
-    frozen = np.where(((time >= 400e-9) & (time < 602e-9)) | (time >= 1150e-9), 1.2, 0.0)
-    # units 1 to 3 on at 620 ns, 4 and 5 at 623 ns, unit 5 off at 800 ns
-    count = np.where(time < 619.9e-9, 0, np.where(time < 622.9e-9, 3, np.where(time < 799.9e-9, 5, 4)))
-    fine = np.where(time < 602e-9, 12 + ((time % 8e-9) < 4e-9), 18)
+    after = time >= step
+    dip = np.where(time < step + 30e-9, -0.09 * (time - step) / 30e-9, -0.09)
+    settle = -0.01 + (-0.08) * np.exp(-(time - step - 30e-9) / 100e-9)
+    vout[after] = 0.80 + np.where(time[after] < step + 30e-9, dip[after], settle[after])
+    # overshoot: 840 mV for 20 ns from 100 ns after the step
+    vout[(time >= step + 100e-9) & (time < step + 120e-9)] = 0.84
+    frozen = np.where(((time >= step - 200e-9) & (time < step + 2e-9)) | (time >= step + 550e-9), 1.2, 0.0)
+    # units 1 to 3 on 20 ns after the step, 4 and 5 at 23 ns, unit 5 off at 200 ns
+    count = np.where(time < step + 19.9e-9, 0, np.where(time < step + 22.9e-9, 3,
+                     np.where(time < step + 199.9e-9, 5, 4)))
+    fine = np.where(time < step + 2e-9, 12 + ((time % 8e-9) < 4e-9), 18)
     columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen}
     for k in range(1, 9):
         columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
@@ -45,14 +48,14 @@ def load_step():
     write("load_step_known.dat", columns)
     write("load_step_not_frozen.dat", {**columns, "v(frozen)": np.zeros_like(time)})
     # froze once after the wake, unfroze 50 ns before the step and stayed so
-    once = np.where((time >= 350e-9) & (time < 550e-9), 1.2, 0.0)
+    once = np.where((time >= step - 250e-9) & (time < step - 50e-9), 1.2, 0.0)
     write("load_step_froze_once.dat", {**columns, "v(frozen)": once})
     # frozen before the step, never again after it
-    write("load_step_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < 602e-9, 1.2, 0.0)})
-    # settled but ringing: 20 mV of 10 MHz around 0.79 V over the whole run after 850 ns
+    write("load_step_not_frozen_at_end.dat", {**columns, "v(frozen)": np.where(time < step + 2e-9, 1.2, 0.0)})
+    # settled but ringing: 20 mV of 10 MHz around 0.79 V over the whole run from 250 ns after the step
     ringing = vout.copy()
-    late = time >= 850e-9
-    ringing[late] = 0.79 + 0.02 * np.sin(2 * np.pi * 10e6 * (time[late] - 850e-9))
+    late = time >= step + 250e-9
+    ringing[late] = 0.79 + 0.02 * np.sin(2 * np.pi * 10e6 * (time[late] - step - 250e-9))
     write("load_step_ringing.dat", {**columns, "v(vout)": ringing})
 
 
