@@ -5,7 +5,7 @@
 * Two phases from test-mode preloads near the corner's own codes (R13): A at 5 mA, load rising
 * into V_DN; B at 10 mA, load falling into V_UP. The bench waits on FROZEN, as a tester would:
 * the load moves 20 ns after the phase's first freeze (10 ns to a few mV short of the threshold,
-* 60 ns more into it), B's preload starts 50 ns after A froze again (or 350 ns after A's first
+* 60 ns more into it), B's preload starts 50 ns after A froze again (or 500 ns after A's first
 * freeze), and the run stops 50 ns after B froze again (or at 1.5 us).
 
 * each corner's own codes at 5 and 10 mA, from the switch tables (loop model's settle_state);
@@ -14,9 +14,9 @@
 .param fine_a={vdd < 1.17 ? 24 : vdd > 1.23 ? 11 : 30}
 .param coarse_b={vdd < 1.17 ? 5 : vdd > 1.23 ? 2 : 3}
 .param fine_b={vdd < 1.17 ? 17 : vdd > 1.23 ? 22 : 29}
-* load moves: quick 12 to 15 mV towards the threshold, slow 8 to 10 mV more
-* (array conductance 1.21 to 1.49 times the load a volt)
-.param load_a=5m quick_a=0.09m slow_a=0.08m load_b=10m quick_b=0.18m slow_b=0.16m
+* load moves: quick to 9 to 15 mV, slow to 22 to 30 mV from the freeze (array conductance
+* 1.2 to 1.5 times the load a volt at 5 mA, about 2 at 10 mA in the first typical run)
+.param load_a=5m quick_a=0.09m slow_a=0.12m load_b=10m quick_b=0.22m slow_b=0.26m
 .param rise_b={load_b-load_a-quick_a-slow_a}
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .func lim(x) {min(max(x, 0), 1)}
@@ -24,10 +24,10 @@
 * sequencer: flags charge to 1 V in about 1 ns; timers count 1 V a microsecond
 bfrozen_a 0 frozen_a i=1m*(v(frozen) > {vdd/2} ? 1 : 0)*max(1-v(frozen_a), 0)
 bwoken_a 0 woken_a i=1m*(v(since_a) > 0.02 && v(frozen) < {vdd/2} ? 1 : 0)*max(1-v(woken_a), 0)
-bdone_a 0 done_a i=1m*((v(woken_a) > 0.5 && v(frozen) > {vdd/2}) || v(since_a) > 0.35 ? 1 : 0)*max(1-v(done_a), 0)
+bdone_a 0 done_a i=1m*((v(woken_a) > 0.5 && v(frozen) > {vdd/2}) || v(since_a) > 0.5 ? 1 : 0)*max(1-v(done_a), 0)
 bfrozen_b 0 frozen_b i=1m*(v(since_done_a) > 0.06 && v(frozen) > {vdd/2} ? 1 : 0)*max(1-v(frozen_b), 0)
 bwoken_b 0 woken_b i=1m*(v(since_b) > 0.02 && v(frozen) < {vdd/2} ? 1 : 0)*max(1-v(woken_b), 0)
-bdone_b 0 done_b i=1m*((v(woken_b) > 0.5 && v(frozen) > {vdd/2}) || v(since_b) > 0.35 ? 1 : 0)*max(1-v(done_b), 0)
+bdone_b 0 done_b i=1m*((v(woken_b) > 0.5 && v(frozen) > {vdd/2}) || v(since_b) > 0.5 ? 1 : 0)*max(1-v(done_b), 0)
 bsince_a 0 since_a i=1u*(v(frozen_a) > 0.5 ? 1 : 0)
 bsince_done_a 0 since_done_a i=1u*(v(done_a) > 0.5 ? 1 : 0)
 bsince_b 0 since_b i=1u*(v(frozen_b) > 0.5 ? 1 : 0)
