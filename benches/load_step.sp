@@ -35,7 +35,7 @@ cfrozen_for frozen_for 0 1p
 * 1 Tohm from every node to ground: at slow_cold the operating point failed (gmin and source
 * stepping both) once the controller's delay cells joined the top
 .option method=trap reltol=1e-3 rshunt=1e12
-.save v(vout) v(frozen) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
+.save v(vout) v(frozen) v(frozen_for) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
 + v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
 + v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
 .tran 0.1n 1.5u
