@@ -16,21 +16,23 @@ SUPPLY_CLASS = {"slow_cold": lambda vdd: vdd < 1.17, "fast_hot": lambda vdd: vdd
                 "typical": lambda vdd: 1.17 <= vdd <= 1.23}
 
 
-def phase_windows(time, test_en, load, vdd):
-    """(release, load move, end) of each phase, from TEST_EN's edges and the load's first move."""
+def phase_windows(time, test_en, vdd):
+    """(release, end) of each phase, from TEST_EN's edges."""
     high = test_en > vdd / 2
     edges = [(float(time[i + 1]), bool(high[i + 1])) for i in range(time.size - 1) if high[i + 1] != high[i]]
     if not high[0] or len(edges) < 3 or [rising for _, rising in edges[:3]] != [False, True, False]:
         raise measure.MeasureError("TEST_EN does not show phase A's release and phase B's preload and release")
     release_a, preload_b, release_b = (at for at, _ in edges[:3])
-    windows = []
-    for release, end in ((release_a, preload_b), (release_b, time[-1])):
-        base = measure.level_at(time, load, release)
-        moved = (time > release) & (time < end) & (abs(load - base) > 1e-6)
-        if not moved.any():
-            raise measure.MeasureError(f"the load never moved between {release:g} and {end:g}")
-        windows.append((release, float(time[moved][0]), float(end)))
-    return windows
+    return [(release_a, preload_b), (release_b, float(time[-1]))]
+
+
+def first_move(time, load, release, end):
+    """First instant after release at which the load has moved from its value there."""
+    base = measure.level_at(time, load, release)
+    moved = (time > release) & (time < end) & (abs(load - base) > 1e-6)
+    if not moved.any():
+        raise measure.MeasureError(f"the load never moved between {release:g} and {end:g}")
+    return float(time[moved][0])
 
 
 def figures(path, vdd, vref):
@@ -39,12 +41,15 @@ def figures(path, vdd, vref):
     vout = columns["v(vout)"]
     frozen = columns["v(frozen)"]
     values, worst = {}, 0.0
-    windows = phase_windows(time, columns["v(test_en)"], columns["v(load_set)"], vdd)
-    for name, (release, move, end) in zip(PHASES, windows):
+    for name, (release, end) in zip(PHASES, phase_windows(time, columns["v(test_en)"], vdd)):
         # phase A ends where phase B's preload forces FROZEN low
         stop = end - 0.2e-9 if name == PHASES[0] else end
-        error, first = measure.static_error_from_freeze(time, vout, frozen, vref, vdd, release, stop)
+        try:
+            error, first = measure.static_error_from_freeze(time, vout, frozen, vref, vdd, release, stop)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: {error}") from error
         # the load moves only from a freeze
+        move = first_move(time, columns["v(load_set)"], release, end)
         if measure.level_at(time, frozen, move) <= vdd / 2:
             raise measure.MeasureError(f"{name}: FROZEN is low when the load starts to move")
         values[f"{name}_first_freeze_ns"] = 1e9 * (first - release)
