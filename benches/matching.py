@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from alacrity import measure, post  # noqa: E402
 
-SLOT = 10e-9
+SLOT = 5e-9
 COARSE_CODES = list(range(9))
 FINE_CODES = list(range(37))
 HERE = pathlib.Path(__file__).resolve().parent

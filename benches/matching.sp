@@ -33,7 +33,7 @@ vforce vout 0 0.7
 
 .save i(vforce)
 .option method=gear reltol=1e-3
-.tran 0.1n 460n
+.tran 0.1n 230n
 
 .control
 set wr_singlescale
