@@ -29,8 +29,8 @@ Vvst nvst 0 {vlo}
 Rvst nvst vst 1
 Cvst vst 0 200p
 * alert dn and step
-Xal vdal 0 tdn val tedn val ck selb en outal comparator
-Xst vdst 0 tlo vst thi vst ck selb en outst donest comparator_step
+Xal vdal 0 tdn val tedn val ck selb en vdal outal comparator
+Xst vdst 0 tlo vst thi vst ck selb en vdst outst donest comparator_step
 Clal outal 0 5f
 Clst outst 0 5f
 Cldone donest 0 5f

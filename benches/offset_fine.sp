@@ -45,7 +45,7 @@ Rs2l s2 nup 1T
 * VOUT side through 1 ohm, from the active search node
 Binn ninn 0 V = (time < 60.5n) ? v(s0) : ((time < 120.5n) ? v(s1) : v(s2))
 Rinn ninn inn 1
-Xdut vin 0 inn ref tdn tup clk sel1 sel2 en out comparator_fine
+Xdut vin 0 inn ref tdn tup clk sel1 sel2 en vin out comparator_fine
 Cout out 0 5f
 .save v(out) v(s0) v(s1) v(s2) v(inn) v(nref) v(ndn) v(nup) v(clk)
 .control

@@ -1,16 +1,16 @@
 * Preamplified two-pair comparators
-.subckt comparator_core VIN VSS INPA INNA INPB INNB CLK SELB EN Q QB oa ob lref=4u wt=4u rl=75u wp=8u lp=0.6u np=4
+.subckt comparator_core VIN VSS INPA INNA INPB INNB CLK SELB EN BEN Q QB oa ob lref=4.2u wt=4u rl=75u wp=8u lp=0.6u np=4
 * pair select
 XMsn selbn SELB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, static signal
 XMsp selbn SELB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ minimum, static signal
-* bias, off with EN low
-XMref VIN EN vb VSS sg13_lv_nmos w=0.15u l={lref} ng=1  $ long, EN at its gate: about 2 uA at typical, none with EN low
-XMdio vb vb te VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ reference diode, mirrored into the tails
-XMtn te EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ shared foot, EN low cuts the tails' leakage; diode on it too
+* bias, on outside power-down: only the tails' drains follow EN
+XMref VIN BEN vb VSS sg13_lv_nmos w=0.15u l={lref} ng=1  $ long, BEN at its gate: about 2 uA at typical, none in power-down; 4.2 um keeps the tails at 16 uA
+XMdio vb vb VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ reference diode, mirrored into the tails
 * tails, chosen by SELB: one on at a time keeps the energy
-XMma ta vb te VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail A, 8 times the reference: about 16 uA
+XMea ta EN ma VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ EN switch at tail A's drain: vb does not move with EN
+XMma ma vb VSS VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail A, 8 times the reference: about 16 uA
 XMwa ca selbn ta VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ select switch A, small drop at the lowest tap
-XMmb tb vb te VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail B, as XMma
+XMmb mb vb VSS VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail B, as XMma
 XMwb cb SELB tb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ select switch B, as XMwa
 * input pairs, each on its own loads
 XMap ypa INPA ca VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ 4.8 um2, 1.8 mV pair sigma by Pelgrom; wide for weak-inversion gm
@@ -48,24 +48,26 @@ XMp2 QB Q VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ hold
 XMp3 QB Q p1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak so XMen wins
 XMp4 p1 ob VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ ob input, equal to XMq4
 XMen QB EN VIN VIN sg13_lv_pmos w=0.8u l=0.13u ng=1  $ EN low sets QB, clears Q
+* tail B's EN switch, placed last so that the devices above keep their mismatch draws
+XMeb tb EN mb VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMea
 .ends comparator_core
 
-.subckt comparator VIN VSS INPA INNA INPB INNB CLK SELB EN OUT
-Xc VIN VSS INPA INNA INPB INNB CLK SELB EN OUT qb oa ob comparator_core lref=4u wt=4u rl=75u
+.subckt comparator VIN VSS INPA INNA INPB INNB CLK SELB EN BEN OUT
+Xc VIN VSS INPA INNA INPB INNB CLK SELB EN BEN OUT qb oa ob comparator_core lref=4.2u wt=4u rl=75u
 Cout OUT VSS 1f  $ wire estimate
 .ends comparator
 
-.subckt comparator_dual VIN VSS INPA INNA INPB INNB CLK SELB EN Q QB oa ob lref=4u wt=4u rl=75u wp=8u lp=0.6u np=4
+.subckt comparator_dual VIN VSS INPA INNA INPB INNB CLK SELB EN BEN Q QB oa ob lref=4.2u wt=4u rl=75u wp=8u lp=0.6u np=4
 * pair select
 XMsn selbn SELB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, static signal
 XMsp selbn SELB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ minimum, static signal
-* bias, off with EN low
-XMref VIN EN vb VSS sg13_lv_nmos w=0.15u l={lref} ng=1  $ long, EN at its gate: about 2 uA at typical, none with EN low
-XMdio vb vb te VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ reference diode, mirrored into the tails
-XMtn te EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ shared foot, EN low cuts the tails' leakage; diode on it too
+* bias, on outside power-down: only the tails' drains follow EN
+XMref VIN BEN vb VSS sg13_lv_nmos w=0.15u l={lref} ng=1  $ long, BEN at its gate: about 2 uA at typical, none in power-down; 4.2 um keeps the tails at 16 uA
+XMdio vb vb VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ reference diode, mirrored into the tails
 * tails, both on while EN is high
-XMma ta vb te VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail A, 8 times the reference: about 16 uA
-XMmb tb vb te VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail B, as XMma; no tap sees a tail switch
+XMea ta EN ma VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ EN switch at tail A's drain: vb does not move with EN
+XMma ma vb VSS VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail A, 8 times the reference: about 16 uA
+XMmb mb vb VSS VSS sg13_lv_nmos w={wt} l=1u ng=1  $ tail B, as XMma; no tap sees a tail switch
 * input pairs, each on its own loads
 XMap ypa INPA ta VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ 4.8 um2, 1.8 mV pair sigma by Pelgrom; wide for weak-inversion gm
 XMan yna INNA ta VSS sg13_lv_nmos w={wp} l={lp} ng={np}  $ matched to XMap
@@ -103,13 +105,15 @@ XMp3 QB Q p1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak so XMen wins
 XMp4 p1 ob VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  $ ob input, equal to XMq4
 XMen QB EN VIN VIN sg13_lv_pmos w=0.8u l=0.13u ng=1  $ EN low sets QB, clears Q
 * enable kick cancelling
-XRk EN enk VSS rppd w=0.5u l=100u  $ about 50 kohm: the caps' charge lags EN by about 0.5 ns, as the pairs' drains do
-XCka INPA enk cap_cmim w=1.14u l=1.14u  $ 2.1 fF, the minimum: about the lower tap's pair turning on near balance, 2.5 fC at typical
-XCkb INPB enk cap_cmim w=1.4u l=1.4u  $ 3.2 fF: with VOUT below the upper tap its device takes most of the tail, 3.8 fC
+XRk EN enk VSS rppd w=0.5u l=30u  $ about 15 kohm: the caps' charge lags EN by about 0.15 ns, as the pairs' sources fall with the tails on at once
+XCka INPA enk cap_cmim w=1.22u l=1.22u  $ 2.4 fF: about the lower tap's pair turning on near balance from its floating source, 2.9 fC at typical
+XCkb INPB enk cap_cmim w=1.68u l=1.68u  $ 4.6 fF: with VOUT below the upper tap its device takes most of the tail, 5.5 fC
+* tail B's EN switch, placed last so that the devices above keep their mismatch draws
+XMeb tb EN mb VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMea
 .ends comparator_dual
 
-.subckt comparator_step VIN VSS INPA INNA INPB INNB CLK SELB EN OUT DONE
-Xc VIN VSS INPA INNA INPB INNB CLK SELB EN OUT qb oa ob comparator_dual lref=4u wt=4u rl=75u
+.subckt comparator_step VIN VSS INPA INNA INPB INNB CLK SELB EN BEN OUT DONE
+Xc VIN VSS INPA INNA INPB INNB CLK SELB EN BEN OUT qb oa ob comparator_dual lref=4.2u wt=4u rl=75u
 * DONE once OUT agrees, oai22
 XMd1 DONE oa d1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ reset pull-down, equal to XMd3
 XMd2 DONE qb d1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ holds DONE low until qb falls

@@ -1,8 +1,8 @@
 * Fine comparator, steered preamp and latch
-.subckt comparator_fine VIN VSS INN INP0 INP1 INP2 CLK SEL1 SEL2 EN OUT
+.subckt comparator_fine VIN VSS INN INP0 INP1 INP2 CLK SEL1 SEL2 EN BEN OUT
 * enable and select inverters
-XMen enb EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2  $ sinks three 40 uA tails at 15 mV; wider leaks more with EN low
-XMep enb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static, minimum
+XMen enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum, drives one inverter
+XMep enb EN VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 2x nmos for equal edges
 XMa1n sel1b SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum: leaks with EN low; its slow edge only delays a release
 XMa1p sel1b SEL1 VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1  $ four 16 um switch gates: dump on soon after SEL1 falls
 XMa2n sel2b SEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as XMa1n
@@ -14,16 +14,16 @@ XMg1p ckb CLK VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1  $ CLK pin load about 2 f
 XMg2p ckb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ holds ckb high while EN low
 XMcn ck ckb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ drives latch tail and precharge, 40 ps
 XMcp ck ckb VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1  $ 2x nmos for equal edges
-* bias: resistor-referenced mirror, 10 uA at typical, off with EN low
-XMh hb enb VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ switch, 0.3 kohm beside the 150 kohm Rb
-XMho hb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ grounds Rb with EN low: no mirrored leakage
+* bias: resistor-referenced mirror, 10 uA at typical, on outside power-down (BEN), so ready in freeze
+XMh hb benb VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ switch, 0.3 kohm beside the 150 kohm Rb
+XMho hb benb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ grounds Rb in power-down: no mirrored leakage
 XRb hb vb VSS rppd w=0.5u l=150u  $ (VIN - vgs)/Rb, tracks the load resistors
-XCsu hb vb cap_cmim w=7.3u l=7.3u  $ 80 fF across Rb: tails on within 3 ns of EN at slow_cold
-XMb vb vb VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ diode, a quarter of each tail
-* one tail a pair, all on while EN is high: no source moves at a select
-XMt0 t0 vb enb VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ 40 uA; source at VIN with EN low, no leakage
-XMt1 t1 vb enb VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ as XMt0: equal tails keep the loads and dmp level
-XMt2 t2 vb enb VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ as XMt1
+XCsu hb vb cap_cmim w=7.3u l=7.3u  $ 80 fF across Rb: vb up within a few ns of BEN
+XMb vb vb VSS VSS sg13_lv_nmos w=2.35u l=0.5u ng=1  $ diode, 2.35 um against each tail's 8 um: 40 uA a tail at typical
+* one tail a pair, switched at its drain by EN below: vb stays put; no source moves at a select
+XMt0 m0 vb VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ 40 uA
+XMt1 m1 vb VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ as XMt0: equal tails keep the loads and dmp level
+XMt2 m2 vb VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ as XMt1
 * input pairs
 XMi0a x0a INP0 t0 VSS sg13_lv_nmos w=64u l=0.5u ng=8  $ 32 um2 by Pelgrom, 1 mV pair sigma; W/L 128 for gm/ID
 XMi0b x0b INN t0 VSS sg13_lv_nmos w=64u l=0.5u ng=8  $ matched
@@ -57,9 +57,9 @@ XCla on VSS cap_cmim w=3.65u l=3.65u  $ 20 fF: holds on against the latch kick, 
 XClb op VSS cap_cmim w=3.65u l=3.65u  $ matched
 XRd VIN dmp VSS rppd w=2u l=33.6u  $ a quarter of a load for two tails, trimmed for the ends: dmp at the loads' level
 * EN kick neutralisation on the inputs
-XCn0 hb INP0 cap_cmim w=4u l=4u  $ 25 fF, about pair 0's turn-on charge at typical
-XCn1 hb INP1 cap_cmim w=2.3u l=2.3u  $ 8 fF, about pair 1's turn-on charge at typical
-XCn2 hb INP2 cap_cmim w=2.3u l=2.3u  $ as XCn1
+XCn0 enk INP0 cap_cmim w=2u l=2u  $ 6.5 fF, pair 0's turn-on charge from its keep-alive level at typical
+XCn1 enk INP1 cap_cmim w=1.17u l=1.17u  $ 2.2 fF, as XCn0 for pair 1
+XCn2 enk INP2 cap_cmim w=1.17u l=1.17u  $ as XCn1
 * latch, StrongARM
 XMlt ft ck VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ tail, regeneration well within 1 ns
 XMla xa op ft VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 2 um2, 3.9 mV pair, divided by the preamp gain
@@ -90,4 +90,16 @@ Cwop op VSS 2f  $ wire estimate
 Cwua ua VSS 1f  $ wire estimate
 Cwub ub VSS 1f  $ wire estimate
 Cwdm dmp VSS 2f  $ wire estimate
+* tails' EN switches, keep-alive tails, EN's copy and BEN's inverse; placed last, so that the
+* devices above keep their mismatch draws
+XMkn enk enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ EN's copy for the kick capacitors, about 41 fF
+XMkp enk enb VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  $ 2x nmos for equal edges
+XMbn benb BEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum, static signal
+XMbp benb BEN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1  $ minimum, static signal
+XMe0 t0 EN m0 VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ EN switch, about 10 mV at 40 uA
+XMe1 t1 EN m1 VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ as XMe0
+XMe2 t2 EN m2 VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ as XMe0
+XMk0 t0 vb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ keep-alive, about 1.5 uA: holds the pair's drains near their level while EN is low
+XMk1 t1 vb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ as XMk0
+XMk2 t2 vb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ as XMk0
 .ends comparator_fine

@@ -12,22 +12,22 @@ xladder VIN VSS VREF VOUT LADDER_EN V_UP V_DN EMG_UP EMG_DN FINE_UP FINE_DN
 + STEP_HI1 STEP_HI2 STEP_HI3 STEP_HI4 STEP_HI5 STEP_HI6 STEP_HI7 ladder
 
 * dead-zone alert: window pair, emergency pair chosen by EMG_DN / EMG_UP
-xalert_dn VIN VSS V_DN VOUT EMG_DN VOUT ACLK SEL_EMG_DN DN_EN DN_OUT comparator
-xalert_up VIN VSS VOUT V_UP VOUT EMG_UP ACLK SEL_EMG_UP UP_EN UP_OUT comparator
+xalert_dn VIN VSS V_DN VOUT EMG_DN VOUT ACLK SEL_EMG_DN DN_EN LADDER_EN DN_OUT comparator
+xalert_up VIN VSS VOUT V_UP VOUT EMG_UP ACLK SEL_EMG_UP UP_EN LADDER_EN UP_OUT comparator
 
 * step comparators, strobed by their control units; each reads its upper tap while its unit is on;
-* enabled by the controller outside freeze
-xstep1 VIN VSS STEP_LO1 VOUT STEP_HI1 VOUT STROBE1 STEP_UPPER1 STEP_EN STEP_OUT1 STEP_DONE1 comparator_step
-xstep2 VIN VSS STEP_LO2 VOUT STEP_HI2 VOUT STROBE2 STEP_UPPER2 STEP_EN STEP_OUT2 STEP_DONE2 comparator_step
-xstep3 VIN VSS STEP_LO3 VOUT STEP_HI3 VOUT STROBE3 STEP_UPPER3 STEP_EN STEP_OUT3 STEP_DONE3 comparator_step
-xstep4 VIN VSS STEP_LO4 VOUT STEP_HI4 VOUT STROBE4 STEP_UPPER4 STEP_EN STEP_OUT4 STEP_DONE4 comparator_step
-xstep5 VIN VSS STEP_LO5 VOUT STEP_HI5 VOUT STROBE5 STEP_UPPER5 STEP_EN STEP_OUT5 STEP_DONE5 comparator_step
-xstep6 VIN VSS STEP_LO6 VOUT STEP_HI6 VOUT STROBE6 STEP_UPPER6 STEP_EN STEP_OUT6 STEP_DONE6 comparator_step
-xstep7 VIN VSS STEP_LO7 VOUT STEP_HI7 VOUT STROBE7 STEP_UPPER7 STEP_EN STEP_OUT7 STEP_DONE7 comparator_step
+* enabled by the controller outside freeze; every comparator's bias is on while PD is low (LADDER_EN)
+xstep1 VIN VSS STEP_LO1 VOUT STEP_HI1 VOUT STROBE1 STEP_UPPER1 STEP_EN LADDER_EN STEP_OUT1 STEP_DONE1 comparator_step
+xstep2 VIN VSS STEP_LO2 VOUT STEP_HI2 VOUT STROBE2 STEP_UPPER2 STEP_EN LADDER_EN STEP_OUT2 STEP_DONE2 comparator_step
+xstep3 VIN VSS STEP_LO3 VOUT STEP_HI3 VOUT STROBE3 STEP_UPPER3 STEP_EN LADDER_EN STEP_OUT3 STEP_DONE3 comparator_step
+xstep4 VIN VSS STEP_LO4 VOUT STEP_HI4 VOUT STROBE4 STEP_UPPER4 STEP_EN LADDER_EN STEP_OUT4 STEP_DONE4 comparator_step
+xstep5 VIN VSS STEP_LO5 VOUT STEP_HI5 VOUT STROBE5 STEP_UPPER5 STEP_EN LADDER_EN STEP_OUT5 STEP_DONE5 comparator_step
+xstep6 VIN VSS STEP_LO6 VOUT STEP_HI6 VOUT STROBE6 STEP_UPPER6 STEP_EN LADDER_EN STEP_OUT6 STEP_DONE6 comparator_step
+xstep7 VIN VSS STEP_LO7 VOUT STEP_HI7 VOUT STROBE7 STEP_UPPER7 STEP_EN LADDER_EN STEP_OUT7 STEP_DONE7 comparator_step
 
 * fine comparator: VREF pair, pinned-threshold pairs chosen by the controller,
 * clocked by the controller (CLK_ALERT / 2 or CLK_FINE)
-xfine VIN VSS VOUT VREF FINE_DN FINE_UP FINE_CLK FINE_SEL_LOW FINE_SEL_HIGH FINE_EN FINE_OUT comparator_fine
+xfine VIN VSS VOUT VREF FINE_DN FINE_UP FINE_CLK FINE_SEL_LOW FINE_SEL_HIGH FINE_EN LADDER_EN FINE_OUT comparator_fine
 
 * switch array and output capacitor
 xarray VIN VSS VOUT COARSE_ON1 COARSE_ON2 COARSE_ON3 COARSE_ON4 COARSE_ON5 COARSE_ON6 COARSE_ON7 COARSE_ON8

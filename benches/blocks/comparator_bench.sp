@@ -85,9 +85,9 @@ Vthi nthi 0 {vhi}
 Rthi nthi thi {rtap}
 Xcthi thi 0 cap_cmim w=25.8u l=25.8u
 * alert dn, alert up, step
-Xdn vindn 0 tdn voutdn tedn voutdn ckdn selb en outdn comparator
-Xup vinup 0 voutup tup voutup teup ckup selb en outup comparator
-Xst vinst 0 tlo voutst thi voutst ckst selb en outst donest comparator_step
+Xdn vindn 0 tdn voutdn tedn voutdn ckdn selb en vindn outdn comparator
+Xup vinup 0 voutup tup voutup teup ckup selb en vinup outup comparator
+Xst vinst 0 tlo voutst thi voutst ckst selb en vinst outst donest comparator_step
 * bridge and wire loads
 Cldn outdn 0 5f
 Clup outup 0 5f

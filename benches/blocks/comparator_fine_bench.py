@@ -62,7 +62,7 @@ w(f"Vs1 ns1 0 PWL(0 0 {s1a - 0.1:.1f}n 0 {s1a:.1f}n {{vdd}} {s1b - 0.1:.1f}n {{v
 w("Rs1 ns1 sel1 1k")
 w(f"Vs2 ns2 0 PWL(0 0 {s1b - 0.1:.1f}n 0 {s1b:.1f}n {{vdd}})")
 w("Rs2 ns2 sel2 1k")
-w("Xdut vin 0 inn ref tdn tup clk sel1 sel2 en out comparator_fine")
+w("Xdut vin 0 inn ref tdn tup clk sel1 sel2 en vin out comparator_fine")
 w("Cout out 0 5f")
 w(".save v(clk) v(out) v(vin) v(ref) v(tdn) v(tup) i(vam) i(vclk)")
 w(".control")

@@ -65,8 +65,8 @@ def alert_section():
     "vaen naen 0 PWL(0 0 1n 0 1.1n {vdd})","raen naen aen 1k",
     f"vasel nasel 0 {sel})","rasel nasel aselb 1k",
     f"vack nack 0 PULSE(0 {{vdd}} {first_edge-0.025:.3f}n 50p 50p 0.95n 2n)","rack nack ack 50",
-    "xadn vinadn 0 twdn voutadn tedn voutadn ack aselb aen aoutdn comparator",
-    "xaup vinaup 0 voutaup twup voutaup teup ack aselb aen aoutup comparator",
+    "xadn vinadn 0 twdn voutadn tedn voutadn ack aselb aen vinadn aoutdn comparator",
+    "xaup vinaup 0 voutaup twup voutaup teup ack aselb aen vinaup aoutup comparator",
     "* bridge and wire loads","caldn aoutdn 0 5f","calup aoutup 0 5f"]
     # pair A selected (SELB low) gives 1, pair B gives 0
     meas=["let avh = 0.5*v(vasup)[0]"]
@@ -163,7 +163,7 @@ for d in delays:
         k+=1
 lines+=["ven nen 0 PWL(0 0 1n 0 1.1n {vdd})","ren nen en 1k",
 f"vsel nsel 0 {sel})","rsel nsel selb 1k","* 0.6 ns strobes through 50 ohm, 50 ps edges",f"vst nst 0 {st})","rst nst strobe 50",
-"xdut vin 0 tlo vout thi vout strobe selb en out done comparator_step","cout out 0 5f","cdone done 0 2f"]
+"xdut vin 0 tlo vout thi vout strobe selb en vin out done comparator_step","cout out 0 5f","cdone done 0 2f"]
 step_end=12*k+4
 alert_net, alert_meas, alert_end = alert_section()
 lines+=alert_net
