@@ -133,3 +133,9 @@ Comparator start from a discharged bias
 
 Operating point at slow_cold
   Once the controller's delay cells joined the top (kit sg13g2 cell netlists between the bridges), the wake and the load step at slow_cold stopped before their first time step: gmin stepping and source stepping both failed and the transient operating point gave "timestep too small" (signoff sim wake and load_step --corner slow_cold; in the wake, PD is high and the ladder's taps float). Both decks now set `rshunt=1e12`, 1 pS from every node to ground, a conductance far below any device's at these nodes. With it both operating points converged at slow_cold, and the load step at typical gave the same figures as without it (1.977 mV, 90.99 mV, 167.2 ns; signoff sim load_step --corner typical before, .ci/run after).
+
+Code flop clocked with its data
+  A unit's code flop was clocked by its comparator's DONE while its data came from OUT through the burst logic, and DONE rises only 115 / 170 / 75 ps after OUT at typical / slow_cold / fast_hot (comparator bench). The cosimulated logic has no gate delay, so no closed-loop run could show the race. Each unit's flops are now clocked from DONE through an sg13g2_dlygate4sd1_1, which the RTL names and keeps and the top simulates as the kit cell's transistors on the DONE net: 117 / 158 / 92 ps rising into 4 fF (a deck of the kit cells outside the sign-off, with buf_1 at 57 / 75 / 46 ps and dlygate4sd2_1 at 169 / 209 / 144 ps). The first cut kept the strobe falling on DONE, and the controller bench failed in its only case: DONE then lasted about 100 ps, shorter than the cell, which swallowed the pulse, and the boundary unit was strobed again and again without moving. The strobe now falls on the delayed DONE, so DONE stays high until the flops have taken the decision and the cell always passes it. The load step at typical with this change alone gave 1.38 mV settled, 88.67 mV of undershoot and 85.35 ns of recovery (signoff sim load_step --corner typical, schematic, the preloaded start of the time), against 1.977 mV, 90.99 mV and 167.2 ns before. The stock flow is to report the data path against this clock path at both bounds.
+
+Ladder reference current at the crossings
+  At the corner crossings (make crossings) the net current into VREF was 2.38 uA with slow devices, bcs resistors and 1.14 V, and 2.24 uA with fast devices at 1.14 V and 105 C, against its 2 uA budget; every other ladder row held. The upper string's current is (VIN - VREF) over its resistance, so at the low end of the input range it falls 15 % below the lower string's, and bcs resistors raise both. Every string resistor is now 20 % longer, so the string draws 11.1 / 8.7 / 14.0 uA at typical / slow_cold / fast_hot instead of 13.3 / 10.4 / 16.7, the net current is 0.12 / 1.57 / -1.63 uA at the corners and at most 1.96 uA at the crossings, and the slowest tap settles in 14 / 63 / 46 ns at the corners and 78 ns at the worst crossing (ladder bench). Every tap moved by less than 0.1 mV. EMG_DN's Thevenin resistance rose from 11.1 to 13.3 kohm, against the 10 kohm and 1 pF that the comparator benches assume for a tap.
