@@ -42,6 +42,8 @@ Rs1l s1 ndn 1T
 Bs2 0 s2 I = {1p/1n}*v(nwin)*sgn()*step(30, d12)
 Cs2 s2 0 1p
 Rs2l s2 nup 1T
+* search nodes start at their thresholds: through 1 Tohm the operating point may leave them anywhere
+.ic v(s0)={vref} v(s1)={vref-12m} v(s2)={vref+12m}
 * VOUT side through 1 ohm, from the active search node
 Binn ninn 0 V = (time < 60.5n) ? v(s0) : ((time < 120.5n) ? v(s1) : v(s2))
 Rinn ninn inn 1

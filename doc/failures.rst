@@ -126,7 +126,11 @@ Controller of the revised law
   The transistors and the model disagree by more than 15 mV on the undershoot. The model's case (a) at typical without offsets falls to 74 mV below VREF, adding units 1, 2 and 3 one a burst at 11, 27 and 41 ns into the ramp; the transistor run falls to 705 mV, 95 mV below VREF (91 mV below its baseline). The ramp drops VOUT quadratically, by 0.45 mV times the square of the nanoseconds into it on 200 pF, so a few nanoseconds of latency between the alert's threshold and the first unit decide how deep VOUT is when the first step comparator reads it. On transistors the first unit rose 7.4 ns after VOUT crossed V_DN (FROZEN fell at 359.3 ns), where the model has 4.7 ns; the run saves no node that breaks this down into the alert's sampling on its 2 ns clock, its decision, the launch and the step comparators' start from off in freeze. VOUT was then 80 mV down, below the lower taps of units 1 to 3, so one burst added three units in 2.2 ns against a load still at 3.3 mA. VOUT overshot to 921 mV, and when the ramp reached 10 mA the three units and the fine code were short: the deepest point is this second dip at 409 ns, followed by a burst of two units and two borrows. The model has no step comparator start from freeze and no bridge delays; the model of the loop's errors, not built yet (listed as loop_error_model and model_agreement), is to take these delays from block runs.
 
 Comparator start from a discharged bias
-  The load step at slow_cold (signoff sim load_step --corner slow_cold, schematic) gave no figure: unit 1 came in at 23.3 ns, 3 ns after the test-mode release, and the coarse code then cycled between 0 and 1 every 100 ns to the step. A 60 ns rerun of the same deck with the comparators' nodes saved showed why. In test mode only the selected comparator is enabled, so the alert and step comparators had been off since the operating point, with their tail bias (vb) at 0.05 V. After EN rose at 20.2 ns, vb climbed through 0.13, 0.31 and 0.33 V at 0.1, 1.8 and 2.3 ns and settled at 0.44 V about 15 ns later: the one reference device of about 2 uA charges the diode and both tails' gates. At the first strobe of unit 1's step comparator, 2.4 ns after EN, the pair's drains were still at VIN, the latch decided on its own, and it said VOUT (773 mV) was below its 749.5 mV tap; the upper alert's first decision was wrong the same way, while the lower one was right. The start-up bench (row step_startup) turns EN off for only 8 ns between its windows, so vb is still charged there and it measured a warm restart; its first window, from the operating point, is the 0.3 ns one that it reports as wrong. At typical, after the load step's freeze of 196 ns, the wake added each unit only once VOUT was below its tap (read from VOUT and the coarse code; the bias was not saved in that run); how long a freeze can last before the same happens, and at which temperature the leakage is fastest, is not measured. Not fixed yet (listed as comparator_cold_start): the remedies to try are a bias reference that stays on in freeze and goes off with PD only (about 2 uA a comparator), and alert and step comparators warmed with bursts masked for some alert cycles after a test-mode release, as after PD.
+  The load step at slow_cold (signoff sim load_step --corner slow_cold, schematic) gave no figure: unit 1 came in at 23.3 ns, 3 ns after the test-mode release, and the coarse code then cycled between 0 and 1 every 100 ns to the step. A 60 ns rerun of the same deck with the comparators' nodes saved showed why. In test mode only the selected comparator is enabled, so the alert and step comparators had been off since the operating point, with their tail bias (vb) at 0.05 V. After EN rose at 20.2 ns, vb climbed through 0.13, 0.31 and 0.33 V at 0.1, 1.8 and 2.3 ns and settled at 0.44 V about 15 ns later: the one reference device of about 2 uA charges the diode and both tails' gates. At the first strobe of unit 1's step comparator, 2.4 ns after EN, the pair's drains were still at VIN, the latch decided on its own, and it said VOUT (773 mV) was below its 749.5 mV tap; the upper alert's first decision was wrong the same way, while the lower one was right. The start-up bench (row step_startup) turns EN off for only 8 ns between its windows, so vb is still charged there and it measured a warm restart; its first window, from the operating point, is the 0.3 ns one that it reports as wrong. At typical, after the load step's freeze of 196 ns, the wake added each unit only once VOUT was below its tap (read from VOUT and the coarse code; the bias was not saved in that run); how long a freeze can last before the same happens, and at which temperature the leakage is fastest, is not measured. The remedies considered were a bias reference that stays on in freeze and goes off with PD only, and comparators warmed with bursts masked after a test-mode release; the first is kept.
+
+  Fix: every alert and step comparator keeps its reference (about 2 uA at typical) on while PD is low, through a new pin BEN that the top ties to the ladder's enable (PD inverted); the reference diode and the tails sit on VSS, and EN switches only the tails' drains, so vb no longer follows EN. The first try kept the EN foot under the tails with the diode moved to VSS: EN rising then pulled vb down through the tails' gate capacitance, and every 5 mV decision 0.3 to 0.6 ns after EN was wrong at typical and slow_cold (start-up bench). With the drain switches vb rises about 50 mV when EN rises and settles within a few ns, which helps the first decision. One reference shared by the seven step comparators was not kept: after PD falls a 2 uA reference would charge fourteen tails' gates about seven times slower than the 15 ns seen for two, past the 32 ns of the alert start-up, and seven comparators would kick one node at once; a reference in each comparator costs what a shared one with the same start would. The reference is 4.2 um long instead of 4, so that the tails keep their 16 uA now that the diode is off the foot, and the enable-kick network, retuned for pair sources that float up while EN is low, is 15 kohm with 2.4 / 4.6 fF. The fine comparator's resistor reference (10 uA at typical) is on with BEN as well, and EN switches its three tails at their drains. A keep-alive tail of about 1.5 uA a pair holds the pairs' drains near their level: without it they float 0.4 V up, and the first 1 mV decision 2 ns after EN was wrong at slow_cold with the loads still at VIN. Its diode is 2.35 um, so that the tails keep 40 uA with their sources on VSS, and its EN kick capacitors, now driven by a copy of EN, are 6.5 / 2.2 fF for the smaller turn-on charge from the keep-alive level.
+
+  Figures, signoff sim at typical / slow_cold / fast_hot on the schematic. Start-up bench (comparator_startup): the step and alert comparators' 5 mV decisions 0.5 ns after EN and the fine comparator's 1 mV decision at its first clock 2 ns after EN are right from EN low since the operating point, after 1 us off, and after power-down (EN 32 ns after PD falls; the fine comparator's EN with PD, as the controller drives it), at every corner (nine rows). In every state the bias node 50 ps before EN is within 0.11 mV of its settled value, 395.7 / 430.9 / 349.3 mV (fine comparator 386.8 / 448.8 / 323.7 mV). Warm restarts are right from 0.3 ns. The kick left at the 0.5 ns strobe is 0.26 / 1.68 / 1.21 mV against 0.32 / 0.56 / 0.94 mV before: the row, at typical, is met; the other corners are worse, because the cancelling charge now runs ahead of the pairs at slow_cold and behind them at fast_hot. Comparator bench: decisions (alert dn / up / step) 360 / 370 / 385, 465 / 485 / 495 and 315 / 325 / 326 ps against 360 / 375 / 385, 460 / 480 / 490 and 315 / 325 / 326 ps before; DONE after OUT 115 / 170 / 75 ps as before; alert energy 94.9 fJ at typical (95.6 before); kick left on the clocked tap 0.26 / 0.37 / 0.31 mV (0.23 / 0.32 / 0.27 before), on the idle tap at most 0.10 mV. Fine bench: 715 / 862 / 745 ps (716 / 862 / 743 before), every decision right, VREF kick 0.005 / 0.018 / 0.019 mV. Offset benches, sigma of eight samples (signoff sim offset at typical; the same sample decks run directly at slow_cold and fast_hot, and for the fine comparator): on the same draws the alert window gives 2.29 / 2.46 / 2.15 mV (2.32 / 2.44 / 2.14 before) and the emergency pair 3.51 / 3.49 / 3.83 mV (3.59 / 3.50 / 3.81); the step comparator's draws moved by one device, because the alert comparator ahead of it in the deck gained a tail switch, so its 4.43 / 4.05 / 5.27 mV lower and 2.99 / 3.17 / 4.08 mV upper (4.18 / 3.85 / 4.83 and 3.28 / 3.13 / 4.21 before) are a new draw. The fine offset bench's operating point failed at slow_cold on the new cell (gmin and source stepping), and the transient operating point left its 1 Tohm search nodes near 0 V, so every search ran to the rail (-774 mV); the search nodes now start at their thresholds by .ic, which left the fast_hot samples unchanged. With it the fine comparator gives 0.86 / 0.91 / 0.94 mV at VREF and 2.60 / 2.61 / 2.73 and 2.69 / 2.75 / 2.50 mV at the pinned thresholds (0.88 / 0.89 / 0.93, 2.60 / 2.56 / 2.75 and 2.69 / 2.79 / 2.45 before, same draws). Standing current outside power-down: 1.81 / 0.91 / 2.58 uA for each alert and step comparator and 14.4 / 10.0 / 20.1 uA for the fine comparator (10 uA reference, 4.5 uA keep-alive at typical) with EN low, against nA before; in freeze that adds seven step comparators and the fine comparator, about 27 uA at typical; the quiescent bench at typical gives 135.2 uA against 108.9 uA before, FROZEN high over its window (signoff sim quiescent --corner typical).
 
 Operating point at slow_cold
   Once the controller's delay cells joined the top (kit sg13g2 cell netlists between the bridges), the wake and the load step at slow_cold stopped before their first time step: gmin stepping and source stepping both failed and the transient operating point gave "timestep too small" (signoff sim wake and load_step --corner slow_cold; in the wake, PD is high and the ladder's taps float). Both decks now set `rshunt=1e12`, 1 pS from every node to ground, a conductance far below any device's at these nodes. With it both operating points converged at slow_cold, and the load step at typical gave the same figures as without it (1.977 mV, 90.99 mV, 167.2 ns; signoff sim load_step --corner typical before, .ci/run after).
