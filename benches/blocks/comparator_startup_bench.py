@@ -64,7 +64,6 @@ lines += ["* VOUT levels through 1 ohm: 5 mV beyond the step's lower tap and the
     "vsbl nsbl 0 {vref-55m}", "rsbl nsbl vsbl 1", "vsab nsab 0 {vref-45m}", "rsab nsab vsab 1",
     "vabl nabl 0 {vref-23m}", "rabl nabl vabl 1", "vaab naab 0 {vref-13m}", "raab naab vaab 1",
     "vfbl nfbl 0 {vref-1m}", "rfbl nfbl vfbl 1", "vfab nfab 0 {vref+1m}", "rfab nfab vfab 1"]
-dut = []
 for st, en, ben, strobe, ack, fck in (("a", "ena", "vinc", "stra", "acka", "fcka"), ("b", "enb", "benb", "strb", "ackb", "fckb")):
     for side, vs, va, vf in (("lo", "vsbl", "vabl", "vfbl"), ("hi", "vsab", "vaab", "vfab")):
         n = st + side
