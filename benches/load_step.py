@@ -7,48 +7,60 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from alacrity import measure, post  # noqa: E402
 
-PD_FALL = 2e-9
-STEP_START = 700e-9
+RELEASE = 20e-9
 BASELINE = 100e-9
+LOAD_BEFORE = 1e-3
+LOAD_AFTER = 10e-3
 COARSE = [f"v(xdut.coarse_on{k})" for k in range(1, 9)]
 FINE = [f"v(xdut.fine_on{j})" for j in range(36)]
 
 
 def figures(path, vdd, vref):
     """Figures from the bench's waveform file."""
-    time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)"] + COARSE + FINE)
+    time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)", "v(load_set)"] + COARSE + FINE)
     vout = columns["v(vout)"]
     frozen = columns["v(frozen)"]
     bits = [columns[name] for name in COARSE]
 
-    # the wake's own 1 mA freeze over the whole baseline before the step, and frozen at the end
-    measure.require_high(time, frozen, vdd / 2, STEP_START - BASELINE, STEP_START, "FROZEN before the step")
+    # the step starts at the last sample at 1 mA before the load is 1 % into its ramp
+    load = columns["v(load_set)"]
+    rising = measure.first_rise(time, load, LOAD_BEFORE + 0.01 * (LOAD_AFTER - LOAD_BEFORE), RELEASE, time[-1])
+    at_start = time[(time < rising) & (load <= LOAD_BEFORE * (1 + 1e-6))]
+    if at_start.size == 0:
+        raise measure.MeasureError("the load is never at 1 mA before its step")
+    step_start = float(at_start[-1])
+
+    # the loop's own 1 mA freeze over the whole baseline before the step, and frozen at the end
+    measure.require_high(time, frozen, vdd / 2, step_start - BASELINE, step_start, "FROZEN before the step")
     if frozen[-1] <= vdd / 2:
         raise measure.MeasureError("FROZEN is low at the end of the run")
 
-    first_freeze = measure.first_rise(time, frozen, vdd / 2, PD_FALL, STEP_START)
+    first_freeze = measure.first_rise(time, frozen, vdd / 2, RELEASE, step_start)
     count = measure.code_count(bits, vdd)
     fine = measure.code_count([columns[name] for name in FINE], vdd)
-    baseline = (time >= STEP_START - BASELINE) & (time <= STEP_START)
+    baseline = (time >= step_start - BASELINE) & (time <= step_start)
     values = {
-        "first_freeze_ns": 1e9 * first_freeze,
-        "coarse_code_before": int(count[time <= STEP_START][-1]),
+        "first_freeze_ns": 1e9 * (first_freeze - RELEASE),
+        "step_start_ns": 1e9 * step_start,
+        "coarse_code_before": int(count[time <= step_start][-1]),
         # the dither's codes over the baseline
         "fine_low_before": int(fine[baseline].min()),
         "fine_high_before": int(fine[baseline].max()),
-        "undershoot_mv": 1e3 * measure.undershoot(time, vout, STEP_START, BASELINE),
-        "overshoot_mv": 1e3 * measure.overshoot(time, vout, vref, STEP_START),
-        "recovery_ns": 1e9 * measure.recovery(time, vout, STEP_START),
+        "undershoot_mv": 1e3 * measure.undershoot(time, vout, step_start, BASELINE),
+        "overshoot_mv": 1e3 * measure.overshoot(time, vout, vref, step_start),
+        "recovery_ns": 1e9 * measure.recovery(time, vout, step_start),
         "settled_error_mv": 1e3 * measure.settled_error(time, vout, vref),
-        "coarse_moves": measure.coarse_moves(time, count, STEP_START),
+        "coarse_moves": measure.coarse_moves(time, count, step_start),
         "coarse_code_after": int(count[-1]),
     }
-    for unit, delay in measure.unit_on_times(time, bits, vdd, STEP_START).items():
+    for unit, delay in measure.unit_on_times(time, bits, vdd, step_start).items():
         values[f"unit{unit}_on_ns"] = 1e9 * delay
     return values
 
 
 def main():
+    if not post.check_supply("load_step"):
+        return 1
     return post.run("load_step", "load_step.dat", figures)
 
 

@@ -2,49 +2,75 @@
 .include $ROOT/top/alacrityrail.sp
 .include $ROOT/benches/common.sp
 
-* wake into 1 mA: power-down falls at 2 ns with the load present and VOUT precharged at
-* the reference, so that each corner reaches its own 1 mA freeze with no code chosen for it
-vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* test mode preloads each corner's own 1 mA code and releases at 20 ns; the deck knows its
+* corner only by its supply, and the post script checks that the two agree. The codes are
+* where each corner's loop froze at 1 mA on its own (wake into 1 mA: fine 17/18 at slow_cold,
+* 8/9 at fast_hot; 12/13 at typical, the code of the earlier typical runs)
+.param fine_1ma={vdd < 1.17 ? 17 : vdd > 1.23 ? 8 : 13}
+.func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
+.func lim(x) {min(max(x, 0), 1)}
+vpd pd_src 0 0
 rpd pd_src pd 1k
-vtest_en test_en 0 0
+vtest_en test_en_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rtest_en test_en_src test_en 1k
 vtc3 tc3 0 0
 vtc2 tc2 0 0
 vtc1 tc1 0 0
 vtc0 tc0 0 0
-vtf5 tf5 0 0
-vtf4 tf4 0 0
-vtf3 tf3 0 0
-vtf2 tf2 0 0
-vtf1 tf1 0 0
-vtf0 tf0 0 0
-vts4 ts4 0 0
-vts3 ts3 0 0
-vts2 ts2 0 0
-vts1 ts1 0 0
-vts0 ts0 0 0
+vtf5 tf5_src 0 {vdd*bit(fine_1ma,5)}
+vtf4 tf4_src 0 {vdd*bit(fine_1ma,4)}
+vtf3 tf3_src 0 {vdd*bit(fine_1ma,3)}
+vtf2 tf2_src 0 {vdd*bit(fine_1ma,2)}
+vtf1 tf1_src 0 {vdd*bit(fine_1ma,1)}
+vtf0 tf0_src 0 {vdd*bit(fine_1ma,0)}
+rtf5 tf5_src tf5 1k
+rtf4 tf4_src tf4 1k
+rtf3 tf3_src tf3 1k
+rtf2 tf2_src tf2 1k
+rtf1 tf1_src tf1 1k
+rtf0 tf0_src tf0 1k
+* no comparator selected in test mode
+vts4 ts4_src 0 {vdd}
+rts4 ts4_src ts4 1k
+vts3 ts3_src 0 {vdd}
+rts3 ts3_src ts3 1k
+vts2 ts2_src 0 {vdd}
+rts2 ts2_src ts2 1k
+vts1 ts1_src 0 {vdd}
+rts1 ts1_src ts1 1k
+vts0 ts0_src 0 {vdd}
+rts0 ts0_src ts0 1k
 
-* load: 1 mA, then 1 to 10 mA in 50 ns at 700 ns; a sink that collapses below about 100 mV
-vload_set load_set 0 pwl(0 1m 700n 1m 750n 10m)
+* sequencer, as a tester waits on FROZEN: a flag that charges to 1 V in about 1 ns once FROZEN
+* first rises after the release, and timers that count 1 V a microsecond
+bseen 0 seen i=1m*(time > 21n && v(frozen) > {vdd/2} ? 1 : 0)*max(1-v(seen), 0)
+bsince 0 since i=1u*(v(seen) > 0.5 ? 1 : 0)
+cseen seen 0 1p
+csince since 0 1p
+
+* load: 1 mA, then 1 to 10 mA in 50 ns from 110 ns after the first freeze, so that the 100 ns
+* baseline lies after it; a sink that collapses below about 100 mV
+bload_set load_set 0 v=1m + 9m*lim((v(since)-0.11)/0.05)
 bload vout 0 i=v(load_set)*tanh(max(v(vout),0)/50m)
 
-* time since FROZEN last rose after the step: the run stops 200 ns after the loop froze again
-bfrozen_for 0 frozen_for i=time > 700e-9 && v(frozen) > {vdd/2} ? 1u : -1m*v(frozen_for)
+* time frozen since the step: the run stops once the loop has stayed frozen for 200 ns after it
+bfrozen_for 0 frozen_for i=v(since) > 0.16 && v(frozen) > {vdd/2} ? 1u : -1m*v(frozen_for)
 cfrozen_for frozen_for 0 1p
 
-.ic v(vout)={vref} v(frozen_for)=0
+.ic v(vout)={vref} v(seen)=0 v(since)=0 v(frozen_for)=0
 * 1 Tohm from every node to ground: at slow_cold the operating point failed (gmin and source
 * stepping both) once the controller's delay cells joined the top
 .option method=trap reltol=1e-3 rshunt=1e12
-.save v(vout) v(frozen) v(frozen_for) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
+.save v(vout) v(frozen) v(load_set) v(frozen_for) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
 + v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
 + v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
-.tran 0.1n 1.5u
+.tran 0.1n 1.3u
 
 .control
 set wr_singlescale
 set wr_vecnames
 stop when v(frozen_for) > 0.2
 run
-wrdata load_step.dat v(vout) v(frozen) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4) v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7)  v(xdut.coarse_on8) v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
+wrdata load_step.dat v(vout) v(frozen) v(load_set) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4) v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7)  v(xdut.coarse_on8) v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
 .endc
 .end

@@ -1,6 +1,5 @@
 """Figures of the static accuracy bench."""
 
-import os
 import pathlib
 import sys
 
@@ -11,9 +10,6 @@ from alacrity import measure, post  # noqa: E402
 PHASES = ("dn_5ma", "up_10ma")
 # the load's own step with phase B's preload ends by its release
 PRELOAD_STEP = 10e-9
-# the deck picks each corner's codes by its supply
-SUPPLY_CLASS = {"slow_cold": lambda vdd: vdd < 1.17, "fast_hot": lambda vdd: vdd > 1.23,
-                "typical": lambda vdd: 1.17 <= vdd <= 1.23}
 
 
 def phase_windows(time, test_en, vdd):
@@ -63,10 +59,7 @@ def figures(path, vdd, vref):
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    if corner not in SUPPLY_CLASS or not SUPPLY_CLASS[corner](vdd):
-        print(f"static: the deck's codes are chosen by supply, and {vdd} V is not the {corner} corner's")
+    if not post.check_supply("static"):
         return 1
     return post.run("static", "static.dat", figures)
 

@@ -157,7 +157,9 @@ def test_load_step_file_known_answer():
     assert values["coarse_moves"] == 1
     assert values["coarse_code_before"] == 0
     assert values["coarse_code_after"] == 4
-    assert values["first_freeze_ns"] == pytest.approx(500.0, abs=1.0)
+    # FROZEN rises at 500 ns, 480 ns after the release at 20 ns; the load leaves 1 mA at 700 ns
+    assert values["first_freeze_ns"] == pytest.approx(480.0, abs=1.0)
+    assert values["step_start_ns"] == pytest.approx(700.0, abs=1.0)
     assert values["fine_low_before"] == 12
     assert values["fine_high_before"] == 13
     for unit in (1, 2, 3):

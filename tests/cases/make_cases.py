@@ -24,6 +24,7 @@ def load_step():
     constant, a 40 mV bump 100 ns after the step.
 
     FROZEN is high from 500 ns until 2 ns after the step and again from 1250 ns to the end;
+    the load rises from 1 to 10 mA over 50 ns from the step;
     the fine code dithers between 12 and 13 while frozen before the step.
     """
     step = 700e-9
@@ -40,7 +41,9 @@ def load_step():
     count = np.where(time < step + 19.9e-9, 0, np.where(time < step + 22.9e-9, 3,
                      np.where(time < step + 199.9e-9, 5, 4)))
     fine = np.where(time < step + 2e-9, 12 + ((time % 8e-9) < 4e-9), 18)
-    columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen}
+    # the bench's load: 1 mA, then 1 to 10 mA in 50 ns from the step
+    load = 1e-3 + 9e-3 * np.clip((time - step) / 50e-9, 0.0, 1.0)
+    columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen, "v(load_set)": load}
     for k in range(1, 9):
         columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
     for j in range(36):
