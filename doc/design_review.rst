@@ -159,6 +159,57 @@ Review of the revised plan
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
      - .ci/run on a fresh clone of 27da4b1 with an empty HOME printed 113.8 CPU-minutes in 17.4 minutes on 8 cores with the revised law's controller (89.5 with the first landing's law), inside the 200 CPU-minute budget
 
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - S1: the load step starts from the typical corner's code at every corner
+     - serious
+     - each corner preloads its own 1 mA code (the code its loop froze at after a wake into 1 mA; the deck picks it by supply and the post script fails when supply and corner disagree), and the step starts 110 ns after the first freeze, so the 100 ns baseline lies inside it
+     - ``signoff sim load_step`` at the three corners (schematic): frozen over the whole baseline at every corner; settled error 1.922 / 1.972 / 3.439 mV and recovery 128.9 / 126.2 / 156.3 ns at typical / slow_cold / fast_hot, so function_corners and recovery are met at every corner; the undershoot is printed at every corner (S9 below for typical)
+   * - S2: a comparator's first decision depends on how long it was off
+     - serious
+     - each alert and step comparator keeps its reference on while PD is low (its BEN pin on LADDER_EN) with only the tails switched by EN; the fine comparator keeps its reference and a 1.5 uA keep-alive tail a pair; a shared reference for the step comparators was not kept, because one 2 uA reference charging fourteen tails settles about seven times slower than the 32 ns start-up after PD
+     - start-up bench from EN low since the operating point, after 1 us off (simulated) and after power-down: nine rows (step, alert and fine, each from the three states) right at the controller's first strobe or clock at the three corners (``signoff sim comparator_startup``); the standing cost is 1.8 uA an alert or step comparator and 14.4 uA for the fine comparator at typical, and the quiescent current rose from 108.9 to 133 uA (``signoff sim quiescent``, typical)
+   * - S3: tracking acts on a decision 20 ns old
+     - serious
+     - in tracking the fine comparator is clocked for one alert period from the second CLK_ALERT edge after each CLK_FINE rise and read 2 ns after its sample, in the RTL and the loop model
+     - controller bench case tracking_read, run once against the previous controller, where it failed (the code had not moved 3 ns after each sample); ``make logic-bench``: logic.failures = 0
+   * - S4: the code flop's data arrives only 75 ps before its clock at fast_hot
+     - serious
+     - each unit's flops are clocked from DONE through an sg13g2_dlygate4sd1_1 (117 / 158 / 92 ps into 4 fF at typical / slow_cold / fast_hot), named in the RTL and simulated as the kit cell's transistors on the DONE net in the top; the strobe falls on the delayed DONE, so DONE outlasts the cell
+     - comparator bench: DONE after OUT 115 / 170 / 75 ps (``signoff sim comparator``); controller bench passes with the cell's delay; the stock flow's report of the two paths waits for the flow
+   * - S5: wake from freeze comes later on the controller than in the model
+     - serious
+     - the fine comparator's bias is ready in freeze (S2); the controller raises FINE_EN one alert period after the waking alert's sample and clocks the comparator at the next, and the model runs the same latency
+     - controller bench case wake_read: FINE_EN at 2 ns, the sample at 4 ns and the code at 6 ns after the alert's sample (8 and 10 ns on the previous controller, where the case failed); fine start-up rows from every state at the three corners
+   * - S6: static error was to be counted only while frozen
+     - serious
+     - static error from the first freeze to the end whatever FROZEN does, with FROZEN high at the end, in the static bench and in the model's cases (b) and (e), which now fail above 35 mV
+     - pytest known answers for a window that re-acquires after an alert (both orders) and one that never freezes (fails); the model's (b) and (e) pass at every corner (``make loop-model``); the static bench gives no figure yet (static_accuracy in signoff/pending): its two phases need 1.3 to 1.5 us on this loop, past its CPU line
+   * - S7: the model differs from the transistors in kind
+     - serious
+     - the model takes the kit cells' delays at each corner (delay_cells bench), each comparator pair's own offset sigma, the step comparator's start from EN, the halt of a disagreeing step until the next alert decision, and the controller's fine read and wake
+     - the model's case (a) beside the transistors' load step at each corner (README, "Results"); model_agreement itself is the model of the loop's errors, not built yet
+   * - S9: at light load one unit too many locks the loop into a borrow and carry cycle
+     - serious
+     - after a move against the settling direction both alerts read their emergency thresholds until the next freeze
+     - the model's case (d2) passes in all 33 corner and offset combinations (``make loop-model``); on transistors the release at slow_cold gives no figure (release_settled in signoff/pending)
+   * - S10: the step overshoots by more than it undershoots
+     - minor
+     - the load step prints its overshoot above VREF
+     - overshoot 107.4 / 31.2 / 126.2 mV at typical / slow_cold / fast_hot (``signoff sim load_step``, schematic); the datasheet is to state it
+   * - S8: four static samples seldom reach the offsets that set the margin
+     - minor
+     - the model at +-3 sigma with each pair's own sigma carries the margin; the datasheet states both
+     - the model's (b) and (e) at +-3 sigma pass at every corner; the datasheet is not written yet
+
 CPU time of the benches
 -----------------------
 

@@ -143,3 +143,6 @@ Code flop clocked with its data
 
 Ladder reference current at the crossings
   At the corner crossings (make crossings) the net current into VREF was 2.38 uA with slow devices, bcs resistors and 1.14 V, and 2.24 uA with fast devices at 1.14 V and 105 C, against its 2 uA budget; every other ladder row held. The upper string's current is (VIN - VREF) over its resistance, so at the low end of the input range it falls 15 % below the lower string's, and bcs resistors raise both. Every string resistor is now 20 % longer, so the string draws 11.1 / 8.7 / 14.0 uA at typical / slow_cold / fast_hot instead of 13.3 / 10.4 / 16.7, the net current is 0.12 / 1.57 / -1.63 uA at the corners and at most 1.96 uA at the crossings, and the slowest tap settles in 14 / 63 / 46 ns at the corners and 78 ns at the worst crossing (ladder bench). Every tap moved by less than 0.1 mV. EMG_DN's Thevenin resistance rose from 11.1 to 13.3 kohm, against the 10 kohm and 1 pF that the comparator benches assume for a tap.
+
+Borrow on the step's ramp blinded the lower alert
+  With both alerts on their emergency thresholds after any move against the settling direction (the rule kept for the light-load cycle), the load step at typical fell 200.9 mV below its baseline (signoff sim load_step --corner typical, schematic, the step 110 ns after the first freeze). The first burst added three units 13 to 16 ns into the ramp while the load was near 3 mA, VOUT rose above VREF, the fine code pinned at 0 and borrowed unit 3 at 52 ns; from then on the lower alert read -200 mV, and as the ramp went on to 10 mA VOUT fell to 598 mV before a carry and the emergency alert brought units 3 and 4 back at 78 ns. The rule now applies only where the move back leaves at most one unit on, the light load that the cycle needs; with more units on, the load may still be ramping and the window must catch it. The same run then gave 99.75 mV of undershoot, 115.8 mV of overshoot, 161.1 ns of recovery and 1.922 mV settled (signoff sim load_step --corner typical, schematic), and the loop model kept every binding case at every corner and offset combination (make loop-model; case (d2) leaves at most one unit on after its move back).
