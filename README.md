@@ -47,25 +47,28 @@ The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrit
 
 | Block figure | typical / slow_cold / fast_hot | Budget | Source, run |
 |---|---|---|---|
-| Alert decision, 5 mV, worst pair and direction | 375 / 480 / 325 ps | 500 ps at slow_cold | schematic, `signoff sim ... comparator` |
-| Step decision, 5 mV | 385 / 490 / 325 ps | 500 ps at slow_cold | schematic, same |
-| Alert energy a decision at 500 MHz | 95 / 68 / 124 fJ | 100 fJ at typical | schematic, same |
-| Kick left on the tap at the next decision | 0.17 mV at typical | 1 mV | schematic, same |
+| Alert decision, 5 mV, worst pair and direction | 370 / 485 / 325 ps | 500 ps at slow_cold | schematic, `signoff sim ... comparator` |
+| Step decision, 5 mV | 385 / 495 / 326 ps | 500 ps at slow_cold | schematic, same |
+| DONE after OUT, and the code clock's delay cell (sg13g2_dlygate4sd1_1, 4 fF) | 115 / 170 / 75 ps, and 117 / 158 / 92 ps more to the code flops | DONE after OUT | schematic, same; the cell from a deck of the kit cells outside the sign-off |
+| Alert energy a decision at 500 MHz | 94.9 / 68.5 / 123.5 fJ | 100 fJ at typical | schematic, same |
+| Kick left on the tap at the next decision | 0.27 mV at typical (clocked pair), 0.09 mV (idle pair) | 1 mV | schematic, same |
 | Step comparator right after its pair select changes | from 1 ns (upper pair) and 0.5 ns (lower pair) at every corner | 2 ns, one alert period after its unit moved | schematic, `signoff sim ... comparator_select` |
 | Alert comparator right after its pair select changes | from 1.75 / 1.75 / 1.5 ns, both alerts and directions, eight clock phases | 2 ns | schematic, `signoff sim ... comparator_select` |
-| Step comparator right after its enable rises | from 0.4 ns at every corner, wrong at 0.3 ns, after 8 ns off; from a bias discharged since the operating point, wrong 2.4 ns after EN at slow_cold (listed as comparator_cold_start) | before the first strobe, Delay2 (0.5 ns) after the arm | schematic, `signoff sim ... comparator_startup` |
-| Kick left on a step tap at the first strobe after enable | 0.14 / 0.32 mV (lower / upper) at typical, at most 0.94 mV at the other corners | 1 mV at typical | schematic, same |
+| Step, alert and fine comparators right at the first strobe or clock after EN | step and alert 5 mV at 0.5 ns, fine 1 mV at 2 ns, from EN low since the operating point, after 1 us off and after power-down, at every corner; each reference stays on while PD is low and EN switches only the tails, for 1.8 uA an alert or step comparator and 14.4 uA for the fine comparator at typical | before the controller's first strobe (Delay2, 0.5 ns) or fine clock | schematic, `signoff sim ... comparator_startup` |
+| Kick left on a step tap at the first strobe after enable | 0.26 mV at typical, 1.68 / 1.21 mV at slow_cold / fast_hot | 1 mV at typical | schematic, same |
 | Alert and step offset sigma, 8 samples | alert window 2.1 to 2.4 mV, emergency 3.5 to 3.8 mV, step 3.1 to 4.8 mV by pair and corner | 3 mV, emergency and step pairs missed | schematic, .ci/run |
 | Fine decision, 1 mV at 250 MHz | 716 / 862 / 743 ps, every decision right, the first after a select change and after EN included | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
-| Fine comparator current, EN high | 117 / 85 / 157 uA | off in freeze | schematic, same |
+| Fine comparator current, EN high / EN low (PD low) | 117 / 85 / 157 uA, 14.4 / 10.0 / 20.1 uA | off in freeze | schematic, same |
 | Fine offset sigma, VREF pair, 8 samples | 0.88 / 0.89 / 0.93 mV | 1.5 mV | schematic, .ci/run |
 | Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | schematic, `signoff sim ... clock_input` |
 | Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | schematic, same |
-| Ladder current / net current into VREF | 13.3 / 10.4 / 16.7 uA, 0.18 / 1.90 / -1.91 uA | 20 uA typical, 26 uA; 2 uA | schematic, `signoff sim ... ladder` |
-| Slowest tap within 1 mV after enable | 10 / 68 / 48 ns | 100 ns | schematic, same |
-| Window tap V_UP / V_DN | +18.0 / +15.3 / +20.6 mV, -18.0 / -17.9 / -18.1 mV | about +-18 mV | schematic, same |
+| Ladder current / net current into VREF | 11.1 / 8.7 / 14.0 uA, 0.12 / 1.57 / -1.63 uA (at most 1.96 uA at the corner crossings) | 20 uA typical, 26 uA; 2 uA | schematic, `signoff sim ... ladder`, `make crossings` |
+| Slowest tap within 1 mV after enable | 14 / 63 / 46 ns (78 ns at the worst crossing) | 100 ns | schematic, same |
+| Window tap V_UP / V_DN | +18.0 / +15.4 / +20.7 mV, -18.0 / -17.9 / -18.1 mV | about +-18 mV | schematic, same |
 | Code edge to 90 % of coarse unit current | 105 / 139 / 85 ps | 200 ps at slow_cold | schematic, `signoff sim ... power_stage` |
 | Array current, all units on, VOUT 0.8 V | 21.9 / 15.6 / 31.2 mA | 14 mA at slow_cold | schematic, same |
+
+The block benches also run outside the sign-off at the corner crossings that the specification's ranges allow: slow devices with bcs passives at 1.14 V and -40 C, and fast devices at 105 C with bcs or wcs passives at 1.14 V and with wcs passives at 1.26 V (`make crossings`, schematic). Every row of the power stage, ladder, clock input, comparator, start-up and fine comparator benches holds at each of them (doc/corner_crossings.txt, generated); the ladder's net current into VREF did not before its strings were lengthened (Design failures, "Ladder reference current at the crossings").
 
 Every row that is not met at every corner, and every part not built yet, is listed with its reason in signoff/pending, which CI prints. The design failures met so far are in Design failures, and the review findings with their tests in Design review (both under doc/).
 
