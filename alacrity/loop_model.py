@@ -48,9 +48,12 @@ class Law:
     restart: int = 18             # fine code after a coarse move
     acquire_decisions: int = 24
     acquire_step: int = 8         # first integrator step, halving at each reversal
+    acquire_code0: bool = True    # after a move to coarse code 0, where the output integrates the code:
+    acquire_step_code0: int = 2   # an integrator step that stays, and
+    acquire_proportional_code0: int = 8  # a proportional term that holds VOUT while the integrator moves
     proportional: int = 4         # units, acquisition
     hold_after_move: int = 3      # decisions in the move's direction ignored after a coarse move
-    proportional_code0: int = 2   # units, tracking at coarse code 0
+    proportional_code0: int = 3   # units, tracking at coarse code 0
     freeze_reversals: int = 3
     duty_decisions: int = 16
     pinned_read: int = 2          # VREF decisions at a rail before the pinned pair is read
@@ -72,6 +75,9 @@ class Law:
     duty_shift: int = 8           # equal decisions in a row that move the dither's pair by one unit
     duty_span: int = 2            # the duty is counted between n and n + 2 (the plan: n + 1)
     bottom_duty: bool = True      # at coarse code 0 the pinned freeze at fine 0 counts the duty of 0 and 2 instead
+    duty_hold_code0: bool = True  # at coarse code 0 an alert ends the duty count before its first reversal too,
+                                  # and duty_shift equal decisions while counting move the pair and restart it
+                                  # (False: the count runs on to its 16 decisions, alerts only after it began)
 
 
 LAW = Law()
@@ -202,6 +208,7 @@ class Regulator:
         self.pinned_inside = False
         self.duty_low, self.duty_ones = 0, 0
         self.pattern, self.slot = [], 0
+        self.code0 = False
         self.last_alert = -1.0
         self.duty_start = 0.0
         self.wake_level, self.wake_still = 0, 0
@@ -355,14 +362,17 @@ class Regulator:
             self.step, self.wake_equal, self.wake_still = 1, 0, 0
             return
         # the controller sees the move at the next alert edge and clocks the fine comparator at the one after
-        self.start_acquisition(self.law.restart, first=self.next_alert_edge(self.code_time) + ALERT_PERIOD)
+        self.start_acquisition(self.law.restart, first=self.next_alert_edge(self.code_time) + ALERT_PERIOD,
+                               after_move=True)
         self.hold_dir = direction
 
     # R6 acquisition, R7 tracking, R8 duty and freeze, R9 pinned freeze
-    def start_acquisition(self, code, step=None, first=None):
+    def start_acquisition(self, code, step=None, first=None, after_move=False):
         self.integ = self.applied = code
         self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
-        self.step = step or self.law.acquire_step
+        # a move that lands at coarse code 0 acquires with the integrating output's numbers
+        self.code0 = after_move and self.coarse == 0 and self.law.acquire_code0
+        self.step = step or (self.law.acquire_step_code0 if self.code0 else self.law.acquire_step)
         self.pinned, self.read_pinned, self.reversals, self.pinned_inside = 0, False, 0, False
         self.fine_epoch += 1
         self.at(self.next_fast_edge() if first is None else first, self.fine_edge, self.fine_epoch)
@@ -442,10 +452,11 @@ class Regulator:
                 self.last = 0
                 return
             self.hold_dir = 0
-            if self.last and d != self.last:
+            if self.last and d != self.last and not self.code0:
                 self.step = max(1, self.step // 2)
             self.integ = min(36, max(0, self.integ + self.step * d))
-            self.applied = min(36, max(0, self.integ + law.proportional * d))
+            proportional = law.acquire_proportional_code0 if self.code0 else law.proportional
+            self.applied = min(36, max(0, self.integ + proportional * d))
             self.count += 1
             if self.count >= law.acquire_decisions:
                 self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
@@ -464,6 +475,16 @@ class Regulator:
         elif self.mode == "duty":
             self.same = self.same + 1 if d == self.last else 1
             may_shift = not self.counting or (law.duty_shift_counting and self.shifted != -d)
+            if law.duty_hold_code0 and self.coarse == 0 and self.last_alert > self.time - FAST_PERIOD:
+                # at coarse code 0 an alert ends the duty count at once, before its first reversal too
+                self.mode, self.reversals, self.cycle = "fast_track", 0, []
+                self.integ, self.last = self.applied, 0
+                return
+            if law.duty_hold_code0 and self.coarse == 0 and self.counting and self.same >= law.duty_shift \
+                    and self.duty_low + d >= 0:
+                # VOUT has left VREF while counting: the pair is off the load, the count restarts
+                # (not at the bottom, where the bleeder alone pulls VOUT back)
+                may_shift, self.counting, self.count, self.duty_ones = True, False, 0, 0
             if law.bottom_duty and self.coarse == 0 and self.duty_low + d < 0:
                 # at the bottom of coarse code 0 the bleeder alone pulls VOUT back: no move
                 may_shift = False
@@ -624,14 +645,25 @@ class Regulator:
             first = (np.floor((first - FINE_PHASE) / FINE_PERIOD - 1e-9) + 1) * FINE_PERIOD + FINE_PHASE
         self.at(first, self.fine_edge, self.fine_epoch)
 
-    def start_from_power_down(self):
-        """PD falls at t = 0 with the output discharged (R11, R12)."""
-        self.coarse, self.vout, self.masked = 0, 0.0, True
+    def start_from_power_down(self, vout=0.0):
+        """PD falls at t = 0 with the output discharged, or precharged (R11, R12)."""
+        self.coarse, self.vout, self.masked = 0, vout, True
         self.integ = self.applied = self.law.restart
         self.mode, self.step = "wake", 1
         self.at(STARTUP, self.alert_edge)
         self.fine_epoch += 1
         self.at(STARTUP + FAST_PERIOD, self.fine_edge, self.fine_epoch)
+
+    def start_in_duty(self, low, vout):
+        """At coarse code 0, the duty count just begun from tracking downwards with the pair low,
+        low + 2 (R8), as the transistors met it."""
+        self.coarse, self.vout = 0, vout
+        self.integ = self.applied = low
+        self.mode, self.last = "fast_track", -1
+        self.start_duty(low)
+        self.fine_epoch += 1
+        self.at(FAST_PERIOD, self.fine_edge, self.fine_epoch)
+        self.at(ALERT_PERIOD, self.alert_edge)
 
     # results
     def trace(self):
@@ -856,6 +888,44 @@ def case_wake(corner, offsets):
     return ok, "; ".join(notes)
 
 
+def case_light_starts(corner, offsets):
+    """(l) coarse code 0 from the starts of the load step and release benches: PD falls with VOUT
+    precharged at VREF into 1 mA, frozen and held from 600 to 700 ns (the step); the same, 1 to
+    10 mA from 350 ns and back to 1 mA from 400 to 450 ns, frozen at 800 ns (the bench's end);
+    and the duty count begun with its pair two units above the 1 mA load and VOUT 40 mV above
+    VREF (the load step at typical on transistors), frozen by 600 ns and within 18 mV of VREF
+    from the first freeze to 800 ns."""
+    notes, ok = [], True
+    for start in ("load step", "release", "duty high"):
+        reg = Regulator(corner, offsets=offsets)
+        coarse, low, _ = settle_state(reg, 1e-3)
+        if start == "duty high":
+            reg.start_in_duty(low + 2, VREF + 40e-3)
+            reg.load = lambda t: 1e-3
+        else:
+            reg.start_from_power_down(VREF)
+            step = ramp(350e-9, 1e-3, 10e-3)
+            back = ramp(400e-9, 10e-3, 1e-3)
+            reg.load = (lambda t: 1e-3) if start == "load step" else (lambda t: step(t) if t < 400e-9 else back(t))
+        stop = 700e-9 if start == "load step" else 800e-9
+        reg.run(stop)
+        data = reg.trace()
+        first = first_freeze(data)
+        if start == "load step":
+            good = bool(data[data[:, 0] >= 600e-9, 4].all())
+            detail = f"held from 600 ns {good}"
+        elif start == "release":
+            good = reg.frozen_at_end()
+            detail = f"frozen at the end {good}"
+        else:
+            error = float(np.abs(data[data[:, 0] >= first, 1] - VREF).max()) if first == first else float("nan")
+            good = first <= 600e-9 and error <= 18e-3
+            detail = f"error from it {1e3 * error:.1f} mV"
+        ok &= good
+        notes.append(f"{start} {'ok' if good else 'MISS'} first freeze {1e9 * first:.0f} ns, {detail}")
+    return ok, "; ".join(notes)
+
+
 def boundary_crossings(regulator, code, loads):
     """Coarse moves that a load path forces: past the top (32 C + 36 fingers) or below the bottom (32 C)."""
     finger, bleed = regulator.plant.i_finger(VREF), regulator.plant.bleed
@@ -962,7 +1032,7 @@ def run_corner(job):
         results = {"t": case_release(corner, offsets), "q": case_quiescent(corner, offsets), "a": case_a(corner, offsets), "a2": case_a2(corner, offsets),
                    "c": case_light(corner, offsets), "d": case_wake(corner, offsets),
                    "d2": case_return(corner, offsets),
-                   "e": case_drift(corner, offsets)}
+                   "e": case_drift(corner, offsets), "l": case_light_starts(corner, offsets)}
         ok_hi, misses_hi, worst_hi = case_static(corner, offsets, [x for x in all_loads if x >= 5e-3])
         ok_lo, misses_lo, worst_lo = case_static(corner, offsets, [x for x in all_loads if x < 5e-3])
         results["b 5-10"] = (ok_hi, f"{len(misses_hi)} misses {'; '.join(misses_hi[:3])} worst error from first freeze {1e3 * worst_hi:.1f} mV")
@@ -987,7 +1057,7 @@ def main():
     law = dataclasses.replace(Law(), **{k: type(getattr(Law(), k))(eval(v)) for k, v in
                                         (item.split("=", 1) for item in args.law)})
     print(f"law: {law}")
-    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (d2), (e); "
+    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (d2), (e), (l); "
           "(a2) and (b 1-5) are printed with their misses")
     with multiprocessing.Pool(min(args.jobs, len(corners))) as pool:
         results = pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners])

@@ -143,3 +143,8 @@ Code flop clocked with its data
 
 Ladder reference current at the crossings
   At the corner crossings (make crossings) the net current into VREF was 2.38 uA with slow devices, bcs resistors and 1.14 V, and 2.24 uA with fast devices at 1.14 V and 105 C, against its 2 uA budget; every other ladder row held. The upper string's current is (VIN - VREF) over its resistance, so at the low end of the input range it falls 15 % below the lower string's, and bcs resistors raise both. Every string resistor is now 20 % longer, so the string draws 11.1 / 8.7 / 14.0 uA at typical / slow_cold / fast_hot instead of 13.3 / 10.4 / 16.7, the net current is 0.12 / 1.57 / -1.63 uA at the corners and at most 1.96 uA at the crossings, and the slowest tap settles in 14 / 63 / 46 ns at the corners and 78 ns at the worst crossing (ladder bench). Every tap moved by less than 0.1 mV. EMG_DN's Thevenin resistance rose from 11.1 to 13.3 kohm, against the 10 kohm and 1 pF that the comparator benches assume for a tap.
+
+Fine loop at light load
+  At 1 mA the whole load is fine units at coarse code 0 (about 12.5 at typical, 17.6 at slow_cold, 8.6 at fast_hot) and the output integrates the code error (C/g about 150 ns). On the schematic with the law of "Loop model of the revised law", the load step at typical (wake from power-down into 1 mA, VOUT precharged at VREF) swung VOUT between 750 and 845 mV for 300 ns; from 252 to 416 ns the controller sat in the dither's duty count before its first reversal, moving the pair down a unit every 32 ns while VOUT stayed 40 to 45 mV above VREF, past V_UP, with no alert acting; it froze at 483 ns at 783 mV, the lower alert woke it at 497 ns and it had not frozen again by the step, so the bench gave no figure. The release at slow_cold, back to 1 mA after six units in and out, swung between 748 and 886 mV with a period of about 200 ns to the end at 800 ns, never frozen.
+  Why the model passed: it had no case from either bench's start. Run from them (case (l), `python3 -m alacrity.loop_model`), the old law misses in 20 of 33 corner and offset combinations: the release at slow_cold without offsets swings 759 to 850 mV to the end, as on transistors, and a duty count begun with its pair two units above the 1 mA load and VOUT 40 mV above VREF (the transistors' state at 252 ns) freezes at 786.7 mV at typical, 13 mV low, the transistors' 783 mV, then wakes and swings 781 to 818 mV. Two causes, both of the law. (1) After a move to coarse code 0 the acquisition's integrator step of 8, halving only at a reversal, runs the code to 0 while VOUT comes back from the removal's 1.07 V, VOUT crosses VREF at the load's full slew (5 mV/ns) and the step of 4 then runs the code to 36; the double integrator of code and capacitor loses only twice the proportional term a half cycle, so with 2 units tracking took 300 ns to settle. (2) In the duty count a pair off the load moves only a unit every 8 decisions, the alert is ignored until the first reversal, and a count that begins while VOUT still runs freezes the mean current with VOUT where it is.
+  Attempts, each on the model's bench starts at the three corners with the plant's unit current scaled by 0.8, 1 and 1.25, and on (t), (q), (c) and (d) in every offset combination. (a) A tracking term of 4 at code 0 settled the release at slow_cold but its limit cycle reached the alerts at fast_hot (one unit moves VOUT 0.58 mV/ns there) and (t) and (c) missed; 3 missed the release at slow_cold. (b) A first acquisition step of 4 at code 0, also on the wake from power-down, raised the no-load wake's overshoot to 864 mV and (c) at no load missed its 200 ns freeze. (c) Counting 32 duty decisions at code 0 instead of 16 froze later and (t) missed in 16 combinations. (d) At each tracking reversal setting the integrator to the half cycle's mean (the integrating output's estimate of the load) missed the release at slow_cold with the plant scaled: the first half cycle after a removal does not start at VREF. (e) Counting the duty from the second reversal kept the no-load dither from freezing (q). Kept: after a move that lands at coarse code 0 the integrator's step stays at 2 and the proportional term is 8 (R6), tracking at code 0 has a term of 3 (R7), and at code 0 an alert ends the duty count before its first reversal too, and 8 equal decisions while it counts move the pair a unit and restart the count, but for the pair 0 and 2 going down (R8). With these the whole model passes but for (l) at fast_hot in one combination (README, "Control law"); the listed misses of (b) went from 2 to 3. The controller bench's case duty_light (make logic-bench) fails both its checks of the new R8 on the previous controller.

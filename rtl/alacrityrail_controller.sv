@@ -68,6 +68,11 @@ module alacrityrail_controller (
   localparam logic [5:0] DutySpan = 6'd2;  // the duty is counted between n and n + 2
   localparam int HoldAfterMove = 3;   // decisions in a move's own direction ignored after it
   localparam logic [3:0] AcquireStep = 4'd8, WakeFromFreezeStep = 4'd2;
+  // at coarse code 0 the output integrates the code: after a move there the integrator's step
+  // stays at 2 and a proportional term of 8 carries VOUT back; tracking there has a term of 3
+  localparam logic [3:0] AcquireStepCode0 = 4'd2;
+  localparam logic signed [7:0] AcquireProportional = 8'sd4, AcquireProportionalCode0 = 8'sd8;
+  localparam logic signed [7:0] TrackProportionalCode0 = 8'sd3;
 
   // Test-mode codes, clamped
   logic [3:0] forced_coarse;
@@ -280,6 +285,7 @@ module alacrityrail_controller (
   logic [2:0] hold_count;
   logic       pinned_inside, duty_counting;
   logic [3:0] duty_same;
+  logic       acquire_code0;     // acquisition after a move to coarse code 0
 
   // The fine comparator is clocked from the first CLK_ALERT edge at least half a period after its
   // enable rises, 2 ns after it when the enable rises with the state (its bias is kept ready)
@@ -347,7 +353,7 @@ module alacrityrail_controller (
   logic [5:0]        pair_low;
   always_comb begin
     reversed = last_decision != 2'd0 && (last_decision == 2'd1) != fine_below;
-    acquire_size = (reversed && step_size > 4'd1) ? step_size >> 1 : step_size;
+    acquire_size = (reversed && step_size > 4'd1 && !acquire_code0) ? step_size >> 1 : step_size;
     move_size = (state == Acquire) ? $signed({4'd0, acquire_size}) : 8'sd1;
     integrator_next = clamp_code(fine_below ? integrator_signed + move_size : integrator_signed - move_size);
     at_top = integrator == FineTop && fine_below;
@@ -360,6 +366,12 @@ module alacrityrail_controller (
 
   logic alert_now;
   assign alert_now = alert_dn_out || alert_up_out;
+
+  // At coarse code 0, a run of DutyShift equal decisions while the duty is counted (not at the
+  // bottom, where the bleeder alone pulls VOUT back)
+  logic duty_restart;
+  assign duty_restart = state == Duty && duty_counting && count == 4'd0 && !reversed
+                        && duty_same == 4'(DutyShift - 1) && (fine_below || dither_low != 6'd0);
 
   always_ff @(posedge aclk or posedge pd) begin
     if (pd) begin
@@ -403,6 +415,7 @@ module alacrityrail_controller (
       pinned_inside <= 1'b0;
       duty_counting <= 1'b0;
       duty_same <= 4'd0;
+      acquire_code0 <= 1'b0;
     end else begin
       fclk_sync <= fclk;
       fclk_slow <= fclk_sync;
@@ -434,6 +447,7 @@ module alacrityrail_controller (
         settle_known <= 1'b0;
         settle_reversed <= 1'b0;
         track_fast <= forced_coarse == 4'd0;
+        acquire_code0 <= 1'b0;
       end else if (state == Startup) begin
         startup_count <= startup_count + 5'd1;
         if (startup_count == 5'd15) begin
@@ -467,7 +481,8 @@ module alacrityrail_controller (
           settle_base <= count;
         end else begin
           state <= Acquire;
-          step_size <= AcquireStep;
+          step_size <= (count == 4'd0) ? AcquireStepCode0 : AcquireStep;
+          acquire_code0 <= count == 4'd0;
           hold_dir <= (count > seen_count) ? 2'd1 : 2'd2;
           hold_count <= 3'd0;
           pinned_inside <= 1'b0;
@@ -487,6 +502,7 @@ module alacrityrail_controller (
               state <= Acquire;
               integrator <= clamp_code(integrator_signed - $signed({4'd0, AcquireStep}));
               step_size <= AcquireStep;
+              acquire_code0 <= 1'b0;
               last_decision <= 2'd2;
               decision_count <= 5'd1;
               settle_known <= 1'b0;
@@ -611,52 +627,73 @@ module alacrityrail_controller (
           end
 
           Duty: begin
-            if (alert_now && duty_counting) begin
-              // An alert after the bang-bang's first reversal ends the duty count: tracking goes on
+            if (alert_now && (duty_counting || count == 4'd0)) begin
+              // An alert after the bang-bang's first reversal ends the duty count: tracking goes on.
+              // At coarse code 0 it acts before the first reversal too: the output integrates, and
+              // the pair's one-unit moves are too slow to bring VOUT back.
               state <= Track;
               reversals <= 2'd0;
               last_decision <= 2'd0;
               track_previous <= integrator;
+              track_fast <= count == 4'd0;
             end else if (decide) begin
               last_decision <= fine_below ? 2'd1 : 2'd2;
               integrator <= fine_below ? dither_low + DutySpan : dither_low;
-              if (!duty_counting && reversed) begin
-                duty_counting <= 1'b1;
+              if (duty_restart) begin
+                // At coarse code 0, VOUT has left VREF while counting: the pair is off the load.
+                // It moves a unit and the count waits for the next reversal.
+                duty_counting <= 1'b0;
                 duty_same <= 4'd0;
-              end else if (!duty_counting) begin
-                duty_same <= duty_same + 4'd1;
-                if (duty_same == 4'(DutyShift - 1)) begin
-                  // the load is outside the pair: move it a unit, or past a rail back to tracking
-                  duty_same <= 4'd0;
-                  if (fine_below && dither_low == FineTop - DutySpan) begin
-                    state <= Track;
-                    reversals <= 2'd0;
-                    integrator <= FineTop;
-                  end else if (!fine_below && dither_low == 6'd0 && count == 4'd0) begin
-                    // at the bottom of coarse code 0 the bleeder alone pulls VOUT back: no move
-                  end else if (!fine_below && dither_low == 6'd0) begin
-                    state <= Track;
-                    reversals <= 2'd0;
-                    integrator <= 6'd0;
-                  end else begin
-                    dither_low <= fine_below ? dither_low + 6'd1 : dither_low - 6'd1;
+                decision_count <= 5'd0;
+                duty_ones <= 5'd0;
+                if (fine_below && dither_low == FineTop - DutySpan) begin
+                  state <= Track;
+                  reversals <= 2'd0;
+                  integrator <= FineTop;
+                end else begin
+                  dither_low <= fine_below ? dither_low + 6'd1 : dither_low - 6'd1;
+                end
+              end else begin
+                if (duty_counting) begin
+                  duty_same <= reversed ? 4'd1 : duty_same + 4'd1;
+                end else if (reversed) begin
+                  duty_counting <= 1'b1;
+                  duty_same <= 4'd1;
+                end else begin
+                  duty_same <= duty_same + 4'd1;
+                  if (duty_same == 4'(DutyShift - 1)) begin
+                    // the load is outside the pair: move it a unit, or past a rail back to tracking
+                    duty_same <= 4'd0;
+                    if (fine_below && dither_low == FineTop - DutySpan) begin
+                      state <= Track;
+                      reversals <= 2'd0;
+                      integrator <= FineTop;
+                    end else if (!fine_below && dither_low == 6'd0 && count == 4'd0) begin
+                      // at the bottom of coarse code 0 the bleeder alone pulls VOUT back: no move
+                    end else if (!fine_below && dither_low == 6'd0) begin
+                      state <= Track;
+                      reversals <= 2'd0;
+                      integrator <= 6'd0;
+                    end else begin
+                      dither_low <= fine_below ? dither_low + 6'd1 : dither_low - 6'd1;
+                    end
                   end
                 end
-              end
-              if (duty_counting || reversed) begin
-                decision_count <= decision_count + 5'd1;
-                duty_ones <= duty_total;
-                if (decision_count == 5'(DutyDecisions - 1)) begin
-                  // k of the 16 at n + 2 puts the load k eighths above n: the freeze holds
-                  // n + k / 8 and, in k mod 8 of eight slots, the code above it
-                  state <= Frozen;
-                  dither_low <= dither_low + {4'd0, duty_total[4:3]};
-                  dither_ones <= {1'b0, duty_total[2:0]};
-                  dither_slot <= 3'd0;
-                  dither_phase <= 1'b0;
-                  settle_base <= count;
-                  settle_known <= 1'b0;
-                  settle_reversed <= 1'b0;
+                if (duty_counting || reversed) begin
+                  decision_count <= decision_count + 5'd1;
+                  duty_ones <= duty_total;
+                  if (decision_count == 5'(DutyDecisions - 1)) begin
+                    // k of the 16 at n + 2 puts the load k eighths above n: the freeze holds
+                    // n + k / 8 and, in k mod 8 of eight slots, the code above it
+                    state <= Frozen;
+                    dither_low <= dither_low + {4'd0, duty_total[4:3]};
+                    dither_ones <= {1'b0, duty_total[2:0]};
+                    dither_slot <= 3'd0;
+                    dither_phase <= 1'b0;
+                    settle_base <= count;
+                    settle_known <= 1'b0;
+                    settle_reversed <= 1'b0;
+                  end
                 end
               end
             end
@@ -676,6 +713,7 @@ module alacrityrail_controller (
               integrator <= dither_low;
               track_previous <= dither_low;
               step_size <= WakeFromFreezeStep;
+              acquire_code0 <= 1'b0;
               decision_count <= 5'd0;
               last_decision <= 2'd0;
               reversals <= 2'd0;
@@ -706,9 +744,14 @@ module alacrityrail_controller (
     logic signed [7:0] proportional;
     proportional = 8'sd0;
     case (state)
-      Acquire: proportional = (last_decision == 2'd1) ? 8'sd4 : ((last_decision == 2'd2) ? -8'sd4 : 8'sd0);
+      Acquire: begin
+        proportional = acquire_code0 ? AcquireProportionalCode0 : AcquireProportional;
+        if (last_decision == 2'd2) proportional = -proportional;
+        else if (last_decision != 2'd1) proportional = 8'sd0;
+      end
       Track: if (count == 4'd0)
-               proportional = (last_decision == 2'd1) ? 8'sd2 : ((last_decision == 2'd2) ? -8'sd2 : 8'sd0);
+               proportional = (last_decision == 2'd1) ? TrackProportionalCode0
+                            : ((last_decision == 2'd2) ? -TrackProportionalCode0 : 8'sd0);
       default: ;
     endcase
     if (moved) fine_code = FineMid;

@@ -272,6 +272,63 @@ module controller_bench;
     check("frozen within 1 us of the move back, with no other move", frozen && moves == 2);
   endtask
 
+  // At coarse code 0 the output integrates the code. VOUT kicked 40 mV above VREF as the duty count
+  // begins: the alert ends it at once, before its first reversal. Then 1.5 fine units more load as
+  // the count runs: the next eight decisions are all below VREF, so the pair moves up a unit and the
+  // count restarts; the loop freezes again with VOUT near VREF.
+  localparam int StateDuty = 4;   // the controller's Duty state
+  task automatic case_duty_light;
+    time kicked;
+    int  low_before;
+    logic left_duty, restarted;
+    $display("case duty_light: coarse 0, fine 12, the load 12.4 fine units");
+    preload(0, 12, Vref, 12.4 * FineUnit);
+    fork
+      wait (dut.state == StateDuty && !dut.duty_counting);
+      #1000000;
+    join_any
+    disable fork;
+    check("the duty count began within 1 us", dut.state == StateDuty);
+    vout = Vref + 0.040;
+    kicked = $time;
+    left_duty = 1'b0;
+    fork
+      wait (dut.state != StateDuty);
+      #6000;
+    join_any
+    disable fork;
+    left_duty = dut.state != StateDuty;
+    if (left_duty) $display("  VOUT kicked 40 mV above VREF at %0t ps; left the duty count %0t ps later", kicked,
+                            $time - kicked);
+    else $display("  VOUT kicked 40 mV above VREF at %0t ps; still in the duty count 6 ns later", kicked);
+    check("an alert before the count's first reversal ended it within 6 ns", left_duty);
+    fork
+      wait (dut.state == StateDuty && dut.duty_counting);
+      #1000000;
+    join_any
+    disable fork;
+    check("the count ran again within 1 us", dut.state == StateDuty && dut.duty_counting);
+    low_before = dut.dither_low;
+    load = load + 1.5 * FineUnit;
+    restarted = 1'b0;
+    fork
+      wait (dut.state == StateDuty && !dut.duty_counting);
+      #48000;
+    join_any
+    disable fork;
+    restarted = dut.state == StateDuty && !dut.duty_counting && dut.dither_low == low_before + 1;
+    $display("  1.5 units more load, pair %0d; at %0t ps the count is %0s, pair %0d", low_before, $time,
+             restarted ? "restarted" : "running", dut.dither_low);
+    check("eight equal decisions in the count moved the pair up a unit and restarted it", restarted);
+    fork
+      wait (frozen);
+      #2000000;
+    join_any
+    disable fork;
+    $display("  frozen %0d at %0t ps, VOUT %.1f mV from VREF", frozen, $time, 1e3 * (vout - Vref));
+    check("frozen again within 2 us, VOUT within 10 mV of VREF", frozen && vout > Vref - 0.010 && vout < Vref + 0.010);
+  endtask
+
   initial begin
     pd = 1'b1;
     test_en = 1'b0;
@@ -293,6 +350,7 @@ module controller_bench;
     case_tracking_read();
     case_wake_read();
     case_move_back();
+    case_duty_light();
 
     $display("logic.failures = %0d", failures);
     if (failures != 0) $fatal(1, "controller bench failed");
