@@ -75,6 +75,7 @@ class Law:
     duty_shift: int = 8           # equal decisions in a row that move the dither's pair by one unit
     duty_span: int = 2            # the duty is counted between n and n + 2 (the plan: n + 1)
     bottom_duty: bool = True      # at coarse code 0 the pinned freeze at fine 0 counts the duty of 0 and 2 instead
+    duty_middle_code0: bool = True  # at coarse code 0 the pair is centred on the last tracking cycle's middle
     duty_hold_code0: bool = True  # at coarse code 0 an alert ends the duty count before its first reversal too,
                                   # and duty_shift equal decisions while counting move the pair and restart it
                                   # (False: the count runs on to its 16 decisions, alerts only after it began)
@@ -208,6 +209,7 @@ class Regulator:
         self.pinned_inside = False
         self.duty_low, self.duty_ones = 0, 0
         self.pattern, self.slot = [], 0
+        self.turn = 0                   # integrator at the last tracking reversal
         self.code0 = False
         self.last_alert = -1.0
         self.duty_start = 0.0
@@ -462,16 +464,25 @@ class Regulator:
                 self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
                 self.applied = self.integ
         elif self.mode in ("track", "fast_track"):
+            middle = None
             if self.last and d != self.last:
                 self.reversals += 1
                 self.cycle = [self.cycle[-1]] if self.cycle else []
+                if self.reversals > 1:
+                    # the integrator's turning points: the last cycle's middle carries the load
+                    middle = (self.turn + self.integ + 1) // 2
+                self.turn = self.integ
             self.integ = min(36, max(0, self.integ + d))
             self.cycle.append(self.integ)
             self.applied = self.integ
             if self.coarse == 0:
                 self.applied = min(36, max(0, self.integ + law.proportional_code0 * d))
             if self.reversals >= law.freeze_reversals:
-                self.start_duty(min(min(self.cycle[-2:]), 36 - law.duty_span))
+                if self.coarse == 0 and law.duty_middle_code0 and middle is not None:
+                    # at coarse code 0 the pair is centred on the middle of the last cycle
+                    self.start_duty(min(max(middle - 1, 0), 36 - law.duty_span))
+                else:
+                    self.start_duty(min(min(self.cycle[-2:]), 36 - law.duty_span))
         elif self.mode == "duty":
             self.same = self.same + 1 if d == self.last else 1
             may_shift = not self.counting or (law.duty_shift_counting and self.shifted != -d)

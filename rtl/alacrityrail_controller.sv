@@ -286,6 +286,7 @@ module alacrityrail_controller (
   logic       pinned_inside, duty_counting;
   logic [3:0] duty_same;
   logic       acquire_code0;     // acquisition after a move to coarse code 0
+  logic [5:0] track_turn;        // integrator at the last tracking reversal
 
   // The fine comparator is clocked from the first CLK_ALERT edge at least half a period after its
   // enable rises, 2 ns after it when the enable rises with the state (its bias is kept ready)
@@ -351,6 +352,7 @@ module alacrityrail_controller (
   logic [5:0]        integrator_next;
   logic [4:0]        duty_total;
   logic [5:0]        pair_low;
+  logic [6:0]        pair_middle;
   always_comb begin
     reversed = last_decision != 2'd0 && (last_decision == 2'd1) != fine_below;
     acquire_size = (reversed && step_size > 4'd1 && !acquire_code0) ? step_size >> 1 : step_size;
@@ -361,6 +363,9 @@ module alacrityrail_controller (
     duty_total = duty_ones + {4'd0, fine_below};
     // the dither pair's lower code: the lower of the last two tracking codes, with n + 2 in range
     pair_low = (integrator < track_previous) ? integrator : track_previous;
+    // at coarse code 0 the pair is centred on the middle of the last cycle's turning points
+    pair_middle = 7'({1'b0, track_turn} + {1'b0, integrator} + 7'd1) >> 1;
+    if (count == 4'd0) pair_low = (pair_middle == 7'd0) ? 6'd0 : 6'(pair_middle - 7'd1);
     if (pair_low > FineTop - DutySpan) pair_low = FineTop - DutySpan;
   end
 
@@ -416,6 +421,7 @@ module alacrityrail_controller (
       duty_counting <= 1'b0;
       duty_same <= 4'd0;
       acquire_code0 <= 1'b0;
+      track_turn <= FineMid;
     end else begin
       fclk_sync <= fclk;
       fclk_slow <= fclk_sync;
@@ -568,6 +574,7 @@ module alacrityrail_controller (
                 end
               end else begin
                 track_previous <= integrator;
+                if (reversed) track_turn <= integrator;
                 if (reversed && reversals == 2'd2) begin
                   // Three reversals: measure the duty of n and n + 2 on the fast clock
                   state <= Duty;

@@ -71,7 +71,7 @@ Every row that is not met at every corner, and every part not built yet, is list
 
 ## Control law
 
-The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for one: case (l), coarse code 0 from the starts of the load step and release benches, misses the release at fast_hot with the alerts at +3 sigma and the fine pair at -3 sigma, where the dither frozen at 650 ns drifts 11 mV in 90 ns onto the narrowed lower alert and the wake has not frozen again by the bench's end at 800 ns; 1.2, 1.5 and 2.8 mA of (b) at slow_cold and fast_hot in one combination each are listed misses (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
+The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for three of case (l), coarse code 0 from the starts of the load step and release benches: the release at fast_hot with the alerts at +3 sigma and the fine pair at -3 sigma, where the frozen dither drifts onto the narrowed lower alert (V_DN 9.7 mV below VREF) and the wake has not frozen again by the bench's end at 800 ns, and the load step's start at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), where V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count; 1.2 and 2.8 mA of (b) at slow_cold are listed misses (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
@@ -80,7 +80,7 @@ The plan's law (AlacrityRail architecture, "Control law") as the loop model (ala
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 3 decisions after the move (the plan: none; 4 until the model ran the kit cells' delays), decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF. After a move that lands at coarse code 0, where the output integrates the code, the integrator's step stays at 2 (no halving) and the proportional term is 8 units (added: with the halving step of 8 the code ran to a rail while VOUT came back from a removal, and the fine loop swung 100 mV for hundreds of ns). The controller sees a move at the next CLK_ALERT edge and samples at the one after.
 - R7 Tracking. One unit a CLK_FINE period: the fine comparator is clocked for one CLK_ALERT period from the second CLK_ALERT edge after each CLK_FINE rise (a two-flop synchroniser) and its decision is read 2 ns after its sample; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 3-unit proportional term (the plan: 1; 2 until the release at slow_cold on transistors).
-- R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 2 (the plan: n + 1), n the lower of the last two tracking codes; until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); at coarse code 0 an alert ends the duty count before its first reversal too, back to tracking, and 8 equal decisions while it counts move the pair by one unit and restart the count at the next reversal, but for the pair 0 and 2 going down, where the bleeder alone pulls VOUT back (added: the output integrates, so a count that runs while VOUT is off VREF freezes VOUT there); if k of the next 16 decisions chose n + 2, the load is k eighths above n, and the freeze holds n + k div 8 with the code above it in k mod 8 of eight slots, with the comparator stopped, if neither alert fired meanwhile.
+- R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 2 (the plan: n + 1), n the lower of the last two tracking codes (at coarse code 0 the middle of the integrator's last two turning points less one, so that the pair straddles the cycle's mean: added, the lower code left the pair up to two units off the load and the duty count began with VOUT running); until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); at coarse code 0 an alert ends the duty count before its first reversal too, back to tracking, and 8 equal decisions while it counts move the pair by one unit and restart the count at the next reversal, but for the pair 0 and 2 going down, where the bleeder alone pulls VOUT back (added: the output integrates, so a count that runs while VOUT is off VREF freezes VOUT there); if k of the next 16 decisions chose n + 2, the load is k eighths above n, and the freeze holds n + k div 8 with the code above it in k mod 8 of eight slots, with the comparator stopped, if neither alert fired meanwhile.
 - R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code; at fine 0 of coarse code 0, where there is nothing to borrow and the bleeder is the load, the duty of 0 and 2 is counted instead (R8), and the pair does not move below 0 (the plan: freeze at 0).
 - R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 2 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); its burst goes on as in R4. Latency, counted from the alert's sampling edge: the controller leaves freeze and raises FINE_EN at the next CLK_ALERT edge (2 ns), the fine comparator, its bias kept ready, samples at the edge after (4 ns, 2 ns after FINE_EN), and the fine code follows that decision at the next edge (6 ns); the model runs the same edges.
 - R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off.
