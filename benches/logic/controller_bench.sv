@@ -272,8 +272,9 @@ module controller_bench;
     check("frozen within 1 us of the move back, with no other move", frozen && moves == 2);
   endtask
 
-  // At coarse code 0 the output integrates the code. VOUT kicked 40 mV above VREF as the duty count
-  // begins: the alert ends it at once, before its first reversal. Then 1.5 fine units more load as
+  // At coarse code 0 the output integrates the code. The duty count begins with its pair centred on
+  // the tracking cycle; VOUT kicked 40 mV above VREF then: the alert ends it at once, before its first
+  // reversal. Then 1.5 fine units more load as
   // the count runs: the next eight decisions are all below VREF, so the pair moves up a unit and the
   // count restarts; the loop freezes again with VOUT near VREF.
   localparam int StateDuty = 4;   // the controller's Duty state
@@ -289,6 +290,9 @@ module controller_bench;
     join_any
     disable fork;
     check("the duty count began within 1 us", dut.state == StateDuty);
+    $display("  duty count began at %0t ps, pair %0d and %0d", $time, dut.dither_low, dut.dither_low + 2);
+    check("the pair straddles the load: its middle within a unit of 12.4",
+          dut.dither_low + 1 >= 12 && dut.dither_low + 1 <= 13);
     vout = Vref + 0.040;
     kicked = $time;
     left_duty = 1'b0;
