@@ -67,7 +67,7 @@ class Law:
     resettle: str = "both"        # after a move against the settling direction (S9): "both" sides read their
                                   # emergency thresholds; it sets the direction: "carry" a carry or borrow,
                                   # "reverse" any such move; "none" (the plan)
-    resettle_code: int = 1        # "both" only where the move leaves at most this many units on (light load)
+    resettle_code: int = 0        # "both" only where the move leaves at most this many units on (light load)
     wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
     wake_grow: int = 4            # units added when VOUT stalls below every lower threshold

@@ -145,7 +145,7 @@ Ladder reference current at the crossings
   At the corner crossings (make crossings) the net current into VREF was 2.38 uA with slow devices, bcs resistors and 1.14 V, and 2.24 uA with fast devices at 1.14 V and 105 C, against its 2 uA budget; every other ladder row held. The upper string's current is (VIN - VREF) over its resistance, so at the low end of the input range it falls 15 % below the lower string's, and bcs resistors raise both. Every string resistor is now 20 % longer, so the string draws 11.1 / 8.7 / 14.0 uA at typical / slow_cold / fast_hot instead of 13.3 / 10.4 / 16.7, the net current is 0.12 / 1.57 / -1.63 uA at the corners and at most 1.96 uA at the crossings, and the slowest tap settles in 14 / 63 / 46 ns at the corners and 78 ns at the worst crossing (ladder bench). Every tap moved by less than 0.1 mV. EMG_DN's Thevenin resistance rose from 11.1 to 13.3 kohm, against the 10 kohm and 1 pF that the comparator benches assume for a tap.
 
 Borrow on the step's ramp blinded the lower alert
-  With both alerts on their emergency thresholds after any move against the settling direction (the rule kept for the light-load cycle), the load step at typical fell 200.9 mV below its baseline (signoff sim load_step --corner typical, schematic, the step 110 ns after the first freeze). The first burst added three units 13 to 16 ns into the ramp while the load was near 3 mA, VOUT rose above VREF, the fine code pinned at 0 and borrowed unit 3 at 52 ns; from then on the lower alert read -200 mV, and as the ramp went on to 10 mA VOUT fell to 598 mV before a carry and the emergency alert brought units 3 and 4 back at 78 ns. The rule now applies only where the move back leaves at most one unit on, the light load that the cycle needs; with more units on, the load may still be ramping and the window must catch it. The same run then gave 99.75 mV of undershoot, 115.8 mV of overshoot, 161.1 ns of recovery and 1.922 mV settled (signoff sim load_step --corner typical, schematic), and the loop model kept every binding case at every corner and offset combination (make loop-model; case (d2) leaves at most one unit on after its move back).
+  With both alerts on their emergency thresholds after any move against the settling direction (the rule kept for the light-load cycle), the load step at typical fell 200.9 mV below its baseline (signoff sim load_step --corner typical, schematic, the step 110 ns after the first freeze). The first burst added three units 13 to 16 ns into the ramp while the load was near 3 mA, VOUT rose above VREF, the fine code pinned at 0 and borrowed unit 3 at 52 ns; from then on the lower alert read -200 mV, and as the ramp went on to 10 mA VOUT fell to 598 mV before a carry and the emergency alert brought units 3 and 4 back at 78 ns. The rule was first limited to moves that leave at most one unit on. After the fine loop's light-load change, the load step at fast_hot, where 10 mA is two to three units, borrowed from two units to one on the ramp and fell 201.7 mV the same way, so the rule now applies only where the move back leaves no coarse unit on, the light load of the cycle; with units on, the load may still be ramping and the window must catch it. With that rule the loop model keeps every binding case it passed before (the three misses of case (l) remain, make loop-model) and lists five non-binding misses of (b 1-5) at slow_cold instead of two, and the load step gave 99.77 / 98.34 / 128.6 mV of undershoot at typical / slow_cold / fast_hot (signoff sim load_step at each corner, schematic). The same run then gave 99.75 mV of undershoot, 115.8 mV of overshoot, 161.1 ns of recovery and 1.922 mV settled (signoff sim load_step --corner typical, schematic), and the loop model kept every binding case at every corner and offset combination (make loop-model; case (d2) leaves at most one unit on after its move back).
 
 Static bench against its CPU line
   The static bench runs two phases, each from a test-mode preload near its corner's own code: 5 mA with the load then moved quickly to a few mV short of V_DN and slowly into it, and 10 mA moved the same way into V_UP; a phase's load moves 20 ns after its first freeze, and phase B starts 50 ns after phase A has frozen again. Nominal runs of 1.5 us (signoff sim static --samples 0 at each corner, schematic) gave no figure at any corner: phase A first froze 263 / 403 / 367 ns after its release at typical / slow_cold / fast_hot and, after the alert, froze again 366 and 402 ns after the alert woke it at slow_cold and fast_hot, and not within the 465 ns left to it at typical, with 21.1 / 21.5 / 26.4 mV of error from its first freeze; phase B froze and woke again within 50 ns and had not frozen again by 1.5 us. Each run cost 11.8 to 13.5 CPU-minutes, so four samples at three corners would take about 150 CPU-minutes against the bench's 47. The regulator runs at about 7.8 CPU-minutes a simulated microsecond on these cells (load step runs of 0.9 to 1.05 us), so the bench is cut to 0.5 us, its CPU line, where it stops before phase B and gives no figure (4.0 CPU-minutes at typical). The cause is the loop's time to freeze, about 0.25 to 0.4 us after a release and 0.4 to 0.5 us after an alert at 5 to 10 mA (25 MHz tracking until three reversals, then the duty count); the bench gives its figure once the loop freezes and re-freezes within it.

@@ -66,7 +66,7 @@ module alacrityrail_controller (
   localparam int WakeSlow = 4;        // decisions with no threshold crossed before one unit more
   localparam int DutyShift = 8;       // equal decisions that move the dither pair before its first reversal
   localparam logic [5:0] DutySpan = 6'd2;  // the duty is counted between n and n + 2
-  localparam logic [3:0] LightCount = 4'd1;  // at most this many units on: a move back puts both alerts on emergency
+  localparam logic [3:0] LightCount = 4'd0;  // units left on up to which a move back puts both alerts on emergency
   localparam int HoldAfterMove = 3;   // decisions in a move's own direction ignored after it
   localparam logic [3:0] AcquireStep = 4'd8, WakeFromFreezeStep = 4'd2;
   // at coarse code 0 the output integrates the code: after a move there the integrator's step
@@ -122,9 +122,9 @@ module alacrityrail_controller (
   assign masked = state == Wake;
 
   // Settling direction: set by the first move after a freeze, until the next freeze. After a move
-  // against it (a carry, a borrow or a burst past the emergency threshold) that leaves at most one
+  // against it (a carry, a borrow or a burst past the emergency threshold) that leaves no coarse
   // unit on, both sides of the alert read their emergency thresholds, so that the unit just moved
-  // cannot come straight back. With more units on the load is still ramping, and the window must
+  // cannot come straight back. With units on the load may still be ramping, and the window must
   // catch it (a borrow after an over-eager first burst on the 1 to 10 mA step).
   logic settle_right, settle_left, settle_both;
   always_comb begin

@@ -78,7 +78,7 @@ The plan's law (AlacrityRail architecture, "Control law") as the loop model (ala
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
-- R3 Settling. The first coarse move after a freeze or a wake sets the settling direction; until the next freeze the other side of the alert reads its emergency tap (about +-200 mV), and a burst against that direction moves a unit only while the net count of units moved with it is above zero. After a move against the settling direction (a carry, a borrow or a burst past the emergency tap) that leaves at most one unit on, both sides of the alert read their emergency taps until the next freeze (the plan: only the side against the first move), so that the unit just moved cannot come straight back; the net count still limits the moves against the direction.
+- R3 Settling. The first coarse move after a freeze or a wake sets the settling direction; until the next freeze the other side of the alert reads its emergency tap (about +-200 mV), and a burst against that direction moves a unit only while the net count of units moved with it is above zero. After a move against the settling direction (a carry, a borrow or a burst past the emergency tap) that leaves no coarse unit on, both sides of the alert read their emergency taps until the next freeze (the plan: only the side against the first move), so that the unit just moved cannot come straight back; the net count still limits the moves against the direction.
 - R4 Steps. A right burst strobes the comparator of unit C + 1 on its lower tap and adds the unit if VOUT is below it, then waits Delay2 (0.4 to 0.5 ns); a left burst strobes unit C's comparator on its upper tap and removes the unit if VOUT is above it, then waits the removal gap (5.5 to 7.0 ns); unit 8 moves on the alert alone. A step that disagrees halts the burst until the next alert decision, which releases it on CLK_ALERT's falling edge; an arm that stays high keeps its launch, so the halted step is strobed again after the strobe delay alone. In freeze the step comparators are off, and the alert's output enables them; the launch (0.4 to 0.5 ns) covers their 0.4 ns start.
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 3 decisions after the move (the plan: none; 4 until the model ran the kit cells' delays), decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF. After a move that lands at coarse code 0, where the output integrates the code, the integrator's step stays at 2 (no halving) and the proportional term is 8 units (added: with the halving step of 8 the code ran to a rail while VOUT came back from a removal, and the fine loop swung 100 mV for hundreds of ns). The controller sees a move at the next CLK_ALERT edge and samples at the one after.
