@@ -172,7 +172,7 @@ Review of the second landing
    * - S1: the load step starts from the typical corner's code at every corner
      - serious
      - each corner preloads its own 1 mA code (the code its loop froze at after a wake into 1 mA; the deck picks it by supply and the post script fails when supply and corner disagree), and the step starts 110 ns after the first freeze, so the 100 ns baseline lies inside it
-     - ``signoff sim load_step`` at the three corners (schematic): frozen over the whole baseline at every corner; settled error 1.922 / 1.972 / 3.439 mV and recovery 128.9 / 126.2 / 156.3 ns at typical / slow_cold / fast_hot, so function_corners and recovery are met at every corner; the undershoot is printed at every corner (S9 below for typical)
+     - ``signoff sim load_step`` at the three corners (schematic): frozen over the whole baseline at every corner; settled error 1.922 / 2.234 / 3.439 mV and recovery 161.1 / 69.3 / 228.4 ns at typical / slow_cold / fast_hot, so function_corners and recovery are met at every corner; undershoot 99.77 / 98.34 / 128.6 mV on the schematic (the row waits for the extracted array)
    * - S2: a comparator's first decision depends on how long it was off
      - serious
      - each alert and step comparator keeps its reference on while PD is low (its BEN pin on LADDER_EN) with only the tails switched by EN; the fine comparator keeps its reference and a 1.5 uA keep-alive tail a pair; a shared reference for the step comparators was not kept, because one 2 uA reference charging fourteen tails settles about seven times slower than the 32 ns start-up after PD
@@ -199,12 +199,12 @@ Review of the second landing
      - the model's case (a) beside the transistors' load step at each corner (README, "Results"); model_agreement itself is the model of the loop's errors, not built yet
    * - S9: at light load one unit too many locks the loop into a borrow and carry cycle
      - serious
-     - after a move against the settling direction both alerts read their emergency thresholds until the next freeze
-     - the model's case (d2) passes in all 33 corner and offset combinations (``make loop-model``); on transistors the release at slow_cold gives no figure (release_settled in signoff/pending)
+     - after a move against the settling direction that leaves no coarse unit on, both alerts read their emergency thresholds until the next freeze (applied to every such move, it blinded the lower alert on the step's ramp: Design failures, "Borrow on the step's ramp blinded the lower alert"); at coarse code 0 the acquisition keeps a step of 2 with a proportional term of 8, tracking has a term of 3, and the duty pair is centred on the tracking cycle and restarts on an alert (Design failures, "Fine loop at light load")
+     - the model's case (d2) passes in all 33 corner and offset combinations, and the new case (l), the benches' starts at light load, in 30 of 33 (``make loop-model``); on transistors the release at slow_cold settles within 11.3 mV, frozen at the end (``signoff sim release --corner slow_cold``), and the load step freezes at 1 mA at every corner
    * - S10: the step overshoots by more than it undershoots
      - minor
      - the load step prints its overshoot above VREF
-     - overshoot 107.4 / 31.2 / 126.2 mV at typical / slow_cold / fast_hot (``signoff sim load_step``, schematic); the datasheet is to state it
+     - overshoot 115.8 / 9.8 / 189.7 mV above VREF at typical / slow_cold / fast_hot (``signoff sim load_step``, schematic); the datasheet is to state it
    * - S8: four static samples seldom reach the offsets that set the margin
      - minor
      - the model at +-3 sigma with each pair's own sigma carries the margin; the datasheet states both
