@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone of 27da4b1 with an empty HOME printed 113.8 CPU-minutes in 17.4 minutes on 8 cores with the revised law's controller (89.5 with the first landing's law), inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget
 
 Review of the second landing
 ----------------------------
@@ -213,50 +213,54 @@ Review of the second landing
 CPU time of the benches
 -----------------------
 
-CPU time of one run at typical under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), from ``time`` around ``signoff sim`` on this machine (one thread a run), beside its line in the plan's CI budget. The load step, wake and quiescent times are of the final cells; the others were taken before the step and fine comparators were reworked, and the block benches' own times after it are 15 to 35 s.
+CPU time of one run under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), from ``/usr/bin/time`` around ``signoff sim`` on this machine (one thread a run, with other runs beside it, which adds to the CPU time), beside its line in the plan's CI budget. The closed-loop benches are of the present cells and law.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time
-     - CPU at typical
+     - CPU at typical / slow_cold / fast_hot
      - Budget
    * - load_step
-     - 1.2 us
-     - 6.7 CPU-minutes with the revised law's controller and its delay cells (5.5 with the first landing's law)
-     - 7.3 CPU-minutes (22 for three corners)
+     - to 200 ns after its freeze after the step: 0.90 to 1.05 us
+     - 6.9 to 8.1 / 6.7 to 8.8 / 8.2 to 9.2 CPU-minutes
+     - 9 CPU-minutes (27 for three corners)
    * - wake
      - 1.2 us
-     - 6.6 CPU-minutes
+     - 9.2 / 11.6 / 9.8 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
+   * - static
+     - 0.5 us a sample
+     - 4.0 CPU-minutes at typical (1.5 us nominal runs: 11.8 / 12.8 / 13.5)
+     - 47 CPU-minutes for 4 samples at 3 corners
+   * - release, slow_cold
+     - 0.8 us
+     - 7.8 CPU-minutes
+     - 5 CPU-minutes
    * - quiescent
      - 0.7 us
-     - 3.8 CPU-minutes
+     - 5.3 CPU-minutes
      - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
-     - 51 s
+     - 51 s (earlier cells)
      - 1.2 CPU-minutes
    * - matching
-     - 0.46 us a sample
-     - 47 s a sample, 6.2 CPU-minutes for 8
+     - 0.23 us a sample (5 ns a code)
+     - 38 s a sample (55 s at 10 ns a code)
      - with the block runs, 35 CPU-minutes for the whole sign-off
-   * - offset
-     - search of 12 steps a pair
-     - 15 to 17 s a sample
-     - as above
-   * - offset_fine
-     - search of 11 steps a pair
-     - 19 to 25 s a sample
+   * - offset, offset_fine
+     - searches of 12 and 11 steps a pair
+     - 2.6 and 4.9 CPU-minutes for 8 samples at typical
      - as above
    * - comparator_select
      - 0.77 us
-     - 229 to 253 s (with the isolated alert select changes; 136 s before)
+     - 279 / 271 / 278 s
      - as above
-   * - comparator, comparator_fine, ladder, clock_input, power_stage
-     - 80 ns, 210 ns, a few hundred ns, 360 ns, 60 ns
-     - 29 s, 24 s, under 1 s, 20 s, 18 s
+   * - comparator_startup, comparator, comparator_fine, delay_cells
+     - short runs
+     - 40 / 47 / 46 s, 36 to 38 s, 44 to 48 s, 22 to 25 s
      - as above
 
-The whole regulator runs at 5.5 CPU-minutes a simulated microsecond at typical with the revised law's controller (the load step under trapezoidal integration; 4.6 with the first landing's law), inside the plan's 6. The whole sign-off took 113.8 CPU-minutes of its 200 in 17.4 minutes on 8 cores (.ci/run on a fresh clone of 27da4b1), up from 89.5 with the first landing's law: the closed-loop runs now carry the delay cells' transistors and a loop that keeps deciding, and the select bench reads every alert tap after isolated changes. On a two-core machine that is about 57 minutes of the 120.
+The whole regulator runs at about 7.8 CPU-minutes a simulated microsecond on the present cells (load step runs of 0.90 to 1.05 us), over the plan's 6: the comparators' references now stay on, the fine comparator keeps a tail a pair alive, and each unit's code clock adds a kit cell. The load step stops 200 ns after its freeze after the step and the static bench is cut to its CPU line, so the whole sign-off took 164.8 CPU-minutes of its 200 in 24.5 minutes on 8 cores (.ci/run on a fresh clone of 48f8fa6 with an empty HOME); on a two-core machine that is about 83 minutes of the 120. The wake, release and quiescent benches are over their lines and have not been cut.

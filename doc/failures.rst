@@ -155,3 +155,6 @@ Fine loop at light load
   Why the model passed: it had no case from either bench's start. Run from them (case (l)), the old law misses in 20 of 33 corner and offset combinations: the release at slow_cold without offsets swings 759 to 850 mV to the end, as on transistors, and a duty count begun with its pair two units above the 1 mA load and VOUT 40 mV above VREF (the transistors' state at 252 ns) freezes at 786.7 mV at typical, 13 mV low (the transistors: 783 mV), then wakes and swings 781 to 818 mV. The causes are the law's. (1) After a move to coarse code 0 the acquisition's integrator step of 8, halving only at a reversal, runs the code to 0 while VOUT comes back from the removal's 1.07 V; VOUT crosses VREF at the load's full slew (5 mV/ns) and the step of 4 then runs the code to 36. Code and capacitor form a double integrator that loses only twice the proportional term a half cycle, so with a term of 2 tracking took 300 ns to settle. (2) The tracking cycle at code 0 swings the integrator two to three units each side of the load (15 to 20 around 17.6 at slow_cold on transistors), so the pair from the lower of the last two codes began the duty count up to two units off. (3) In the duty count such a pair moves only a unit every 8 decisions, the alert is ignored until the first reversal, and a count that begins while VOUT still runs freezes the mean current with VOUT where it is.
   Attempts, each on the model's bench starts at the three corners with the plant's unit current scaled by 0.8, 1 and 1.25, and on (t), (q), (c) and (d) in every offset combination. (a) A tracking term of 4 at code 0 settled the release at slow_cold but its cycle reached the alerts at fast_hot (a unit moves VOUT 0.58 mV/ns there) and (t) and (c) missed; a term of 3 alone missed the release at slow_cold. (b) The code-0 acquisition below on the wake from power-down as well (first step 4, or step 2 with a term of 8) raised the no-load wake's overshoot to 864 mV, and (c) at no load missed its 200 ns freeze. (c) Counting 32 duty decisions at code 0 instead of 16 froze later, and (t) missed in 16 combinations. (d) Setting the integrator at each tracking reversal to the half cycle's mean missed the release at slow_cold with the plant scaled: the first half cycle after a removal does not start at VREF. (e) Counting the duty from the second reversal kept the no-load dither from freezing (q). (f) Moving the pair after 4 equal decisions instead of 8 at code 0 cut into the dither's own runs near a code (a load 0.1 unit above n runs 19 decisions at n): 40 combinations missed. Kept (README, "Control law"): after a move that lands at coarse code 0 the integrator's step stays at 2 and the proportional term is 8 (R6); tracking at code 0 has a term of 3 (R7); at code 0 the pair is centred on the middle of the integrator's last two turning points, an alert ends the duty count before its first reversal too, and 8 equal decisions while it counts move the pair a unit and restart the count, but for the pair 0 and 2 going down (R8). The whole model then passes but for three combinations of (l) (README, "Control law"): at typical with the alerts at -3 sigma, V_UP 10.8 mV above VREF, the freeze drifts onto it and the tracking cycle then reaches it in each count; at fast_hot with the alerts at +3 sigma the dither frozen after the release drifts onto V_DN 9.7 mV below VREF and the wake does not freeze again by 800 ns. Without the centred pair only the fast_hot one missed, but the transistors froze too late (below). The listed misses of (b) are now 1.2 and 2.8 mA at slow_cold in one combination each, where they were 2.0 mA at fast_hot in two. The controller bench's case duty_light (make logic-bench) fails three checks on the previous controller: the duty count began with the pair 13 and 15 against a load of 12.4 units, the alert 40 mV above VREF left it running, and eight equal decisions did not restart it; the first cut passes the pair's check too (12 and 14), so the centring has no check of its own.
   Transistors, schematic, `signoff sim signoff/alacrityrail.toml BENCH --corner CORNER`. First cut, without the centred pair: the load step at typical froze at 371 ns at 798.3 mV and held 797.4 to 801.5 mV to the step: undershoot 88.29 mV, overshoot 36.6 mV, recovery 67.88 ns, settled error 1.922 mV (10.7 CPU-minutes). The release at slow_cold settled but gave no figure: after the last removal at 470 ns VOUT stayed within 764 and 813 mV with no coarse move, 797 to 800 mV over the last 50 ns, still in the duty count at 800 ns (7.7 CPU-minutes). The load step at slow_cold froze at 423 ns (undershoot 106 mV, overshoot 31.1 mV, recovery 126.1 ns, settled 1.972 mV, 10.3 CPU-minutes) and at fast_hot at 287 ns (97.18 mV, 190 mV, 230.2 ns, 3.439 mV, 11.6 CPU-minutes); the previous controller's runs of the same deck gave 415 ns, 107.9 mV, 34.8 mV, 99.3 ns, 1.78 mV and 283 ns, 95.7 mV, 189.2 mV, 230.2 ns, 3.51 mV, so the 10 mA side is unchanged (at fast_hot two bursts of two units overshoot to 990 mV, a fault of the coarse loop, not of code 0). The fine code at slow_cold showed why the freeze came late: the pair began two units high at 216 ns, sat with VOUT rising 806 to 813 mV until the upper alert ended the count at 254 ns, and began again a unit low at 304 ns. With the centred pair (kept): the load step at typical froze at 295.3 ns at 802.9 mV and held 802.1 to 808.5 mV to the step: undershoot 94.38 mV, overshoot 34.48 mV, recovery 68.02 ns, settled error 1.922 mV (10.7 CPU-minutes); the release at slow_cold froze at 795.3 ns at 798.4 mV, settled error 11 mV (row release_settled met), VOUT 797.3 to 799.9 mV from 750 ns, no coarse move after 466 ns (8.0 CPU-minutes), but only 5 ns before the bench's end, and the wake into 1 mA from VREF was not frozen by the step at 350 ns (frozen_before_step 0), as in the previous controller's load step run, which first froze at 415 ns. The load step at slow_cold froze at 383.3 ns and held 795.2 to 798.2 mV to the step: undershoot 106.2 mV, overshoot 30.88 mV, recovery 126.1 ns, settled error 1.972 mV (12.6 CPU-minutes). At fast_hot it froze at 263.3 ns but the frozen dither sat 788.7 to 801.8 mV, 790 mV at the step, and the step missed the undershoot row: 201.7 mV (limit 130), overshoot 240.5 mV, recovery 228.2 ns, settled error 3.439 mV, five coarse moves (14.3 CPU-minutes). The miss is on the 10 mA side: the first burst added two units at 711 ns, VOUT overshot to 953 mV, the acquisition at coarse code 2 ran the fine code to 0 and a borrow removed unit 2 at 746 ns with VOUT at 813 mV and falling; after that move against the settling direction both alerts read their emergency taps (R3), so no unit came back until VOUT passed 600 mV at 768 ns (591 mV), and then a burst of three overshot to 1038 mV. The first cut's run, with the step 11 mV higher, added the same two units and took no borrow (97.18 mV). Still open: the coarse loop's acquisition after a burst at fast_hot (the same 190 to 240 mV overshoot in every run, the previous controller's too), and the frozen dither's drift at fast_hot, where a unit moves VOUT 0.58 mV/ns and one eighth of a unit of duty error drifts 18 mV in 250 ns.
+
+Frozen dither drift in the wake at fast_hot
+  After the fine loop's light-load change the wake into 1 mA at fast_hot froze at 449 ns, but its frozen dither held the load only roughly, VOUT drifted 35 mV from VREF by 811 ns, the alert woke the loop and it froze again at 1035 ns, so wake_up gave 814.9 ns against 354.9 ns before the change (.ci/run on a fresh clone of 48f8fa6, schematic). The row is met, with less margin than the plan's 600 ns. At fast_hot one fine unit moves the 1 mA equilibrium about 96 mV, and the duty measured on the fast clock is coarse for that; the loop model shows the same drift in its release case at fast_hot with the alerts at +3 sigma (case (l), listed in signoff/pending under loop_model). No fix has been tried yet.

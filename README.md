@@ -23,25 +23,40 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 
 ### Rows of the specification
 
-| Row | Figure | Limit | Source, run |
+| Row | Figure at typical / slow_cold / fast_hot | Limit | Source, run |
 |---|---|---|---|
-| function_typical (settled error after the load step, typical) | 1.977 mV, frozen at 1 mA over the whole 250 to 350 ns baseline and at 10 mA from 877 ns to the end | 35 mV | schematic, `signoff sim ... load_step --corner typical` |
-| undershoot, typical | 90.99 mV below the 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
-| recovery, typical | 167.2 ns | 1000 ns | schematic, same run |
-| wake_up, typical | 231.9 ns, frozen from 529 ns to the end | 1000 ns | schematic, `signoff sim ... wake --corner typical`, and the same in `.ci/run` on a fresh clone of 27da4b1 |
-| wake_up, slow_cold / fast_hot | 627.7 / 362.6 ns, frozen at the end | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of 27da4b1 |
-| function_corners, slow_cold / fast_hot | no figure: not frozen over the baseline (signoff/pending) | 35 mV | schematic, `.ci/run` on a fresh clone of 27da4b1 |
-| quiescent, typical | 108.9 uA, frozen from 279 ns to the end of the 700 ns run | 200 uA | schematic, `signoff sim ... quiescent --corner typical` |
-| power_down, typical | 0.0455 uA | 2 uA | schematic, `.ci/run` on a fresh clone of 27da4b1 |
-| power_down_hot (stretch), fast_hot | 3.52 uA | 20 uA | schematic, same run |
-| coarse_matching, 8 samples | at most 6.0 / 4.3 / 7.7 % at typical / slow_cold / fast_hot | 10 % | schematic, same run |
-| fine_range, 8 samples | 1.12 to 1.15 units over the three corners | 1.0 to 1.25 | schematic, same run |
+| function_typical, function_corners (settled error after the load step) | 1.922 / 2.234 / 3.439 mV, each frozen at its own 1 mA code over the whole baseline and frozen at the end | 35 mV | schematic, `.ci/run` on a fresh clone of 48f8fa6 |
+| undershoot | 99.77 / 98.34 / 128.6 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
+| recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, same run |
+| overshoot above VREF after the step (no row) | 115.8 / 9.8 / 189.7 mV | none; the emergency tap sits at +200 mV | schematic, `signoff sim ... load_step` at each corner |
+| wake_up | 231.8 / 424.3 / 814.9 ns, frozen at the end; at fast_hot the loop froze at 449 ns, its dither drifted out by 35 mV at 811 ns and it froze again at 1035 ns | 1000 ns | schematic, `.ci/run` on a fresh clone of 48f8fa6 |
+| static_accuracy, 4 samples | no figure: the bench stops at its 0.5 us CPU line before its second phase (signoff/pending) | 35 mV | schematic, same run |
+| release_settled (project row, slow_cold) | 11.3 mV over the last 200 ns, frozen at the end | 35 mV | schematic, same run |
+| quiescent, typical | 133.0 uA, frozen over the whole window | 200 uA | schematic, same run |
+| power_down, typical | 0.0468 uA | 2 uA | schematic, same run |
+| power_down_hot (stretch), fast_hot | 3.70 uA | 20 uA | schematic, same run |
+| coarse_matching, 8 samples | at most 5.2 / 3.6 / 6.7 % | 10 % | schematic, same run |
+| fine_range, 8 samples | 1.11 to 1.14 units over the three corners | 1.0 to 1.25 | schematic, same run |
 
-The controller runs the revised law of "Control law" below. The plot is the load step at typical: released from the preloaded 1 mA code at 20 ns, the loop freezes at 163 ns with no coarse move and holds VOUT 2 to 5 mV below VREF to the step at 350 ns. The alert wakes it at 359 ns, when VOUT has fallen to 759 mV on the ramp; by the time the first step comparator decides, VOUT is below three graded lower taps, so one burst adds three units in 2.2 ns while the load is still at 3.3 mA, and VOUT overshoots to 921 mV. When the ramp reaches 10 mA the three units are short, VOUT falls to 705 mV at 409 ns, a second burst adds two units, and two single borrows follow at 448 and 498 ns; the loop freezes at 10 mA from 877 ns to the end, within 1.98 mV of VREF over the last 200 ns. The loop model meets the same ramp with single-unit bursts and no overshoot (Design failures, "Controller of the revised law").
+The load step starts as a part does: test mode preloads each corner's own 1 mA code (12/13 at typical, 17/18 at slow_cold, 8/9 at fast_hot, the codes at which a wake into 1 mA froze at each corner), releases it at 20 ns, and the step starts 110 ns after the loop's first freeze, so the 100 ns baseline lies inside it. The deck sees its corner only through the supply, and the post script fails when supply and corner disagree.
+
+The plot is the load step at typical. The loop freezes 123 ns after the release and holds VOUT within 1 mV of VREF. The alert wakes it on the ramp, and one burst adds three units 13 to 16 ns in while the load is near 3 mA, so VOUT overshoots. The fine code pins at 0 and borrows one unit back. As the ramp goes on to 10 mA, VOUT falls to 698 mV and a second burst adds three units. Two borrows follow at 350 and 396 ns, and the loop freezes at coarse code 3 from 777 ns to the end, within 1.9 mV of VREF over the last 200 ns.
+
+The loop model's case (a), measured as the bench measures it (from the frozen baseline), beside the transistors:
+
+| | Model, no offsets | Model, worst of eleven offset combinations | Transistors (schematic) |
+|---|---|---|---|
+| Undershoot, typical / slow_cold / fast_hot | 75.7 / 92.5 / 77.6 mV | 86.3 / 106.4 / 86.3 mV | 99.77 / 98.34 / 128.6 mV |
+| Overshoot above VREF | 12.8 / 20.0 / 28.4 mV | 54.8 / 24.2 / 153.9 mV | 115.8 / 9.8 / 189.7 mV |
+| Units on after the step start, typical | 11.6, 25.6, 43.6 ns | | 13.2, 14.4, 15.8, then 56.4, 57.7 ns |
+| slow_cold | 11.8, 13.1, 33.8, 37.8, 55.8 ns | | 13.5, 15.2, 17.2, then 43.5, 45.3 ns |
+| fast_hot | 11.5, 35.5 ns | | 13.1, 14.3, then 54.0, 55.1 ns |
+
+At typical and fast_hot the transistors differ from the model by more than 15 mV. The model adds the first units one a burst, while the transistors add two or three in the first burst with the load still near 3 mA, borrow one back and fall further before the second burst. The model of the loop's errors, not built yet, is to close that gap (listed as model_agreement).
 
 ![Load step at typical: VOUT, coarse code and FROZEN](doc/load_step_typical.png)
 
-The plot is drawn by benches/load_step_plot.py from `signoff sim signoff/alacrityrail.toml load_step --corner typical` (`make load-step` redraws it).
+The plot is drawn by benches/load_step_plot.py from the waveforms of `signoff sim signoff/alacrityrail.toml load_step --corner typical` on the present law (`make load-step` runs both).
 
 ### Blocks against the plan's budgets
 
@@ -102,7 +117,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (113.8 CPU-minutes and 17.4 minutes on 8 cores, on a fresh clone of 27da4b1). One load step takes 6.7 CPU-minutes at typical on its own (5.5 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (164.8 CPU-minutes and 24.5 minutes on 8 cores, on a fresh clone of 48f8fa6). One load step takes 7 to 9 CPU-minutes (about 7.8 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches. `make crossings` runs the block benches at the corner crossings.
 
 ## Layout of the repository
 
