@@ -15,7 +15,7 @@ Two loops drive one array of sg13_lv PMOS switches. An asynchronous-flash coarse
                     VOUT ───────┴──── output cap (200 pF) ── load
 ```
 
-Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch. Each pair of the alert and step comparators has its own loads, and the selected pair's output is passed to the latch. The alert comparator switches on only the selected pair's tail, to keep its energy, so its select still kicks the newly selected tap (listed in signoff/pending). The step comparator keeps both pairs biased, and the fine comparator keeps all three pairs on and steers their drains, so that their taps are not disturbed when the select changes. The step and fine comparators are off in freeze.
+Every threshold is its own decoupled ladder tap with no selector. Each comparator has one input pair a threshold behind a static preamplifier and one latch. Each pair of the alert and step comparators has its own loads, and the selected pair's output is passed to the latch. The alert comparator switches on only the selected pair's tail, to keep its energy, so its select still kicks the newly selected tap (listed in signoff/pending). The step comparator keeps both pairs biased, and the fine comparator keeps all three pairs on and steers their drains, so that their taps are not disturbed when the select changes. Every comparator's reference stays on while PD is low and EN switches only its tails, so that its first decision after EN is right from any earlier state; the step and fine comparators' tails are off in freeze. Each unit's code flops are clocked from its comparator's DONE through a kit delay cell, so that the data computed from OUT settles first.
 
 ## Results
 
