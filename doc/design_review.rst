@@ -263,4 +263,4 @@ CPU time of one run under the sign-off settings (KLU, xtrtol=4, trapezoidal inte
      - 40 / 47 / 46 s, 36 to 38 s, 44 to 48 s, 22 to 25 s
      - as above
 
-The whole regulator runs at about 7.8 CPU-minutes a simulated microsecond on the present cells (load step runs of 0.90 to 1.05 us), over the plan's 6: the comparators' references now stay on, the fine comparator keeps a tail a pair alive, and each unit's code clock adds a kit cell. The load step stops 200 ns after its freeze after the step and the static bench is cut to its CPU line, so the whole sign-off took 164.8 CPU-minutes of its 200 in 24.5 minutes on 8 cores (.ci/run on a fresh clone of 48f8fa6 with an empty HOME); on a two-core machine that is about 83 minutes of the 120. The wake, release and quiescent benches are over their lines and have not been cut.
+The whole regulator runs at about 7.8 CPU-minutes a simulated microsecond on the present cells (load step runs of 0.90 to 1.05 us), over the plan's 6: the comparators' references now stay on, the fine comparator keeps a tail a pair alive, and each unit's code clock adds a kit cell. The load step stops 200 ns after its freeze after the step and the static bench is cut to its CPU line, so the whole sign-off took 164.8 CPU-minutes of its 200 in 24.5 minutes on 8 cores (.ci/run on a fresh clone of 48f8fa6 with an empty HOME), and 177.7 in 26.4 minutes on a fresh clone of d3ee112; on a two-core machine that is about 90 minutes of the 120. The wake, release and quiescent benches are over their lines and have not been cut.
