@@ -32,7 +32,7 @@ logic-bench:
 	iverilog -g2012 -Irtl -o build/logic/controller_bench.vvp benches/logic/controller_bench.sv rtl/alacrityrail_controller.sv
 	vvp -n build/logic/controller_bench.vvp
 
-# loop model cases (t), (q), (a) to (e) and (d2) at the three corners, with and without offsets,
+# loop model cases (t), (q), (a) to (e), (d2), (l) and (r) at the three corners, with and without offsets,
 # written to doc/loop_model_cases.txt (three processes)
 LOOP_MODEL_HEADER := \# generated: output of make loop-model (python3 -m alacrity.loop_model --jobs 3, 0.1 mA loads) on the block figures of tables/block_figures.csv; rerun it after a change of the law or the blocks
 
@@ -50,7 +50,7 @@ LOAD_STEP_DATA := build/signoff/alacrityrail.sim.load_step/spec/load_step/$(CORN
 load-step: cosim
 	signoff sim signoff/alacrityrail.toml load_step --corner $(CORNER)
 	$(PYTHON) benches/load_step_plot.py $(LOAD_STEP_DATA) doc/load_step_$(CORNER).png \
-	  --title "Load step 1 to 10 mA in 50 ns, $(CORNER), schematic (make load-step)"
+	  --title "Steps of 50 ns: 1 to 10 mA, to 1 mA, to 10 mA 100 ns later; $(CORNER), schematic (make load-step)"
 
 # block benches at the three corners, through the sign-off configuration
 BLOCKS := power_stage ladder clock_input comparator comparator_startup comparator_select comparator_fine

@@ -68,7 +68,13 @@ class Law:
                                   # emergency thresholds; it sets the direction: "carry" a carry or borrow,
                                   # "reverse" any such move; "none" (the plan)
     resettle_code: int = 0        # "both" only where the move leaves at most this many units on (light load)
+    settle_until: str = "acquisition"  # the settling direction holds through the acquisition after the last
+                                       # coarse move, or until the next "freeze" (the previous law)
+    settle_cap: bool = False      # a burst against the settling direction moves a unit only while the net
+                                  # count moved with it is above zero (the previous law)
     wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
+    wake_code0: bool = True       # a wake from freeze at coarse code 0 acquires with acquire_step_code0 and
+                                  # acquire_proportional_code0, as after a move there
     wake_doubling: bool = False   # the plan's doubling wake step (True) or the slope-limited wake
     wake_grow: int = 4            # units added when VOUT stalls below every lower threshold
     wake_slow: int = 4            # fast decisions with no threshold crossed before one unit more
@@ -194,7 +200,7 @@ class Regulator:
         self.code_time = 0.0            # last change of the coarse code
         self.force = 0                  # direction of a forced boundary step still to come
         self.settle_dir, self.settle_net = 0, 0
-        self.reversed = False           # a move against the settling direction since the last freeze
+        self.reversed = False           # a move against the settling direction while it holds
         self.masked = False
         # fine loop
         self.mode = "track"
@@ -303,7 +309,7 @@ class Regulator:
     def strobe(self, direction):
         forced = self.force == direction
         unit = self.coarse + 1 if direction > 0 else self.coarse
-        reverse = self.settle_dir == -direction and self.settle_net <= 0
+        reverse = self.law.settle_cap and self.settle_dir == -direction and self.settle_net <= 0
         if unit < 1 or unit > 8 or (reverse and not forced):
             self.stepping = False
             self.halted = direction if direction == (1 if self.arm_right else -1 if self.arm_left else 0) else 0
@@ -351,7 +357,7 @@ class Regulator:
         if self.mode != "wake" and ((forced and self.law.resettle == "carry")
                                     or (against and self.law.resettle == "reverse")):
             # the variants in which the move sets the settling direction, so that the side that
-            # would undo it reads its emergency threshold until the next freeze
+            # would undo it reads its emergency threshold while the settling holds
             self.settle_dir, self.settle_net = direction, 1
         elif self.settle_dir == 0:
             self.settle_dir, self.settle_net = direction, 1
@@ -370,11 +376,11 @@ class Regulator:
         self.hold_dir = direction
 
     # R6 acquisition, R7 tracking, R8 duty and freeze, R9 pinned freeze
-    def start_acquisition(self, code, step=None, first=None, after_move=False):
+    def start_acquisition(self, code, step=None, first=None, after_move=False, from_freeze=False):
         self.integ = self.applied = code
         self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
         # a move that lands at coarse code 0 acquires with the integrating output's numbers
-        self.code0 = after_move and self.coarse == 0 and self.law.acquire_code0
+        self.code0 = (after_move or from_freeze) and self.coarse == 0 and self.law.acquire_code0
         self.step = step or (self.law.acquire_step_code0 if self.code0 else self.law.acquire_step)
         self.pinned, self.read_pinned, self.reversals, self.pinned_inside = 0, False, 0, False
         self.fine_epoch += 1
@@ -464,6 +470,9 @@ class Regulator:
             if self.count >= law.acquire_decisions:
                 self.mode, self.reversals, self.cycle = ("fast_track" if self.coarse == 0 else "track"), 0, []
                 self.applied = self.integ
+                if law.settle_until == "acquisition":
+                    # the move is absorbed: both sides of the alert read their window taps again
+                    self.settle_dir, self.settle_net, self.reversed = 0, 0, False
         elif self.mode in ("track", "fast_track"):
             middle = None
             if self.last and d != self.last:
@@ -579,7 +588,7 @@ class Regulator:
         first = np.floor(self.time / ALERT_PERIOD + 1e-9) * ALERT_PERIOD + self.law.wake_sample * ALERT_PERIOD
         if self.law.wake_step:
             # the freeze's wake acquires on the fast clock from the lower dither code
-            self.start_acquisition(low, self.law.wake_step, first=first)
+            self.start_acquisition(low, self.law.wake_step, first=first, from_freeze=self.law.wake_code0)
             return
         self.integ = self.applied = low
         self.mode = "fast_track" if self.coarse == 0 else "track"
@@ -790,6 +799,33 @@ def case_release(corner, offsets):
         ok &= good
         notes.append(f"{1e3 * load:.1f} mA {'ok' if good else 'MISS'} first freeze {1e9 * first:.0f} ns "
                      f"held {held} moves {len(reg.coarse_trace)}")
+    return ok, "; ".join(notes)
+
+
+def case_step_after_release(corner, offsets, gap=100e-9):
+    """(r) 1 to 10 mA in 50 ns, 100 ns after a 50 ns release to 1 mA from a frozen 10 mA and a
+    frozen 3.5 mA state, the step caught while the loop settles the release: undershoot as the load
+    step measures it (from the mean of the 100 ns before the step) within 130 mV, frozen at the end."""
+    notes, ok = [], True
+    for base in (10e-3, 3.5e-3):
+        reg = Regulator(corner, offsets=offsets)
+        reg.start_frozen(*settle_state(reg, base))
+        release_start = 300e-9
+        step_start = release_start + 50e-9 + gap
+        release, step = ramp(release_start, base, 1e-3), ramp(step_start, 1e-3, 10e-3)
+        reg.load = lambda t: release(t) if t < step_start else step(t)
+        reg.run(step_start + 1.3e-6)
+        data = reg.trace()
+        before = data[(data[:, 0] >= step_start - 100e-9) & (data[:, 0] < step_start)]
+        after = data[data[:, 0] >= step_start]
+        baseline = before[:, 1].mean()
+        undershoot = baseline - after[:, 1].min()
+        good = undershoot <= 0.130 and reg.frozen_at_end()
+        ok &= good
+        notes.append(f"from {1e3 * base:.1f} mA {'ok' if good else 'MISS'} under {1e3 * undershoot:.1f} mV "
+                     f"(baseline {1e3 * (baseline - VREF):+.1f}, least {1e3 * (after[:, 1].min() - VREF):+.1f} mV "
+                     f"from VREF), lower alert on emergency at the step {bool(before[-1, 5])}, "
+                     f"frozen at the end {reg.frozen_at_end()}")
     return ok, "; ".join(notes)
 
 
@@ -1044,7 +1080,8 @@ def run_corner(job):
         results = {"t": case_release(corner, offsets), "q": case_quiescent(corner, offsets), "a": case_a(corner, offsets), "a2": case_a2(corner, offsets),
                    "c": case_light(corner, offsets), "d": case_wake(corner, offsets),
                    "d2": case_return(corner, offsets),
-                   "e": case_drift(corner, offsets), "l": case_light_starts(corner, offsets)}
+                   "e": case_drift(corner, offsets), "l": case_light_starts(corner, offsets),
+                   "r": case_step_after_release(corner, offsets)}
         ok_hi, misses_hi, worst_hi = case_static(corner, offsets, [x for x in all_loads if x >= 5e-3])
         ok_lo, misses_lo, worst_lo = case_static(corner, offsets, [x for x in all_loads if x < 5e-3])
         results["b 5-10"] = (ok_hi, f"{len(misses_hi)} misses {'; '.join(misses_hi[:3])} worst error from first freeze {1e3 * worst_hi:.1f} mV")
@@ -1069,7 +1106,7 @@ def main():
     law = dataclasses.replace(Law(), **{k: type(getattr(Law(), k))(eval(v)) for k, v in
                                         (item.split("=", 1) for item in args.law)})
     print(f"law: {law}")
-    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (d2), (e), (l); "
+    print("block figures: tables/block_figures.csv; binding cases (t), (q), (a), (b 5-10), (c), (d), (d2), (e), (l), (r); "
           "(a2) and (b 1-5) are printed with their misses")
     with multiprocessing.Pool(min(args.jobs, len(corners))) as pool:
         results = pool.map(run_corner, [(c, args.quick, args.offsets, law) for c in corners])

@@ -121,11 +121,13 @@ module alacrityrail_controller (
   assign started = state != Startup;
   assign masked = state == Wake;
 
-  // Settling direction: set by the first move after a freeze, until the next freeze. After a move
-  // against it (a carry, a borrow or a burst past the emergency threshold) that leaves no coarse
-  // unit on, both sides of the alert read their emergency thresholds, so that the unit just moved
-  // cannot come straight back. With units on the load may still be ramping, and the window must
-  // catch it (a borrow after an over-eager first burst on the 1 to 10 mA step).
+  // Settling direction: set by the first move after a freeze or a tracking phase, until the
+  // acquisition after the last move ends; meanwhile the other side of the alert reads its emergency
+  // threshold, so that the fine restart's swing does not undo the move. After a move against it
+  // (a carry, a borrow or a burst past the emergency threshold) that leaves no coarse unit on, both
+  // sides do, so that the unit just moved cannot come straight back. With units on the load may
+  // still be ramping, and the window must catch it (a borrow after an over-eager first burst on
+  // the 1 to 10 mA step).
   logic settle_right, settle_left, settle_both;
   always_comb begin
     settle_right = 1'b0;
@@ -143,11 +145,11 @@ module alacrityrail_controller (
     end
   end
 
-  // Alert arming straight from the latches; a reverse burst moves only what the settling moved
+  // Alert arming straight from the latches
   logic alert_running, alert_right, alert_left;
   assign alert_running = started && !test_en && !masked;
-  assign alert_right = alert_running && alert_dn_out && !(settle_left && count >= settle_base);
-  assign alert_left = alert_running && alert_up_out && !(settle_right && count <= settle_base);
+  assign alert_right = alert_running && alert_dn_out;
+  assign alert_left = alert_running && alert_up_out;
 
   // Delay paths
   logic launch_right_in, launch_left_in, delay2_in, gap_in, strobe_in;
@@ -569,11 +571,15 @@ module alacrityrail_controller (
                 decision_count <= decision_count + 5'd1;
                 if (decision_count >= 5'(AcquireDecisions - 1)) begin
                   // at coarse code 0 tracking runs on the fast clock (code and capacitor form a
-                  // double integrator there)
+                  // double integrator there); the move is absorbed, so both alerts read their
+                  // window thresholds again
                   state <= Track;
                   step_size <= 4'd1;
                   reversals <= 2'd0;
                   track_fast <= count == 4'd0;
+                  settle_base <= count;
+                  settle_known <= 1'b0;
+                  settle_reversed <= 1'b0;
                 end
               end else begin
                 track_previous <= integrator;
@@ -718,12 +724,14 @@ module alacrityrail_controller (
             // An alert wakes tracking if the code, or a carry or borrow, has room its way
             if ((alert_dn_out && (dither_low < FineTop || count < 4'd8))
                 || (alert_up_out && (dither_low > 6'd0 || dither_ones != 4'd0 || count > 4'd0))) begin
-              // acquisition on the fast clock from the lower dither code, first step 2
+              // acquisition on the fast clock from the lower dither code, first step 2; at coarse
+              // code 0 with the numbers of an acquisition after a move there, since the output
+              // integrates the code
               state <= Acquire;
               integrator <= dither_low;
               track_previous <= dither_low;
               step_size <= WakeFromFreezeStep;
-              acquire_code0 <= 1'b0;
+              acquire_code0 <= count == 4'd0;
               decision_count <= 5'd0;
               last_decision <= 2'd0;
               reversals <= 2'd0;

@@ -272,6 +272,73 @@ module controller_bench;
     check("frozen within 1 us of the move back, with no other move", frozen && moves == 2);
   endtask
 
+  // Load ramp in 1 ns steps
+  task automatic ramp_load(input real target, input int nanoseconds);
+    real start;
+    start = load;
+    for (int i = 1; i <= nanoseconds; i++) begin
+      #1000;
+      load = start + (target - start) * i / nanoseconds;
+    end
+  endtask
+
+  // Frozen at 3.5 mA (coarse 1), released to 1 mA in 50 ns, and 100 ns later 1 to 10 mA in
+  // 50 ns: by then the acquisition after the removal has ended, so the lower alert reads its window
+  // threshold, the step is caught there, and the bursts add more units than the release removed
+  task automatic case_release_step;
+    time release_end, first_in, third_in;
+    real least, at_first;
+    int  removed, added;
+    logic window_at_step;
+    $display("case release_step: coarse 1, fine 9, the load 3.5 mA");
+    preload(1, 9, Vref, 3.5e-3);
+    fork
+      wait (frozen);
+      #1000000;
+    join_any
+    disable fork;
+    check("frozen at 3.5 mA within 1 us", frozen);
+    #20000;
+    moves = 0;
+    ramp_load(1.0e-3, 50);
+    release_end = $time;
+    #100000;
+    removed = moves;
+    $display("  %0d moves in the release and the 100 ns after it, coarse %0d", removed, coarse_count);
+    check("the release removed unit 1", coarse_count == 0);
+    window_at_step = !sel_emg_dn && !sel_emg_up;
+    check("100 ns after the release both alerts read their window thresholds", window_at_step);
+    moves = 0;
+    least = vout;
+    at_first = 0.0;
+    fork
+      ramp_load(10.0e-3, 50);
+      begin
+        wait (coarse_count > 0);
+        at_first = vout;
+        first_in = $time;
+        wait (coarse_count >= 3);
+        third_in = $time;
+      end
+      forever begin
+        #TimeStep;
+        if (vout < least) least = vout;
+      end
+    join_any
+    #100000;
+    disable fork;
+    added = coarse_count;
+    $display("  first unit in with VOUT %.1f mV from VREF, least %.1f mV, coarse %0d", 1e3 * (at_first - Vref),
+             1e3 * (least - Vref), coarse_count);
+    check("the step was caught at the window: the first unit came in above the emergency threshold",
+          at_first > Vref - Emergency);
+    check("the bursts added three units, more than the release removed", added >= 3);
+    // carries add a unit about every 45 ns; bursts past the boundary taps are faster
+    check("the third unit came within 40 ns of the first, by bursts rather than carries",
+          added >= 3 && third_in - first_in <= 40000);
+    check("VOUT stayed within 130 mV of VREF", least > Vref - 0.130);
+  endtask
+
   // At coarse code 0 the output integrates the code. The duty count begins with its pair centred on
   // the tracking cycle; VOUT kicked 40 mV above VREF then: the alert ends it at once, before its first
   // reversal. Then 1.5 fine units more load as
@@ -355,6 +422,7 @@ module controller_bench;
     case_wake_read();
     case_move_back();
     case_duty_light();
+    case_release_step();
 
     $display("logic.failures = %0d", failures);
     if (failures != 0) $fatal(1, "controller bench failed");
