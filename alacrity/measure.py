@@ -309,3 +309,37 @@ def any_low(time, value, level, start, stop):
     time, value = _check(time, value)
     inside = (time >= start) & (time <= stop)
     return bool(np.any(value[inside] <= level))
+
+
+def ramp_start(time, load, before, after, start):
+    """Start of the load's ramp from `before` to `after` after start: the last sample at `before`
+    ahead of the first sample 1 % of the way to `after` (s)."""
+    time, load = _check(time, load)
+    at_level = (time >= start) & (np.abs(load - before) <= 1e-6 * abs(before))
+    if not np.any(at_level):
+        raise MeasureError(f"the load is never at {before:g} after {start:g}")
+    first = np.argmax(at_level)
+    sign = 1.0 if after > before else -1.0
+    moved = np.nonzero((np.arange(time.size) > first) & (sign * (load - before) > 0.01 * abs(after - before)))[0]
+    if moved.size == 0:
+        raise MeasureError(f"the load never ramps from {before:g} towards {after:g} after {start:g}")
+    return float(time[np.nonzero(at_level[:moved[0]])[0][-1]])
+
+
+def step_after_release(time, vout, load, emergency_dn, count, vdd, vref, high, low, start):
+    """Figures of a step from `low` back to `high` that follows a release from `high` to `low`
+    after start: its undershoot as the load step measures it, the least VOUT below vref, and the
+    loop's state at the step (coarse code, the lower alert on its emergency threshold)."""
+    release = ramp_start(time, load, high, low, start)
+    step = ramp_start(time, load, low, high, release)
+    after = vout[time >= step]
+    return {
+        "release_start_ns": 1e9 * release,
+        "step_after_release_ns": 1e9 * (step - release),
+        "coarse_code_at_release": int(count[time <= release][-1]),
+        "coarse_code_at_step": int(count[time <= step][-1]),
+        "emergency_dn_at_step": int(level_at(time, emergency_dn, step) > vdd / 2),
+        "undershoot_after_release_mv": 1e3 * undershoot(time, vout, step),
+        "least_below_vref_mv": 1e3 * (vref - float(np.min(after))),
+        "coarse_code_after_step": int(count[-1]),
+    }

@@ -17,18 +17,25 @@ FINE = [f"v(xdut.fine_on{j})" for j in range(36)]
 
 def figures(path, vdd, vref):
     """Figures from the bench's waveform file."""
-    time, columns = measure.read_wrdata(path, ["v(vout)", "v(frozen)", "v(load_set)"] + COARSE + FINE)
+    names = ["v(vout)", "v(frozen)", "v(load_set)", "v(xdut.sel_emg_dn)"] + COARSE + FINE
+    time, columns = measure.read_wrdata(path, names)
+    load = columns["v(load_set)"]
+    step_start = measure.ramp_start(time, load, LOAD_BEFORE, LOAD_AFTER, RELEASE)
+
+    # the run goes on from the freeze at 10 mA with a release and a second step; the step's own
+    # figures end where the release begins, 200 ns into that freeze
+    try:
+        release = measure.ramp_start(time, load, LOAD_AFTER, LOAD_BEFORE, step_start)
+    except measure.MeasureError as error:
+        print(f"load_step: no release after the step ({error})")
+        release = None
+    whole_time, whole = time, columns
+    if release is not None:
+        kept = time <= release
+        time, columns = time[kept], {name: value[kept] for name, value in columns.items()}
     vout = columns["v(vout)"]
     frozen = columns["v(frozen)"]
     bits = [columns[name] for name in COARSE]
-
-    # the step starts at the last sample at 1 mA before the load is 1 % into its ramp
-    load = columns["v(load_set)"]
-    rising = measure.first_rise(time, load, LOAD_BEFORE + 0.01 * (LOAD_AFTER - LOAD_BEFORE), RELEASE, time[-1])
-    at_start = time[(time < rising) & (load <= LOAD_BEFORE * (1 + 1e-6))]
-    if at_start.size == 0:
-        raise measure.MeasureError("the load is never at 1 mA before its step")
-    step_start = float(at_start[-1])
 
     # the loop's own 1 mA freeze over the whole baseline before the step, and frozen at the end
     measure.require_high(time, frozen, vdd / 2, step_start - BASELINE, step_start, "FROZEN before the step")
@@ -55,6 +62,13 @@ def figures(path, vdd, vref):
     }
     for unit, delay in measure.unit_on_times(time, bits, vdd, step_start).items():
         values[f"unit{unit}_on_ns"] = 1e9 * delay
+
+    # the step during the settling after the release
+    if release is not None:
+        whole_count = measure.code_count([whole[name] for name in COARSE], vdd)
+        values.update(measure.step_after_release(whole_time, whole["v(vout)"], whole["v(load_set)"],
+                                                 whole["v(xdut.sel_emg_dn)"], whole_count, vdd, vref,
+                                                 LOAD_AFTER, LOAD_BEFORE, step_start))
     return values
 
 

@@ -48,29 +48,36 @@ bsince 0 since i=1u*(v(seen) > 0.5 ? 1 : 0)
 cseen seen 0 1p
 csince since 0 1p
 
+* time frozen since the step, which falls back to 0 when the loop wakes; once the loop has stayed
+* frozen for 200 ns after the step a second flag rises, with a timer after it
+bfrozen_for 0 frozen_for i=v(since) > 0.16 && v(frozen) > {vdd/2} ? 1u : -1m*v(frozen_for)
+breleased 0 released i=1m*(v(frozen_for) > 0.2 ? 1 : 0)*max(1-v(released), 0)
+bafter 0 after i=1u*(v(released) > 0.5 ? 1 : 0)
+cfrozen_for frozen_for 0 1p
+creleased released 0 1p
+cafter after 0 1p
+
 * load: 1 mA, then 1 to 10 mA in 50 ns from 110 ns after the first freeze, so that the 100 ns
-* baseline lies after it; a sink that collapses below about 100 mV
-bload_set load_set 0 v=1m + 9m*lim((v(since)-0.11)/0.05)
+* baseline lies after it; from the second flag 10 to 1 mA in 50 ns, and 100 ns after that 1 to
+* 10 mA in 50 ns again, while the loop settles the release; a sink that collapses below about
+* 100 mV. The run stops 120 ns into the second step.
+bload_set load_set 0 v=1m + 9m*lim((v(since)-0.11)/0.05) - 9m*lim(v(after)/0.05) + 9m*lim((v(after)-0.15)/0.05)
 bload vout 0 i=v(load_set)*tanh(max(v(vout),0)/50m)
 
-* time frozen since the step: the run stops once the loop has stayed frozen for 200 ns after it
-bfrozen_for 0 frozen_for i=v(since) > 0.16 && v(frozen) > {vdd/2} ? 1u : -1m*v(frozen_for)
-cfrozen_for frozen_for 0 1p
-
-.ic v(vout)={vref} v(seen)=0 v(since)=0 v(frozen_for)=0
+.ic v(vout)={vref} v(seen)=0 v(since)=0 v(frozen_for)=0 v(released)=0 v(after)=0
 * 1 Tohm from every node to ground: at slow_cold the operating point failed (gmin and source
 * stepping both) once the controller's delay cells joined the top
 .option method=trap reltol=1e-3 rshunt=1e12
-.save v(vout) v(frozen) v(load_set) v(frozen_for) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
+.save v(vout) v(frozen) v(load_set) v(frozen_for) v(after) v(xdut.sel_emg_dn) v(xdut.sel_emg_up) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4)
 + v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
 + v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
-.tran 0.1n 1.3u
+.tran 0.1n 1.7u
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(frozen_for) > 0.2
+stop when v(after) > 0.27
 run
-wrdata load_step.dat v(vout) v(frozen) v(load_set) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4) v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7)  v(xdut.coarse_on8) v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
+wrdata load_step.dat v(vout) v(frozen) v(load_set) v(xdut.sel_emg_dn) v(xdut.sel_emg_up) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3) v(xdut.coarse_on4) v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7)  v(xdut.coarse_on8) v(xdut.fine_on0) v(xdut.fine_on1) v(xdut.fine_on2) v(xdut.fine_on3) v(xdut.fine_on4) v(xdut.fine_on5) v(xdut.fine_on6) v(xdut.fine_on7) v(xdut.fine_on8) v(xdut.fine_on9) v(xdut.fine_on10) v(xdut.fine_on11) v(xdut.fine_on12) v(xdut.fine_on13) v(xdut.fine_on14) v(xdut.fine_on15) v(xdut.fine_on16) v(xdut.fine_on17) v(xdut.fine_on18) v(xdut.fine_on19) v(xdut.fine_on20) v(xdut.fine_on21) v(xdut.fine_on22) v(xdut.fine_on23) v(xdut.fine_on24) v(xdut.fine_on25) v(xdut.fine_on26) v(xdut.fine_on27) v(xdut.fine_on28) v(xdut.fine_on29) v(xdut.fine_on30) v(xdut.fine_on31) v(xdut.fine_on32) v(xdut.fine_on33) v(xdut.fine_on34) v(xdut.fine_on35)
 .endc
 .end

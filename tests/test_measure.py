@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from alacrity import measure  # noqa: E402
+import light_release  # noqa: E402
 import load_step  # noqa: E402
 import quiescent  # noqa: E402
 import release  # noqa: E402
@@ -169,6 +170,54 @@ def test_load_step_file_known_answer():
     assert "unit6_on_ns" not in values
 
 
+def test_load_step_release_known_answer():
+    print("load step figures from a run that goes on with a release and a second step")
+    values = load_step.figures(CASES / "load_step_release_known.dat", 1.2, 0.8)
+    # the step's own figures end at the release, and equal those of the run without it
+    alone = load_step.figures(CASES / "load_step_known.dat", 1.2, 0.8)
+    for name, value in alone.items():
+        assert values[name] == pytest.approx(value, abs=1e-9), name
+    assert values["release_start_ns"] == pytest.approx(1500.0, abs=1.0)
+    assert values["step_after_release_ns"] == pytest.approx(150.0, abs=1.0)
+    # from the 805 mV mean of the 100 ns before the step to 700 mV
+    assert values["undershoot_after_release_mv"] == pytest.approx(105.0, abs=0.3)
+    assert values["least_below_vref_mv"] == pytest.approx(100.0, abs=0.01)
+    assert values["coarse_code_at_release"] == 4
+    assert values["coarse_code_at_step"] == 0
+    assert values["coarse_code_after_step"] == 3
+    assert values["emergency_dn_at_step"] == 0
+    assert "undershoot_after_release_mv" not in alone
+
+
+def test_light_release_known_answer():
+    print("light-load release figures from a known waveform file")
+    values = light_release.figures(CASES / "light_release_known.dat", 1.2, 0.8)
+    assert values["first_freeze_ns"] == pytest.approx(180.0, abs=1.0)
+    assert values["release_start_ns"] == pytest.approx(320.0, abs=1.0)
+    assert values["step_after_release_ns"] == pytest.approx(150.0, abs=1.0)
+    # from the 798 mV mean of the 100 ns before the step to 680 mV
+    assert values["undershoot_after_release_mv"] == pytest.approx(118.0, abs=0.3)
+    assert values["least_below_vref_mv"] == pytest.approx(120.0, abs=0.01)
+    assert values["coarse_code_at_release"] == 1
+    assert values["coarse_code_at_step"] == 0
+    assert values["coarse_code_after_step"] == 2
+    assert values["emergency_dn_at_step"] == 0
+
+
+def test_ramp_start_both_directions():
+    print("start of a rising and of a falling load ramp, and a load that never ramps")
+    time = np.linspace(0, 300e-9, 301)
+    rising = 1e-3 + 9e-3 * np.clip((time - 100e-9) / 50e-9, 0.0, 1.0)
+    assert measure.ramp_start(time, rising, 1e-3, 10e-3, 0.0) == pytest.approx(100e-9, abs=0.5e-9)
+    falling = 10e-3 - 9e-3 * np.clip((time - 180e-9) / 50e-9, 0.0, 1.0)
+    assert measure.ramp_start(time, falling, 10e-3, 1e-3, 0.0) == pytest.approx(180e-9, abs=0.5e-9)
+    # a ramp before start is not the one asked for
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_start(time, rising, 1e-3, 10e-3, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_start(time, falling, 1e-3, 10e-3, 0.0)
+
+
 def test_overshoot_known_height_both_signs():
     print("overshoot above vref after the step, and a run that never rises above it")
     time = np.linspace(0, 1e-6, 1001)
@@ -269,6 +318,7 @@ def test_quiescent_known_answer():
     (static, "static_not_frozen_at_end.dat", "re-acquired in its last phase and did not freeze again"),
     (static, "static_one_phase.dat", "never started its second phase"),
     (release, "release_frozen_at_release.dat", "was frozen at the release, not acquiring"),
+    (light_release, "light_release_not_frozen.dat", "woke before the release, so it did not start frozen"),
 ])
 def test_state_not_asked_for_fails(bench, case, why):
     print(f"no figure from a run that {why}")
@@ -318,6 +368,8 @@ def test_post_script_exits_nonzero_on_missing_file(tmp_path):
     ("static.py", "typical", "1.14"),            # codes chosen by a supply not the corner's
     ("static.py", "", "1.2"),
     ("release.py", "slow_cold", "1.14"),
+    ("light_release.py", "fast_hot", "1.26"),    # the deck wrote nothing
+    ("light_release.py", "typical", "1.26"),     # codes chosen by a supply not the corner's
 ])
 def test_new_post_scripts_fail_without_their_run(tmp_path, script, corner, vdd):
     print(f"{script} fails at {corner or 'no corner'}, {vdd} V, where the deck wrote nothing")

@@ -43,12 +43,14 @@ def load_step():
     fine = np.where(time < step + 2e-9, 12 + ((time % 8e-9) < 4e-9), 18)
     # the bench's load: 1 mA, then 1 to 10 mA in 50 ns from the step
     load = 1e-3 + 9e-3 * np.clip((time - step) / 50e-9, 0.0, 1.0)
-    columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen, "v(load_set)": load}
+    columns = {"time": time, "v(vout)": vout, "v(frozen)": frozen, "v(load_set)": load,
+               "v(xdut.sel_emg_dn)": np.zeros_like(time)}
     for k in range(1, 9):
         columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
     for j in range(36):
         columns[f"v(xdut.fine_on{j})"] = np.where(fine > j, 1.2, 0.0)
     write("load_step_known.dat", columns)
+    write("load_step_release_known.dat", release_after_step(columns))
     write("load_step_not_frozen.dat", {**columns, "v(frozen)": np.zeros_like(time)})
     # froze once after the wake, unfroze 50 ns before the step and stayed so
     once = np.where((time >= step - 250e-9) & (time < step - 50e-9), 1.2, 0.0)
@@ -60,6 +62,52 @@ def load_step():
     late = time >= step + 250e-9
     ringing[late] = 0.79 + 0.02 * np.sin(2 * np.pi * 10e6 * (time[late] - step - 250e-9))
     write("load_step_ringing.dat", {**columns, "v(vout)": ringing})
+
+
+def release_after_step(columns):
+    """The known load step, and from 1.5 us a release and a second step as the bench runs them.
+
+    The load falls from 10 to 1 mA over 50 ns from 1500 ns and rises to 10 mA again over 50 ns
+    from 1650 ns; VOUT is 830 mV to 1550 ns, 805 mV to 1650 ns, falls to 700 mV at 1680 ns and is
+    back at 790 mV from 1720 ns. The coarse code is 4 to 1520 ns, 0 to 1660 ns, 1 to 1665 ns and 3
+    after; the lower alert reads its emergency threshold from 1520 to 1620 ns. FROZEN is low from
+    1510 ns.
+    """
+    time = np.linspace(1.501e-6, 1.8e-6, 300)
+    load = 10e-3 - 9e-3 * np.clip((time - 1.5e-6) / 50e-9, 0.0, 1.0) + 9e-3 * np.clip((time - 1.65e-6) / 50e-9, 0.0, 1.0)
+    vout = np.select([time < 1.55e-6, time < 1.65e-6, time < 1.68e-6, time < 1.72e-6],
+                     [0.83, 0.805, 0.805 - 0.105 * (time - 1.65e-6) / 30e-9, 0.70 + 0.09 * (time - 1.68e-6) / 40e-9],
+                     0.79)
+    count = np.where(time < 1.52e-6, 4, np.where(time < 1.66e-6, 0, np.where(time < 1.665e-6, 1, 3)))
+    late = {"time": time, "v(vout)": vout, "v(frozen)": np.where(time < 1.51e-6, 1.2, 0.0), "v(load_set)": load,
+            "v(xdut.sel_emg_dn)": np.where((time >= 1.52e-6) & (time < 1.62e-6), 1.2, 0.0)}
+    for k in range(1, 9):
+        late[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
+    for j in range(36):
+        late[f"v(xdut.fine_on{j})"] = np.full_like(time, 1.2 if j < 18 else 0.0)
+    return {name: np.concatenate([columns[name], late[name]]) for name in columns}
+
+
+def light_release():
+    """The light-load release bench: frozen from 200 ns, the release from 3.5 to 1 mA over 50 ns at
+    320 ns, the step from 1 to 10 mA over 50 ns at 470 ns; VOUT 850 mV from 330 to 370 ns, 798 mV
+    from 370 ns to the step, 680 mV at 500 ns, back at 800 mV from 540 ns. The coarse code is 1 to
+    335 ns, 0 to 480 ns and 2 after; the lower alert reads its emergency threshold from 335 to 435 ns.
+    """
+    time = np.linspace(0, 620e-9, 621)
+    load = 3.5e-3 - 2.5e-3 * np.clip((time - 320e-9) / 50e-9, 0.0, 1.0) + 9e-3 * np.clip((time - 470e-9) / 50e-9, 0.0, 1.0)
+    vout = np.select([time < 330e-9, time < 370e-9, time < 470e-9, time < 500e-9, time < 540e-9],
+                     [0.80, 0.85, 0.798, 0.798 - 0.118 * (time - 470e-9) / 30e-9, 0.68 + 0.12 * (time - 500e-9) / 40e-9],
+                     0.80)
+    count = np.where(time < 335e-9, 1, np.where(time < 480e-9, 0, 2))
+    columns = {"time": time, "v(vout)": vout, "v(frozen)": np.where((time >= 200e-9) & (time < 325e-9), 1.2, 0.0),
+               "v(load_set)": load, "v(xdut.sel_emg_dn)": np.where((time >= 335e-9) & (time < 435e-9), 1.2, 0.0)}
+    for k in range(1, 9):
+        columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
+    write("light_release_known.dat", columns)
+    # woke 40 ns before the release: not the frozen state
+    write("light_release_not_frozen.dat",
+          {**columns, "v(frozen)": np.where((time >= 200e-9) & (time < 280e-9), 1.2, 0.0)})
 
 
 def static():
@@ -155,6 +203,7 @@ def garbled():
 
 if __name__ == "__main__":
     load_step()
+    light_release()
     static()
     release()
     quiescent()
