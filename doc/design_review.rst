@@ -19,7 +19,7 @@ First review
      - loop model case (a) passes at every corner: 66 / 90 / 43 mV undershoot, at most two moves after the first burst (``make loop-model``); load_step prints coarse_moves, result in the README
    * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
      - serious
-     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency threshold from the coarse move until the fine loop freezes; the alert comparator now reads it on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
+     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency threshold from the coarse move until the acquisition after it ends; the alert comparator now reads it on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
      - loop model case (b) misses at every corner after three laws (Design failures, "Control law in the loop model"); static bench open
    * - R3: at light load fine dither starts the coarse loop
      - serious
@@ -199,7 +199,7 @@ Review of the second landing
      - the model's case (a) beside the transistors' load step at each corner (README, "Results"); model_agreement itself is the model of the loop's errors, not built yet
    * - S9: at light load one unit too many locks the loop into a borrow and carry cycle
      - serious
-     - after a move against the settling direction that leaves no coarse unit on, both alerts read their emergency thresholds until the next freeze (applied to every such move, it blinded the lower alert on the step's ramp: Design failures, "Borrow on the step's ramp blinded the lower alert"); at coarse code 0 the acquisition keeps a step of 2 with a proportional term of 8, tracking has a term of 3, and the duty pair is centred on the tracking cycle and restarts on an alert (Design failures, "Fine loop at light load")
+     - after a move against the settling direction that leaves no coarse unit on, both alerts read their emergency thresholds until the acquisition after it ends (applied to every such move, it blinded the lower alert on the step's ramp: Design failures, "Borrow on the step's ramp blinded the lower alert"); at coarse code 0 the acquisition keeps a step of 2 with a proportional term of 8, tracking has a term of 3, and the duty pair is centred on the tracking cycle and restarts on an alert (Design failures, "Fine loop at light load")
      - the model's case (d2) passes in all 33 corner and offset combinations, and the new case (l), the benches' starts at light load, in 30 of 33 (``make loop-model``); on transistors the release at slow_cold settles within 11.3 mV, frozen at the end (``signoff sim release --corner slow_cold``), and the load step freezes at 1 mA at every corner
    * - S10: the step overshoots by more than it undershoots
      - minor
@@ -209,6 +209,21 @@ Review of the second landing
      - minor
      - the model at +-3 sigma with each pair's own sigma carries the margin; the datasheet states both
      - the model's (b) and (e) at +-3 sigma pass at every corner; the datasheet is not written yet
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - A step during the settling after a release met the emergency tap and a unit limit
+     - serious
+     - settling held through the acquisition only, no unit limit (R3)
+     - rows undershoot_after_release (slow_cold listed) and undershoot_after_light_release; model (r); controller bench release_step
 
 CPU time of the benches
 -----------------------

@@ -158,3 +158,8 @@ Fine loop at light load
 
 Frozen dither drift in the wake at fast_hot
   After the fine loop's light-load change the wake into 1 mA at fast_hot froze at 449 ns, but its frozen dither held the load only roughly, VOUT drifted 35 mV from VREF by 811 ns, the alert woke the loop and it froze again at 1035 ns, so wake_up gave 814.9 ns against 354.9 ns before the change (.ci/run on a fresh clone of 48f8fa6, schematic). The row is met, with less margin than the plan's 600 ns. At fast_hot one fine unit moves the 1 mA equilibrium about 96 mV, and the duty measured on the fast clock is coarse for that; the loop model shows the same drift in its release case at fast_hot with the alerts at +3 sigma (case (l), listed in signoff/pending under loop_model). No fix has been tried yet.
+
+Settling rule against a step after a release
+  R3 held the side of the alert against the first coarse move on its emergency tap until the next freeze, and let a burst against that move put back only the units that the settling had moved. A 1 to 10 mA step that came while the loop settled a release was therefore seen only near VREF - 200 mV, and after a removal of one unit it could bring back only that unit, the rest coming from carries about 45 ns apart. A new case of the loop model, (r): 1 to 10 mA in 50 ns, 100 ns after a 50 ns release to 1 mA from a frozen 10 mA and a frozen 3.5 mA state, missed in all 33 corner and offset combinations on that law (without offsets 271.2 / 302.1 / 225.0 mV from 10 mA at typical / slow_cold / fast_hot, and up to 1752 mV from 3.5 mA, where the model's ideal load drives VOUT through 0 V). The controller bench's new case release_step fails four of its checks on that controller. Variants were run through the model's cases at the three corners in every offset combination (static loads in 1 mA steps), each against (a) to (e), (d2), (l) and (r). (1) No emergency side and no limit, with and without both sides after a move back: (b) at 2 to 4 mA toggled (up to 29 and 67 coarse reversals at 2 mA slow_cold and 3 mA fast_hot), and with both sides kept (a) at fast_hot rang in two combinations, so the emergency side is needed while the fine restart swings VOUT. (2) The emergency side held for 4 to 16 acquisition decisions after the move, or until the acquisition's first reversal: (d2) missed in 8 to 19 combinations, because the light-load dip after a move back comes later than that. (3) An emergency side only after adding moves: (r) still missed at slow_cold in 10 and at fast_hot in 2. (4) Kept: the emergency side, and both sides after a move back to code 0, held until the acquisition after the last move ends, and no limit on the units a burst moves. Every binding case it passed before still passes, and (r) misses only at slow_cold (below) and, in two combinations at fast_hot, after an S9 move back.
+  On transistors (signoff sim at each corner, schematic), the first light-load release bench held PD high with the load present, so VOUT started 75 mV low and the loop took 273 to 389 ns to freeze; the load now starts once the forced codes drive the array. At fast_hot that bench then gave 382.6 mV: the release from 3.5 mA is a fine-only wake from freeze at coarse code 0 there, its acquisition (step 2 halving, proportional term 4) swung VOUT 51 mV below VREF, unit 1 came in and went back out at once, and both alerts read their emergency taps after that move back, so the step was seen only at 255 mV below VREF. A wake from freeze at coarse code 0 now acquires with the numbers of an acquisition after a move there (step 2 held, proportional term 8; R10), and the bench gave 101.8 mV with no coarse move in the release. That change raised the model's worst case (a) at typical from 84.9 to 102.8 mV (alerts at +3 sigma, fine pair at -3 sigma); with both changes the wake at fast_hot gave 839.5 ns against 814.9 ns before, its second wake from freeze swinging VOUT 35 mV once more. Both are inside their rows.
+  Still missed: the step 100 ns after the release from 10 mA at slow_cold gives 132.2 mV from the mean of the 100 ns before it (load_step bench, undershoot_after_release), with VOUT no lower than 90.1 mV below VREF. The release removes five units 8 ns apart and leaves VOUT 182 mV high at coarse code 0; the acquisition there then takes VOUT to 64 mV below VREF and the lower alert is still on its emergency tap 3 ns into the step, so the 100 ns before the step average 42 mV above VREF. The model shows the same in seven of its eleven slow_cold combinations. Three changes of the fine loop at coarse code 0 were tried in the model to settle the release sooner, none on transistors. (a) One decision held after a move instead of three: (r) at slow_cold missed in 2 combinations instead of 7, but (a) at fast_hot missed in 2, (r) at fast_hot in 5 and five more loads of (b 1-5) at slow_cold. (b) A proportional term of 10 instead of 8: (d2) at fast_hot missed in 7 and (r) was unchanged. (c) An integrator step of 3 instead of 2: (r) at slow_cold missed in 10. The cause is that the output integrates the code at coarse code 0: the 36 pC of charge left by the release leaves at the load's 1 mA at best, and the integrator has run down to 0 by the time VOUT crosses VREF, so the fine code needs about 30 ns, at 2 units a decision, to climb back to the 1 mA code. The row stays in signoff/pending.

@@ -29,7 +29,9 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | undershoot | 99.77 / 98.34 / 128.6 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
 | recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, same run |
 | overshoot above VREF after the step (no row) | 115.8 / 9.8 / 189.7 mV | none; the emergency tap sits at +200 mV | schematic, `signoff sim ... load_step` at each corner |
-| wake_up | 231.8 / 424.3 / 814.9 ns, frozen at the end; at fast_hot the loop froze at 449 ns, its dither drifted out by 35 mV at 811 ns and it froze again at 1035 ns | 1000 ns | schematic, `.ci/run` on a fresh clone of 48f8fa6 |
+| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 103.9 / 132.2 / 126.4 mV below the mean of the 100 ns before the second step, 89.2 / 90.1 / 114.1 mV below VREF; missed at slow_cold (signoff/pending) | 130 mV | schematic, `signoff sim ... load_step` at each corner |
+| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.77 / 110.5 / 101.8 mV, 87.6 / 110.2 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner |
+| wake_up | 231.8 / 424.3 / 839.5 ns, frozen at the end; at fast_hot the loop froze at 449 ns, its dither drifted out past V_UP by 811 ns, and the wake swung VOUT 35 mV once more before it froze again at 1039 ns | 1000 ns | schematic, `signoff sim ... wake` at each corner |
 | static_accuracy, 4 samples | no figure: the bench stops at its 0.5 us CPU line before its second phase (signoff/pending) | 35 mV | schematic, same run |
 | release_settled (project row, slow_cold) | 11.3 mV over the last 200 ns, frozen at the end | 35 mV | schematic, same run |
 | quiescent, typical | 133.0 uA, frozen over the whole window | 200 uA | schematic, same run |
@@ -40,14 +42,16 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 
 The load step starts as a part does: test mode preloads each corner's own 1 mA code (12/13 at typical, 17/18 at slow_cold, 8/9 at fast_hot, the codes at which a wake into 1 mA froze at each corner), releases it at 20 ns, and the step starts 110 ns after the loop's first freeze, so the 100 ns baseline lies inside it. The deck sees its corner only through the supply, and the post script fails when supply and corner disagree.
 
-The plot is the load step at typical. The loop freezes 123 ns after the release and holds VOUT within 1 mV of VREF. The alert wakes it on the ramp, and one burst adds three units 13 to 16 ns in while the load is near 3 mA, so VOUT overshoots. The fine code pins at 0 and borrows one unit back. As the ramp goes on to 10 mA, VOUT falls to 698 mV and a second burst adds three units. Two borrows follow at 350 and 396 ns, and the loop freezes at coarse code 3 from 777 ns to the end, within 1.9 mV of VREF over the last 200 ns.
+Once the loop has stayed frozen for 200 ns after the step, the same run releases the load to 1 mA in 50 ns and steps it back to 10 mA in 50 ns 100 ns later, while the loop still settles the release. The step's own figures end where the release begins. The light-load release bench does the same from the loop's own 3.5 mA freeze (a test-mode preload of coarse 1 and fine 12 at typical, coarse 1 and fine 30 at slow_cold, and coarse 0 and fine 30 at fast_hot, released at 20 ns; the loop froze on those codes and the one above them at every corner, and the load is released once it has stayed frozen for 110 ns). PD is high for the first 3 ns and TEST_EN rises at 5 ns, so that the shift register takes the forced coarse code.
+
+The plot is the load step at typical. The loop freezes 123 ns after the release and holds VOUT within 1 mV of VREF. The alert wakes it on the ramp, and one burst adds three units 13 to 16 ns in while the load is near 3 mA, so VOUT overshoots. The fine code pins at 0 and borrows one unit back. As the ramp goes on to 10 mA, VOUT falls to 698 mV and a second burst adds three units. Two borrows follow at 350 and 396 ns, and the loop freezes at coarse code 3 from 777 ns, within 1.9 mV of VREF over the 200 ns before the release at 978 ns. The release removes the three units at 997, 1004 and 1021 ns, and the lower alert reads its emergency tap until the acquisition after the last removal ends at 1117 ns. The step that starts at 1128 ns is caught at the window: two units come in at 1139 and 1140 ns with VOUT 67 mV low, two more at 1169 and 1170 ns, and VOUT falls no lower than 711 mV.
 
 The loop model's case (a), measured as the bench measures it (from the frozen baseline), beside the transistors:
 
 | | Model, no offsets | Model, worst of eleven offset combinations | Transistors (schematic) |
 |---|---|---|---|
-| Undershoot, typical / slow_cold / fast_hot | 75.7 / 92.5 / 77.6 mV | 86.3 / 106.4 / 86.3 mV | 99.77 / 98.34 / 128.6 mV |
-| Overshoot above VREF | 12.8 / 20.0 / 28.4 mV | 54.8 / 24.2 / 153.9 mV | 115.8 / 9.8 / 189.7 mV |
+| Undershoot, typical / slow_cold / fast_hot | 75.7 / 92.5 / 77.6 mV | 102.8 / 106.4 / 86.3 mV | 99.77 / 98.34 / 128.6 mV |
+| Overshoot above VREF | 12.8 / 20.0 / 28.4 mV | 54.8 / 24.3 / 153.9 mV | 115.8 / 9.8 / 189.7 mV |
 | Units on after the step start, typical | 11.6, 25.6, 43.6 ns | | 13.2, 14.4, 15.8, then 56.4, 57.7 ns |
 | slow_cold | 11.8, 13.1, 33.8, 37.8, 55.8 ns | | 13.5, 15.2, 17.2, then 43.5, 45.3 ns |
 | fast_hot | 11.5, 35.5 ns | | 13.1, 14.3, then 54.0, 55.1 ns |
@@ -89,18 +93,18 @@ Every row that is not met at every corner, and every part not built yet, is list
 
 ## Control law
 
-The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for three of case (l), coarse code 0 from the starts of the load step and release benches: the release at fast_hot with the alerts at +3 sigma and the fine pair at -3 sigma, where the frozen dither drifts onto the narrowed lower alert (V_DN 9.7 mV below VREF) and the wake has not frozen again by the bench's end at 800 ns, and the load step's start at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), where V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count; 1.2 and 2.8 mA of (b) at slow_cold are listed misses (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
+The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for three of case (l), coarse code 0 from the starts of the load step and release benches: the release at fast_hot with the alerts at +3 sigma and the fine pair at -3 sigma, where the frozen dither drifts onto the narrowed lower alert (V_DN 9.7 mV below VREF) and the wake has not frozen again by the bench's end at 800 ns, and the load step's start at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), where V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count; and for seven of the eleven combinations of case (r) at slow_cold, the step 100 ns after a release from 10 mA, whose undershoot from the mean of the 100 ns before the step is 132.7 to 137.9 mV (VOUT at least 88 and at most 108 mV below VREF) because the loop is still settling the release there (in two of them the acquisition after the last removal has not ended at the step) (Design failures, "Settling rule against a step after a release"). Fourteen loads from 2.4 to 3.2 mA of (b) at slow_cold, in seven combinations, are listed misses (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
-- R3 Settling. The first coarse move after a freeze or a wake sets the settling direction; until the next freeze the other side of the alert reads its emergency tap (about +-200 mV), and a burst against that direction moves a unit only while the net count of units moved with it is above zero. After a move against the settling direction (a carry, a borrow or a burst past the emergency tap) that leaves no coarse unit on, both sides of the alert read their emergency taps until the next freeze (the plan: only the side against the first move), so that the unit just moved cannot come straight back; the net count still limits the moves against the direction.
+- R3 Settling. The first coarse move after a freeze, a wake or the end of an acquisition sets the settling direction. Until the acquisition after the last coarse move ends (R6), the other side of the alert reads its emergency tap (about +-200 mV), so that the swing of the fine restart cannot undo the move. After a move against the settling direction (a carry, a borrow or a burst past the emergency tap) that leaves no coarse unit on, both sides read their emergency taps until that acquisition ends (the plan: only the side against the first move), so that the unit just moved cannot come straight back. When the acquisition ends both sides read their window taps again, so a step or a release while the loop tracks or counts its duty is caught at the window, and bursts either way move every unit that their step comparators pass (the plan: the emergency side until the next freeze, and a reverse burst limited to the units moved by the settling).
 - R4 Steps. A right burst strobes the comparator of unit C + 1 on its lower tap and adds the unit if VOUT is below it, then waits Delay2 (0.4 to 0.5 ns); a left burst strobes unit C's comparator on its upper tap and removes the unit if VOUT is above it, then waits the removal gap (5.5 to 7.0 ns); unit 8 moves on the alert alone. A step that disagrees halts the burst until the next alert decision, which releases it on CLK_ALERT's falling edge; an arm that stays high keeps its launch, so the halted step is strobed again after the strobe delay alone. In freeze the step comparators are off, and the alert's output enables them; the launch (0.4 to 0.5 ns) covers their 0.4 ns start.
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 3 decisions after the move (the plan: none; 4 until the model ran the kit cells' delays), decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF. After a move that lands at coarse code 0, where the output integrates the code, the integrator's step stays at 2 (no halving) and the proportional term is 8 units (added: with the halving step of 8 the code ran to a rail while VOUT came back from a removal, and the fine loop swung 100 mV for hundreds of ns). The controller sees a move at the next CLK_ALERT edge and samples at the one after.
 - R7 Tracking. One unit a CLK_FINE period: the fine comparator is clocked for one CLK_ALERT period from the second CLK_ALERT edge after each CLK_FINE rise (a two-flop synchroniser) and its decision is read 2 ns after its sample; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 3-unit proportional term (the plan: 1; 2 until the release at slow_cold on transistors).
 - R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 2 (the plan: n + 1), n the lower of the last two tracking codes (at coarse code 0 the middle of the integrator's last two turning points less one, so that the pair straddles the cycle's mean: added, the lower code left the pair up to two units off the load and the duty count began with VOUT running); until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); at coarse code 0 an alert ends the duty count before its first reversal too, back to tracking, and 8 equal decisions while it counts move the pair by one unit and restart the count at the next reversal, but for the pair 0 and 2 going down, where the bleeder alone pulls VOUT back (added: the output integrates, so a count that runs while VOUT is off VREF freezes VOUT there); if k of the next 16 decisions chose n + 2, the load is k eighths above n, and the freeze holds n + k div 8 with the code above it in k mod 8 of eight slots, with the comparator stopped, if neither alert fired meanwhile.
 - R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code; at fine 0 of coarse code 0, where there is nothing to borrow and the bleeder is the load, the duty of 0 and 2 is counted instead (R8), and the pair does not move below 0 (the plan: freeze at 0).
-- R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 2 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); its burst goes on as in R4. Latency, counted from the alert's sampling edge: the controller leaves freeze and raises FINE_EN at the next CLK_ALERT edge (2 ns), the fine comparator, its bias kept ready, samples at the edge after (4 ns, 2 ns after FINE_EN), and the fine code follows that decision at the next edge (6 ns); the model runs the same edges.
+- R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 2 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); at coarse code 0 the step stays at 2 and the proportional term is 8, as after a move there (added: with the halving step a fine-only release from 3.5 mA at fast_hot swung VOUT 51 mV below VREF, past unit 1's lower tap); its burst goes on as in R4. Latency, counted from the alert's sampling edge: the controller leaves freeze and raises FINE_EN at the next CLK_ALERT edge (2 ns), the fine comparator, its bias kept ready, samples at the edge after (4 ns, 2 ns after FINE_EN), and the fine code follows that decision at the next edge (6 ns); the model runs the same edges.
 - R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off.
 - R12 Wake from power-down (changed from the plan's doubling step). The fine code starts at 18. Below every lower threshold (the seven step taps and V_DN, strobed on the fast clock) it grows by 4 units every 16 decisions up to 36; above the lowest one it drops one unit at each decision that sees a new threshold crossed and grows one unit after 4 decisions with none, which holds the slope near 2.5 mV/ns; at 36 with no new threshold for 16 decisions a unit is added as a carry. The first decision above VREF starts the acquisition (R6) from the code reached, without a restart.
 - R13 Test-mode release. When TEST_EN falls the loop tracks at step 1 from the forced codes (R7; on CLK_ALERT / 2 at coarse code 0), as the benches' preload needs.
