@@ -228,7 +228,7 @@ Later findings
 CPU time of the benches
 -----------------------
 
-CPU time of one run under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), from ``/usr/bin/time`` around ``signoff sim`` on this machine (one thread a run, with other runs beside it, which adds to the CPU time), beside its line in the plan's CI budget. The closed-loop benches are of the present cells and law.
+Time of each run in ``.ci/run`` on a fresh clone of f336d93 with an empty HOME (from the run folder's files, one thread a run with eight runs beside each other on 8 cores, so that a run's time is its CPU time), under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), beside its line in the plan's CI budget. This machine runs the benches at about half the speed of the one that the plan's lines and the earlier figures came from: alone, ``signoff sim delay_cells --corner typical`` took 45 CPU-seconds and ``comparator`` 73, against 22 to 25 and 36 to 38 there with other runs beside them, and the release and quiescent runs took 2.05 and 2.04 times as long as they did there.
 
 .. list-table::
    :header-rows: 1
@@ -237,45 +237,49 @@ CPU time of one run under the sign-off settings (KLU, xtrtol=4, trapezoidal inte
      - Simulated time
      - CPU at typical / slow_cold / fast_hot
      - Budget
-   * - load_step
-     - to 200 ns after its freeze after the step: 0.90 to 1.05 us
-     - 6.9 to 8.1 / 6.7 to 8.8 / 8.2 to 9.2 CPU-minutes
+   * - load_step, with the release and the second step
+     - to 120 ns into the step after the release: 1.04 to 1.28 us
+     - 21.0 / 18.7 / 22.9 CPU-minutes
      - 9 CPU-minutes (27 for three corners)
+   * - light_release
+     - to 120 ns into the step after the release: 0.53 to 0.72 us
+     - 12.5 / 13.6 / 10.1 CPU-minutes
+     - none in the plan
    * - wake
      - 1.2 us
-     - 9.2 / 11.6 / 9.8 CPU-minutes
+     - 19.2 / 21.8 / 22.3 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - static
      - 0.5 us a sample
-     - 4.0 CPU-minutes at typical (1.5 us nominal runs: 11.8 / 12.8 / 13.5)
+     - 7.2 to 9.0 CPU-minutes a sample, 95.4 for 12
      - 47 CPU-minutes for 4 samples at 3 corners
    * - release, slow_cold
      - 0.8 us
-     - 7.8 CPU-minutes
+     - 16.0 CPU-minutes
      - 5 CPU-minutes
    * - quiescent
      - 0.7 us
-     - 5.3 CPU-minutes
+     - 10.8 CPU-minutes
      - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
-     - 51 s (earlier cells)
+     - 2.2 / 2.1 CPU-minutes at typical / fast_hot, and 2.9 in all for the planted fault
      - 1.2 CPU-minutes
    * - matching
      - 0.23 us a sample (5 ns a code)
-     - 38 s a sample (55 s at 10 ns a code)
+     - 81 to 101 s a sample, 36.6 CPU-minutes for 24
      - with the block runs, 35 CPU-minutes for the whole sign-off
    * - offset, offset_fine
      - searches of 12 and 11 steps a pair
-     - 2.6 and 4.9 CPU-minutes for 8 samples at typical
+     - 15.5 and 25.4 CPU-minutes for 24 samples each
      - as above
    * - comparator_select
      - 0.77 us
-     - 279 / 271 / 278 s
+     - 465 / 457 / 442 s
      - as above
-   * - comparator_startup, comparator, comparator_fine, delay_cells
+   * - comparator_startup, comparator, comparator_fine, delay_cells, clock_input, power_stage, ladder
      - short runs
-     - 40 / 47 / 46 s, 36 to 38 s, 44 to 48 s, 22 to 25 s
+     - 4.8, 3.8, 4.0, 2.4, 2.0, 1.9 and 0.1 CPU-minutes for three corners
      - as above
 
-The whole regulator runs at about 7.8 CPU-minutes a simulated microsecond on the present cells (load step runs of 0.90 to 1.05 us), over the plan's 6: the comparators' references now stay on, the fine comparator keeps a tail a pair alive, and each unit's code clock adds a kit cell. The load step stops 200 ns after its freeze after the step and the static bench is cut to its CPU line, so the whole sign-off took 164.8 CPU-minutes of its 200 in 24.5 minutes on 8 cores (.ci/run on a fresh clone of 48f8fa6 with an empty HOME), and 177.7 in 26.4 minutes on a fresh clone of d3ee112; on a two-core machine that is about 90 minutes of the 120. The wake, release and quiescent benches are over their lines and have not been cut.
+The whole sign-off took 410.6 CPU-minutes in 58.6 minutes on 8 cores, over the 200 CPU-minute budget (listed in signoff/pending as ci_cpu_budget): on two cores of this machine it would take about 205 minutes, past CI's 120. The light-load release bench adds 36.2 CPU-minutes and the load step's release and second step about 13 (62.6 CPU-minutes for the three load steps, against about 50 that their earlier runs would take here at the ratio above); the rest is the machine, on which the same benches cost about twice what they did before (164.8 and 177.7 CPU-minutes for fresh clones of 48f8fa6 and d3ee112 there). The regulator runs at about 17 to 18 CPU-minutes a simulated microsecond here (the load step's runs), against 7.8 there and the plan's 6. The wake, release, quiescent and load step benches are over their lines and have not been cut.

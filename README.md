@@ -25,14 +25,14 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 
 | Row | Figure at typical / slow_cold / fast_hot | Limit | Source, run |
 |---|---|---|---|
-| function_typical, function_corners (settled error after the load step) | 1.922 / 2.234 / 3.439 mV, each frozen at its own 1 mA code over the whole baseline and frozen at the end | 35 mV | schematic, `.ci/run` on a fresh clone of 48f8fa6 |
+| function_typical, function_corners (settled error after the load step) | 1.922 / 2.234 / 3.439 mV, each frozen at its own 1 mA code over the whole baseline and frozen at the end | 35 mV | schematic, `.ci/run` on fresh clones of 48f8fa6 and f336d93, which gave the same figures |
 | undershoot | 99.77 / 98.34 / 128.6 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
 | recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, same run |
 | overshoot above VREF after the step (no row) | 115.8 / 9.8 / 189.7 mV | none; the emergency tap sits at +200 mV | schematic, `signoff sim ... load_step` at each corner |
-| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 103.9 / 132.2 / 126.4 mV below the mean of the 100 ns before the second step, 89.2 / 90.1 / 114.1 mV below VREF; missed at slow_cold (signoff/pending) | 130 mV | schematic, `signoff sim ... load_step` at each corner |
-| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.77 / 110.5 / 101.8 mV, 87.6 / 110.2 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner |
-| wake_up | 231.8 / 424.3 / 839.5 ns, frozen at the end; at fast_hot the loop froze at 449 ns, its dither drifted out past V_UP by 811 ns, and the wake swung VOUT 35 mV once more before it froze again at 1039 ns | 1000 ns | schematic, `signoff sim ... wake` at each corner |
-| static_accuracy, 4 samples | no figure: the bench stops at its 0.5 us CPU line before its second phase (signoff/pending) | 35 mV | schematic, same run |
+| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 103.9 / 132.2 / 126.4 mV below the mean of the 100 ns before the second step, 89.2 / 90.1 / 114.1 mV below VREF; missed at slow_cold (signoff/pending) | 130 mV | schematic, `signoff sim ... load_step` at each corner and `.ci/run` on a fresh clone of f336d93 |
+| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.77 / 110.5 / 101.8 mV, 87.6 / 110.2 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner and `.ci/run` on a fresh clone of f336d93 |
+| wake_up | 231.8 / 424.3 / 839.5 ns, frozen at the end; at fast_hot the loop froze at 449 ns, its dither drifted out past V_UP by 811 ns, and the wake swung VOUT 35 mV once more before it froze again at 1039 ns | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of f336d93 |
+| static_accuracy, 4 samples | no figure: the bench stops at its 0.5 us CPU line before its second phase (signoff/pending) | 35 mV | schematic, `.ci/run` on fresh clones of 48f8fa6 and f336d93 |
 | release_settled (project row, slow_cold) | 11.3 mV over the last 200 ns, frozen at the end | 35 mV | schematic, same run |
 | quiescent, typical | 133.0 uA, frozen over the whole window | 200 uA | schematic, same run |
 | power_down, typical | 0.0468 uA | 2 uA | schematic, same run |
@@ -121,7 +121,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used (164.8 CPU-minutes and 24.5 minutes on 8 cores, on a fresh clone of 48f8fa6). One load step takes 7 to 9 CPU-minutes (about 7.8 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches. `make crossings` runs the block benches at the corner crossings.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used: 410.6 CPU-minutes and 58.6 minutes on 8 cores, on a fresh clone of f336d93, over the 200 CPU-minute budget (signoff/pending, ci_cpu_budget; the machine of that run is about half as fast as the one on which a clone of 48f8fa6 took 164.8). There one load step, with its release and second step, takes 19 to 23 CPU-minutes (about 17 to 18 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches; Design review, "CPU time of the benches", lists each bench. `make crossings` runs the block benches at the corner crossings.
 
 ## Layout of the repository
 
