@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget
+     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget on that machine; on a fresh clone of 2f80318, with the load step's release and the light-load release bench, it printed 410.2 CPU-minutes in 59.2 minutes on a machine about half as fast, over the budget (listed as ci_cpu_budget; "CPU time of the benches" below)
 
 Review of the second landing
 ----------------------------
