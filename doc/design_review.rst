@@ -224,6 +224,10 @@ Later findings
      - serious
      - settling held through the acquisition only, no unit limit (R3)
      - rows undershoot_after_release (slow_cold listed) and undershoot_after_light_release; model (r); controller bench release_step
+   * - R13 overstated the test-mode release after PD; PD at power-up unstated
+     - minor
+     - R13 narrowed to TEST_EN rising with PD low; R11: PD high until VIN is in range
+     - documents only; both R13 sequences seen in an Icarus run, not kept
 
 CPU time of the benches
 -----------------------

@@ -228,7 +228,8 @@ module alacrityrail_controller (
   // A unit that is off reads its lower tap and is added below it; one that is on reads its
   // upper tap and is removed above it (OUT = 0). A disagreeing step halts its unit until the
   // next alert decision.
-  // Power-down clears the code, test mode loads it
+  // The rise of PD clears the code and a rise of TEST_EN with PD low loads the forced code;
+  // with TEST_EN already high when PD falls, the code stays cleared (README, "Control law", R13)
   logic       code_hold;
   logic [8:1] code_load;
   assign code_hold = pd || test_en;

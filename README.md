@@ -105,9 +105,9 @@ The plan's law (AlacrityRail architecture, "Control law") as the loop model (ala
 - R8 Dithered freeze. After three reversals in tracking the fine code alternates on CLK_ALERT / 2 between n and n + 2 (the plan: n + 1), n the lower of the last two tracking codes (at coarse code 0 the middle of the integrator's last two turning points less one, so that the pair straddles the cycle's mean: added, the lower code left the pair up to two units off the load and the duty count began with VOUT running); until its first reversal, 8 equal decisions move the pair by one unit (past a rail the loop goes back to tracking); at coarse code 0 an alert ends the duty count before its first reversal too, back to tracking, and 8 equal decisions while it counts move the pair by one unit and restart the count at the next reversal, but for the pair 0 and 2 going down, where the bleeder alone pulls VOUT back (added: the output integrates, so a count that runs while VOUT is off VREF freezes VOUT there); if k of the next 16 decisions chose n + 2, the load is k eighths above n, and the freeze holds n + k div 8 with the code above it in k mod 8 of eight slots, with the comparator stopped, if neither alert fired meanwhile.
 - R9 Pinned freeze. Eight VREF decisions at 0 or 36, with both alerts quiet, the last pinned-pair decision inside its threshold (VOUT within 12 mV of VREF on the pinned side) and no carry or borrow launched, freeze at that code; at fine 0 of coarse code 0, where there is nothing to borrow and the bleeder is the load, the duty of 0 and 2 is counted instead (R8), and the pair does not move below 0 (the plan: freeze at 0).
 - R10 Wake from freeze. An alert while frozen wakes the fine loop, if the lower dither code, or a carry or borrow, has room in that direction, into acquisition (R6) on the fast clock from the lower dither code with a first step of 2 (the plan: tracking at step 1, which at 25 MHz lets a 1 mA step reach the next unit's lower tap); at coarse code 0 the step stays at 2 and the proportional term is 8, as after a move there (added: with the halving step a fine-only release from 3.5 mA at fast_hot swung VOUT 51 mV below VREF, past unit 1's lower tap); its burst goes on as in R4. Latency, counted from the alert's sampling edge: the controller leaves freeze and raises FINE_EN at the next CLK_ALERT edge (2 ns), the fine comparator, its bias kept ready, samples at the edge after (4 ns, 2 ns after FINE_EN), and the fine code follows that decision at the next edge (6 ns); the model runs the same edges.
-- R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off.
+- R11 Power-down holds reset: C = 0, fine 18, not frozen, every comparator off. Hold PD high until VIN is within 1.14 to 1.26 V, since PD is the controller's only reset: with PD tied low the registers start wherever the supply's rise leaves them.
 - R12 Wake from power-down (changed from the plan's doubling step). The fine code starts at 18. Below every lower threshold (the seven step taps and V_DN, strobed on the fast clock) it grows by 4 units every 16 decisions up to 36; above the lowest one it drops one unit at each decision that sees a new threshold crossed and grows one unit after 4 decisions with none, which holds the slope near 2.5 mV/ns; at 36 with no new threshold for 16 decisions a unit is added as a carry. The first decision above VREF starts the acquisition (R6) from the code reached, without a restart.
-- R13 Test-mode release. When TEST_EN falls the loop tracks at step 1 from the forced codes (R7; on CLK_ALERT / 2 at coarse code 0), as the benches' preload needs.
+- R13 Test-mode release. When TEST_EN falls the loop tracks at step 1 from the forced codes (R7; on CLK_ALERT / 2 at coarse code 0), as the benches' preload needs, if TEST_EN rose with PD low and the forced coarse code already set: the coarse code is loaded only on the rise of PD or TEST_EN. If PD falls while TEST_EN is high, the forced codes drive the switches while TEST_EN stays high, but the coarse code after the release is 0, with the forced fine code, and the lower alert reads its emergency tap (R3), since the settling base is the forced coarse code.
 
 ## Running it
 
