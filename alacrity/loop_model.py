@@ -72,6 +72,14 @@ class Law:
                                        # coarse move, or until the next "freeze" (the previous law)
     settle_cap: bool = False      # a burst against the settling direction moves a unit only while the net
                                   # count moved with it is above zero (the previous law)
+    settle_removal: bool = True   # after a removal the lower side reads its emergency threshold while the
+                                  # settling holds; False: only after an adding move does a side, the upper
+    code0_floor: int = 0          # lowest integrator code in the acquisition after a removal to coarse code 0
+                                  # (0: none)
+    code0_windup: bool = True     # False: in that acquisition the integrator waits, the proportional term
+                                  # alone acting, until the first decision against the removal
+    code0_recross: bool = False   # True: in that acquisition the integrator restarts at the restart code at
+                                  # the first decision against the removal
     wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_code0: bool = True       # a wake from freeze at coarse code 0 acquires with acquire_step_code0 and
                                   # acquire_proportional_code0, as after a move there
@@ -247,13 +255,19 @@ class Regulator:
             self.vout += current * h / C_OUT
             self.time += h
             self.record.append((self.time, self.vout, self.coarse, self.applied, self.mode == "frozen",
-                                (self.settle_dir < 0 or self.reversed) and self.mode != "frozen"))
+                                self.emergency()[0]))
 
     # R1 alert, R2 masks, R3 emergency side
+    def emergency(self):
+        """Whether the lower and the upper side read their emergency thresholds (R3)."""
+        if self.mode == "frozen":
+            return False, False
+        removal = self.settle_dir < 0 and self.law.settle_removal
+        return removal or self.reversed, self.settle_dir > 0 or self.reversed
+
     def thresholds(self):
         f, o = self.figures, self.offsets
-        emergency_up = (self.settle_dir > 0 or self.reversed) and self.mode != "frozen"
-        emergency_dn = (self.settle_dir < 0 or self.reversed) and self.mode != "frozen"
+        emergency_dn, emergency_up = self.emergency()
         up = 1e-3 * f["emg_up_mv"] + o.emg_up if emergency_up else 1e-3 * f["v_up_mv"] + o.alert_up
         dn = 1e-3 * f["emg_dn_mv"] + o.emg_dn if emergency_dn else 1e-3 * f["v_dn_mv"] + o.alert_dn
         return self.vref + dn, self.vref + up
@@ -374,11 +388,14 @@ class Regulator:
         self.start_acquisition(self.law.restart, first=self.next_alert_edge(self.code_time) + ALERT_PERIOD,
                                after_move=True)
         self.hold_dir = direction
+        self.removal0 = self.code0 and direction < 0
+        self.crossed = False
 
     # R6 acquisition, R7 tracking, R8 duty and freeze, R9 pinned freeze
     def start_acquisition(self, code, step=None, first=None, after_move=False, from_freeze=False):
         self.integ = self.applied = code
         self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
+        self.removal0, self.crossed = False, False
         # a move that lands at coarse code 0 acquires with the integrating output's numbers
         self.code0 = (after_move or from_freeze) and self.coarse == 0 and self.law.acquire_code0
         self.step = step or (self.law.acquire_step_code0 if self.code0 else self.law.acquire_step)
@@ -463,7 +480,13 @@ class Regulator:
             self.hold_dir = 0
             if self.last and d != self.last and not self.code0:
                 self.step = max(1, self.step // 2)
-            self.integ = min(36, max(0, self.integ + self.step * d))
+            if d > 0 and not self.crossed:
+                self.crossed = True
+                if self.removal0 and self.law.code0_recross:
+                    self.integ = max(self.integ, self.law.restart - self.step * d)
+            floor = self.law.code0_floor if self.removal0 else 0
+            if not (self.removal0 and not self.law.code0_windup and not self.crossed):
+                self.integ = min(36, max(floor, self.integ + self.step * d))
             proportional = law.acquire_proportional_code0 if self.code0 else law.proportional
             self.applied = min(36, max(0, self.integ + proportional * d))
             self.count += 1
@@ -802,30 +825,53 @@ def case_release(corner, offsets):
     return ok, "; ".join(notes)
 
 
-def case_step_after_release(corner, offsets, gap=100e-9):
-    """(r) 1 to 10 mA in 50 ns, 100 ns after a 50 ns release to 1 mA from a frozen 10 mA and a
-    frozen 3.5 mA state, the step caught while the loop settles the release: undershoot as the load
-    step measures it (from the mean of the 100 ns before the step) within 130 mV, frozen at the end."""
+RELEASE_GAPS = tuple(1e-9 * g for g in range(20, 101, 10))
+
+
+def step_after_release(corner, offsets, base, gap):
+    """A 50 ns release to 1 mA from the frozen state at base, then 1 to 10 mA in 50 ns starting gap
+    after the release ends; the regulator run to 1.3 us after the step."""
+    reg = Regulator(corner, offsets=offsets)
+    reg.start_frozen(*settle_state(reg, base))
+    release_start = 300e-9
+    step_start = release_start + 50e-9 + gap
+    release, step = ramp(release_start, base, 1e-3), ramp(step_start, 1e-3, 10e-3)
+    reg.load = lambda t: release(t) if t < step_start else step(t)
+    reg.run(step_start + 1.3e-6)
+    data = reg.trace()
+    after = data[data[:, 0] >= step_start]
+    least = after[:, 1].min()
+    before = data[(data[:, 0] < step_start)]
+    # as the load step measures it, from the mean of the 100 ns before the step; and from the
+    # mean of the 50 ns before it, or from VREF where that mean lies above VREF
+    mean100 = before[before[:, 0] >= step_start - 100e-9, 1].mean()
+    mean50 = before[before[:, 0] >= step_start - 50e-9, 1].mean()
+    return reg, mean100 - least, min(mean50, VREF) - least, mean100, least, bool(before[-1, 5])
+
+
+def case_step_after_release(corner, offsets):
+    """(r) 1 to 10 mA in 50 ns after a 50 ns release to 1 mA from a frozen 10 mA and a frozen 3.5 mA
+    state, the step caught while the loop settles the release: starting 20 to 100 ns after the
+    release ends, in 10 ns steps, undershoot from the mean of the 50 ns before the step (or from
+    VREF where that mean lies above it) within 130 mV; at 100 ns also as the load step measures it,
+    from the mean of the 100 ns before the step; frozen at the end."""
     notes, ok = [], True
     for base in (10e-3, 3.5e-3):
-        reg = Regulator(corner, offsets=offsets)
-        reg.start_frozen(*settle_state(reg, base))
-        release_start = 300e-9
-        step_start = release_start + 50e-9 + gap
-        release, step = ramp(release_start, base, 1e-3), ramp(step_start, 1e-3, 10e-3)
-        reg.load = lambda t: release(t) if t < step_start else step(t)
-        reg.run(step_start + 1.3e-6)
-        data = reg.trace()
-        before = data[(data[:, 0] >= step_start - 100e-9) & (data[:, 0] < step_start)]
-        after = data[data[:, 0] >= step_start]
-        baseline = before[:, 1].mean()
-        undershoot = baseline - after[:, 1].min()
-        good = undershoot <= 0.130 and reg.frozen_at_end()
-        ok &= good
-        notes.append(f"from {1e3 * base:.1f} mA {'ok' if good else 'MISS'} under {1e3 * undershoot:.1f} mV "
-                     f"(baseline {1e3 * (baseline - VREF):+.1f}, least {1e3 * (after[:, 1].min() - VREF):+.1f} mV "
-                     f"from VREF), lower alert on emergency at the step {bool(before[-1, 5])}, "
-                     f"frozen at the end {reg.frozen_at_end()}")
+        figures, misses = [], []
+        for gap in RELEASE_GAPS:
+            reg, under100, under, mean100, least, emergency = step_after_release(corner, offsets, base, gap)
+            good = under <= 0.130 and reg.frozen_at_end()
+            if abs(gap - 100e-9) < 1e-12:
+                good &= under100 <= 0.130
+                at100 = (f"at 100 ns {1e3 * under100:.1f} mV from the 100 ns mean (baseline "
+                         f"{1e3 * (mean100 - VREF):+.1f}, least {1e3 * (least - VREF):+.1f} mV from VREF), "
+                         f"lower alert on emergency at the step {emergency}")
+            figures.append(f"{1e3 * under:.0f}")
+            if not good:
+                misses.append(f"{1e9 * gap:.0f} ns" + ("" if reg.frozen_at_end() else " not frozen"))
+        ok &= not misses
+        notes.append(f"from {1e3 * base:.1f} mA {'ok' if not misses else 'MISS at ' + ', '.join(misses)}: "
+                     f"{' '.join(figures)} mV at 20 to 100 ns; {at100}")
     return ok, "; ".join(notes)
 
 

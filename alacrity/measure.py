@@ -326,10 +326,22 @@ def ramp_start(time, load, before, after, start):
     return float(time[np.nonzero(at_level[:moved[0]])[0][-1]])
 
 
+def undershoot_below_vref(time, vout, vref, step_start, before=50e-9):
+    """Mean VOUT over the 50 ns before the step, or vref where that mean lies above it, minus the
+    minimum after the step (V): a release's own overshoot before the step does not count."""
+    time, vout = _check(time, vout)
+    baseline = min(window_mean(time, vout, step_start - before, step_start), vref)
+    after = vout[time >= step_start]
+    if after.size == 0:
+        raise MeasureError("no samples after the step")
+    return baseline - float(np.min(after))
+
+
 def step_after_release(time, vout, load, emergency_dn, count, vdd, vref, high, low, start):
     """Figures of a step from `low` back to `high` that follows a release from `high` to `low`
-    after start: its undershoot as the load step measures it, the least VOUT below vref, and the
-    loop's state at the step (coarse code, the lower alert on its emergency threshold)."""
+    after start: its undershoot as the load step measures it and from the 50 ns before it, no
+    higher than vref, the least VOUT below vref, and the loop's state at the step (coarse code,
+    the lower alert on its emergency threshold)."""
     release = ramp_start(time, load, high, low, start)
     step = ramp_start(time, load, low, high, release)
     after = vout[time >= step]
@@ -340,6 +352,7 @@ def step_after_release(time, vout, load, emergency_dn, count, vdd, vref, high, l
         "coarse_code_at_step": int(count[time <= step][-1]),
         "emergency_dn_at_step": int(level_at(time, emergency_dn, step) > vdd / 2),
         "undershoot_after_release_mv": 1e3 * undershoot(time, vout, step),
+        "undershoot_below_vref_mv": 1e3 * undershoot_below_vref(time, vout, vref, step),
         "least_below_vref_mv": 1e3 * (vref - float(np.min(after))),
         "coarse_code_after_step": int(count[-1]),
     }

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from alacrity import measure  # noqa: E402
+import early_step  # noqa: E402
 import light_release  # noqa: E402
 import load_step  # noqa: E402
 import quiescent  # noqa: E402
@@ -202,6 +203,36 @@ def test_light_release_known_answer():
     assert values["coarse_code_at_step"] == 0
     assert values["coarse_code_after_step"] == 2
     assert values["emergency_dn_at_step"] == 0
+
+
+def test_early_step_known_answer():
+    print("figures of the step soon after a release from 10 mA, from a known waveform file")
+    values = early_step.figures(CASES / "early_step_known.dat", 1.2, 0.8)
+    assert values["first_freeze_ns"] == pytest.approx(180.0, abs=1.0)
+    assert values["release_start_ns"] == pytest.approx(320.0, abs=1.0)
+    assert values["step_after_release_ns"] == pytest.approx(100.0, abs=1.0)
+    # the 50 ns before the step average 814 mV, above vref: from vref to 690 mV
+    assert values["undershoot_below_vref_mv"] == pytest.approx(110.0, abs=1.0)
+    # from the 827 mV mean of the 100 ns before the step
+    assert values["undershoot_after_release_mv"] == pytest.approx(137.0, abs=1.0)
+    assert values["least_below_vref_mv"] == pytest.approx(110.0, abs=0.01)
+    assert values["coarse_code_at_release"] == 3
+    assert values["coarse_code_at_step"] == 0
+    assert values["coarse_code_after_step"] == 3
+    assert values["emergency_dn_at_step"] == 0
+
+
+def test_undershoot_below_vref_both_baselines():
+    print("undershoot from the 50 ns before the step, and from vref where that mean lies above it")
+    time = np.linspace(0, 300e-9, 3001)
+    low = np.where(time < 200e-9, 0.79, 0.70)
+    assert measure.undershoot_below_vref(time, low, 0.8, 200e-9) == pytest.approx(0.09, abs=3e-4)
+    high = np.where(time < 150e-9, 0.79, np.where(time < 200e-9, 0.83, 0.70))
+    assert measure.undershoot_below_vref(time, high, 0.8, 200e-9) == pytest.approx(0.10, abs=3e-4)
+    # the 100 ns mean counts the high part too
+    assert measure.undershoot(time, high, 200e-9) == pytest.approx(0.11, abs=3e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot_below_vref(time, high, 0.8, 20e-9)
 
 
 def test_ramp_start_both_directions():

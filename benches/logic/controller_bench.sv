@@ -282,15 +282,15 @@ module controller_bench;
     end
   endtask
 
-  // Frozen at 3.5 mA (coarse 1), released to 1 mA in 50 ns, and 100 ns later 1 to 10 mA in
-  // 50 ns: by then the acquisition after the removal has ended, so the lower alert reads its window
-  // threshold, the step is caught there, and the bursts add more units than the release removed
-  task automatic case_release_step;
+  // Frozen at 3.5 mA (coarse 1), released to 1 mA in 50 ns, and gap_ns later 1 to 10 mA in
+  // 50 ns: after a removal the lower alert reads its window threshold, during the acquisition after
+  // it too, so the step is caught there, and the bursts add more units than the release removed
+  task automatic case_release_step(input int gap_ns);
     time release_end, first_in, third_in;
     real least, at_first;
     int  removed, added;
     logic window_at_step;
-    $display("case release_step: coarse 1, fine 9, the load 3.5 mA");
+    $display("case release_step, %0d ns: coarse 1, fine 9, the load 3.5 mA", gap_ns);
     preload(1, 9, Vref, 3.5e-3);
     fork
       wait (frozen);
@@ -302,12 +302,12 @@ module controller_bench;
     moves = 0;
     ramp_load(1.0e-3, 50);
     release_end = $time;
-    #100000;
+    #(gap_ns * 1000);
     removed = moves;
-    $display("  %0d moves in the release and the 100 ns after it, coarse %0d", removed, coarse_count);
+    $display("  %0d moves in the release and the %0d ns after it, coarse %0d", removed, gap_ns, coarse_count);
     check("the release removed unit 1", coarse_count == 0);
     window_at_step = !sel_emg_dn && !sel_emg_up;
-    check("100 ns after the release both alerts read their window thresholds", window_at_step);
+    check($sformatf("%0d ns after the release both alerts read their window thresholds", gap_ns), window_at_step);
     moves = 0;
     least = vout;
     at_first = 0.0;
@@ -422,7 +422,8 @@ module controller_bench;
     case_wake_read();
     case_move_back();
     case_duty_light();
-    case_release_step();
+    case_release_step(100);
+    case_release_step(30);
 
     $display("logic.failures = %0d", failures);
     if (failures != 0) $fatal(1, "controller bench failed");

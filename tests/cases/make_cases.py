@@ -110,6 +110,26 @@ def light_release():
           {**columns, "v(frozen)": np.where((time >= 200e-9) & (time < 280e-9), 1.2, 0.0)})
 
 
+def early_step():
+    """The bench of a step soon after a release from 10 mA: frozen from 200 ns, the release from 10
+    to 1 mA over 50 ns at 320 ns, the step from 1 to 10 mA over 50 ns at 420 ns, 50 ns after the
+    release ends; VOUT 850 mV from 330 to 390 ns, 790 mV from 390 ns to the step, 690 mV at 450 ns,
+    back at 800 mV from 490 ns. The coarse code is 3 to 335 ns, 0 to 430 ns and 3 after; the lower
+    alert reads its window threshold throughout.
+    """
+    time = np.linspace(0, 560e-9, 561)
+    load = 10e-3 - 9e-3 * np.clip((time - 320e-9) / 50e-9, 0.0, 1.0) + 9e-3 * np.clip((time - 420e-9) / 50e-9, 0.0, 1.0)
+    vout = np.select([time < 330e-9, time < 390e-9, time < 420e-9, time < 450e-9, time < 490e-9],
+                     [0.80, 0.85, 0.79, 0.79 - 0.10 * (time - 420e-9) / 30e-9, 0.69 + 0.11 * (time - 450e-9) / 40e-9],
+                     0.80)
+    count = np.where(time < 335e-9, 3, np.where(time < 430e-9, 0, 3))
+    columns = {"time": time, "v(vout)": vout, "v(frozen)": np.where((time >= 200e-9) & (time < 325e-9), 1.2, 0.0),
+               "v(load_set)": load, "v(xdut.sel_emg_dn)": np.zeros_like(time)}
+    for k in range(1, 9):
+        columns[f"v(xdut.coarse_on{k})"] = np.where(count >= k, 1.2, 0.0)
+    write("early_step_known.dat", columns)
+
+
 def static():
     """Two phases as the static bench runs them, each frozen, drifting into an alert threshold,
     re-acquiring with an excursion while FROZEN is low, and frozen again to the phase's end.
@@ -204,6 +224,7 @@ def garbled():
 if __name__ == "__main__":
     load_step()
     light_release()
+    early_step()
     static()
     release()
     quiescent()
