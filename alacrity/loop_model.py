@@ -72,10 +72,11 @@ class Law:
                                        # coarse move, or until the next "freeze" (the previous law)
     settle_cap: bool = False      # a burst against the settling direction moves a unit only while the net
                                   # count moved with it is above zero (the previous law)
-    settle_removal: bool = True   # after a removal the lower side reads its emergency threshold while the
-                                  # settling holds; False: only after an adding move does a side, the upper
-    code0_floor: int = 0          # lowest integrator code in the acquisition after a removal to coarse code 0
-                                  # (0: none)
+    settle_removal: bool = False  # after a removal the lower side reads its emergency threshold while the
+                                  # settling holds (the previous law); False: only after an adding move does
+                                  # a side, the upper
+    code0_floor: int = 6          # lowest integrator code in the acquisition after a removal to coarse code 0,
+                                  # below each corner's 1 mA code (0: none, the previous law)
     code0_windup: bool = True     # False: in that acquisition the integrator waits, the proportional term
                                   # alone acting, until the first decision against the removal
     code0_recross: bool = False   # True: in that acquisition the integrator restarts at the restart code at

@@ -74,6 +74,10 @@ module alacrityrail_controller (
   localparam logic [3:0] AcquireStepCode0 = 4'd2;
   localparam logic signed [7:0] AcquireProportional = 8'sd4, AcquireProportionalCode0 = 8'sd8;
   localparam logic signed [7:0] TrackProportionalCode0 = 8'sd3;
+  // in the acquisition after a removal that lands at coarse code 0 the integrator stays at 6 or
+  // above, below each corner's 1 mA code (8 at fast_hot), so that it does not wind down to 0 while
+  // VOUT comes down from a release, and VOUT's swing below VREF stays inside unit 1's lower tap
+  localparam logic [5:0] RemovalFloorCode0 = 6'd6;
 
   // Test-mode codes, clamped
   logic [3:0] forced_coarse;
@@ -122,12 +126,15 @@ module alacrityrail_controller (
   assign masked = state == Wake;
 
   // Settling direction: set by the first move after a freeze or a tracking phase, until the
-  // acquisition after the last move ends; meanwhile the other side of the alert reads its emergency
-  // threshold, so that the fine restart's swing does not undo the move. After a move against it
-  // (a carry, a borrow or a burst past the emergency threshold) that leaves no coarse unit on, both
-  // sides do, so that the unit just moved cannot come straight back. With units on the load may
-  // still be ramping, and the window must catch it (a borrow after an over-eager first burst on
-  // the 1 to 10 mA step).
+  // acquisition after the last move ends. After an adding move the upper side of the alert reads
+  // its emergency threshold meanwhile, so that the overshoot of the fine restart does not undo the
+  // move; after a removal the lower side stays on its window, so that a step during the settling
+  // is caught there, and the added unit's own step comparator, on its lower tap, keeps the
+  // restart's swing from undoing the removal. After a move against the settling direction (a
+  // carry, a borrow or a burst past the emergency threshold) that leaves no coarse unit on, both
+  // sides read their emergency thresholds, so that the unit just moved cannot come straight back.
+  // With units on the load may still be ramping, and the window must catch it (a borrow after an
+  // over-eager first burst on the 1 to 10 mA step).
   logic settle_right, settle_left, settle_both;
   always_comb begin
     settle_right = 1'b0;
@@ -292,6 +299,7 @@ module alacrityrail_controller (
   logic       pinned_inside, duty_counting;
   logic [3:0] duty_same;
   logic       acquire_code0;     // acquisition after a move to coarse code 0
+  logic       acquire_floor;     // acquisition after a removal that landed at coarse code 0
   logic [5:0] track_turn;        // integrator at the last tracking reversal
 
   // The fine comparator is clocked from the first CLK_ALERT edge at least half a period after its
@@ -364,6 +372,7 @@ module alacrityrail_controller (
     acquire_size = (reversed && step_size > 4'd1 && !acquire_code0) ? step_size >> 1 : step_size;
     move_size = (state == Acquire) ? $signed({4'd0, acquire_size}) : 8'sd1;
     integrator_next = clamp_code(fine_below ? integrator_signed + move_size : integrator_signed - move_size);
+    if (state == Acquire && acquire_floor && integrator_next < RemovalFloorCode0) integrator_next = RemovalFloorCode0;
     at_top = integrator == FineTop && fine_below;
     at_bottom = integrator == 6'd0 && !fine_below;
     duty_total = duty_ones + {4'd0, fine_below};
@@ -427,6 +436,7 @@ module alacrityrail_controller (
       duty_counting <= 1'b0;
       duty_same <= 4'd0;
       acquire_code0 <= 1'b0;
+      acquire_floor <= 1'b0;
       track_turn <= FineMid;
     end else begin
       fclk_sync <= fclk;
@@ -460,6 +470,7 @@ module alacrityrail_controller (
         settle_reversed <= 1'b0;
         track_fast <= forced_coarse == 4'd0;
         acquire_code0 <= 1'b0;
+        acquire_floor <= 1'b0;
       end else if (state == Startup) begin
         startup_count <= startup_count + 5'd1;
         if (startup_count == 5'd15) begin
@@ -495,6 +506,7 @@ module alacrityrail_controller (
           state <= Acquire;
           step_size <= (count == 4'd0) ? AcquireStepCode0 : AcquireStep;
           acquire_code0 <= count == 4'd0;
+          acquire_floor <= count == 4'd0 && seen_count > 4'd0;
           hold_dir <= (count > seen_count) ? 2'd1 : 2'd2;
           hold_count <= 3'd0;
           pinned_inside <= 1'b0;
@@ -515,6 +527,7 @@ module alacrityrail_controller (
               integrator <= clamp_code(integrator_signed - $signed({4'd0, AcquireStep}));
               step_size <= AcquireStep;
               acquire_code0 <= 1'b0;
+              acquire_floor <= 1'b0;
               last_decision <= 2'd2;
               decision_count <= 5'd1;
               settle_known <= 1'b0;
@@ -733,6 +746,7 @@ module alacrityrail_controller (
               track_previous <= dither_low;
               step_size <= WakeFromFreezeStep;
               acquire_code0 <= count == 4'd0;
+              acquire_floor <= 1'b0;
               decision_count <= 5'd0;
               last_decision <= 2'd0;
               reversals <= 2'd0;
@@ -808,7 +822,7 @@ module alacrityrail_controller (
       step_upper[i] = test_en ? (test_select == 5'(i + 9)) : (code_bits[i] && state != Wake);
   end
   assign sel_emg_up = test_en ? test_select == SelectEmergencyUp : settle_right || settle_both;
-  assign sel_emg_dn = test_en ? test_select == SelectEmergencyDn : settle_left || settle_both;
+  assign sel_emg_dn = test_en ? test_select == SelectEmergencyDn : settle_both;
 
   // Enables: in test mode only the selected comparator
   always_comb begin

@@ -339,6 +339,42 @@ module controller_bench;
     check("VOUT stayed within 130 mV of VREF", least > Vref - 0.130);
   endtask
 
+  // Coarse 1 forced at 1 mA from 160 mV below VREF, so that VOUT is about 180 mV above VREF at the
+  // release, as a release from 10 mA leaves it at slow_cold: unit 1
+  // is removed at once, and in the acquisition after that removal to coarse code 0 the fine code runs
+  // down to 0 while VOUT comes down. The integrator stays at 6 or above, so the first code above 0
+  // once VOUT falls below VREF is at least the floor plus the proportional term (14), and VOUT's
+  // swing below VREF stays well inside unit 1's lower tap, with no unit back
+  task automatic case_release_floor;
+    int  first_up, added_back;
+    real least;
+    $display("case release_floor: coarse 1, fine 18, VOUT about 180 mV high, the load 1 mA");
+    preload(1, 18, Vref - 0.160, 1.0e-3);
+    wait (coarse_count == 0);
+    wait (fine_count == 0);
+    least = vout;
+    first_up = -1;
+    added_back = 0;
+    fork
+      begin
+        wait (fine_count > 0);
+        first_up = fine_count;
+        #100000;
+      end
+      forever begin
+        #TimeStep;
+        if (vout < least) least = vout;
+        if (coarse_count > 0) added_back = 1;
+      end
+      #400000;
+    join_any
+    disable fork;
+    $display("  first fine code above 0: %0d, least VOUT %.1f mV from VREF", first_up, 1e3 * (least - Vref));
+    check("the first fine code above 0 after the removal is at least 14", first_up >= 14);
+    check("VOUT's swing below VREF stays within 30 mV, 20 mV inside unit 1's lower tap", least > Vref - 0.030);
+    check("no unit came back in the removal's acquisition", !added_back);
+  endtask
+
   // At coarse code 0 the output integrates the code. The duty count begins with its pair centred on
   // the tracking cycle; VOUT kicked 40 mV above VREF then: the alert ends it at once, before its first
   // reversal. Then 1.5 fine units more load as
@@ -422,6 +458,7 @@ module controller_bench;
     case_wake_read();
     case_move_back();
     case_duty_light();
+    case_release_floor();
     case_release_step(100);
     case_release_step(30);
 
