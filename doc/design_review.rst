@@ -220,10 +220,10 @@ Later findings
      - Severity
      - Fix
      - Test or run, result
-   * - A step during the settling after a release met the emergency tap and a unit limit
+   * - A step while the loop settled a release met the emergency tap
      - serious
-     - settling held through the acquisition only, no unit limit (R3)
-     - rows undershoot_after_release (slow_cold listed) and undershoot_after_light_release; model (r); controller bench release_step
+     - window after removals, no unit limit, code-0 integrator floor (R3, R6)
+     - three after-release rows (one listed at slow_cold); model (r) 20 to 100 ns; controller release_step, release_floor
    * - R13 overstated the test-mode release after PD; PD at power-up unstated
      - minor
      - R13 narrowed to TEST_EN rising with PD low; R11: PD high until VIN is in range
