@@ -356,3 +356,24 @@ def step_after_release(time, vout, load, emergency_dn, count, vdd, vref, high, l
         "least_below_vref_mv": 1e3 * (vref - float(np.min(after))),
         "coarse_code_after_step": int(count[-1]),
     }
+
+
+COARSE_BITS = [f"v(xdut.coarse_on{k})" for k in range(1, 9)]
+
+
+def frozen_release_step(path, vdd, vref, high, low=1e-3, test_release=20e-9, frozen_before=100e-9):
+    """Figures of a bench that releases test mode at test_release into the load `high`, waits for
+    the loop's own freeze, releases the load to `low` and steps it back to `high`: the first
+    freeze after test_release, with FROZEN high over the 100 ns before the release, and the
+    step's figures (step_after_release)."""
+    time, columns = read_wrdata(path, ["v(vout)", "v(frozen)", "v(load_set)", "v(xdut.sel_emg_dn)"] + COARSE_BITS)
+    frozen = columns["v(frozen)"]
+    load = columns["v(load_set)"]
+    count = code_count([columns[name] for name in COARSE_BITS], vdd)
+    release = ramp_start(time, load, high, low, test_release)
+    require_high(time, frozen, vdd / 2, release - frozen_before, release, "FROZEN before the release")
+    values = {"first_freeze_ns": 1e9 * (first_rise(time, frozen, vdd / 2, test_release, release) - test_release)}
+    values.update(step_after_release(time, columns["v(vout)"], load, columns["v(xdut.sel_emg_dn)"], count, vdd, vref,
+                                     high, low, test_release))
+    return values
+
