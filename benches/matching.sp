@@ -33,7 +33,10 @@ vforce vout 0 0.7
 
 .save i(vforce)
 .option method=gear reltol=1e-3
-.tran 0.1n 230n
+* time step of at most 0.5 ns between the code edges: on sample 1 at typical the eight unit currents,
+* the spread and the fine ratio came out the same to four digits as with 0.1 ns, in 28 CPU-seconds
+* instead of 47
+.tran 0.5n 230n
 
 .control
 set wr_singlescale

@@ -25,16 +25,21 @@ vts0 ts0 0 0
 * output discharged, 1 mA load from the start; the sink collapses below about 100 mV, as a
 * real load does, instead of driving VOUT negative while PD is high
 bload vout 0 i=1m*tanh(max(v(vout),0)/50m)
-.ic v(vout)=0
+* the time frozen, which falls back to 0 when the loop wakes: the run stops once the loop has
+* stayed frozen for 400 ns, or at 1.2 us
+bfrozen_for 0 frozen_for i=v(frozen) > {vdd/2} ? 1u : -1m*v(frozen_for)
+cfrozen_for frozen_for 0 1p
+.ic v(vout)=0 v(frozen_for)=0
 * 1 Tohm from every node to ground: with PD high the ladder's taps float, and at slow_cold the
 * operating point failed on them once the controller's delay cells joined the top
 .option method=trap reltol=1e-3 rshunt=1e12
-.save v(vout) v(frozen)
+.save v(vout) v(frozen) v(frozen_for)
 .tran 0.1n 1.2u
 
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(frozen_for) > 0.4
 run
 wrdata wake.dat v(vout) v(frozen)
 .endc
