@@ -50,10 +50,8 @@ Rinn ninn inn 1
 Xdut vin 0 inn ref tdn tup clk sel1 sel2 en vin out comparator_fine
 Cout out 0 5f
 .save v(out) v(s0) v(s1) v(s2) v(inn) v(nref) v(ndn) v(nup) v(clk)
-* steps of at most 20 ps between decisions: on sample 1 at typical the three offsets moved by at most
-* 2.4 uV against 5 ps steps, in 14 CPU-seconds instead of 34
 .control
-tran 5p 180.5n 0 20p
+tran 5p 180.5n
 meas tran trip0 find v(s0) at=60n
 meas tran trip1 find v(s1) at=120n
 meas tran trip2 find v(s2) at=180n
