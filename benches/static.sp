@@ -9,9 +9,10 @@
 * freeze), and the run stops 50 ns after B froze again, or at 0.25 us: the sign-off runs four
 * samples at each corner within the bench's 47 CPU-minutes, and on the machine of the sign-off
 * run on a fresh clone of f336d93 a 0.5 us sample took 7.2 to 9.0 CPU-minutes (on the one before,
-* where the regulator ran at 7.8 CPU-minutes a microsecond, the run stopped at 0.5 us). The two
-* phases took 1.3 to 1.5 us in nominal runs of this loop, so the bench gives no figure until the
-* loop freezes and re-freezes faster and the regulator runs cheaper.
+* where the regulator ran at 7.8 CPU-minutes a microsecond, the run stopped at 0.5 us), and on
+* that of the sign-off on a fresh clone of 3925b97 a 0.25 us sample took 96 to 121 CPU-seconds.
+* The two phases took 1.3 to 1.5 us in nominal runs of this loop, so the bench gives no figure
+* until the loop freezes and re-freezes faster and the regulator runs cheaper.
 
 * each corner's own codes at 5 and 10 mA, from the switch tables (loop model's settle_state);
 * the deck knows its corner only by its supply

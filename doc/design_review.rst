@@ -157,7 +157,7 @@ Review of the revised plan
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget on that machine; on a fresh clone of 2f80318, with the load step's release and the light-load release bench, it printed 410.2 CPU-minutes in 59.2 minutes on a machine about half as fast, over the budget (listed as ci_cpu_budget; "CPU time of the benches" below)
+     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget on that machine; on a fresh clone of 2f80318, with the load step's release and the light-load release bench, it printed 410.2 CPU-minutes in 59.2 minutes on a machine about half as fast; on a fresh clone of 3925b97, with the early_step bench, the static bench at 0.25 us and the wake stopping 400 ns into its freeze, 174.2 CPU-minutes in 25.7 minutes on 8 cores, inside the budget ("CPU time of the benches" below)
 
 Review of the second landing
 ----------------------------
@@ -232,7 +232,7 @@ Later findings
 CPU time of the benches
 -----------------------
 
-Time of each run in ``.ci/run`` on a fresh clone of f336d93 with an empty HOME (from the run folder's files, one thread a run with eight runs beside each other on 8 cores, so that a run's time is its CPU time), under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), beside its line in the plan's CI budget. This machine runs the benches at about half the speed of the one that the plan's lines and the earlier figures came from: alone, ``signoff sim delay_cells --corner typical`` took 45 CPU-seconds and ``comparator`` 73, against 22 to 25 and 36 to 38 there with other runs beside them, and the release and quiescent runs took 2.05 and 2.04 times as long as they did there.
+Time of each run in ``.ci/run`` on a fresh clone of 3925b97 with an empty HOME (from the run folder's files, one thread a run with eight runs beside each other on 8 cores, so that a run's time is its CPU time), under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), beside its line in the plan's CI budget. The machine's speed varies: the run on a fresh clone of f336d93 the day before took 410.6 CPU-minutes for nearly the same benches (delay_cells 45 CPU-seconds at typical there, 19 here).
 
 .. list-table::
    :header-rows: 1
@@ -243,47 +243,51 @@ Time of each run in ``.ci/run`` on a fresh clone of f336d93 with an empty HOME (
      - Budget
    * - load_step, with the release and the second step
      - to 120 ns into the step after the release: 1.04 to 1.28 us
-     - 21.0 / 18.7 / 22.9 CPU-minutes
+     - 10.1 / 9.0 / 10.7 CPU-minutes
      - 9 CPU-minutes (27 for three corners)
+   * - early_step
+     - to 120 ns into the step 50 ns after the release: 0.58 to 0.67 us
+     - 4.9 / 5.1 / 6.1 CPU-minutes
+     - none in the plan
    * - light_release
      - to 120 ns into the step after the release: 0.53 to 0.72 us
-     - 12.5 / 13.6 / 10.1 CPU-minutes
+     - 5.6 / 6.0 / 4.6 CPU-minutes
      - none in the plan
    * - wake
-     - 1.2 us
-     - 19.2 / 21.8 / 22.3 CPU-minutes
+     - to 400 ns into the freeze, at most 1.2 us: 0.82 / 1.14 / 0.89 us
+     - 6.2 / 9.2 / 7.1 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - static
-     - 0.5 us a sample
-     - 7.2 to 9.0 CPU-minutes a sample, 95.4 for 12
+     - 0.25 us a sample
+     - 96 to 121 s a sample, 21.1 CPU-minutes for 12
      - 47 CPU-minutes for 4 samples at 3 corners
    * - release, slow_cold
      - 0.8 us
-     - 16.0 CPU-minutes
+     - 7.8 CPU-minutes
      - 5 CPU-minutes
    * - quiescent
      - 0.7 us
-     - 10.8 CPU-minutes
+     - 4.8 CPU-minutes
      - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
-     - 2.2 / 2.1 CPU-minutes at typical / fast_hot, and 2.9 in all for the planted fault
+     - 0.9 / 0.8 CPU-minutes at typical / fast_hot, and 1.4 in all for the planted fault
      - 1.2 CPU-minutes
    * - matching
-     - 0.23 us a sample (5 ns a code)
-     - 81 to 101 s a sample, 36.6 CPU-minutes for 24
+     - 0.23 us a sample (5 ns a code, steps of at most 0.5 ns)
+     - 22 to 31 s a sample, 9.7 CPU-minutes for 24
      - with the block runs, 35 CPU-minutes for the whole sign-off
    * - offset, offset_fine
      - searches of 12 and 11 steps a pair
-     - 15.5 and 25.4 CPU-minutes for 24 samples each
+     - 6.5 and 16.1 CPU-minutes for 24 samples each
      - as above
    * - comparator_select
      - 0.77 us
-     - 465 / 457 / 442 s
+     - 251 / 248 / 249 s
      - as above
-   * - comparator_startup, comparator, comparator_fine, delay_cells, clock_input, power_stage, ladder
+   * - comparator_fine, comparator_startup, comparator, delay_cells, clock_input, power_stage, ladder
      - short runs
-     - 4.8, 3.8, 4.0, 2.4, 2.0, 1.9 and 0.1 CPU-minutes for three corners
+     - 1.9, 1.7, 1.7, 1.0, 0.9, 0.8 and 0.0 CPU-minutes for three corners
      - as above
 
-The whole sign-off took 410.6 CPU-minutes in 58.6 minutes on 8 cores, over the 200 CPU-minute budget (listed in signoff/pending as ci_cpu_budget): on two cores of this machine it would take about 205 minutes, past CI's 120. The light-load release bench adds 36.2 CPU-minutes and the load step's release and second step about 13 (62.6 CPU-minutes for the three load steps, against about 50 that their earlier runs would take here at the ratio above); the rest is the machine, on which the same benches cost about twice what they did before (164.8 and 177.7 CPU-minutes for fresh clones of 48f8fa6 and d3ee112 there). The regulator runs at about 17 to 18 CPU-minutes a simulated microsecond here (the load step's runs), against 7.8 there and the plan's 6. The wake, release, quiescent and load step benches are over their lines and have not been cut.
+The whole sign-off took 174.2 CPU-minutes in 25.7 minutes on 8 cores, inside the 200 CPU-minute budget; on two cores it would take about 87 minutes, inside CI's 120. The closed-loop runs (load_step, early_step, light_release, wake, static, release, quiescent) took 118.1 of them, at about 8 to 9 CPU-minutes a simulated microsecond (the load step's runs), against the plan's 6. Over their lines are the load step (29.7 against 27), the wake (22.5 against 22), the block runs (52.8 against 35: matching, offsets, comparator select and the small benches) and the release (7.8 against 5); the early_step and light_release benches (32.2) have no line in the plan. On the slower machine of the run on f336d93 the same benches would take about twice as long, past the budget.

@@ -150,6 +150,9 @@ Borrow on the step's ramp blinded the lower alert
 Static bench against its CPU line
   The static bench runs two phases, each from a test-mode preload near its corner's own code: 5 mA with the load then moved quickly to a few mV short of V_DN and slowly into it, and 10 mA moved the same way into V_UP; a phase's load moves 20 ns after its first freeze, and phase B starts 50 ns after phase A has frozen again. Nominal runs of 1.5 us (signoff sim static --samples 0 at each corner, schematic) gave no figure at any corner: phase A first froze 263 / 403 / 367 ns after its release at typical / slow_cold / fast_hot and, after the alert, froze again 366 and 402 ns after the alert woke it at slow_cold and fast_hot, and not within the 465 ns left to it at typical, with 21.1 / 21.5 / 26.4 mV of error from its first freeze; phase B froze and woke again within 50 ns and had not frozen again by 1.5 us. Each run cost 11.8 to 13.5 CPU-minutes, so four samples at three corners would take about 150 CPU-minutes against the bench's 47. The regulator runs at about 7.8 CPU-minutes a simulated microsecond on these cells (load step runs of 0.9 to 1.05 us), so the bench is cut to 0.5 us, its CPU line, where it stops before phase B and gives no figure (4.0 CPU-minutes at typical). The cause is the loop's time to freeze, about 0.25 to 0.4 us after a release and 0.4 to 0.5 us after an alert at 5 to 10 mA (25 MHz tracking until three reversals, then the duty count); the bench gives its figure once the loop freezes and re-freezes within it.
 
+Bench time steps against the CPU budget
+  The sign-off on a fresh clone of 3e38a0e took 214.3 CPU-minutes in 30.8 minutes on 8 cores, over the 200 CPU-minute budget. Three longer time steps were tried, each first on one sample rerun from that run's folder. (1) Matching, a step of at most 0.5 ns instead of 0.1 ns: the sample's figures the same to four digits, in 28 instead of 47 CPU-seconds; in the next sign-off all 240 matching figures came out identical (kept). (2) The fine-offset bench, steps of at most 20 ps instead of 5 ps: the sample's three offsets moved by at most 2.4 uV, in 14 instead of 34 CPU-seconds, but over the next sign-off's 24 samples one VREF-pair offset moved by 0.50 mV, the pinned pairs' by up to 0.09 mV, and the VREF pair's sigma at slow_cold went from 0.906 to 0.865 mV; the 5 ps steps were restored. (3) The alert and step offset bench, steps of at most 20 ps: two of the sample's four offsets moved by 0.32 and 0.43 mV; not changed. So both offset benches' figures rest on their 5 ps steps at the level of a few tenths of a mV; no run with shorter steps has been made. The wake bench now stops once the loop has stayed frozen for 400 ns (its figures unchanged) and the static bench at 0.25 us.
+
 Fine loop at light load
   At 1 mA the whole load is fine units at coarse code 0 (about 12.5 at typical, 17.6 at slow_cold, 8.6 at fast_hot) and the output integrates the code error (C/g about 150 ns). On the schematic with the law of "Loop model of the revised law", the load step at typical (wake from power-down into 1 mA, VOUT precharged at VREF) swung VOUT between 750 and 845 mV for 300 ns; from 252 to 416 ns the controller sat in the dither's duty count before its first reversal, moving the pair down a unit every 32 ns while VOUT stayed 40 to 45 mV above VREF, past V_UP, with no alert acting; it froze at 483 ns at 783 mV, the lower alert woke it at 497 ns and it had not frozen again by the step, so the bench gave no figure. The release at slow_cold, back to 1 mA after six units in and out, swung between 748 and 886 mV with a period of about 200 ns to the end at 800 ns, never frozen.
   Why the model passed: it had no case from either bench's start. Run from them (case (l)), the old law misses in 20 of 33 corner and offset combinations: the release at slow_cold without offsets swings 759 to 850 mV to the end, as on transistors, and a duty count begun with its pair two units above the 1 mA load and VOUT 40 mV above VREF (the transistors' state at 252 ns) freezes at 786.7 mV at typical, 13 mV low (the transistors: 783 mV), then wakes and swings 781 to 818 mV. The causes are the law's. (1) After a move to coarse code 0 the acquisition's integrator step of 8, halving only at a reversal, runs the code to 0 while VOUT comes back from the removal's 1.07 V; VOUT crosses VREF at the load's full slew (5 mV/ns) and the step of 4 then runs the code to 36. Code and capacitor form a double integrator that loses only twice the proportional term a half cycle, so with a term of 2 tracking took 300 ns to settle. (2) The tracking cycle at code 0 swings the integrator two to three units each side of the load (15 to 20 around 17.6 at slow_cold on transistors), so the pair from the lower of the last two codes began the duty count up to two units off. (3) In the duty count such a pair moves only a unit every 8 decisions, the alert is ignored until the first reversal, and a count that begins while VOUT still runs freezes the mean current with VOUT where it is.
@@ -157,7 +160,7 @@ Fine loop at light load
   Transistors, schematic, `signoff sim signoff/alacrityrail.toml BENCH --corner CORNER`. First cut, without the centred pair: the load step at typical froze at 371 ns at 798.3 mV and held 797.4 to 801.5 mV to the step: undershoot 88.29 mV, overshoot 36.6 mV, recovery 67.88 ns, settled error 1.922 mV (10.7 CPU-minutes). The release at slow_cold settled but gave no figure: after the last removal at 470 ns VOUT stayed within 764 and 813 mV with no coarse move, 797 to 800 mV over the last 50 ns, still in the duty count at 800 ns (7.7 CPU-minutes). The load step at slow_cold froze at 423 ns (undershoot 106 mV, overshoot 31.1 mV, recovery 126.1 ns, settled 1.972 mV, 10.3 CPU-minutes) and at fast_hot at 287 ns (97.18 mV, 190 mV, 230.2 ns, 3.439 mV, 11.6 CPU-minutes); the previous controller's runs of the same deck gave 415 ns, 107.9 mV, 34.8 mV, 99.3 ns, 1.78 mV and 283 ns, 95.7 mV, 189.2 mV, 230.2 ns, 3.51 mV, so the 10 mA side is unchanged (at fast_hot two bursts of two units overshoot to 990 mV, a fault of the coarse loop, not of code 0). The fine code at slow_cold showed why the freeze came late: the pair began two units high at 216 ns, sat with VOUT rising 806 to 813 mV until the upper alert ended the count at 254 ns, and began again a unit low at 304 ns. With the centred pair (kept): the load step at typical froze at 295.3 ns at 802.9 mV and held 802.1 to 808.5 mV to the step: undershoot 94.38 mV, overshoot 34.48 mV, recovery 68.02 ns, settled error 1.922 mV (10.7 CPU-minutes); the release at slow_cold froze at 795.3 ns at 798.4 mV, settled error 11 mV (row release_settled met), VOUT 797.3 to 799.9 mV from 750 ns, no coarse move after 466 ns (8.0 CPU-minutes), but only 5 ns before the bench's end, and the wake into 1 mA from VREF was not frozen by the step at 350 ns (frozen_before_step 0), as in the previous controller's load step run, which first froze at 415 ns. The load step at slow_cold froze at 383.3 ns and held 795.2 to 798.2 mV to the step: undershoot 106.2 mV, overshoot 30.88 mV, recovery 126.1 ns, settled error 1.972 mV (12.6 CPU-minutes). At fast_hot it froze at 263.3 ns but the frozen dither sat 788.7 to 801.8 mV, 790 mV at the step, and the step missed the undershoot row: 201.7 mV (limit 130), overshoot 240.5 mV, recovery 228.2 ns, settled error 3.439 mV, five coarse moves (14.3 CPU-minutes). The miss is on the 10 mA side: the first burst added two units at 711 ns, VOUT overshot to 953 mV, the acquisition at coarse code 2 ran the fine code to 0 and a borrow removed unit 2 at 746 ns with VOUT at 813 mV and falling; after that move against the settling direction both alerts read their emergency taps (R3), so no unit came back until VOUT passed 600 mV at 768 ns (591 mV), and then a burst of three overshot to 1038 mV. The first cut's run, with the step 11 mV higher, added the same two units and took no borrow (97.18 mV). Still open: the coarse loop's acquisition after a burst at fast_hot (the same 190 to 240 mV overshoot in every run, the previous controller's too), and the frozen dither's drift at fast_hot, where a unit moves VOUT 0.58 mV/ns and one eighth of a unit of duty error drifts 18 mV in 250 ns.
 
 Frozen dither drift in the wake at fast_hot
-  After the fine loop's light-load change the wake into 1 mA at fast_hot froze at 449 ns, but its frozen dither held the load only roughly, VOUT drifted 35 mV from VREF by 811 ns, the alert woke the loop and it froze again at 1035 ns, so wake_up gave 814.9 ns against 354.9 ns before the change (.ci/run on a fresh clone of 48f8fa6, schematic). The row is met, with less margin than the plan's 600 ns. At fast_hot one fine unit moves the 1 mA equilibrium about 96 mV, and the duty measured on the fast clock is coarse for that; the loop model showed the same drift in its release case at fast_hot with the alerts at +3 sigma (case (l)) until the changes of "Settling rule against a step soon after a release" (the window after a removal and the code-0 floor), since which the case passes. No fix has been tried yet.
+  After the fine loop's light-load change the wake into 1 mA at fast_hot froze at 449 ns, but its frozen dither held the load only roughly, VOUT drifted 35 mV from VREF by 811 ns, the alert woke the loop and it froze again at 1035 ns, so wake_up gave 814.9 ns against 354.9 ns before the change (.ci/run on a fresh clone of 48f8fa6, schematic). The row is met, with less margin than the plan's 600 ns. At fast_hot one fine unit moves the 1 mA equilibrium about 96 mV, and the duty measured on the fast clock is coarse for that; the loop model showed the same drift in its release case at fast_hot with the alerts at +3 sigma (case (l)) until the changes of "Settling rule against a step soon after a release" (the window after a removal and the code-0 floor), since which the case passes. No fix has been tried for the drift. With the window after a removal and the code-0 floor ("Settling rule against a step soon after a release") the wake at fast_hot froze at 489 ns and gave 288.0 ns; VOUT stayed within 12.7 mV of VREF over the 400 ns of freeze that the bench now runs (.ci/run on a fresh clone of 3925b97), and in a signoff sim run of the same controller to 1.2 us, before the bench stopped early, within 13.5 mV to the end; whether the dither drifts out later is not seen.
 
 Settling rule against a step after a release
   R3 held the side of the alert against the first coarse move on its emergency tap until the next freeze, and let a burst against that move put back only the units that the settling had moved. A 1 to 10 mA step that came while the loop settled a release was therefore seen only near VREF - 200 mV, and after a removal of one unit it could bring back only that unit, the rest coming from carries about 45 ns apart. A new case of the loop model, (r): 1 to 10 mA in 50 ns, 100 ns after a 50 ns release to 1 mA from a frozen 10 mA and a frozen 3.5 mA state, missed in all 33 corner and offset combinations on that law (without offsets 271.2 / 302.1 / 225.0 mV from 10 mA at typical / slow_cold / fast_hot, and up to 1752 mV from 3.5 mA, where the model's ideal load drives VOUT through 0 V). The controller bench's new case release_step fails four of its checks on that controller. Variants were run through the model's cases at the three corners in every offset combination (static loads in 1 mA steps), each against (a) to (e), (d2), (l) and (r). (1) No emergency side and no limit, with and without both sides after a move back: (b) at 2 to 4 mA toggled (up to 29 and 67 coarse reversals at 2 mA slow_cold and 3 mA fast_hot), and with both sides kept (a) at fast_hot rang in two combinations, so the emergency side is needed while the fine restart swings VOUT. (2) The emergency side held for 4 to 16 acquisition decisions after the move, or until the acquisition's first reversal: (d2) missed in 8 to 19 combinations, because the light-load dip after a move back comes later than that. (3) An emergency side only after adding moves: (r) still missed at slow_cold in 10 and at fast_hot in 2. (4) Kept: the emergency side, and both sides after a move back to code 0, held until the acquisition after the last move ends, and no limit on the units a burst moves. Every binding case it passed before still passes, and (r) misses only at slow_cold (below) and, in two combinations at fast_hot, after an S9 move back.
@@ -168,5 +171,5 @@ Settling rule against a step soon after a release
   The shortened R3 still held the lower side of the alert on its emergency tap after a removal, until the acquisition after the last removal ended, 24 decisions on CLK_ALERT / 2 (about 96 ns) after it. A release from 10 mA removes its last unit 30 to 45 ns into its 50 ns ramp, so a 1 to 10 mA step that started within about 80 ns of the release's end was seen only near VREF - 200 mV, and one burst then added every unit that its step comparators passed. The fault shown first, in cases that stay. The model's case (r) now starts the step 20 to 100 ns after the release ends, in 10 ns steps, from 10 mA and from 3.5 mA, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it: on that law it missed in all 33 corner and offset combinations (without offsets from 10 mA 229 to 257 mV at 20 to 60 ns at typical, 249 to 297 mV at 20 to 70 ns at slow_cold). A new transistor bench, early_step, starts from each corner's frozen 10 mA state and steps 50 ns after the release ends (row undershoot_soon_after_release): 278.8 / 299.1 / 249.7 mV at typical / slow_cold / fast_hot on the previous controller (signoff sim at each corner, schematic; that first version preloaded the switch tables' 10 mA codes, 3/29, 5/17 and 2/22, and the loop took 357 to 473 ns to freeze, so the bench now preloads the codes it froze at). The controller bench's case release_step with the step 30 ns after the release fails three checks on the previous controller.
   Attempt 1, the lower side on its window after a removal (the upper side still on its emergency tap after an adding move, both sides after a move back to code 0). Model: (r) passed at 20 to 100 ns in every combination, and at 100 ns as the load step measures it missed in 10 of 11 at slow_cold (7 before). Transistors (signoff sim at each corner): early_step 82.19 / 97.5 / 62.19 mV, undershoot_after_release 104.3 / 178.7 / 126.4 mV, light_release 91.77 / 110.6 / 101.8 mV, and the load step's first step unchanged. At slow_cold the release left VOUT 183 mV high at coarse code 0, the acquisition ran the fine code to 0 while VOUT came down, VOUT swung 55.6 mV below VREF and unit 1 came back at 895 ns and left again at 913 ns: the fine restart's swing undid the removal, and the 100 ns before the step averaged 68 mV above VREF. Not kept alone.
   Attempt 2, in the model only, the same with the code-0 acquisition changed after a removal. Run on the release from 10 mA alone and on (r) at 100 ns, at the three corners without offsets and in the two combinations with the alerts and the fine and step pairs at opposite 3 sigma: (a) the integrator waiting, the proportional term alone acting, until the first decision against the removal: VOUT came down too slowly and (r) at 100 ns rose to 141 to 173 mV at slow_cold and fast_hot; (c) a floor of 10 on the integrator: the slow_cold swing 15 to 21 mV instead of 40 to 45 mV, but (r) at 100 ns up to 152 mV there. Run against every case at the three corners in every offset combination: (b) the integrator restarting at 18 at that first decision: the slow_cold swing 27 to 30 mV, but (l) missed in a new combination at fast_hot; (d) a floor of 6 (kept, below); (e) a floor of 6 with a code-0 proportional term of 6 instead of 8: fewer listed misses at fast_hot, but a limit cycle at 2.7 mA at typical and more listed misses at slow_cold.
-  Kept, attempt 3 on transistors: the lower side on its window after a removal, and in the acquisition after a removal that lands at coarse code 0 the integrator stays at 6 or above, below each corner's 1 mA code (8 at fast_hot; R3, R6). Model: every binding case passes as before but for two of (l) at typical and nine of (r) at 100 ns at slow_cold as the load step measures it (132.2 to 140.0 mV); (r) at 20 to 100 ns passes everywhere, at worst 105 / 114 / 93 mV; the (l) miss at fast_hot is gone. Transistors: early_step 98.16 / 112.1 / 62.19 mV, the first step's rows unchanged, light_release 91.77 / 110.6 / 101.8 mV, undershoot_after_release 103.4 / 156.4 / 126.4 mV; at slow_cold VOUT now swings 30.9 mV below VREF after the release with no unit back, and the step is caught at the window at 72.9 mV below VREF. The controller bench's new case release_floor fails two checks on attempt 1's controller and passes on this one.
+  Kept, attempt 3 on transistors: the lower side on its window after a removal, and in the acquisition after a removal that lands at coarse code 0 the integrator stays at 6 or above, below each corner's 1 mA code (8 at fast_hot; R3, R6). Model: every binding case passes as before but for two of (l) at typical and nine of (r) at 100 ns at slow_cold as the load step measures it (132.2 to 140.0 mV; four of the nine passed on the previous law, and two combinations that missed there pass now); (r) at 20 to 100 ns passes everywhere, at worst 105 / 114 / 93 mV; the (l) miss at fast_hot is gone. Transistors: early_step 98.16 / 112.1 / 62.19 mV, the first step's rows unchanged, light_release 91.77 / 110.6 / 101.8 mV, undershoot_after_release 103.4 / 156.4 / 126.4 mV; at slow_cold VOUT now swings 30.9 mV below VREF after the release with no unit back, and the step is caught at the window at 72.9 mV below VREF. The controller bench's new case release_floor fails two checks on attempt 1's controller and passes on this one.
   Still missed: undershoot_after_release at slow_cold, 156.4 mV, against 132.2 mV on the previous law, with VOUT 97.8 mV below VREF at least (90.1 before). The row measures from the mean of the 100 ns before the step, and there VOUT is still coming down from the release's 183 mV: the release removes five units 8 ns apart behind the load's 50 ns ramp, and at coarse code 0 only the 1 mA load discharges the 200 pF, about 5 mV/ns. The previous law's figure was lower because its swing after the release reached 64 mV below VREF, which lowered that mean. Meeting the row needs VOUT back at VREF within about 50 ns of a release from 10 mA, that is, removals that keep pace with the load's ramp: a change of the coarse loop's removal gap or burst, not tried. Also worse, among the listed misses of the model's (b 1-5): 3.0 mA at fast_hot from 4 mA with every pair at +3 sigma does not freeze and moves unit 1 in and out, since unit 1's lower tap sits about 35 mV below VREF there and the code-0 acquisition's own swing reaches it; the slow_cold misses went from 14 loads to 17.

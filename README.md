@@ -25,21 +25,21 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 
 | Row | Figure at typical / slow_cold / fast_hot | Limit | Source, run |
 |---|---|---|---|
-| function_typical, function_corners (settled error after the load step) | 1.922 / 2.234 / 3.439 mV, each frozen at its own 1 mA code over the whole baseline and frozen at the end | 35 mV | schematic, `.ci/run` on fresh clones of 48f8fa6 and f336d93, which gave the same figures |
-| undershoot | 99.77 / 98.34 / 128.6 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, same run |
-| recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, same run |
+| function_typical, function_corners (settled error after the load step) | 1.922 / 2.234 / 3.439 mV, each frozen at its own 1 mA code over the whole baseline and frozen at the end | 35 mV | schematic, `.ci/run` on fresh clones of 48f8fa6, f336d93 and 3925b97, which gave the same figures |
+| undershoot | 99.77 / 98.34 / 128.6 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, `.ci/run` on a fresh clone of 3925b97 |
 | overshoot above VREF after the step (no row) | 115.8 / 9.8 / 189.7 mV | none; the emergency tap sits at +200 mV | schematic, `signoff sim ... load_step` at each corner |
-| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 103.4 / 156.4 / 126.4 mV below the mean of the 100 ns before the second step, 90.1 / 97.8 / 114.1 mV below VREF; missed at slow_cold, where that mean lies 58.6 mV above VREF (signoff/pending) | 130 mV | schematic, `signoff sim ... load_step` at each corner |
-| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.77 / 110.6 / 101.8 mV, 87.6 / 110.3 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner |
-| undershoot_soon_after_release (project row): from the frozen 10 mA state, 10 to 1 mA in 50 ns and, 50 ns later, 1 to 10 mA in 50 ns, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it | 98.16 / 112.1 / 62.19 mV (the mean lies above VREF at every corner), against 278.8 / 299.1 / 249.7 mV on the previous controller | 130 mV | schematic, `signoff sim ... early_step` at each corner; the previous controller's figures from the bench's first version, which preloaded the switch tables' 10 mA codes |
-| wake_up | 231.8 / 424.3 / 288.0 ns, frozen at the end; at fast_hot the loop froze at 489 ns and its frozen dither drifted up to 13.5 mV above VREF by the bench's end at 1.2 us, inside V_UP (+20.7 mV there) | 1000 ns | schematic, `signoff sim ... wake` at each corner |
-| static_accuracy, 4 samples | no figure: the bench stops at its CPU line, 0.25 us on this machine, before its second phase (signoff/pending) | 35 mV | schematic, `.ci/run` on fresh clones of 48f8fa6 and f336d93 |
-| release_settled (project row, slow_cold) | 6.6 mV over the last 200 ns, frozen from 371 ns to the end | 35 mV | schematic, `signoff sim ... release` |
-| quiescent, typical | 133.0 uA, frozen over the whole window | 200 uA | schematic, same run |
-| power_down, typical | 0.0468 uA | 2 uA | schematic, same run |
-| power_down_hot (stretch), fast_hot | 3.70 uA | 20 uA | schematic, same run |
-| coarse_matching, 8 samples | at most 5.2 / 3.6 / 6.7 % | 10 % | schematic, same run |
-| fine_range, 8 samples | 1.11 to 1.14 units over the three corners | 1.0 to 1.25 | schematic, same run |
+| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 103.4 / 156.4 / 126.4 mV below the mean of the 100 ns before the second step, 90.1 / 97.8 / 114.1 mV below VREF; missed at slow_cold, where that mean lies 58.6 mV above VREF (signoff/pending) | 130 mV | schematic, `signoff sim ... load_step` at each corner and `.ci/run` on a fresh clone of 3925b97 |
+| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.77 / 110.6 / 101.8 mV, 87.6 / 110.3 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner and `.ci/run` on a fresh clone of 3925b97 |
+| undershoot_soon_after_release (project row): from the frozen 10 mA state, 10 to 1 mA in 50 ns and, 50 ns later, 1 to 10 mA in 50 ns, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it | 98.16 / 112.1 / 62.19 mV (the mean lies above VREF at every corner), against 278.8 / 299.1 / 249.7 mV on the previous controller | 130 mV | schematic, `signoff sim ... early_step` at each corner and `.ci/run` on a fresh clone of 3925b97; the previous controller's figures from the bench's first version, which preloaded the switch tables' 10 mA codes |
+| wake_up | 231.8 / 424.3 / 288.0 ns, frozen at the end; the runs stop 400 ns into the freeze, at 817 / 1137 / 889 ns; at fast_hot the loop froze at 489 ns and VOUT stayed within 12.7 mV of VREF to the end (within 13.5 mV to 1.2 us in a signoff sim run that did not stop early), inside V_UP (+20.7 mV there) | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of 3925b97, which stops the run once the loop has stayed frozen for 400 ns |
+| static_accuracy, 4 samples | no figure: the bench stops at its CPU line, 0.25 us on this machine, before its second phase (signoff/pending) | 35 mV | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| release_settled (project row, slow_cold) | 6.6 mV over the last 200 ns, frozen from 371 ns to the end | 35 mV | schematic, `signoff sim ... release` and `.ci/run` on a fresh clone of 3925b97 |
+| quiescent, typical | 133.0 uA, frozen over the whole window | 200 uA | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| power_down, typical | 0.0468 uA | 2 uA | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| power_down_hot (stretch), fast_hot | 3.70 uA | 20 uA | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| coarse_matching, 8 samples | at most 5.2 / 3.6 / 6.7 % | 10 % | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| fine_range, 8 samples | 1.11 to 1.14 units over the three corners | 1.0 to 1.25 | schematic, `.ci/run` on a fresh clone of 3925b97 |
 
 The load step starts as a part does: test mode preloads each corner's own 1 mA code (12/13 at typical, 17/18 at slow_cold, 8/9 at fast_hot, the codes at which a wake into 1 mA froze at each corner), releases it at 20 ns, and the step starts 110 ns after the loop's first freeze, so the 100 ns baseline lies inside it. The deck sees its corner only through the supply, and the post script fails when supply and corner disagree.
 
@@ -79,7 +79,7 @@ The plot is drawn by benches/load_step_plot.py from the waveforms of `signoff si
 | Alert and step offset sigma, 8 samples | alert window 2.1 to 2.4 mV, emergency 3.5 to 3.8 mV, step 3.1 to 4.8 mV by pair and corner | 3 mV, emergency and step pairs missed | schematic, .ci/run |
 | Fine decision, 1 mV at 250 MHz | 716 / 862 / 743 ps, every decision right, the first after a select change and after EN included | 1 ns at slow_cold | schematic, `signoff sim ... comparator_fine` |
 | Fine comparator current, EN high / EN low (PD low) | 117 / 85 / 157 uA, 14.4 / 10.0 / 20.1 uA | off in freeze | schematic, same |
-| Fine offset sigma, VREF pair, 8 samples | 0.88 / 0.89 / 0.93 mV | 1.5 mV | schematic, .ci/run |
+| Fine offset sigma, VREF pair, 8 samples | 0.86 / 0.91 / 0.94 mV | 1.5 mV | schematic, `.ci/run` on a fresh clone of 3925b97 |
 | Clock input current, both clocks | 17.2 / 16.6 / 18.3 uA | 20 uA at typical | schematic, `signoff sim ... clock_input` |
 | Clock edges | 37 / 44 / 32 ps | 50 ps at slow_cold | schematic, same |
 | Ladder current / net current into VREF | 11.1 / 8.7 / 14.0 uA, 0.12 / 1.57 / -1.63 uA (at most 1.96 uA at the corner crossings) | 20 uA typical, 26 uA; 2 uA | schematic, `signoff sim ... ladder`, `make crossings` |
@@ -94,7 +94,7 @@ Every row that is not met at every corner, and every part not built yet, is list
 
 ## Control law
 
-The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for two of case (l), coarse code 0 from the load step bench's start: at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count; and for nine of the eleven combinations of case (r) at slow_cold as the load step measures it, the step 100 ns after a release from 10 mA, whose undershoot from the mean of the 100 ns before the step is 132.2 to 140.0 mV (VOUT at least 82 and at most 108 mV below VREF) because VOUT is still coming down from the release's 180 mV there. Case (r) with the step 20 to 100 ns after the release, from 10 mA and from 3.5 mA, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it, passes in every combination, at worst 105 / 114 / 93 mV at typical / slow_cold / fast_hot (Design failures, "Settling rule against a step soon after a release"). Seventeen loads from 2.4 to 3.2 mA of (b) at slow_cold in seven combinations and six from 1.8 to 3.5 mA at fast_hot in five are listed misses; in several of them the loop does not freeze and moves a unit in and out (the file prints the first three misses of each combination), among them 3.0 mA at fast_hot with every pair at +3 sigma (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
+The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for two of case (l), coarse code 0 from the load step bench's start: at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count; and for nine of the eleven combinations of case (r) at slow_cold as the load step measures it, the step 100 ns after a release from 10 mA, whose undershoot from the mean of the 100 ns before the step is 132.2 to 140.0 mV (VOUT at least 82 and at most 108 mV below VREF) because VOUT is still coming down from the release's 180 mV there (seven missed on the previous settling rule, four of these nine among the passes). Case (r) with the step 20 to 100 ns after the release, from 10 mA and from 3.5 mA, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it, passes in every combination, at worst 105 / 114 / 93 mV at typical / slow_cold / fast_hot (Design failures, "Settling rule against a step soon after a release"). Seventeen loads from 2.4 to 3.2 mA of (b) at slow_cold in seven combinations and six from 1.8 to 3.5 mA at fast_hot in five are listed misses; in several of them the loop does not freeze and moves a unit in and out (the file prints the first three misses of each combination), among them 3.0 mA at fast_hot with every pair at +3 sigma (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
@@ -122,7 +122,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used: 410.6 CPU-minutes and 58.6 minutes on 8 cores, on a fresh clone of f336d93, over the 200 CPU-minute budget (signoff/pending, ci_cpu_budget; the machine of that run is about half as fast as the one on which a clone of 48f8fa6 took 164.8). There one load step, with its release and second step, takes 19 to 23 CPU-minutes (about 17 to 18 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches; Design review, "CPU time of the benches", lists each bench. `make crossings` runs the block benches at the corner crossings.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used: 174.2 CPU-minutes in 25.7 minutes on 8 cores on a fresh clone of 3925b97, inside the 200 CPU-minute budget (the machine of a run on f336d93 the day before ran the same benches at about half that speed and took 410.6). There one load step, with its release and second step, takes 9 to 11 CPU-minutes (about 8 to 9 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches; Design review, "CPU time of the benches", lists each bench. `make crossings` runs the block benches at the corner crossings.
 
 ## Layout of the repository
 
