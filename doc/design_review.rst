@@ -19,8 +19,8 @@ First review
      - loop model case (a) passes at every corner: 66 / 90 / 43 mV undershoot, at most two moves after the first burst (``make loop-model``); load_step prints coarse_moves, result in the README
    * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
      - serious
-     - successive-approximation acquisition (8, 4, 2, 1); reverse bursts wait for the emergency threshold from the coarse move until the acquisition after it ends; the alert comparator now reads it on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
-     - loop model case (b) misses at every corner after three laws (Design failures, "Control law in the loop model"); static bench open
+     - successive-approximation acquisition (8, 4, 2, 1); after an adding move a removing burst waits for the emergency threshold until the acquisition after it ends; after a removal an adding burst needs the window and the unit's lower tap, with the integrator floored at coarse code 0 (R3, R6); the alert comparator reads the emergency threshold on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
+     - loop model (``make loop-model``): (b 5-10) passes at every corner in every offset combination; (b 1-5) is listed with 17 / 6 missed loads at slow_cold / fast_hot, some moving a unit in and out (3.0 mA at fast_hot, every pair at +3 sigma), Design failures, "Settling rule against a step soon after a release"; static bench gives no figure (signoff/pending)
    * - R3: at light load fine dither starts the coarse loop
      - serious
      - unit 1 guarded by taps at -50/+60 mV, unit 8 moved on the alert alone at the top of the array
@@ -199,8 +199,8 @@ Review of the second landing
      - the model's case (a) beside the transistors' load step at each corner (README, "Results"); model_agreement itself is the model of the loop's errors, not built yet
    * - S9: at light load one unit too many locks the loop into a borrow and carry cycle
      - serious
-     - after a move against the settling direction that leaves no coarse unit on, both alerts read their emergency thresholds until the acquisition after it ends (applied to every such move, it blinded the lower alert on the step's ramp: Design failures, "Borrow on the step's ramp blinded the lower alert"); at coarse code 0 the acquisition keeps a step of 2 with a proportional term of 8, tracking has a term of 3, and the duty pair is centred on the tracking cycle and restarts on an alert (Design failures, "Fine loop at light load")
-     - the model's case (d2) passes in all 33 corner and offset combinations, and the new case (l), the benches' starts at light load, in 30 of 33 (``make loop-model``); on transistors the release at slow_cold settles within 11.3 mV, frozen at the end (``signoff sim release --corner slow_cold``), and the load step freezes at 1 mA at every corner
+     - after a move against the settling direction that leaves no coarse unit on, both alerts read their emergency thresholds until the acquisition after it ends (applied to every such move, it blinded the lower alert on the step's ramp: Design failures, "Borrow on the step's ramp blinded the lower alert"); at coarse code 0 the acquisition keeps a step of 2 with a proportional term of 8, tracking has a term of 3, and the duty pair is centred on the tracking cycle and restarts on an alert (Design failures, "Fine loop at light load"); with the lower alert on its window after a removal, the integrator stays at 6 or above in the acquisition after a removal to coarse code 0, so that the fine restart's swing does not bring the unit back (R6)
+     - the model's case (d2) passes in all 33 corner and offset combinations, and the case (l), the benches' starts at light load, in 31 of 33 (``make loop-model``); on transistors the release at slow_cold settles within 6.6 mV, frozen at the end, and the load step freezes at 1 mA at every corner (``.ci/run`` on a fresh clone of 3925b97, schematic); controller bench case release_floor passes, and fails two checks on the controller without the floor (``make logic-bench``)
    * - S10: the step overshoots by more than it undershoots
      - minor
      - the load step prints its overshoot above VREF
