@@ -77,10 +77,6 @@ class Law:
                                   # a side, the upper
     code0_floor: int = 6          # lowest integrator code in the acquisition after a removal to coarse code 0,
                                   # below each corner's 1 mA code (0: none, the previous law)
-    code0_windup: bool = True     # False: in that acquisition the integrator waits, the proportional term
-                                  # alone acting, until the first decision against the removal
-    code0_recross: bool = False   # True: in that acquisition the integrator restarts at the restart code at
-                                  # the first decision against the removal
     wake_step: int = 2            # 0: an alert wakes the frozen loop into tracking (R10); else acquisition's first step
     wake_code0: bool = True       # a wake from freeze at coarse code 0 acquires with acquire_step_code0 and
                                   # acquire_proportional_code0, as after a move there
@@ -390,13 +386,12 @@ class Regulator:
                                after_move=True)
         self.hold_dir = direction
         self.removal0 = self.code0 and direction < 0
-        self.crossed = False
 
     # R6 acquisition, R7 tracking, R8 duty and freeze, R9 pinned freeze
     def start_acquisition(self, code, step=None, first=None, after_move=False, from_freeze=False):
         self.integ = self.applied = code
         self.mode, self.count, self.last, self.hold_dir = "acquire", 0, 0, 0
-        self.removal0, self.crossed = False, False
+        self.removal0 = False
         # a move that lands at coarse code 0 acquires with the integrating output's numbers
         self.code0 = (after_move or from_freeze) and self.coarse == 0 and self.law.acquire_code0
         self.step = step or (self.law.acquire_step_code0 if self.code0 else self.law.acquire_step)
@@ -481,13 +476,9 @@ class Regulator:
             self.hold_dir = 0
             if self.last and d != self.last and not self.code0:
                 self.step = max(1, self.step // 2)
-            if d > 0 and not self.crossed:
-                self.crossed = True
-                if self.removal0 and self.law.code0_recross:
-                    self.integ = max(self.integ, self.law.restart - self.step * d)
+            # after a removal to coarse code 0 the integrator stays at the floor or above
             floor = self.law.code0_floor if self.removal0 else 0
-            if not (self.removal0 and not self.law.code0_windup and not self.crossed):
-                self.integ = min(36, max(floor, self.integ + self.step * d))
+            self.integ = min(36, max(floor, self.integ + self.step * d))
             proportional = law.acquire_proportional_code0 if self.code0 else law.proportional
             self.applied = min(36, max(0, self.integ + proportional * d))
             self.count += 1
@@ -842,7 +833,7 @@ def step_after_release(corner, offsets, base, gap):
     data = reg.trace()
     after = data[data[:, 0] >= step_start]
     least = after[:, 1].min()
-    before = data[(data[:, 0] < step_start)]
+    before = data[data[:, 0] < step_start]
     # as the load step measures it, from the mean of the 100 ns before the step; and from the
     # mean of the 50 ns before it, or from VREF where that mean lies above VREF
     mean100 = before[before[:, 0] >= step_start - 100e-9, 1].mean()

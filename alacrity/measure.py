@@ -55,10 +55,13 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def undershoot(time, vout, step_start, before=100e-9):
-    """Mean VOUT over the 100 ns before the step minus the minimum after it (V)."""
+def undershoot(time, vout, step_start, before=100e-9, ceiling=None):
+    """Mean VOUT over the 100 ns before the step (or `before`), no higher than ceiling where one is
+    given, minus the minimum after it (V)."""
     time, vout = _check(time, vout)
     baseline = window_mean(time, vout, step_start - before, step_start)
+    if ceiling is not None:
+        baseline = min(baseline, ceiling)
     after = vout[time >= step_start]
     if after.size == 0:
         raise MeasureError("no samples after the step")
@@ -326,15 +329,10 @@ def ramp_start(time, load, before, after, start):
     return float(time[np.nonzero(at_level[:moved[0]])[0][-1]])
 
 
-def undershoot_below_vref(time, vout, vref, step_start, before=50e-9):
+def undershoot_below_vref(time, vout, vref, step_start):
     """Mean VOUT over the 50 ns before the step, or vref where that mean lies above it, minus the
     minimum after the step (V): a release's own overshoot before the step does not count."""
-    time, vout = _check(time, vout)
-    baseline = min(window_mean(time, vout, step_start - before, step_start), vref)
-    after = vout[time >= step_start]
-    if after.size == 0:
-        raise MeasureError("no samples after the step")
-    return baseline - float(np.min(after))
+    return undershoot(time, vout, step_start, before=50e-9, ceiling=vref)
 
 
 def step_after_release(time, vout, load, emergency_dn, count, vdd, vref, high, low, start):

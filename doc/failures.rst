@@ -170,6 +170,6 @@ Settling rule against a step after a release
 Settling rule against a step soon after a release
   The shortened R3 still held the lower side of the alert on its emergency tap after a removal, until the acquisition after the last removal ended, 24 decisions on CLK_ALERT / 2 (about 96 ns) after it. A release from 10 mA removes its last unit 30 to 45 ns into its 50 ns ramp, so a 1 to 10 mA step that started within about 80 ns of the release's end was seen only near VREF - 200 mV, and one burst then added every unit that its step comparators passed. The fault shown first, in cases that stay. The model's case (r) now starts the step 20 to 100 ns after the release ends, in 10 ns steps, from 10 mA and from 3.5 mA, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it: on that law it missed in all 33 corner and offset combinations (without offsets from 10 mA 229 to 257 mV at 20 to 60 ns at typical, 249 to 297 mV at 20 to 70 ns at slow_cold). A new transistor bench, early_step, starts from each corner's frozen 10 mA state and steps 50 ns after the release ends (row undershoot_soon_after_release): 278.8 / 299.1 / 249.7 mV at typical / slow_cold / fast_hot on the previous controller (signoff sim at each corner, schematic; that first version preloaded the switch tables' 10 mA codes, 3/29, 5/17 and 2/22, and the loop took 357 to 473 ns to freeze, so the bench now preloads the codes it froze at). The controller bench's case release_step with the step 30 ns after the release fails three checks on the previous controller.
   Attempt 1, the lower side on its window after a removal (the upper side still on its emergency tap after an adding move, both sides after a move back to code 0). Model: (r) passed at 20 to 100 ns in every combination, and at 100 ns as the load step measures it missed in 10 of 11 at slow_cold (7 before). Transistors (signoff sim at each corner): early_step 82.19 / 97.5 / 62.19 mV, undershoot_after_release 104.3 / 178.7 / 126.4 mV, light_release 91.77 / 110.6 / 101.8 mV, and the load step's first step unchanged. At slow_cold the release left VOUT 183 mV high at coarse code 0, the acquisition ran the fine code to 0 while VOUT came down, VOUT swung 55.6 mV below VREF and unit 1 came back at 895 ns and left again at 913 ns: the fine restart's swing undid the removal, and the 100 ns before the step averaged 68 mV above VREF. Not kept alone.
-  Attempt 2, in the model only, the same with the code-0 acquisition changed after a removal. Run on the release from 10 mA alone and on (r) at 100 ns, at the three corners without offsets and in the two combinations with the alerts and the fine and step pairs at opposite 3 sigma: (a) the integrator waiting, the proportional term alone acting, until the first decision against the removal: VOUT came down too slowly and (r) at 100 ns rose to 141 to 173 mV at slow_cold and fast_hot; (c) a floor of 10 on the integrator: the slow_cold swing 15 to 21 mV instead of 40 to 45 mV, but (r) at 100 ns up to 152 mV there. Run against every case at the three corners in every offset combination: (b) the integrator restarting at 18 at that first decision: the slow_cold swing 27 to 30 mV, but (l) missed in a new combination at fast_hot; (d) a floor of 6 (kept, below); (e) a floor of 6 with a code-0 proportional term of 6 instead of 8: fewer listed misses at fast_hot, but a limit cycle at 2.7 mA at typical and more listed misses at slow_cold.
+  Attempt 2, in the model only, the same with the code-0 acquisition changed after a removal. Run on the release from 10 mA alone and on (r) at 100 ns, at the three corners without offsets and in the two combinations with the alerts and the fine and step pairs at opposite 3 sigma: (a) the integrator waiting, the proportional term alone acting, until the first decision against the removal: VOUT came down too slowly and (r) at 100 ns rose to 141 to 173 mV at slow_cold and fast_hot; (c) a floor of 10 on the integrator: the slow_cold swing 15 to 21 mV instead of 40 to 45 mV, but (r) at 100 ns up to 152 mV there. Run against every case at the three corners in every offset combination: (b) the integrator restarting at 18 at that first decision: the slow_cold swing 27 to 30 mV, but (l) missed in a new combination at fast_hot; (d) a floor of 6 (kept, below); (e) a floor of 6 with a code-0 proportional term of 6 instead of 8: fewer listed misses at fast_hot, but a limit cycle at 2.7 mA at typical and more listed misses at slow_cold. The loop model keeps (c) to (e) as its code0_floor and acquire_proportional_code0 numbers; the options of (a) and (b) were taken out of it again.
   Kept, attempt 3 on transistors: the lower side on its window after a removal, and in the acquisition after a removal that lands at coarse code 0 the integrator stays at 6 or above, below each corner's 1 mA code (8 at fast_hot; R3, R6). Model: every binding case passes as before but for two of (l) at typical and nine of (r) at 100 ns at slow_cold as the load step measures it (132.2 to 140.0 mV; four of the nine passed on the previous law, and two combinations that missed there pass now); (r) at 20 to 100 ns passes everywhere, at worst 105 / 114 / 93 mV; the (l) miss at fast_hot is gone. Transistors: early_step 98.16 / 112.1 / 62.19 mV, the first step's rows unchanged, light_release 91.77 / 110.6 / 101.8 mV, undershoot_after_release 103.4 / 156.4 / 126.4 mV; at slow_cold VOUT now swings 30.9 mV below VREF after the release with no unit back, and the step is caught at the window at 72.9 mV below VREF. The controller bench's new case release_floor fails two checks on attempt 1's controller and passes on this one.
   Still missed: undershoot_after_release at slow_cold, 156.4 mV, against 132.2 mV on the previous law, with VOUT 97.8 mV below VREF at least (90.1 before). The row measures from the mean of the 100 ns before the step, and there VOUT is still coming down from the release's 183 mV: the release removes five units 8 ns apart behind the load's 50 ns ramp, and at coarse code 0 only the 1 mA load discharges the 200 pF, about 5 mV/ns. The previous law's figure was lower because its swing after the release reached 64 mV below VREF, which lowered that mean. Meeting the row needs VOUT back at VREF within about 50 ns of a release from 10 mA, that is, removals that keep pace with the load's ramp: a change of the coarse loop's removal gap or burst, not tried. Also worse, among the listed misses of the model's (b 1-5): 3.0 mA at fast_hot from 4 mA with every pair at +3 sigma does not freeze and moves unit 1 in and out, since unit 1's lower tap sits about 35 mV below VREF there and the code-0 acquisition's own swing reaches it; the slow_cold misses went from 14 loads to 17.
