@@ -340,11 +340,11 @@ module controller_bench;
   endtask
 
   // Coarse 1 forced at 1 mA from 160 mV below VREF, so that VOUT is about 180 mV above VREF at the
-  // release, as a release from 10 mA leaves it at slow_cold: unit 1
-  // is removed at once, and in the acquisition after that removal to coarse code 0 the fine code runs
-  // down to 0 while VOUT comes down. The integrator stays at 6 or above, so the first code above 0
-  // once VOUT falls below VREF is at least the floor plus the proportional term (14), and VOUT's
-  // swing below VREF stays well inside unit 1's lower tap, with no unit back
+  // release, as a release from 10 mA leaves it at slow_cold: unit 1 is removed at once, and in the
+  // acquisition after that removal to coarse code 0 the fine code runs down to 0 while VOUT comes
+  // down. The integrator stays at 6 or above, so the first code above 0 once VOUT falls below VREF
+  // is at least the floor plus the proportional term (14), and VOUT's swing below VREF stays well
+  // inside unit 1's lower tap, with no unit back
   task automatic case_release_floor;
     int  first_up, added_back;
     real least;
