@@ -38,12 +38,13 @@ module delay_done (
   (* keep *) sg13g2_dlygate4sd1_1 u_wait (.A(a), .X(y));
 endmodule
 
-// Gap between removals, about 6 ns: VOUT falls only 3 to 10 mV/ns after a removal
+// Gap between removals, about 4 ns: VOUT falls only 3 to 10 mV/ns after a removal, and a
+// release's removals must keep pace with the load's ramp (the loop model passes with 10 to 15 cells)
 module delay_gap (
   input  logic a,
   output logic y
 );
-  localparam int Cells = 17;
+  localparam int Cells = 11;
   logic [Cells:0] node;
   assign node[0] = a;
   genvar i;

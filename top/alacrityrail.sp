@@ -63,7 +63,7 @@ xlaunch_left_drive LAUNCH_LEFT_Y LAUNCH_LEFT_W VIN VSS sg13g2_buf_1
 * Delay2, shared by the units
 xdelay2_wait DELAY2_W DELAY2_A VIN VSS sg13g2_dlygate4sd3_1
 xdelay2_drive DELAY2_Y DELAY2_W VIN VSS sg13g2_buf_1
-* gap between removals, 17 cells
+* gap between removals, 11 cells (3.6 to 4.5 ns): a release's removals keep pace with the load's ramp
 xgap1 GAP1 GAP_A VIN VSS sg13g2_dlygate4sd3_1
 xgap2 GAP2 GAP1 VIN VSS sg13g2_dlygate4sd3_1
 xgap3 GAP3 GAP2 VIN VSS sg13g2_dlygate4sd3_1
@@ -74,13 +74,7 @@ xgap7 GAP7 GAP6 VIN VSS sg13g2_dlygate4sd3_1
 xgap8 GAP8 GAP7 VIN VSS sg13g2_dlygate4sd3_1
 xgap9 GAP9 GAP8 VIN VSS sg13g2_dlygate4sd3_1
 xgap10 GAP10 GAP9 VIN VSS sg13g2_dlygate4sd3_1
-xgap11 GAP11 GAP10 VIN VSS sg13g2_dlygate4sd3_1
-xgap12 GAP12 GAP11 VIN VSS sg13g2_dlygate4sd3_1
-xgap13 GAP13 GAP12 VIN VSS sg13g2_dlygate4sd3_1
-xgap14 GAP14 GAP13 VIN VSS sg13g2_dlygate4sd3_1
-xgap15 GAP15 GAP14 VIN VSS sg13g2_dlygate4sd3_1
-xgap16 GAP16 GAP15 VIN VSS sg13g2_dlygate4sd3_1
-xgap17 GAP_Y GAP16 VIN VSS sg13g2_dlygate4sd3_1
+xgap11 GAP_Y GAP10 VIN VSS sg13g2_dlygate4sd3_1
 * code clocks: each unit's DONE through an sg13g2_dlygate4sd1_1, about 120 ps, so that the code
 * logic's data from OUT (75 ps ahead of DONE at fast_hot) settles before its flops are clocked
 xdone1 DONE_CLOCK1 STEP_DONE1 VIN VSS sg13g2_dlygate4sd1_1

@@ -13,7 +13,7 @@ claunch launch 0 2f  $ wire estimate, as in the top
 * strobe: one buffer
 xstrobe_drive strobe a vin 0 sg13g2_buf_1
 cstrobe strobe 0 2f  $ wire estimate, as in the top
-* removal gap: 17 dlygate4sd3 in a chain
+* removal gap: 11 dlygate4sd3 in a chain, as in the top
 xgap1 g1 a vin 0 sg13g2_dlygate4sd3_1
 xgap2 g2 g1 vin 0 sg13g2_dlygate4sd3_1
 xgap3 g3 g2 vin 0 sg13g2_dlygate4sd3_1
@@ -24,13 +24,7 @@ xgap7 g7 g6 vin 0 sg13g2_dlygate4sd3_1
 xgap8 g8 g7 vin 0 sg13g2_dlygate4sd3_1
 xgap9 g9 g8 vin 0 sg13g2_dlygate4sd3_1
 xgap10 g10 g9 vin 0 sg13g2_dlygate4sd3_1
-xgap11 g11 g10 vin 0 sg13g2_dlygate4sd3_1
-xgap12 g12 g11 vin 0 sg13g2_dlygate4sd3_1
-xgap13 g13 g12 vin 0 sg13g2_dlygate4sd3_1
-xgap14 g14 g13 vin 0 sg13g2_dlygate4sd3_1
-xgap15 g15 g14 vin 0 sg13g2_dlygate4sd3_1
-xgap16 g16 g15 vin 0 sg13g2_dlygate4sd3_1
-xgap17 gap g16 vin 0 sg13g2_dlygate4sd3_1
+xgap11 gap g10 vin 0 sg13g2_dlygate4sd3_1
 cgap gap 0 2f  $ wire estimate, as in the top
 
 .save v(vin) v(a) v(launch) v(strobe) v(gap)
