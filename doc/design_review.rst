@@ -20,7 +20,7 @@ First review
    * - R2: the fine restart throws VOUT out of the window and the coarse code toggles
      - serious
      - successive-approximation acquisition (8, 4, 2, 1); after an adding move a removing burst waits for the emergency threshold until the acquisition after it ends; after a removal an adding burst needs the window and the unit's lower tap, with the integrator floored at coarse code 0 (R3, R6); the alert comparator reads the emergency threshold on its own input pair and tap (+-200 mV), chosen by which tail the controller clocks
-     - loop model (``make loop-model``): (b 5-10) passes at every corner in every offset combination; (b 1-5) is listed with 17 / 6 missed loads at slow_cold / fast_hot, some moving a unit in and out (3.0 mA at fast_hot, every pair at +3 sigma), Design failures, "Settling rule against a step soon after a release"; static bench gives no figure (signoff/pending)
+     - loop model (``make loop-model``): (b 5-10) passes at every corner in every offset combination; (b 1-5) is listed with 17 / 6 missed loads at slow_cold / fast_hot, some moving a unit in and out (3.0 mA at fast_hot, every pair at +3 sigma), Design failures, "Settling rule against a step soon after a release" and "Removal gap against a release"; static bench gives no figure (signoff/pending)
    * - R3: at light load fine dither starts the coarse loop
      - serious
      - unit 1 guarded by taps at -50/+60 mV, unit 8 moved on the alert alone at the top of the array
@@ -200,7 +200,7 @@ Review of the second landing
    * - S9: at light load one unit too many locks the loop into a borrow and carry cycle
      - serious
      - after a move against the settling direction that leaves no coarse unit on, both alerts read their emergency thresholds until the acquisition after it ends (applied to every such move, it blinded the lower alert on the step's ramp: Design failures, "Borrow on the step's ramp blinded the lower alert"); at coarse code 0 the acquisition keeps a step of 2 with a proportional term of 8, tracking has a term of 3, and the duty pair is centred on the tracking cycle and restarts on an alert (Design failures, "Fine loop at light load"); with the lower alert on its window after a removal, the integrator stays at 6 or above in the acquisition after a removal to coarse code 0, so that the fine restart's swing does not bring the unit back (R6)
-     - the model's case (d2) passes in all 33 corner and offset combinations, and the case (l), the benches' starts at light load, in 31 of 33 (``make loop-model``); on transistors the release at slow_cold settles within 6.6 mV, frozen at the end, and the load step freezes at 1 mA at every corner (``.ci/run`` on a fresh clone of 3925b97, schematic); controller bench case release_floor passes, and fails two checks on the controller without the floor (``make logic-bench``)
+     - the model's case (d2) passes in all 33 corner and offset combinations, and the case (l), the benches' starts at light load, in 31 of 33 (``make loop-model``); on transistors the release at slow_cold settles within 2.8 mV, frozen at the end (``signoff sim release``, schematic), and the load step freezes at 1 mA at every corner (``signoff sim load_step`` at each corner); controller bench case release_floor passes, and fails two checks on the controller without the floor (``make logic-bench``)
    * - S10: the step overshoots by more than it undershoots
      - minor
      - the load step prints its overshoot above VREF
@@ -222,8 +222,8 @@ Later findings
      - Test or run, result
    * - A step while the loop settled a release met the emergency tap
      - serious
-     - window after removals, no unit limit, code-0 integrator floor (R3, R6)
-     - three after-release rows (one listed at slow_cold); model (r) 20 to 100 ns; controller release_step, release_floor
+     - window after removals, no unit limit, code-0 floor, 11-cell removal gap (R3, R4, R6)
+     - after-release rows met at every corner; model (r); controller release_step, release_floor
    * - R13 overstated the test-mode release after PD; PD at power-up unstated
      - minor
      - R13 narrowed to TEST_EN rising with PD low; R11: PD high until VIN is in range

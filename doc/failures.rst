@@ -172,4 +172,10 @@ Settling rule against a step soon after a release
   Attempt 1, the lower side on its window after a removal (the upper side still on its emergency tap after an adding move, both sides after a move back to code 0). Model: (r) passed at 20 to 100 ns in every combination, and at 100 ns as the load step measures it missed in 10 of 11 at slow_cold (7 before). Transistors (signoff sim at each corner): early_step 82.19 / 97.5 / 62.19 mV, undershoot_after_release 104.3 / 178.7 / 126.4 mV, light_release 91.77 / 110.6 / 101.8 mV, and the load step's first step unchanged. At slow_cold the release left VOUT 183 mV high at coarse code 0, the acquisition ran the fine code to 0 while VOUT came down, VOUT swung 55.6 mV below VREF and unit 1 came back at 895 ns and left again at 913 ns: the fine restart's swing undid the removal, and the 100 ns before the step averaged 68 mV above VREF. Not kept alone.
   Attempt 2, in the model only, the same with the code-0 acquisition changed after a removal. Run on the release from 10 mA alone and on (r) at 100 ns, at the three corners without offsets and in the two combinations with the alerts and the fine and step pairs at opposite 3 sigma: (a) the integrator waiting, the proportional term alone acting, until the first decision against the removal: VOUT came down too slowly and (r) at 100 ns rose to 141 to 173 mV at slow_cold and fast_hot; (c) a floor of 10 on the integrator: the slow_cold swing 15 to 21 mV instead of 40 to 45 mV, but (r) at 100 ns up to 152 mV there. Run against every case at the three corners in every offset combination: (b) the integrator restarting at 18 at that first decision: the slow_cold swing 27 to 30 mV, but (l) missed in a new combination at fast_hot; (d) a floor of 6 (kept, below); (e) a floor of 6 with a code-0 proportional term of 6 instead of 8: fewer listed misses at fast_hot, but a limit cycle at 2.7 mA at typical and more listed misses at slow_cold. The loop model keeps (c) to (e) as its code0_floor and acquire_proportional_code0 numbers; the options of (a) and (b) were taken out of it again.
   Kept, attempt 3 on transistors: the lower side on its window after a removal, and in the acquisition after a removal that lands at coarse code 0 the integrator stays at 6 or above, below each corner's 1 mA code (8 at fast_hot; R3, R6). Model: every binding case passes as before but for two of (l) at typical and nine of (r) at 100 ns at slow_cold as the load step measures it (132.2 to 140.0 mV; four of the nine passed on the previous law, and two combinations that missed there pass now); (r) at 20 to 100 ns passes everywhere, at worst 105 / 114 / 93 mV; the (l) miss at fast_hot is gone. Transistors: early_step 98.16 / 112.1 / 62.19 mV, the first step's rows unchanged, light_release 91.77 / 110.6 / 101.8 mV, undershoot_after_release 103.4 / 156.4 / 126.4 mV; at slow_cold VOUT now swings 30.9 mV below VREF after the release with no unit back, and the step is caught at the window at 72.9 mV below VREF. The controller bench's new case release_floor fails two checks on attempt 1's controller and passes on this one.
-  Still missed: undershoot_after_release at slow_cold, 156.4 mV, against 132.2 mV on the previous law, with VOUT 97.8 mV below VREF at least (90.1 before). The row measures from the mean of the 100 ns before the step, and there VOUT is still coming down from the release's 183 mV: the release removes five units 8 ns apart behind the load's 50 ns ramp, and at coarse code 0 only the 1 mA load discharges the 200 pF, about 5 mV/ns. The previous law's figure was lower because its swing after the release reached 64 mV below VREF, which lowered that mean. Meeting the row needs VOUT back at VREF within about 50 ns of a release from 10 mA, that is, removals that keep pace with the load's ramp: a change of the coarse loop's removal gap or burst, not tried. Also worse, among the listed misses of the model's (b 1-5): 3.0 mA at fast_hot from 4 mA with every pair at +3 sigma does not freeze and moves unit 1 in and out, since unit 1's lower tap sits about 35 mV below VREF there and the code-0 acquisition's own swing reaches it; the slow_cold misses went from 14 loads to 17.
+  Still missed: undershoot_after_release at slow_cold, 156.4 mV, against 132.2 mV on the previous law, with VOUT 97.8 mV below VREF at least (90.1 before). The row measures from the mean of the 100 ns before the step, and there VOUT is still coming down from the release's 183 mV: the release removes five units 8 ns apart behind the load's 50 ns ramp, and at coarse code 0 only the 1 mA load discharges the 200 pF, about 5 mV/ns. The previous law's figure was lower because its swing after the release reached 64 mV below VREF, which lowered that mean. Meeting the row needs VOUT back at VREF within about 50 ns of a release from 10 mA, that is, removals that keep pace with the load's ramp: a change of the coarse loop's removal gap or burst, tried next ("Removal gap against a release"). Also worse, among the listed misses of the model's (b 1-5): 3.0 mA at fast_hot from 4 mA with every pair at +3 sigma does not freeze and moves unit 1 in and out, since unit 1's lower tap sits about 35 mV below VREF there and the code-0 acquisition's own swing reaches it; the slow_cold misses went from 14 loads to 17.
+
+Removal gap against a release
+  The step 100 ns after a release from 10 mA missed at slow_cold (undershoot_after_release, 156.4 mV from the mean of the 100 ns before the step): the release removed its five units 7.4 to 8 ns apart, the 17-cell gap of 6.46 to 6.96 ns with the strobe and the step decision, behind the load's 50 ns ramp, and left VOUT 183 mV high at coarse code 0, where only the 1 mA load discharges the output, so that mean lay 58.6 mV above VREF. The plan's gap of about 6 ns was set so that VOUT, falling 3 to 10 mV/ns after a removal, reaches the next unit's upper tap before it is strobed. Loop model, every binding case at the three corners in the eleven offset combinations, the gap scaled in whole cells from the 17 cells' figures: 16 and 17 cells missed (r) at 100 ns at slow_cold in 6 and 9 combinations; 10 to 15 cells passed every binding case but the two of (l) at typical; 9 cells missed (r) at fast_hot in three combinations, not frozen at the end; 8 cells missed (r) and (a2) at typical. At fractions of a cell at fast_hot, 9.25 and 9.75 cells missed in two combinations and 9.5 and 10 to 12.5 passed. (b 1-5) kept its listed misses, 17 loads at slow_cold and 6 at fast_hot with 10 and 11 cells (19 and 6 with 12).
+  Transistors, signoff sim load_step (schematic), each gap in its own copy of the top: at slow_cold 134.3 mV with 12 cells (release peak 128 mV above VREF, the mean before the step 18.7 mV above VREF, VOUT at least 115.6 mV below VREF), 123.2 mV with 11 (peak 124 mV, mean +8.6 mV, least 114.6 mV below), 93.85 mV with 10 (least 90.8 mV below); at fast_hot 126.3 / 126.4 / 126.4 mV. The depth of the step below VREF depends on when VOUT reaches unit 4's lower tap (80 mV below VREF) after the first burst of three units: where coarse code 3 with the fine code at 36 holds VOUT above it until the ramp ends, VOUT falls about 12 mV/ns while the halted burst waits for the next alert decision, and reaches 115 mV below VREF (the 11- and 12-cell runs); with the earlier crossing of the 10-cell run, 91 mV. So the mean before the step must lie within about 14 mV of VREF for the row to hold at that timing; 12 cells left 18.7 mV.
+  Kept: 11 cells, 3.59 to 3.64 / 3.75 to 3.90 / 4.18 to 4.50 ns at fast_hot / typical / slow_cold (delay_cells bench), whose fast_hot gap lies about 11 % above the model's first miss there (9.75 cells, 3.2 ns); 10 cells met slow_cold with more margin but lay 3 % above it. With the 11 cells the model's case (r) at 100 ns as the load step measures it passes in every combination, at worst 120.7 / 112.4 / 113.6 mV at typical / slow_cold / fast_hot, and at 20 to 100 ns at worst 105 / 112 / 93 mV (make loop-model); on transistors undershoot_after_release is 106.8 / 123.2 / 126.4 mV, undershoot_soon_after_release 82.17 / 112.5 / 62.19 mV, undershoot_after_light_release 91.76 / 110.5 / 101.8 mV, and the first step's undershoot 99.49 / 98.32 / 128.0 mV (signoff sim at each corner).
+  Tried in the model against the listed cycle of (b 1-5) at 3.0 mA at fast_hot with every pair at +3 sigma (a removal to coarse code 0 at 88 mV above VREF, the fine restart at 18 against a load at fine 25 there, VOUT 36.5 mV below VREF, past unit 1's lower tap at 35.6 mV, and unit 1 back in; after it the upper side reads its window tap, since the settling direction is still the removal's, so unit 1 goes out again), each against every binding case with the 12-cell gap, none kept: (1) the upper side on its emergency tap after any adding move while the settling holds: the cycle stopped, but (r) from 10 mA at fast_hot missed in two combinations, where two removals in quick succession brought unit 1 back in the release and, with the upper side then on its emergency tap, VOUT rose to 265 mV above VREF; (2) the settling direction taken from the last move instead of the first: the same two combinations missed at 20 to 80 ns, up to 281 mV; (3) both sides on their emergency taps also after a move to coarse code 0 that follows a move against the settling direction: (r) at fast_hot missed in four combinations; (4) no held decisions after a removal to coarse code 0: (b 1-5) missed at 27 of the 33 combinations, typical without offsets among them, many moving a unit in and out; (5) two or four held decisions after every move instead of three: (r) at fast_hot missed in three combinations, and with four (a) at typical in three. The cycle stays a listed miss of (b 1-5); no transistor run showed it.

@@ -26,15 +26,15 @@ Each figure says where it comes from (schematic: transistors with estimated wire
 | Row | Figure at typical / slow_cold / fast_hot | Limit | Source, run |
 |---|---|---|---|
 | function_typical, function_corners (settled error after the load step) | 1.922 / 2.234 / 3.439 mV, each frozen at its own 1 mA code over the whole baseline and frozen at the end | 35 mV | schematic, `.ci/run` on fresh clones of 48f8fa6, f336d93 and 3925b97, which gave the same figures |
-| undershoot | 99.77 / 98.34 / 128.6 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, `.ci/run` on a fresh clone of 3925b97 |
-| recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, `.ci/run` on a fresh clone of 3925b97 |
+| undershoot | 99.49 / 98.32 / 128.0 mV below each corner's frozen 1 mA baseline (the row wants the extracted array, not drawn yet) | 130 mV | schematic, `signoff sim ... load_step` at each corner |
+| recovery | 161.1 / 69.3 / 228.4 ns | 1000 ns | schematic, `signoff sim ... load_step` at each corner |
 | overshoot above VREF after the step (no row) | 115.8 / 9.8 / 189.7 mV | none; the emergency tap sits at +200 mV | schematic, `signoff sim ... load_step` at each corner |
-| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 103.4 / 156.4 / 126.4 mV below the mean of the 100 ns before the second step, 90.1 / 97.8 / 114.1 mV below VREF; missed at slow_cold, where that mean lies 58.6 mV above VREF (signoff/pending) | 130 mV | schematic, `signoff sim ... load_step` at each corner and `.ci/run` on a fresh clone of 3925b97 |
-| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.77 / 110.6 / 101.8 mV, 87.6 / 110.3 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner and `.ci/run` on a fresh clone of 3925b97 |
-| undershoot_soon_after_release (project row): from the frozen 10 mA state, 10 to 1 mA in 50 ns and, 50 ns later, 1 to 10 mA in 50 ns, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it | 98.16 / 112.1 / 62.19 mV (the mean lies above VREF at every corner), against 278.8 / 299.1 / 249.7 mV on the previous controller | 130 mV | schematic, `signoff sim ... early_step` at each corner and `.ci/run` on a fresh clone of 3925b97; the previous controller's figures from the bench's first version, which preloaded the switch tables' 10 mA codes |
+| undershoot_after_release (project row): the load step's run goes on from its 10 mA freeze with 10 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 106.8 / 123.2 / 126.4 mV below the mean of the 100 ns before the second step, 89.9 / 114.6 / 114.1 mV below VREF | 130 mV | schematic, `signoff sim ... load_step` at each corner |
+| undershoot_after_light_release (project row): from the frozen 3.5 mA state, 3.5 to 1 mA in 50 ns and, 100 ns later, 1 to 10 mA in 50 ns | 91.76 / 110.5 / 101.8 mV, 87.6 / 110.2 / 98.4 mV below VREF | 130 mV | schematic, `signoff sim ... light_release` at each corner |
+| undershoot_soon_after_release (project row): from the frozen 10 mA state, 10 to 1 mA in 50 ns and, 50 ns later, 1 to 10 mA in 50 ns, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it | 82.17 / 112.5 / 62.19 mV (the mean lies above VREF at every corner), against 278.8 / 299.1 / 249.7 mV on the controller before the window after a removal | 130 mV | schematic, `signoff sim ... early_step` at each corner; the earlier controller's figures from the bench's first version, which preloaded the switch tables' 10 mA codes |
 | wake_up | 231.8 / 424.3 / 288.0 ns, frozen at the end; the runs stop 400 ns into the freeze, at 817 / 1137 / 889 ns; at fast_hot the loop froze at 489 ns and VOUT stayed within 12.7 mV of VREF to the end (within 13.5 mV to 1.2 us in a signoff sim run that did not stop early), inside V_UP (+20.7 mV there) | 1000 ns | schematic, `signoff sim ... wake` at each corner and `.ci/run` on a fresh clone of 3925b97, which stops the run once the loop has stayed frozen for 400 ns |
 | static_accuracy, 4 samples | no figure: the bench stops at its CPU line, 0.25 us on this machine, before its second phase (signoff/pending) | 35 mV | schematic, `.ci/run` on a fresh clone of 3925b97 |
-| release_settled (project row, slow_cold) | 6.6 mV over the last 200 ns, frozen from 371 ns to the end | 35 mV | schematic, `signoff sim ... release` and `.ci/run` on a fresh clone of 3925b97 |
+| release_settled (project row, slow_cold) | 2.8 mV over the last 200 ns, frozen from 285 ns to the end | 35 mV | schematic, `signoff sim ... release` |
 | quiescent, typical | 133.0 uA, frozen over the whole window | 200 uA | schematic, `.ci/run` on a fresh clone of 3925b97 |
 | power_down, typical | 0.0468 uA | 2 uA | schematic, `.ci/run` on a fresh clone of 3925b97 |
 | power_down_hot (stretch), fast_hot | 3.70 uA | 20 uA | schematic, `.ci/run` on a fresh clone of 3925b97 |
@@ -45,13 +45,13 @@ The load step starts as a part does: test mode preloads each corner's own 1 mA c
 
 Once the loop has stayed frozen for 200 ns after the step, the same run releases the load to 1 mA in 50 ns and steps it back to 10 mA in 50 ns 100 ns later, while the loop still settles the release. The step's own figures end where the release begins. The light-load release bench does the same from the loop's own 3.5 mA freeze (a test-mode preload of coarse 1 and fine 12 at typical, coarse 1 and fine 30 at slow_cold, and coarse 0 and fine 30 at fast_hot, released at 20 ns; the loop froze on those codes and the one above them at every corner, and the load is released once it has stayed frozen for 110 ns). PD is high for the first 3 ns and TEST_EN rises at 5 ns, so that the shift register takes the forced coarse code. The bench of a step soon after a release does the same from the loop's own 10 mA freeze (coarse 3 and fine 32 at typical, coarse 5 and fine 23 at slow_cold, coarse 2 and fine 24 at fast_hot, the lower dither codes at which each corner's loop froze at 10 mA from the switch tables' codes), with the step 50 ns after the release ends.
 
-The plot is the load step at typical. The loop freezes 123 ns after the release and holds VOUT within 1 mV of VREF. The alert wakes it on the ramp, and one burst adds three units 13 to 16 ns in while the load is near 3 mA, so VOUT overshoots. The fine code pins at 0 and borrows one unit back. As the ramp goes on to 10 mA, VOUT falls to 698 mV and a second burst adds three units. Two borrows follow at 350 and 396 ns, and the loop freezes at coarse code 3 from 777 ns, within 1.9 mV of VREF over the 200 ns before the release at 978 ns. The release removes the three units at 997, 1004 and 1021 ns, and the lower alert stays on its window tap. At coarse code 0 the fine code runs down to 0 while VOUT comes back from 74 mV above VREF, and the acquisition's floor holds VOUT's swing to 35 mV below VREF, with no unit back. The step that starts at 1128 ns is caught at the window: unit 1 comes in at 1139 ns with VOUT 61 mV low, units 2 and 3 at 1155 and 1156 ns, unit 4 at 1185 ns, and VOUT falls no lower than 710 mV.
+The plot is the load step at typical. The loop freezes 123 ns after the release and holds VOUT within 1 mV of VREF. The alert wakes it on the ramp, and one burst adds three units 13 to 16 ns in while the load is near 3 mA, so VOUT overshoots. The fine code pins at 0 and borrows one unit back. As the ramp goes on to 10 mA, VOUT falls to 698 mV and a second burst adds three units. Two borrows follow at 350 and 396 ns, and the loop freezes at coarse code 3 from 777 ns, within 1.9 mV of VREF over the 200 ns before the release at 978 ns. The release removes the three units at 997, 1002 and 1025 ns, and the lower alert stays on its window tap. At coarse code 0 the fine code runs down to 0 while VOUT comes back from 85 mV above VREF, and the acquisition's floor holds VOUT's swing to 35 mV below VREF, with no unit back. The step that starts at 1128 ns is caught at the window: unit 1 comes in at 1139 ns with VOUT 69 mV low, unit 2 at 1140 ns, units 3 and 4 at 1169 and 1170 ns, and VOUT falls no lower than 710 mV.
 
 The loop model's case (a), measured as the bench measures it (from the frozen baseline), beside the transistors:
 
 | | Model, no offsets | Model, worst of eleven offset combinations | Transistors (schematic) |
 |---|---|---|---|
-| Undershoot, typical / slow_cold / fast_hot | 75.7 / 92.5 / 77.6 mV | 102.8 / 106.4 / 86.3 mV | 99.77 / 98.34 / 128.6 mV |
+| Undershoot, typical / slow_cold / fast_hot | 75.7 / 92.5 / 77.6 mV | 102.8 / 106.4 / 86.3 mV | 99.49 / 98.32 / 128.0 mV |
 | Overshoot above VREF | 12.8 / 20.0 / 28.4 mV | 54.8 / 24.3 / 153.9 mV | 115.8 / 9.8 / 189.7 mV |
 | Units on after the step start, typical | 11.6, 25.6, 43.6 ns | | 13.2, 14.4, 15.8, then 56.4, 57.7 ns |
 | slow_cold | 11.8, 13.1, 33.8, 37.8, 55.8 ns | | 13.5, 15.2, 17.2, then 43.5, 45.3 ns |
@@ -94,12 +94,12 @@ Every row that is not met at every corner, and every part not built yet, is list
 
 ## Control law
 
-The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 17 sg13g2_dlygate4sd3_1, 5.80 to 6.03 / 6.46 to 6.96 / 5.55 to 5.63 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for two of case (l), coarse code 0 from the load step bench's start: at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count; and for nine of the eleven combinations of case (r) at slow_cold as the load step measures it, the step 100 ns after a release from 10 mA, whose undershoot from the mean of the 100 ns before the step is 132.2 to 140.0 mV (VOUT at least 82 and at most 108 mV below VREF) because VOUT is still coming down from the release's 180 mV there (seven missed on the previous settling rule, four of these nine among the passes). Case (r) with the step 20 to 100 ns after the release, from 10 mA and from 3.5 mA, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it, passes in every combination, at worst 105 / 114 / 93 mV at typical / slow_cold / fast_hot (Design failures, "Settling rule against a step soon after a release"). Seventeen loads from 2.4 to 3.2 mA of (b) at slow_cold in seven combinations and six from 1.8 to 3.5 mA at fast_hot in five are listed misses; in several of them the loop does not freeze and moves a unit in and out (the file prints the first three misses of each combination), among them 3.0 mA at fast_hot with every pair at +3 sigma (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
+The plan's law (AlacrityRail architecture, "Control law") as the loop model (alacrity/loop_model.py) and the controller (rtl/alacrityrail_controller.sv) run it, rule by rule. The controller reads each fine decision on the CLK_ALERT edge where the fine comparator's clock falls, one alert period (2 ns) after the comparator's sample, on the fast clock and in tracking alike, and the model runs the same clock edges. The model takes the launch, strobe, Delay2 and removal gap from the kit delay cells' delays at each corner (the delay_cells bench: launch and Delay2 an sg13g2_dlygate4sd3_1 and an sg13g2_buf_1, 398 / 455 / 372 ps rising and 415 / 489 / 378 ps falling at typical / slow_cold / fast_hot; strobe an sg13g2_buf_1, 51 / 67 / 41 ps; gap 11 sg13g2_dlygate4sd3_1, 3.75 to 3.90 / 4.18 to 4.50 / 3.59 to 3.64 ns), with the bridges of the cosimulation on top, the step comparators' start from EN (0.4 ns, the comparator_startup bench), and each comparator pair's offset at 3 of its own sigma and in two seeded draws from it. With the rules below every binding case of the model passes at every corner in all eleven offset combinations, the light-load return of the review's S9 (case d2) included, but for two of case (l), coarse code 0 from the load step bench's start: at typical with the alerts at -3 sigma and the fine pair at +3 sigma (two combinations), V_UP sits 10.8 mV above VREF, the freeze at 254 ns drifts up onto it by 510 ns, and the tracking cycle of code 0 (about 11 mV) then reaches it in each duty count. Case (r), the step 100 ns after a release from 10 mA and from 3.5 mA as the load step measures it, passes in every combination, at worst 120.7 / 112.4 / 113.6 mV at typical / slow_cold / fast_hot, and with the step 20 to 100 ns after the release, measured from the mean of the 50 ns before the step or from VREF where that mean lies above it, at worst 105 / 112 / 93 mV (Design failures, "Settling rule against a step soon after a release" and "Removal gap against a release"). Seventeen loads from 2.4 to 3.2 mA of (b) at slow_cold in seven combinations and six from 1.8 to 3.5 mA at fast_hot in five are listed misses; in several of them the loop does not freeze and moves a unit in and out (the file prints the first three misses of each combination), among them 3.0 mA at fast_hot with every pair at +3 sigma (doc/loop_model_cases.txt, `make loop-model`). Where the model showed that a rule as planned cannot pass, the rule below says what was changed, and Design failures, "Loop model of the revised law", says why.
 
 - R1 Alert. After 16 alert cycles from PD falling, both alert comparators decide at every CLK_ALERT edge; a decision below V_DN (about VREF - 18 mV) arms a right (adding) burst and one above V_UP a left (removing) burst, straight from the latches.
 - R2 Masks. Bursts are masked during the wake (R12).
 - R3 Settling. The first coarse move after a freeze, a wake or the end of an acquisition sets the settling direction, which holds until the acquisition after the last coarse move ends (R6). After an adding move the upper side of the alert reads its emergency tap (about +200 mV) meanwhile, so that the overshoot of the fine restart cannot undo the move. After a removal the lower side stays on its window tap, so that a step at any time after a release is caught at the window (the plan: the side against the first move reads its emergency tap, after a removal too); the removed unit can come back only below its step comparator's lower tap (50 mV or more below VREF, R4), and at coarse code 0 the acquisition's floor (R6) keeps the fine restart's swing inside that tap. After a move against the settling direction (a carry, a borrow or a burst past the emergency tap) that leaves no coarse unit on, both sides read their emergency taps until that acquisition ends (the plan: only the side against the first move), so that the unit just moved cannot come straight back. When the acquisition ends both sides read their window taps again, and bursts either way move every unit that their step comparators pass (the plan: the emergency side until the next freeze, and a reverse burst limited to the units moved by the settling).
-- R4 Steps. A right burst strobes the comparator of unit C + 1 on its lower tap and adds the unit if VOUT is below it, then waits Delay2 (0.4 to 0.5 ns); a left burst strobes unit C's comparator on its upper tap and removes the unit if VOUT is above it, then waits the removal gap (5.5 to 7.0 ns); unit 8 moves on the alert alone. A step that disagrees halts the burst until the next alert decision, which releases it on CLK_ALERT's falling edge; an arm that stays high keeps its launch, so the halted step is strobed again after the strobe delay alone. In freeze the step comparators are off, and the alert's output enables them; the launch (0.4 to 0.5 ns) covers their 0.4 ns start.
+- R4 Steps. A right burst strobes the comparator of unit C + 1 on its lower tap and adds the unit if VOUT is below it, then waits Delay2 (0.4 to 0.5 ns); a left burst strobes unit C's comparator on its upper tap and removes the unit if VOUT is above it, then waits the removal gap (3.6 to 4.5 ns; the plan: about 6 ns, shortened so that a release's removals keep pace with the load's ramp); unit 8 moves on the alert alone. A step that disagrees halts the burst until the next alert decision, which releases it on CLK_ALERT's falling edge; an arm that stays high keeps its launch, so the halted step is strobed again after the strobe delay alone. In freeze the step comparators are off, and the alert's output enables them; the launch (0.4 to 0.5 ns) covers their 0.4 ns start.
 - R5 Carry and borrow. With the fine code at 36 (0) for two VREF decisions (four for a carry or borrow against the move being settled), the fine comparator alternates VREF and its pinned pair (VREF -+ 12 mV); a decision past the pinned threshold launches a one-step burst whose step is forced (the step comparator is strobed and its answer ignored); if the alert arms a burst that way first, that burst's boundary step is forced.
 - R6 Restart and acquisition. At every coarse move the fine code restarts at 18 and acquires for 24 decisions on CLK_ALERT / 2: the integrator's first step is 8 (the plan: 2), halving at each reversal, with a proportional term of 4 units; for 3 decisions after the move (the plan: none; 4 until the model ran the kit cells' delays), decisions in the move's own direction are ignored, since VOUT has not yet crossed VREF. After a move that lands at coarse code 0, where the output integrates the code, the integrator's step stays at 2 (no halving) and the proportional term is 8 units (added: with the halving step of 8 the code ran to a rail while VOUT came back from a removal, and the fine loop swung 100 mV for hundreds of ns). In the acquisition after a removal that lands at coarse code 0 the integrator stays at 6 or above, below each corner's 1 mA code (8 at fast_hot) (added: without it the code ran down to 0 while VOUT came down from a release, and at slow_cold VOUT then swung 55 mV below VREF and unit 1 came back). The controller sees a move at the next CLK_ALERT edge and samples at the one after.
 - R7 Tracking. One unit a CLK_FINE period: the fine comparator is clocked for one CLK_ALERT period from the second CLK_ALERT edge after each CLK_FINE rise (a two-flop synchroniser) and its decision is read 2 ns after its sample; at coarse code 0 tracking runs on CLK_ALERT / 2 (the plan: CLK_FINE) with a 3-unit proportional term (the plan: 1; 2 until the release at slow_cold on transistors).
