@@ -12,12 +12,14 @@ from alacrity import measure, post  # noqa: E402
 
 SLOT = 5e-9
 COARSE_CODES = list(range(9))
-FINE_CODES = list(range(37))
+# the fine ratio is the step from fine 0 to fine 36 (the steps between them add up to it), so the
+# codes between are not stepped
+FINE_CODES = [0, 36]
 HERE = pathlib.Path(__file__).resolve().parent
 
 
 def schedule():
-    """(start, coarse, fine) for each slot: coarse 0 to 8 with fine 0, then fine 0 to 36."""
+    """(start, coarse, fine) for each slot: coarse 0 to 8 with fine 0, then fine 0 and 36."""
     slots = [(coarse, 0) for coarse in COARSE_CODES] + [(0, fine) for fine in FINE_CODES]
     return [(index * SLOT, coarse, fine) for index, (coarse, fine) in enumerate(slots)]
 

@@ -36,7 +36,8 @@ vforce vout 0 0.7
 * time step of at most 0.5 ns between the code edges: on sample 1 at typical the eight unit currents,
 * the spread and the fine ratio came out the same to four digits as with 0.1 ns, in 28 CPU-seconds
 * instead of 47
-.tran 0.5n 230n
+* eleven codes of 5 ns: coarse 0 to 8 with fine 0, then fine 0 and 36 (benches/matching.py)
+.tran 0.5n 55n
 
 .control
 set wr_singlescale

@@ -36,7 +36,7 @@ Clst outst 0 5f
 Cldone donest 0 5f
 .save v(outal) v(outst) v(vsup)
 .control
-* bisection, pair A then B
+* bisection, pair A then B: ten steps from +-20 mV leave 0.04 mV, a hundredth of a sigma
 * state kept in the const plot
 tran 5p 0.5n
 let vv = v(vsup)[0]
@@ -60,7 +60,7 @@ while pass < 2
   let los = -20e-3
   let his = 20e-3
   let k = 0
-  while k < 12
+  while k < 10
     let ma = (loa + hia)/2
     let ms = (los + his)/2
     let va = ta + ma

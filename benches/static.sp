@@ -6,13 +6,12 @@
 * into V_DN; B at 10 mA, load falling into V_UP. The bench waits on FROZEN, as a tester would:
 * the load moves 20 ns after the phase's first freeze (10 ns to a few mV short of the threshold,
 * 60 ns more into it), B's preload starts 50 ns after A froze again (or 500 ns after A's first
-* freeze), and the run stops 50 ns after B froze again, or at 0.25 us: the sign-off runs four
-* samples at each corner within the bench's 47 CPU-minutes, and on the machine of the sign-off
-* run on a fresh clone of f336d93 a 0.5 us sample took 7.2 to 9.0 CPU-minutes (on the one before,
-* where the regulator ran at 7.8 CPU-minutes a microsecond, the run stopped at 0.5 us), and on
-* that of the sign-off on a fresh clone of 3925b97 a 0.25 us sample took 96 to 121 CPU-seconds.
-* The two phases took 1.3 to 1.5 us in nominal runs of this loop, so the bench gives no figure
-* until the loop freezes and re-freezes faster and the regulator runs cheaper.
+* freeze), and the run stops 50 ns after B froze again, or at 0.05 us. The two phases took 1.3 to
+* 1.5 us in nominal runs of this loop, so no run within the sign-off's CPU budget reaches phase B:
+* a 0.25 us sample took 96 to 121 CPU-seconds in the sign-off on a fresh clone of 3925b97, and 134
+* on average in the one on a fresh clone of 61af2a3, whose whole run took 222.8 CPU-minutes against
+* the budget's 200, so the run stops at 0.05 us, before phase A's first freeze. The bench gives no figure until the loop freezes and
+* re-freezes faster and the regulator runs cheaper.
 
 * each corner's own codes at 5 and 10 mA, from the switch tables (loop model's settle_state);
 * the deck knows its corner only by its supply
@@ -103,7 +102,7 @@ bload vout 0 i=v(load_set)*tanh(max(v(vout),0)/50m)
 .save v(vout) v(frozen) v(test_en) v(load_set) v(xdut.coarse_on1) v(xdut.coarse_on2) v(xdut.coarse_on3)
 + v(xdut.coarse_on4) v(xdut.coarse_on5) v(xdut.coarse_on6) v(xdut.coarse_on7) v(xdut.coarse_on8)
 + v(since_done_b)
-.tran 0.1n 0.25u
+.tran 0.1n 0.05u
 
 .control
 set wr_singlescale
