@@ -153,11 +153,11 @@ Review of the revised plan
    * - P4: the asynchronous delays exist only in simulation
      - serious
      - kit delay cells in the RTL and their transistor netlists in the top
-     - named sg13g2_dlygate4sd3_1 and sg13g2_buf_1 instances, kept by Yosys; in the cosimulation the same cells' transistor netlists in the top: launch and Delay2 398 / 455 / 372 ps, gap 5.80 / 6.46 / 5.55 ns at typical / slow_cold / fast_hot (a deck outside the sign-off); the routed delays are not reported yet (listed as controller_delays)
+     - named sg13g2_dlygate4sd3_1 and sg13g2_buf_1 instances, kept by Yosys; in the cosimulation the same cells' transistor netlists in the top: launch and Delay2 398 / 455 / 372 ps, gap of 11 cells 3.75 / 4.18 / 3.59 ns at typical / slow_cold / fast_hot (delay_cells bench, rising); the routed delays are not reported yet (listed as controller_delays)
    * - P5: the locked rows alone filled the CI budget
      - serious
      - a CPU line for each bench, faults aimed at cheap rows, offset samples run once
-     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget on that machine; on a fresh clone of 2f80318, with the load step's release and the light-load release bench, it printed 410.2 CPU-minutes in 59.2 minutes on a machine about half as fast; on a fresh clone of 3925b97, with the early_step bench, the static bench at 0.25 us and the wake stopping 400 ns into its freeze, 174.2 CPU-minutes in 25.7 minutes on 8 cores, inside the budget ("CPU time of the benches" below)
+     - .ci/run on a fresh clone of 48f8fa6 with an empty HOME printed 164.8 CPU-minutes in 24.5 minutes on 8 cores with the static and release benches and the cold-start comparators (113.8 on 27da4b1, 89.5 with the first landing's law), inside the 200 CPU-minute budget on that machine; on a fresh clone of 2f80318, with the load step's release and the light-load release bench, it printed 410.2 CPU-minutes in 59.2 minutes on a machine about half as fast; on a fresh clone of 3925b97, with the early_step bench, the static bench at 0.25 us and the wake stopping 400 ns into its freeze, 174.2 CPU-minutes in 25.7 minutes on 8 cores; on a fresh clone of 61af2a3 222.8, over the budget, on a slower day; on a fresh clone of 512d0a0, with the matching bench stepping fine 0 and 36 alone, ten offset bisection steps and the static bench at 0.05 us, 193.0 CPU-minutes in 28.5 minutes on 8 cores, inside the budget ("CPU time of the benches" below)
 
 Review of the second landing
 ----------------------------
@@ -232,7 +232,7 @@ Later findings
 CPU time of the benches
 -----------------------
 
-Time of each run in ``.ci/run`` on a fresh clone of 3925b97 with an empty HOME (from the run folder's files, one thread a run with eight runs beside each other on 8 cores, so that a run's time is its CPU time), under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), beside its line in the plan's CI budget. The machine's speed varies: the run on a fresh clone of f336d93 the day before took 410.6 CPU-minutes for nearly the same benches (delay_cells 45 CPU-seconds at typical there, 19 here).
+Time of each run in ``.ci/run`` on a fresh clone of 512d0a0 with an empty HOME (from the run folder's files, one thread a run with eight runs beside each other on 8 cores, so that a run's time is its CPU time), under the sign-off settings (KLU, xtrtol=4, trapezoidal integration in the closed-loop benches and gear in the others), beside its line in the plan's CI budget. The machine's speed varies from day to day and within a day: the run on a fresh clone of 61af2a3 earlier the same day took 222.8 CPU-minutes, with every bench 20 to 35 % slower than on 3925b97 the day before (174.2), and the matching, offset and static benches were then cut (Design failures, "Sign-off over its CPU budget on a slower machine").
 
 .. list-table::
    :header-rows: 1
@@ -243,51 +243,51 @@ Time of each run in ``.ci/run`` on a fresh clone of 3925b97 with an empty HOME (
      - Budget
    * - load_step, with the release and the second step
      - to 120 ns into the step after the release: 1.04 to 1.28 us
-     - 10.1 / 9.0 / 10.7 CPU-minutes
+     - 13.1 / 11.9 / 14.2 CPU-minutes
      - 9 CPU-minutes (27 for three corners)
    * - early_step
      - to 120 ns into the step 50 ns after the release: 0.58 to 0.67 us
-     - 4.9 / 5.1 / 6.1 CPU-minutes
+     - 6.4 / 7.2 / 8.2 CPU-minutes
      - none in the plan
    * - light_release
      - to 120 ns into the step after the release: 0.53 to 0.72 us
-     - 5.6 / 6.0 / 4.6 CPU-minutes
+     - 7.1 / 7.8 / 6.0 CPU-minutes
      - none in the plan
    * - wake
      - to 400 ns into the freeze, at most 1.2 us: 0.82 / 1.14 / 0.89 us
-     - 6.2 / 9.2 / 7.1 CPU-minutes
+     - 7.6 / 12.5 / 9.4 CPU-minutes
      - 7.3 CPU-minutes (22 for three corners)
    * - static
-     - 0.25 us a sample
-     - 96 to 121 s a sample, 21.1 CPU-minutes for 12
+     - 0.05 us a sample, no figure (signoff/pending)
+     - 26 to 36 s a sample, 6.2 CPU-minutes for 12
      - 47 CPU-minutes for 4 samples at 3 corners
    * - release, slow_cold
      - 0.8 us
-     - 7.8 CPU-minutes
+     - 9.4 CPU-minutes
      - 5 CPU-minutes
    * - quiescent
      - 0.7 us
-     - 4.8 CPU-minutes
+     - 6.2 CPU-minutes
      - 4.8 CPU-minutes
    * - powerdown
      - 0.2 us
-     - 0.9 / 0.8 CPU-minutes at typical / fast_hot, and 1.4 in all for the planted fault
+     - 1.2 / 1.1 CPU-minutes at typical / fast_hot; the planted fault's stage took 100 s
      - 1.2 CPU-minutes
    * - matching
-     - 0.23 us a sample (5 ns a code, steps of at most 0.5 ns)
-     - 22 to 31 s a sample, 9.7 CPU-minutes for 24
+     - 55 ns a sample (5 ns a code, coarse 0 to 8 and fine 0 and 36, steps of at most 0.5 ns)
+     - 11 to 21 s a sample, 5.8 CPU-minutes for 24
      - with the block runs, 35 CPU-minutes for the whole sign-off
    * - offset, offset_fine
-     - searches of 12 and 11 steps a pair
-     - 6.5 and 16.1 CPU-minutes for 24 samples each
+     - searches of 10 and 11 steps a pair
+     - 6.9 and 18.5 CPU-minutes for 24 samples each
      - as above
    * - comparator_select
      - 0.77 us
-     - 251 / 248 / 249 s
+     - 292 / 292 / 289 s
      - as above
-   * - comparator_fine, comparator_startup, comparator, delay_cells, clock_input, power_stage, ladder
+   * - comparator, comparator_startup, comparator_fine, clock_input, power_stage, delay_cells, ladder
      - short runs
-     - 1.9, 1.7, 1.7, 1.0, 0.9, 0.8 and 0.0 CPU-minutes for three corners
+     - 2.5, 2.3, 2.3, 1.2, 1.2, 0.7 and 0.1 CPU-minutes for three corners
      - as above
 
-The whole sign-off took 174.2 CPU-minutes in 25.7 minutes on 8 cores, inside the 200 CPU-minute budget; on two cores it would take about 87 minutes, inside CI's 120. The closed-loop runs (load_step, early_step, light_release, wake, static, release, quiescent) took 118.1 of them, at about 8 to 9 CPU-minutes a simulated microsecond (the load step's runs), against the plan's 6. Over their lines are the load step (29.7 against 27), the wake (22.5 against 22), the block runs (52.8 against 35: matching, offsets, comparator select and the small benches) and the release (7.8 against 5); the early_step and light_release benches (32.2) have no line in the plan. On the slower machine of the run on f336d93 the same benches would take about twice as long, past the budget.
+The whole sign-off took 193.0 CPU-minutes in 28.5 minutes on 8 cores, inside the 200 CPU-minute budget with 7 to spare; on two cores it would take about 97 minutes, inside CI's 120. The closed-loop runs (load_step, early_step, light_release, wake, static, release, quiescent) took 133.0 of them, at about 10 to 11 CPU-minutes a simulated microsecond (the load step's runs), against the plan's 6. Over their lines are the load step (39.2 against 27), the wake (29.5 against 22), the block runs (55.9 against 35: matching, offsets, comparator select and the small benches), the release (9.4 against 5) and the quiescent run (6.2 against 4.8); the early_step and light_release benches (42.5) have no line in the plan. On a machine 4 % slower than this one was that day, the sign-off would pass the budget.
