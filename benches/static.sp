@@ -6,12 +6,12 @@
 * into V_DN; B at 10 mA, load falling into V_UP. The bench waits on FROZEN, as a tester would:
 * the load moves 20 ns after the phase's first freeze (10 ns to a few mV short of the threshold,
 * 60 ns more into it), B's preload starts 50 ns after A froze again (or 500 ns after A's first
-* freeze), and the run stops 50 ns after B froze again, or at 0.05 us. The two phases took 1.3 to
-* 1.5 us in nominal runs of this loop, so no run within the sign-off's CPU budget reaches phase B:
-* a 0.25 us sample took 96 to 121 CPU-seconds in the sign-off on a fresh clone of 3925b97, and 134
-* on average in the one on a fresh clone of 61af2a3, whose whole run took 222.8 CPU-minutes against
-* the budget's 200, so the run stops at 0.05 us, before phase A's first freeze. The bench gives no figure until the loop freezes and
-* re-freezes faster and the regulator runs cheaper.
+* freeze), and the run stops 50 ns after B froze again, or at 0.05 us, before phase A's first
+* freeze. The two phases took 1.3 to 1.5 us in nominal runs of this loop, so no run within the
+* sign-off's CPU budget reaches phase B: a 0.25 us sample took 96 to 121 CPU-seconds in the
+* sign-off on a fresh clone of 3925b97, and 134 on average in the one on a fresh clone of 61af2a3,
+* whose whole run took 222.8 CPU-minutes against the budget's 200. The bench gives no figure until
+* the loop freezes and re-freezes faster and the regulator runs cheaper.
 
 * each corner's own codes at 5 and 10 mA, from the switch tables (loop model's settle_state);
 * the deck knows its corner only by its supply

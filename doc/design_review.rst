@@ -44,7 +44,7 @@ First review
    * - R8: VIN droop tilts the matching figures
      - minor
      - matching bench forces VIN at the pin
-     - matching, 8 mismatch samples a corner (``signoff sim``, schematic): worst coarse spread 3.9 / 2.8 / 4.9 % and fine total 1.11 to 1.13 units at typical / slow_cold / fast_hot, all met (.ci/run); the previous netlist's draw gave 6.8 / 4.5 / 8.8 %
+     - matching, 8 mismatch samples a corner, VIN forced at the pin, coarse 0 to 8 and fine 0 and 36 stepped: worst coarse spread 5.2 / 3.6 / 6.7 % and fine total 1.11 to 1.14 units at typical / slow_cold / fast_hot, all met (``.ci/run`` on a fresh clone of 512d0a0, schematic); earlier netlists' draws gave 3.9 / 2.8 / 4.9 % and 6.8 / 4.5 / 8.8 %
    * - R9: the ladder current budget broke at fast_hot
      - minor
      - one rppd per untapped stretch, 13.3 uA typical, upper string 1.3 % under the lower one
