@@ -290,4 +290,4 @@ Time of each run in ``.ci/run`` on a fresh clone of 512d0a0 with an empty HOME (
      - 2.5, 2.3, 2.3, 1.2, 1.2, 0.7 and 0.1 CPU-minutes for three corners
      - as above
 
-The whole sign-off took 193.0 CPU-minutes in 28.5 minutes on 8 cores, inside the 200 CPU-minute budget with 7 to spare; on two cores it would take about 97 minutes, inside CI's 120. The closed-loop runs (load_step, early_step, light_release, wake, static, release, quiescent) took 133.0 of them, at about 10 to 11 CPU-minutes a simulated microsecond (the load step's runs), against the plan's 6. Over their lines are the load step (39.2 against 27), the wake (29.5 against 22), the block runs (55.9 against 35: matching, offsets, comparator select and the small benches), the release (9.4 against 5) and the quiescent run (6.2 against 4.8); the early_step and light_release benches (42.5) have no line in the plan. On a machine 4 % slower than this one was that day, the sign-off would pass the budget.
+The whole sign-off took 193.0 CPU-minutes in 28.5 minutes on 8 cores, inside the 200 CPU-minute budget with 7 to spare; on two cores it would take about 97 minutes, inside CI's 120. The closed-loop runs (load_step, early_step, light_release, wake, static, release, quiescent) took 133.0 of them, at about 10 to 11 CPU-minutes a simulated microsecond (the load step's runs), against the plan's 6. Over their lines are the load step (39.2 against 27), the wake (29.5 against 22), the block runs (55.9 against 35: matching, offsets, comparator select and the small benches), the release (9.4 against 5) and the quiescent run (6.2 against 4.8); the early_step and light_release benches (42.5) have no line in the plan. On a machine 4 % slower than this one was then, the sign-off passes the budget: .ci/run on a fresh clone of f1c09f5, the same benches an hour later on the same machine, printed 228.3 CPU-minutes in 34.2 minutes, every bench 15 to 25 % slower (load_step 47.9, wake 36.8 CPU-minutes), and that stands in signoff/pending as ci_cpu_budget.

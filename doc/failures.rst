@@ -181,4 +181,4 @@ Removal gap against a release
   Tried in the model against the listed cycle of (b 1-5) at 3.0 mA at fast_hot with every pair at +3 sigma (a removal to coarse code 0 at 88 mV above VREF, the fine restart at 18 against a load at fine 25 there, VOUT 36.5 mV below VREF, past unit 1's lower tap at 35.6 mV, and unit 1 back in; after it the upper side reads its window tap, since the settling direction is still the removal's, so unit 1 goes out again), each against every binding case with the 12-cell gap, none kept: (1) the upper side on its emergency tap after any adding move while the settling holds: the cycle stopped, but (r) from 10 mA at fast_hot missed in two combinations, where two removals in quick succession brought unit 1 back in the release and, with the upper side then on its emergency tap, VOUT rose to 265 mV above VREF; (2) the settling direction taken from the last move instead of the first: the same two combinations missed at 20 to 80 ns, up to 281 mV; (3) both sides on their emergency taps also after a move to coarse code 0 that follows a move against the settling direction: (r) at fast_hot missed in four combinations; (4) no held decisions after a removal to coarse code 0: (b 1-5) missed at 27 of the 33 combinations, typical without offsets among them, many moving a unit in and out; (5) two or four held decisions after every move instead of three: (r) at fast_hot missed in three combinations, and with four (a) at typical in three. The cycle stays a listed miss of (b 1-5); no transistor run showed it.
 
 Sign-off over its CPU budget on a slower machine
-  The sign-off on a fresh clone of 61af2a3 (.ci/run, empty HOME, 8 cores) took 222.8 CPU-minutes in 32.9 minutes, past the 200 CPU-minute budget, against 179.3 on c33dd85 the day before: every bench ran 20 to 35 % slower, the block benches whose decks had not changed among them (comparator_select 312 against 251 CPU-seconds a corner, matching 29 to 42 against 22 to 31 a sample), and an offset sample run alone afterwards took 27 to 31 CPU-seconds with fewer steps than the 19 to 30 it took inside the sign-off, so the machine's speed moved within the day as well. Cuts that leave every figure in place: (1) the matching bench stepped all 37 fine codes, but its fine_range figure is the step from fine 0 to fine 36 (the steps between add up to it), so it steps coarse 0 to 8 and fine 0 and 36, 55 ns instead of 230 ns: the eight unit currents, the spread and the fine ratio at typical came out the same to four digits in all eight samples (signoff sim matching), at 18 s a sample with sixteen runs on the eight cores (the operating point is most of it) against 29 to 42 s inside the sign-off; (2) the offset bench's bisection takes 10 steps instead of 12, leaving 0.04 mV: at typical the four sigmas moved by at most 0.006 mV (2.285 / 3.508 / 4.436 / 2.988 mV against 2.290 / 3.507 / 4.430 / 2.992, signoff sim offset); (3) the static bench, which gave no figure at 0.25 us, stops at 0.05 us. Tried and reverted: releasing early_step and light_release 40 ns instead of 110 ns after their first freeze; both posts check FROZEN over the 100 ns before the release and gave no figure at any corner. With the three cuts the sign-off on a fresh clone of 512d0a0 took 193.0 CPU-minutes in 28.5 minutes on the same machine, inside the budget by 7 (matching 5.8 CPU-minutes for 24 samples against 13.0, offset 6.9 against 9.8, static 6.2 against 26.9), with every figure of the closed-loop benches as on 61af2a3.
+  The sign-off on a fresh clone of 61af2a3 (.ci/run, empty HOME, 8 cores) took 222.8 CPU-minutes in 32.9 minutes, past the 200 CPU-minute budget, against 179.3 on c33dd85 the day before: every bench ran 20 to 35 % slower, the block benches whose decks had not changed among them (comparator_select 312 against 251 CPU-seconds a corner, matching 29 to 42 against 22 to 31 a sample), and an offset sample run alone afterwards took 27 to 31 CPU-seconds with fewer steps than the 19 to 30 it took inside the sign-off, so the machine's speed moved within the day as well. Cuts that leave every figure in place: (1) the matching bench stepped all 37 fine codes, but its fine_range figure is the step from fine 0 to fine 36 (the steps between add up to it), so it steps coarse 0 to 8 and fine 0 and 36, 55 ns instead of 230 ns: the eight unit currents, the spread and the fine ratio at typical came out the same to four digits in all eight samples (signoff sim matching), at 18 s a sample with sixteen runs on the eight cores (the operating point is most of it) against 29 to 42 s inside the sign-off; (2) the offset bench's bisection takes 10 steps instead of 12, leaving 0.04 mV: at typical the four sigmas moved by at most 0.006 mV (2.285 / 3.508 / 4.436 / 2.988 mV against 2.290 / 3.507 / 4.430 / 2.992, signoff sim offset); (3) the static bench, which gave no figure at 0.25 us, stops at 0.05 us. Tried and reverted: releasing early_step and light_release 40 ns instead of 110 ns after their first freeze; both posts check FROZEN over the 100 ns before the release and gave no figure at any corner. With the three cuts the sign-off on a fresh clone of 512d0a0 took 193.0 CPU-minutes in 28.5 minutes on the same machine, inside the budget by 7 (matching 5.8 CPU-minutes for 24 samples against 13.0, offset 6.9 against 9.8, static 6.2 against 26.9), with every figure of the closed-loop benches as on 61af2a3. An hour later .ci/run on a fresh clone of f1c09f5, the same benches with comments and documents changed, printed 228.3 CPU-minutes, every bench 15 to 25 % slower: the cuts leave no margin against the machine's speed, and the budget stands open (ci_cpu_budget in signoff/pending). Shortening the wake's 400 ns of freeze was weighed and not done: it is what caught a drift out of the window 362 ns after a freeze at fast_hot ("Frozen dither drift in the wake at fast_hot").

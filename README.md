@@ -122,7 +122,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used: 193.0 CPU-minutes in 28.5 minutes on 8 cores on a fresh clone of 512d0a0, inside the 200 CPU-minute budget with 7 to spare (the same machine took 222.8 on 61af2a3 earlier that day, before the matching, offset and static benches were cut, and 174.2 on 3925b97 the day before; its speed varies from day to day and within a day). There one load step, with its release and second step, takes 11 to 14 CPU-minutes (about 10 to 11 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches; Design review, "CPU time of the benches", lists each bench. `make crossings` runs the block benches at the corner crossings.
+`make blocks` runs every block bench at the three corners, `make loop-model` prints the loop model's cases at the three corners, `make tables` rebuilds the device tables, and `bash .ci/run` runs the whole sign-off as CI does and prints the CPU-minutes it used: 193.0 CPU-minutes in 28.5 minutes on 8 cores on a fresh clone of 512d0a0, inside the 200 CPU-minute budget with 7 to spare, and 228.3 in 34.2 minutes an hour later on a fresh clone of f1c09f5, which runs the same benches, over the budget (signoff/pending, ci_cpu_budget); the same machine took 222.8 on 61af2a3 that day, before the matching, offset and static benches were cut, and 174.2 on 3925b97 the day before: its speed varies from day to day and within a day. There one load step, with its release and second step, takes 11 to 14 CPU-minutes (about 10 to 11 CPU-minutes a simulated microsecond, against the plan's 6), with trapezoidal integration in the closed-loop benches and gear in the block benches; Design review, "CPU time of the benches", lists each bench. `make crossings` runs the block benches at the corner crossings.
 
 ## Layout of the repository
 
